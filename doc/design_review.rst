@@ -1,0 +1,297 @@
+Design review
+=============
+
+The design review checked the plan of the CTIA frame-difference integrator,
+its folded-cascode OTA and the benches that judge them, before any circuit
+was sized or drawn. It worked concrete cases in ordinary operation, at limits
+and mode changes, and against the noise, headroom and area budgets.
+
+This page lists the twelve findings of that review and the five cases of a
+second review, with the fix for each and the test or run that must show it.
+Each fix of the design review is part of the plan. The figures in the failing
+cases come from the reviews themselves. Nothing on this page was simulated or
+measured in this project yet.
+
+What exists now
+---------------
+
+The project so far builds its foundation (the first issue): the technology
+grid, the export to GDS, the guard_ring and cmos_switch primitives, schematic
+netlists, and sign-off of those primitive cells in CI. No row below has its
+test yet. Each row names the later part that brings its test, and it stays on
+the pending list until that test runs in CI.
+
+.. list-table:: Later parts and what they bring
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Brings
+   * - the sizing part
+     - gm/ID lookup tables and sizing, the sizing tests, the edge-gain check
+       (at least 50 dB at vref ± 0.3 V at the slow corner and at the
+       ss/cap_bcs crossing), the noise budget with every device, the current
+       split (I_1 = 0.4 uA, I_b = 0.2 uA, I_f = 0.6 uA), and an L of 2 um or
+       more for the NMOS mirror and cascodes
+   * - the matched-primitives part
+     - diff_pair, cascode_mirror, cap_array (units spaced by MIM.b with
+       1.64 um TopMetal1 straps), and the layout-rule script
+   * - the OTA part
+     - ota_folded_cascode, ota_bias, the ota_loop bench (gain_edge_db, with
+       ugbw_mhz and pm_deg in may_fail), and the crossing study (sf and fs,
+       ss at −40 °C, ff at 85 °C)
+   * - the CTIA part
+     - the ctia cell, the schedule module and its numpy model, test_schedule,
+       the ctia_transfer, ctia_residual and ctia_noise benches, and the
+       planted faults
+
+Findings of the design review
+-----------------------------
+
+The severities are those of the design review. The names of tests and
+benches are those of the plan, section Verification.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 4 14 30 8 26 18
+
+   * - No.
+     - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Output sign in both parities
+     - The switch map gives out − vref = (I(k) − I(k−1))·T/(2C) in odd and
+       even frames alike. A fit that inverted the even frames put the two
+       parities on opposite slopes, so the fitted slope fell to zero and the
+       INL row had no figure on a correct circuit.
+     - high
+     - The INL fit takes both parities with the same sign. The numpy model
+       follows the plate charges through the switch map instead of applying a
+       sign rule.
+     - ctia_transfer and test_schedule, from the CTIA part. Pending.
+   * - 2
+     - Swapped direction or capacitor not seen at the output
+     - Exchanging pos_int and neg_int, or the capacitor select, moved the
+       output by less than 0.1 mV. A test of the output alone cannot catch
+       either fault.
+     - high
+     - test_schedule also compares v(a) − v(b) during the store phase, on the
+       schematic and on the extracted netlist.
+     - test_schedule, from the CTIA part. Pending.
+   * - 3
+     - INL sweep short of the range ends
+     - At cap_bcs one full scale is 0.333 V. The ±0.96 FS points left the
+       range and the remaining points spanned 0.48 V, below the 0.5 V guard,
+       so the fast corner had no figure. At cap_wcs the outer 38 mV of each
+       end was never tested.
+     - high
+     - The bench calibrates the full-scale current at each corner and sweeps
+       31 differences. The fit needs a point within 20 mV of each range end.
+       Case 5 below shows that this sweep still misses the ends.
+     - ctia_transfer, from the CTIA part. Pending.
+   * - 4
+     - Shared control pair for sw5 and sw6
+     - With sw5 and sw6 driven from one pair (buf_sel, buf_sel_b), both lines
+       rest at one level during the 20 ns gap. One device of each
+       transmission gate then conducts and C1 shares charge with C2. A stored
+       0.300 V fell to 0.054 V.
+     - high
+     - sw5 and sw6 each get their own complementary pair (sel1, sel2), which
+       makes eight control lines. A full-scale capacitor swap at an even edge
+       is a bench case.
+     - The capacitor swap case of ctia_transfer, from the CTIA part. Pending.
+   * - 5
+     - No per-device headroom at the slow corner
+     - At 85 °C, four output-stack devices at 4 U_T + 20 mV each need
+       574 mV, and 1.14 V less a 0.6 V vref leaves 540 mV. At vref = 0.6 V
+       the PMOS side gives about 43 dB at the top of the range, a 3.6 mV
+       finite-gain error against the 3 mV INL row.
+     - high
+     - vref is 0.57 V. The open-loop gain at vref ± 0.3 V must be at least
+       50 dB at the slow corner and at the ss/cap_bcs crossing. The two-stage
+       Miller OTA is the fallback, and the range is never changed.
+     - The sizing tests and the edge-gain check, from the sizing part.
+       gain_edge_db in ota_loop and the crossing study, from the OTA part.
+       Pending.
+   * - 6
+     - Cascode length at the slow corner
+     - sg13_lv_nmos has a gds/ID of 0.95 /V at L = 0.5 um (ss, 85 °C,
+       VDS = 0.3 V). With that length the NMOS cascode mirror limits the gain
+       to about 51 dB, below the 55 dB row.
+     - high
+     - The NMOS mirror and cascodes are 2 um or longer, and the output
+       branches carry half the input device current (I_1 = 0.4 uA,
+       I_b = 0.2 uA, I_f = 0.6 uA). The mirror pole counts in the phase
+       margin.
+     - The lengths and the current split come with the sizing part. ota_loop
+       at the slow corner comes with the OTA part. Pending.
+   * - 7
+     - Noise budget with the input pair alone
+     - The folding sources and the mirror multiply the pair's noise power by
+       1 + (I_f + I_b)/I_1, which is 4.3 to 8 over the planned current
+       ranges. The worst point gave 496 uV (60.8 dB), and 59.9 dB with the
+       noise frozen on the photodiode capacitance.
+     - high
+     - C = 200 fF and the current split of finding 6, which gives a factor of
+       3. The budget counts every device that carries noise and gives 64.4 dB
+       at the slow corner. Case 2 below adds a rule for the .noise run.
+     - The noise budget with every device, from the sizing part. ctia_noise,
+       from the CTIA part. Pending.
+   * - 8
+     - Reset kT/C missing from the noise transient
+     - .tran gives MOSFETs no noise, and the sources at vref and ``in`` move A
+       and B together. Each reset therefore left the capacitor at exactly
+       0 V, one of the three kT/C terms was lost, and dr_db read about 1 dB
+       high.
+     - medium
+     - A random charge packet enters at ``in`` at the end of each reset. Its
+       rms is sized from a .noise run of the reset configuration and compared
+       with kT/C computed from C. The bench uses 100 dark frames instead of
+       40.
+     - ctia_noise and its noise tests, from the CTIA part. Pending.
+   * - 9
+     - Planted faults that void their runs
+     - With the tail via open the loop gain never reaches 0 dB, the ugbw
+       measure fails, pm_deg fails with it, and signoff counts the voided run
+       as a crash. The supply current hardly moves, because the folding
+       sources set it. With C1 shorted the INL post script saw half the ideal
+       slope and printed nothing.
+     - medium
+     - The tail-via fault must fail spec:ota_gain, and ugbw_mhz and pm_deg
+       are in may_fail. The INL and DR post scripts always print a figure,
+       with the reason when a guard trips. Each post script is tested on flat
+       and half-slope data, and each fault entry is run once.
+     - may_fail in ota_loop, from the OTA part. The post scripts, their tests
+       and the planted faults, from the CTIA part. Pending.
+   * - 10
+     - Floating-plate leakage at the fast, hot, low-supply crossing
+     - With its fixed plate on ``out`` and full scale in two frames, a held
+       capacitor's free plate reaches vref + 0.6 V, past VDD at 1.14 V. An
+       off transmission gate of minimum size then leaked about 1 nA at ff and
+       85 °C, about 7 mV on 160 fF.
+     - medium
+     - The capacitors are oriented so that the excursion goes toward VDD,
+       vref is 0.57 V (case 4 below), and the PMOS devices of sw5, sw6 and
+       their dummies are about 1 um long, for about 0.14 nA (about 1 mV).
+       cmos_switch takes its PMOS length as a parameter, and one of the
+       switch sizes that the foundation signs off has a 1 um PMOS.
+     - The 1 FS case of ctia_residual at ff, 85 °C and 1.14 V, from the CTIA
+       part. The switch exists, but its leakage is not measured yet. Pending.
+   * - 11
+     - Capacitor array larger than the outline
+     - With units 1.64 um apart and two TopMetal1 collection lanes, a 32 um
+       outline held 125 fF per capacitor against the 200 fF that the noise
+       budget needs. The 24 um goal held at most 147 fF.
+     - medium
+     - Units are spaced by MIM.b (0.6 um), with 1.64 um TopMetal1 straps over
+       units at least 2.68 um wide. A 6 × 6 array of 4.63 × 3.53 um units
+       gives about 200 fF per capacitor inside 32 um. The 24 um goal is
+       dropped.
+     - cap_array and the layout-rule script, from the matched-primitives
+       part. ctia_width and ctia_height, from the CTIA part. Pending.
+   * - 12
+     - Floating-plate budget and residual cross-check
+     - The smallest legal switch with half-size dummies puts 1.25 fF on the
+       floating plate, 0.78 % of 160 fF, above the planned 0.5 %. A 1 %
+       capacitor mismatch gives no residual, because each difference is
+       formed on one capacitor, so a cross-check against zero shows nothing.
+     - medium
+     - The floating-plate budget is 1 % of C, judged by the extracted
+       benches. The residual is compared with the numpy model run with a
+       known OTA offset (vref shifted by 5 mV).
+     - ctia_residual and its residual test, from the CTIA part. Pending.
+
+Cases of the second review
+--------------------------
+
+The second review found five more cases by reading the plan. None of them
+was simulated, in that review or in this project. Every case concerns a part
+that is not built yet, so each row gives the rule that the later part must
+follow. The second review gave no severity. The rows below rate a case high
+when it misses a limit or lets a row pass on a failing circuit, as for the
+findings above, and medium otherwise. Note that cases 1 and 3 change the
+frame schedule, so the schedule module, its numpy model and test_schedule
+must carry them.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 13 28 8 8 22 17
+
+   * - No.
+     - Name
+     - Failing case
+     - Severity
+     - State
+     - Rule for the later part
+     - Test or run
+   * - 1
+     - Photodiode charge collected while the current is off
+     - The photodiode keeps collecting while sw0 is open. At 6 nA, the 2 us
+       of readout and reset put 12 fC on it, and that charge flows into the
+       store capacitor when sw0 closes. The store phase ends at
+       vref + 0.36 V, the subtract phase still has only 10 us, and two equal
+       frames read −60 mV against the 10 mV residual limit. The plan's benches
+       set the photocurrent to zero outside integration, which hides this.
+     - high
+     - not built yet
+     - sw0 stays closed during both reset phases, so that the OTA removes the
+       collected charge, and opens only for readout. The CTIA benches model a
+       continuous photocurrent, the photodiode capacitance and a series sw0.
+     - ctia_residual and ctia_transfer with that photodiode model, from the
+       CTIA part. Pending.
+   * - 2
+     - .noise run without DC feedback
+     - In the .noise run that sizes the OTA noise source, only a capacitor
+       joins ``out`` to ``in``. The output sits at a rail, gain and noise
+       collapse, and the noise integral is far too small. The dynamic-range
+       row can then pass on a circuit whose real noise is 700 uV.
+     - high
+     - not built yet
+     - The .noise run closes the DC loop with a 1 GH inductor from ``out`` to
+       ``in``. The bench fails unless ``out`` sits near vref, and the OTA
+       noise integral is compared with the sizing part's noise budget.
+     - ctia_noise, from the CTIA part, against the noise budget of the sizing
+       part. Pending.
+   * - 3
+     - C1 not reset before its first use
+     - C1 powers up at some voltage V0 and no phase clears it before the
+       priming frame. V0 then appears in the output of frame 2, the first
+       frame that is judged. A bench that starts with both capacitors at
+       0 V cannot show this.
+     - medium
+     - not built yet
+     - A power-up reset holds pos_int, neg_int, sel1 and sel2 high for 1 us
+       before the priming frame. One bench starts with charge on both
+       capacitors.
+     - The schedule module, test_schedule, and one CTIA bench started with
+       charged capacitors, from the CTIA part. Pending.
+   * - 4
+     - vref stated as 0.6 V
+     - The plan's port table gives vref as nominally 0.6 V, while the range
+       and leakage budgets need 0.57 V. At 0.6 V and a 1.14 V supply the
+       PMOS stack keeps 240 mV instead of 270 mV, and the held plate reaches
+       1.20 V, which doubles the leakage of the selection switch.
+     - medium
+     - not built yet
+     - vref is 0.57 V at every supply, stated with its tolerance in the port
+       table, the symbol and the datasheet, and every bench uses it. This is
+       a documentation and bench rule for the CTIA part.
+     - Every CTIA bench at 0.57 V, with the 1 FS case of ctia_residual at
+       ff, 85 °C and 1.14 V, from the CTIA part. Pending.
+   * - 5
+     - INL points short of the range ends
+     - 31 differences from −1.2 to +1.2 FS in steps of 0.08 put the outer
+       points at 0.96 and 1.04 FS (288 and 312 mV). The 305 mV window drops
+       312 mV, so the fit ends at 288 mV and the row judges 0.576 V instead
+       of 0.6 V. It can pass at about 0.4 % while the true INL is about
+       0.6 %.
+     - high
+     - not built yet
+     - The 31 differences step from −1.25 to +1.25 FS, which puts points
+       exactly at −1 and +1 FS. Those two points are always in the fit and
+       in the largest deviation.
+     - ctia_transfer and the INL post-script test on synthetic data with a
+       known bow, from the CTIA part. Pending.

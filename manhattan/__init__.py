@@ -1,0 +1,3 @@
+"""manhattan-opamp-cells"""
+
+__version__ = "0.1.0"

@@ -1,0 +1,200 @@
+"""MOS template"""
+
+import math
+import numbers
+
+import numpy as np
+from laygo2.object.physical import Pin, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from .grid import EXTENSION, SIZE_GRID, X_PITCH, Y_PITCH, box, snap_up
+from .rules import rule
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# Poly contact pad and its Metal1 cover (310 nm tall to pass M1.d)
+GATE_PAD = 2 * rule("Cnt.d") + rule("Cnt.a")
+GATE_M1 = (GATE_PAD, 310)
+
+# Minimum length of a Metal2 rail that passes Mn.d at the rail width
+RAIL_MIN = 720
+
+
+def finger_pitch(length):
+    """Distance between source and drain contact columns for a gate length, in nm."""
+    need = length + 2 * rule("Cnt.f") + rule("Cnt.a")
+    return 2 * X_PITCH * math.ceil(need / (2 * X_PITCH))
+
+
+def check(params):
+    """Return the parameters with defaults, or raise ValueError on a bad one."""
+    merged = {"dummies": 0, "sd_short": False, **params}
+    kind, w, l = merged.get("type"), merged.get("w"), merged.get("l")
+    if kind not in MODELS:
+        raise ValueError(f"MOS type must be nmos or pmos, not {kind!r}")
+    minimum_w = 2 * rule("Cnt.c") + rule("Cnt.a")
+    for name, value, least in (("w", w, minimum_w), ("l", l, rule("Gat.a"))):
+        if not isinstance(value, numbers.Integral) or value < least or value % SIZE_GRID:
+            raise ValueError(f"MOS {name} must be a whole number of nm on the "
+                             f"{SIZE_GRID} nm grid and at least {least}, not {value!r}")
+    for name in ("nf", "dummies"):
+        value = merged[name] if name in merged else None
+        least = 1 if name == "nf" else 0
+        if not isinstance(value, int) or isinstance(value, bool) or value < least:
+            raise ValueError(f"MOS {name} must be an integer of at least {least}, not {value!r}")
+    return merged
+
+
+def geometry(params):
+    """Columns, gates, rails and outline of a MOS template, in nm."""
+    p = check(params)
+    pitch = finger_pitch(p["l"])
+    count = p["nf"] + 2 * p["dummies"]
+    first, last = p["dummies"], p["dummies"] + p["nf"]
+
+    # Assign diffusion columns to nets
+    nets = []
+    for c in range(count + 1):
+        k = min(max(c, first), last) - first
+        nets.append("S" if p["sd_short"] or k % 2 == 0 else "D")
+
+    # Dummy gates tie to the column on their inner side
+    gates = []
+    for g in range(count):
+        real = first <= g < last
+        tie = None if real else (nets[first] if g < first else nets[last])
+        gates.append({"x": (g + 1) * pitch, "tie": tie})
+
+    # Rows of the Metal2 rails and the active area
+    y_rail = {"S": Y_PITCH, "D": 2 * Y_PITCH}
+    y_active = Y_PITCH + 210
+    top = y_active + p["w"]
+    contact_clear = rule("Cnt.e") + rule("Cnt.a") // 2
+    y_gate = Y_PITCH * math.ceil((top + contact_clear) / Y_PITCH)
+
+    return {
+        "params": p,
+        "pitch": pitch,
+        "columns": [{"x": pitch // 2 + c * pitch, "net": nets[c]} for c in range(count + 1)],
+        "gates": gates,
+        "y_rail": y_rail,
+        "y_gate": y_gate,
+        "active": (pitch // 2 - 150, y_active, pitch // 2 + count * pitch + 150, top),
+        "size": ((count + 1) * pitch, y_gate + Y_PITCH),
+    }
+
+
+def rail_span(xs):
+    """The x extent of a Metal2 rail over vias at xs, at least RAIL_MIN long."""
+    x0, x1 = min(xs) - EXTENSION, max(xs) + EXTENSION
+    short = RAIL_MIN - (x1 - x0)
+    if short > 0:
+        x0, x1 = x0 - (short + 1) // 2, x1 + (short + 1) // 2
+    return x0, x1
+
+
+def rails(geo):
+    """{pin name: (x0, x1, y)} of the S, D and G rails."""
+    found = {}
+    for net in ("S", "D"):
+        xs = [col["x"] for col in geo["columns"] if col["net"] == net]
+        if xs:
+            found[net] = (*rail_span(xs), geo["y_rail"][net])
+    xs = [gate["x"] for gate in geo["gates"] if gate["tie"] is None]
+    found["G"] = (*rail_span(xs), geo["y_gate"])
+    return found
+
+
+def contact_rows(y0, y1):
+    """Bottom edges of a column of contacts that fits between y0 and y1."""
+    size, space = rule("Cnt.a"), rule("Cnt.b")
+    count = max(1, (y1 - y0 - size) // (size + space) + 1)
+    span = count * size + (count - 1) * space
+    start = y0 + ((y1 - y0 - span) // 2 // 5) * 5
+    return [start + i * (size + space) for i in range(count)]
+
+
+def pins(params):
+    """Metal2 pins over the rails."""
+    half = 100
+    return {name: Pin(xy=np.array([[x0, y - half], [x1, y + half]]), layer=["Metal2", "pin"],
+                      netname=name, name=name)
+            for name, (x0, x1, y) in rails(geometry(params)).items()}
+
+
+def bbox(params):
+    width, height = geometry(params)["size"]
+    return np.array([[0, 0], [width, height]])
+
+
+def cellname(params):
+    p = check(params)
+    name = f"{p['type']}_w{p['w']}_l{p['l']}_nf{p['nf']}_d{p['dummies']}"
+    return name + ("_sd" if p["sd_short"] else "")
+
+
+def elements(params):
+    """Every rectangle of the template, keyed by a short name."""
+    geo = geometry(params)
+    p = geo["params"]
+    shapes = []
+    ax0, ay0, ax1, ay1 = geo["active"]
+    via = rule("V1.a") // 2
+    cont = rule("Cnt.a")
+    m1_half = 105
+
+    # Draw active area and implants
+    shapes.append(box("Activ", ax0, ay0, ax1, ay1))
+    if p["type"] == "pmos":
+        enclose = rule("pSD.i")
+        shapes.append(box("pSD", ax0 - enclose, ay0 - enclose, ax1 + enclose, ay1 + enclose))
+        well = rule("NW.c")
+        shapes.append(box("NWell", ax0 - well, ay0 - well, ax1 + well, ay1 + well))
+
+    # Contact the diffusion columns and take them to their rails
+    rows = contact_rows(ay0 + rule("Cnt.c"), ay1 - rule("Cnt.c"))
+    for col in geo["columns"]:
+        x, y = col["x"], geo["y_rail"][col["net"]]
+        for row in rows:
+            shapes.append(box("Cont", x - cont // 2, row, x + cont // 2, row + cont))
+        low = min(rows[0] - rule("M1.c1"), y - EXTENSION)
+        high = max(rows[-1] + cont + rule("M1.c1"), y + EXTENSION)
+        short = snap_up(rule("M1.d") / (2 * m1_half) - (high - low), 2 * 5)
+        if short > 0:
+            low, high = low - short // 2, high + short // 2
+        shapes.append(box("Metal1", x - m1_half, low, x + m1_half, high))
+        shapes.append(box("Via1", x - via, y - via, x + via, y + via))
+
+    # Draw gates with a contacted pad above the active area
+    y_gate = geo["y_gate"]
+    pad = max(GATE_PAD, p["l"]) // 2
+    for gate in geo["gates"]:
+        x = gate["x"]
+        shapes.append(box("GatPoly", x - p["l"] // 2, ay0 - rule("Gat.c"), x + p["l"] // 2, y_gate))
+        shapes.append(box("GatPoly", x - pad, y_gate - GATE_PAD // 2, x + pad, y_gate + GATE_PAD // 2))
+        shapes.append(box("Cont", x - cont // 2, y_gate - cont // 2, x + cont // 2, y_gate + cont // 2))
+        shapes.append(box("Metal1", x - GATE_M1[0] // 2, y_gate - GATE_M1[1] // 2,
+                          x + GATE_M1[0] // 2, y_gate + GATE_M1[1] // 2))
+        y = y_gate if gate["tie"] is None else geo["y_rail"][gate["tie"]]
+        if gate["tie"] is not None:
+            shapes.append(box("Metal1", x - m1_half, y - EXTENSION, x + m1_half, y_gate))
+        shapes.append(box("Via1", x - via, y - via, x + via, y + via))
+
+    # Join each net's vias with a Metal2 rail
+    for name, (x0, x1, y) in rails(geo).items():
+        shapes.append(box("Metal2", x0, y - 100, x1, y + 100))
+
+    return {f"r{i}": shape for i, shape in enumerate(shapes)}
+
+
+def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    width, height = geometry(params)["size"]
+    return VirtualInstance(name=name, libname="manhattan", cellname=cellname(params),
+                           xy=np.array([0, 0]), native_elements=elements(params),
+                           shape=shape, pitch=pitch, unit_size=np.array([width, height]),
+                           pins=pins(params), transform=transform, params=params)
+
+
+def template():
+    """The laygo2 template of an NMOS or PMOS device."""
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name="mos")

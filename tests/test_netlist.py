@@ -1,0 +1,80 @@
+"""Schematic netlists"""
+
+import pytest
+
+from manhattan import cells
+from manhattan.netlist import Circuit, Device, circuits, um
+from manhattan.primitives.cmos_switch import compensation
+
+
+def devices(name):
+    return {d.name: d for d in cells.schematic(name).devices}
+
+
+def test_selection_switch_has_a_long_pmos():
+    print("cmos_switch_sel: PMOS L = 1 um, NMOS L = 0.13 um")
+    found = devices("cmos_switch_sel")
+    assert found["MP"].l == 1000 and found["MPD"].l == 1000
+    assert found["MN"].l == 130
+
+
+@pytest.mark.parametrize("name", ["cmos_switch_min", "cmos_switch_sel"])
+def test_dummies_have_half_the_switch_width(name):
+    print(f"{name}: each compensation dummy has half its switch's W, source and drain on b")
+    found = devices(name)
+    for main, dummy in (("MN", "MND"), ("MP", "MPD")):
+        assert 2 * found[dummy].w == found[main].w
+        assert found[dummy].nets["d"] == found[dummy].nets["s"] == "b"
+    assert found["MND"].nets["g"] == found["MP"].nets["g"] == "en_b"
+    assert found["MPD"].nets["g"] == found["MN"].nets["g"] == "en"
+
+
+@pytest.mark.parametrize("w, nf, expected", [(500, 2, (500, 1)), (600, 3, (300, 3)), (500, 4, (500, 2))])
+def test_layout_dummy_matches_the_circuit(w, nf, expected):
+    print(f"a switch of {nf} x {w} nm has a layout dummy of {expected[1]} x {expected[0]} nm")
+    assert compensation(w, nf) == expected
+    assert expected[0] * expected[1] * 2 == w * nf
+    assert circuits.half_fingers(nf) == expected[1]
+
+
+def test_odd_half_finger_off_grid_fails():
+    print("half of a 510 nm finger is off the 10 nm grid")
+    with pytest.raises(ValueError, match="off the 10 nm grid"):
+        compensation(510, 1)
+
+
+def test_subcircuit_text():
+    print("cmos_switch_min writes a subcircuit with literal sizes in um")
+    text = cells.schematic("cmos_switch_min").spice()
+    assert ".subckt cmos_switch_min a b en en_b vdd vss" in text
+    assert "XMN b en a vss sg13_lv_nmos w=1u l=0.13u ng=2 m=1" in text
+    assert text.rstrip().endswith(".ends cmos_switch_min")
+
+
+def test_ringed_device_ties_its_dummies():
+    print("nmos_ringed: both end dummies are shorted to s")
+    found = devices("nmos_ringed")
+    for name in ("MDL", "MDR"):
+        assert set(found[name].nets[t] for t in "dgs") == {"s"}
+        assert found[name].nets["b"] == "vss"
+
+
+def test_port_without_device_fails():
+    print("a port that reaches no device fails")
+    circuit = Circuit("loose", ["a", "z"], [Device("M1", "sg13_lv_nmos",
+                                                   {"d": "a", "g": "a", "s": "a", "b": "a"}, 500, 130)])
+    with pytest.raises(ValueError, match="z"):
+        circuit.spice()
+
+
+def test_device_without_bulk_fails():
+    print("a device with no bulk net fails")
+    with pytest.raises(ValueError, match="no b net"):
+        Device("M1", "sg13_lv_nmos", {"d": "a", "g": "a", "s": "a"}, 500, 130).line()
+
+
+@pytest.mark.parametrize("value", [0, -10, 12.5])
+def test_bad_size_fails(value):
+    print(f"a size of {value} nm fails")
+    with pytest.raises(ValueError):
+        um(value)

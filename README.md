@@ -1,0 +1,57 @@
+# manhattan-opamp-cells
+
+manhattan-opamp-cells is a Python library of analog layout primitives for the
+IHP SG13G2 1.2 V CMOS devices (sg13_lv_nmos, sg13_lv_pmos and cap_cmim). The
+primitives are laygo2 templates placed on a technology grid that the library
+defines for the kit, and the layouts are written to GDS with klayout.db. Each
+cell also has a schematic netlist, written from its circuit description and
+never from its layout, so that LVS compares two independent descriptions.
+
+The library is being built toward one block, the CTIA frame-difference
+integrator of a motion-detecting smart pixel. The specification of that block
+is `signoff/ctia.limits.toml`.
+
+## What is built
+
+| cell | what it is |
+|---|---|
+| cmos_switch_min | transmission gate, NMOS and PMOS 2 x 0.5 um / 0.13 um, with half-size compensation dummies on `b` |
+| cmos_switch_sel | the same with a 1 um long PMOS, as the capacitor selection switches need |
+| nmos_ringed | sg13_lv_nmos 2 x 1 um / 0.13 um with a shorted dummy finger at each end, in a substrate ring |
+| pmos_ringed | sg13_lv_pmos 2 x 1 um / 0.13 um with end dummies, in an n-well ring |
+
+The switch ports are `a` (driven side), `b` (the side that floats when the
+switch is open), `en` (NMOS gate), `en_b` (PMOS gate), `vdd` and `vss`.
+Everything the plan holds beyond these cells is listed in `signoff/pending`.
+
+## Technology grid
+
+| item | value |
+|---|---|
+| database unit | 1 nm |
+| placement grid and vertical tracks (Metal1, Metal3) | 0.48 um |
+| horizontal tracks (Metal2, Metal4) | 0.42 um |
+| MOS finger pitch | l + 2 Cnt.f + Cnt.a, rounded up to 0.96 um steps |
+
+Layer numbers are read from the kit under `$PDK_ROOT/ihp-sg13g2`, so the kit
+must be installed there. The MOS template takes `type`, `w` (per finger),
+`l`, `nf`, `dummies` (per row end) and `sd_short`, and exposes `S`, `D` and
+`G` as Metal2 rails on horizontal tracks.
+
+## Use
+
+You need Python 3.10 or newer, the kit in `$PDK_ROOT`, and the `signoff`
+command on your PATH. `signoff` is the project's sign-off tool. It runs the
+kit's DRC deck, LVS with Magic and netgen, extraction, and the benches of the
+specification.
+
+```
+pip install ".[test]"
+make          # writes build/gds/CELL.gds and build/netlist/CELL.spice
+make test     # runs pytest, then signoff run signoff/ctia.toml
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every check that failed is on the pending list, and
+`SIGNOFF FAIL` fails `make test`. CI runs `.ci/run`, which installs what it
+uses and calls `make test`.
