@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all layouts test pytest signoff clean
+.PHONY: all layouts test pytest signoff pictures clean
 
 all: layouts
 
@@ -18,7 +18,14 @@ pytest:
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means the pending rows
 signoff: layouts
-	signoff run signoff/ctia.toml
+	signoff run signoff/ctia.toml -v
+
+# Redraw the layout pictures of doc/primitives.rst
+PICTURES = cmos_switch_sel nmos_ringed
+pictures: layouts
+	for cell in $(PICTURES); do \
+	  klayout -zz -r doc/render_layouts.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/pictures/$$cell.png; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -41,8 +41,7 @@ def mos_in_ring(tech, params, name):
     return design, {ring.cellname: ring}
 
 
-LAYOUTS = {"cmos_switch": lambda tech, params, name: cmos_switch(tech, params, name),
-           "mos_in_ring": mos_in_ring}
+LAYOUTS = {"cmos_switch": cmos_switch, "mos_in_ring": mos_in_ring}
 SCHEMATICS = {"cmos_switch": circuits.cmos_switch, "mos_in_ring": circuits.mos_in_ring}
 
 

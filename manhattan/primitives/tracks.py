@@ -11,7 +11,7 @@ def rail(instance, pin):
     return int(x0), int(x1), int(y0 + y1) // 2
 
 
-def join(design, tech, x, rails, layer="Metal2"):
+def join(design, tech, x, rails):
     """Join Metal2 rails with a Metal3 line on the track at x, and return its ends in nm.
 
     Each rail is (x0, x1, y). A rail that stops short of the track is
@@ -26,7 +26,7 @@ def join(design, tech, x, rails, layer="Metal2"):
         if y % Y_PITCH:
             raise ValueError(f"a rail at y = {y} is not on a horizontal track")
         if x - EXTENSION < x0 or x + EXTENSION > x1:
-            design.append(box(layer, min(x0, x - EXTENSION), y - 100, max(x1, x + EXTENSION), y + 100))
+            design.append(box("Metal2", min(x0, x - EXTENSION), y - 100, max(x1, x + EXTENSION), y + 100))
         design.append(grid.via(mn=[column, y // Y_PITCH]))
         rows.append(y // Y_PITCH)
 
