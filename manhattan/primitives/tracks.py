@@ -15,7 +15,8 @@ def join(design, tech, x, rails):
     """Join Metal2 rails with a Metal3 line on the track at x, and return its ends in nm.
 
     Each rail is (x0, x1, y). A rail that stops short of the track is
-    lengthened in Metal2 so that the Via2 keeps its end cap enclosure.
+    lengthened in Metal2 so that the Via2 keeps its end cap enclosure, so
+    keep other Metal2 off the rail's row between the rail and the track.
     """
     if x % X_PITCH:
         raise ValueError(f"x = {x} is not on a vertical track")

@@ -10,7 +10,7 @@ from laygo2.object.template import UserDefinedTemplate
 from .grid import EXTENSION, SIZE_GRID, X_PITCH, Y_PITCH, box, snap_up
 from .rules import rule
 
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+TYPES = ("nmos", "pmos")
 
 # Poly contact pad and its Metal1 cover (310 nm tall to pass M1.d)
 GATE_PAD = 2 * rule("Cnt.d") + rule("Cnt.a")
@@ -30,7 +30,7 @@ def check(params):
     """Return the parameters with defaults, or raise ValueError on a bad one."""
     merged = {"dummies": 0, "sd_short": False, **params}
     kind, w, l = merged.get("type"), merged.get("w"), merged.get("l")
-    if kind not in MODELS:
+    if kind not in TYPES:
         raise ValueError(f"MOS type must be nmos or pmos, not {kind!r}")
     minimum_w = 2 * rule("Cnt.c") + rule("Cnt.a")
     for name, value, least in (("w", w, minimum_w), ("l", l, rule("Gat.a"))):
@@ -38,7 +38,7 @@ def check(params):
             raise ValueError(f"MOS {name} must be a whole number of nm on the "
                              f"{SIZE_GRID} nm grid and at least {least}, not {value!r}")
     for name in ("nf", "dummies"):
-        value = merged[name] if name in merged else None
+        value = merged.get(name)
         least = 1 if name == "nf" else 0
         if not isinstance(value, int) or isinstance(value, bool) or value < least:
             raise ValueError(f"MOS {name} must be an integer of at least {least}, not {value!r}")
@@ -65,9 +65,9 @@ def geometry(params):
         tie = None if real else (nets[first] if g < first else nets[last])
         gates.append({"x": (g + 1) * pitch, "tie": tie})
 
-    # Rows of the Metal2 rails and the active area
+    # Start Activ half a track above the S rail, which leaves the gate end cap inside
     y_rail = {"S": Y_PITCH, "D": 2 * Y_PITCH}
-    y_active = Y_PITCH + 210
+    y_active = Y_PITCH + Y_PITCH // 2
     top = y_active + p["w"]
     contact_clear = rule("Cnt.e") + rule("Cnt.a") // 2
     y_gate = Y_PITCH * math.ceil((top + contact_clear) / Y_PITCH)
