@@ -4,7 +4,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance, Pin, Text
+from laygo2.object.physical import Instance, Pin
 
 from manhattan.export import write_gds
 from manhattan.tech.grid import box

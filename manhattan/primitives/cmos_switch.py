@@ -2,10 +2,9 @@
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance, Pin
+from laygo2.object.physical import Pin
 
 from ..tech.grid import SIZE_GRID, X_PITCH, Y_PITCH, snap_up
-from ..tech.tap import STRIP
 from .guard_ring import guard_ring
 from .tracks import join, rail
 
