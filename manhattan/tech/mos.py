@@ -40,7 +40,7 @@ def check(params):
     for name in ("nf", "dummies"):
         value = merged.get(name)
         least = 1 if name == "nf" else 0
-        if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < least:
             raise ValueError(f"MOS {name} must be an integer of at least {least}, not {value!r}")
     return merged
 
