@@ -1,23 +1,50 @@
-# manhattan-opamp-cells: layouts, netlists and tests
+# manhattan-opamp-cells: tables, sizing, layouts, netlists and tests
 
 PYTHON ?= python3
 BUILD ?= build
+JOBS ?= $(shell nproc)
 
-.PHONY: all layouts test pytest signoff pictures clean
+# Corners of the specification and the sizing's crossing, and the tables of each
+CORNERS = tt slow fast slow_cap_bcs
+KINDS = nmos pmos cmim
+TABLES = $(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),$(BUILD)/tables/$(corner)_$(kind).txt))
+SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
-all: layouts
+.PHONY: all tables sizing update-sizing layouts test pytest signoff pictures clean
+
+all: layouts sizing
+
+# Run the ngspice sweeps in parallel, one thread each
+tables:
+	$(MAKE) -j$(JOBS) $(TABLES)
+
+$(BUILD)/tables/%.txt: manhattan/sizing/tables.py signoff/ctia.limits.toml
+	name=$*; $(PYTHON) -m manhattan.sizing.tables --corner $${name%_*} --device $${name##*_} --out $(BUILD)/tables
+
+# Size from the tables into build/, where signoff compares them with sizing/
+sizing: tables
+	$(MAKE) $(SIZING)
+
+$(SIZING) &: $(TABLES) $(wildcard manhattan/sizing/*.py)
+	$(PYTHON) -m manhattan.sizing --tables $(BUILD)/tables --out $(BUILD)/sizing
+
+# Rewrite the committed sizing files after a change to the sizing code
+update-sizing: sizing
+	$(PYTHON) -m manhattan.sizing --tables $(BUILD)/tables --out sizing
 
 # Write every cell's GDS and schematic netlist into build/
 layouts:
 	$(PYTHON) -m manhattan.build --out $(BUILD)
 
-test: pytest signoff
+test:
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means the pending rows
-signoff: layouts
+signoff: layouts sizing
 	signoff run signoff/ctia.toml -v
 
 # Redraw the layout pictures of doc/primitives.rst

@@ -1,0 +1,167 @@
+"""Sizing of the OTA, its bias and the CTIA capacitors"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import checks, ctia, ota
+from .lookup import MosTable, read_cmim
+from .tables import TableError, corners
+
+GENERATOR = "python -m manhattan.sizing"
+HEADER = f"# Written by {GENERATOR} from the gm/ID tables in build/tables; do not edit"
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# Decimals of each written figure, so that a rebuild writes the same text
+DECIMALS = {"db": 2, "deg": 1, "mhz": 3, "mv": 1, "uv": 1, "nv": 1, "ff": 2, "na": 3, "us": 3,
+            "ua": 3, "beta": 4, "gm_id1": 2, "vref": 3}
+
+ROLES = {
+    "pair": "input pair, each side",
+    "tail": "tail current source",
+    "fold": "folding source, each side",
+    "casp": "PMOS cascode, each side",
+    "casn": "NMOS cascode, each side",
+    "mirror": "NMOS mirror, each side",
+    "bn": "reference diode, gives vbn",
+    "sink": "NMOS sink of each bias branch",
+    "bp": "PMOS diode, gives vbp",
+    "source": "PMOS source of the vcn branch",
+    "cp": "PMOS cascode-bias diode, gives vcp",
+    "cn": "NMOS cascode-bias diode, gives vcn",
+}
+
+
+def rounded(key, value):
+    for suffix, decimals in DECIMALS.items():
+        if key.endswith(suffix):
+            return round(value, decimals)
+    raise KeyError(f"no rounding rule for {key}")
+
+
+def table_text(name, values):
+    lines = [f"[{name}]"]
+    for key, value in values.items():
+        if isinstance(value, str):
+            lines.append(f'{key} = "{value}"')
+        else:
+            lines.append(f"{key} = {value}")
+    return "\n".join(lines)
+
+
+def device_values(name, size, current=None, gm_id=None):
+    values = {"model": MODELS[size.kind], "role": ROLES[name], "w_um": size.w, "nf": size.nf,
+              "l_um": size.l}
+    if current is not None:
+        values["id_ua"] = round(current * 1e6, 3)
+    if gm_id is not None:
+        values["gm_id_target"] = gm_id
+    return values
+
+
+def ota_text(sizes, figures, corner_list):
+    parts = [HEADER, table_text("currents", {
+        name: rounded(name, current * 1e6) for name, current in (
+            ("i_ref_ua", ota.I_REF), ("i_1_ua", ota.I_1), ("i_b_ua", ota.I_B), ("i_f_ua", ota.I_F),
+            ("i_tail_ua", ota.I_TAIL))})]
+    for name, group in ota.GROUPS.items():
+        parts.append(table_text(f"ota_folded_cascode.{name}",
+                                device_values(name, sizes[name], group.current, group.gm_id)))
+    currents = {name: current for name, (_, current) in ota.MIRRORED.items()}
+    currents.update({name: current for name, (_, _, current) in ota.CASCODE_BIAS.items()})
+    for name, current in currents.items():
+        parts.append(table_text(f"ota_bias.{name}", device_values(name, sizes[name], current)))
+    for name in figures:
+        values = {"vdd": corner_list[name]["vdd"], "temp": corner_list[name]["temp"]}
+        values.update({k: rounded(k, v) for k, v in figures[name].items() if k in OTA_FIGURES})
+        parts.append(table_text(f"corner.{name}", values))
+    return "\n\n".join(parts) + "\n"
+
+
+def ctia_text(units, figures, corner_list):
+    width, height = ctia.array_size()
+    parts = [HEADER, table_text("capacitor", {
+        "model": "cap_cmim", "unit_w_um": ctia.UNIT_W, "unit_l_um": ctia.UNIT_L,
+        "unit_space_um": ctia.UNIT_SPACE, "array": ctia.ARRAY, "units_each": units,
+        "array_width_um": round(width, 2), "array_height_um": round(height, 2)}),
+        table_text("bench", {"vref": ota.VREF, "swing_v": ota.SWING, "t_half_us": ctia.T_HALF * 1e6,
+                             "c_pd_ff": round(ctia.C_PD * 1e15, 1),
+                             "c_load_ff": round(ctia.C_LOAD * 1e15, 1)})]
+    for name in figures:
+        values = {"cap": corner_list[name]["cap"], "temp": corner_list[name]["temp"]}
+        values.update({k: rounded(k, v) for k, v in figures[name].items() if k in CTIA_FIGURES})
+        parts.append(table_text(f"corner.{name}", values))
+    return "\n\n".join(parts) + "\n"
+
+
+OTA_FIGURES = ("gain_db", "gain_low_edge_db", "gain_high_edge_db", "gain_edge_db", "ugbw_mhz",
+               "fold_pole_mhz", "mirror_pole_mhz", "pm_deg", "idd_ua", "gm1_us", "gm_id1", "cin_ff",
+               "noise_nv", "foot_p_mv", "foot_n_mv", "input_cascode_vds_mv", "pair_source_mv")
+CTIA_FIGURES = ("c_ff", "full_scale_na", "beta", "crossover_mhz", "edge_error_mv", "ktc_uv",
+                "noise_ktc_uv", "noise_ota_uv", "noise_uv", "dr_db")
+
+
+def load(folder, corner_list):
+    """The MOS tables and cap_cmim densities of every corner."""
+    folder = Path(folder)
+    mos, cmim = {}, {}
+    for name, corner in corner_list.items():
+        tables = {kind: MosTable(folder / f"{name}_{kind}.txt") for kind in MODELS}
+        mos[name] = (tables, corner["vdd"])
+        cmim[name] = read_cmim(folder / f"{name}_cmim.txt")
+    return mos, cmim
+
+
+def size(folder, limits):
+    """Sizes, figures at every corner and the misses of the checks."""
+    corner_list = corners(limits)
+    rows = checks.spec_rows(limits)
+    mos, cmim = load(folder, corner_list)
+
+    # Size at the typical corner, then judge every corner
+    print(f"sizing the OTA at tt and searching the cascode-bias diodes over {len(mos)} corners")
+    sizes = ota.size_ota(mos)
+    units = ctia.units_per_capacitor(*cmim["tt"])
+    figures = {}
+    for name, corner in corner_list.items():
+        tables, vdd = mos[name]
+        values = ota.evaluate(tables, sizes, vdd, corner["temp"])
+        values.update(ctia.evaluate(*cmim[name], units, values, corner["temp"]))
+        figures[name] = values
+    return sizes, units, figures, corner_list, checks.all_misses(figures, rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the OTA, its bias and the CTIA capacitors.")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--limits", default="signoff/ctia.limits.toml")
+    parser.add_argument("--out", default="build/sizing")
+    args = parser.parse_args(argv)
+    try:
+        sizes, units, figures, corner_list, misses = size(args.tables, args.limits)
+    except (TableError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    # Write both files, then report every corner
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "ota_folded_cascode.toml").write_text(ota_text(sizes, figures, corner_list))
+    (out / "ctia.toml").write_text(ctia_text(units, figures, corner_list))
+    print(f"wrote {out / 'ota_folded_cascode.toml'} and {out / 'ctia.toml'}")
+    print(f"{'corner':<14}{'gain':>8}{'edge':>8}{'ugbw':>8}{'pm':>7}{'noise':>9}{'dr':>8}")
+    for name, values in figures.items():
+        print(f"{name:<14}{values['gain_db']:>8.2f}{values['gain_edge_db']:>8.2f}"
+              f"{values['ugbw_mhz']:>8.3f}{values['pm_deg']:>7.1f}{values['noise_uv']:>9.1f}"
+              f"{values['dr_db']:>8.2f}")
+    for miss in misses:
+        print(f"miss: {miss}", file=sys.stderr)
+    if misses:
+        print(f"error: {len(misses)} sizing checks missed", file=sys.stderr)
+        return 1
+    print("every sizing check holds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

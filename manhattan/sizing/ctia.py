@@ -1,0 +1,70 @@
+"""CTIA capacitor and noise budget"""
+
+import math
+
+from .ota import K_BOLTZMANN, SWING, VREF
+
+# Capacitor array: unit plate in um, spacing and the array with its dummy ring
+UNIT_W = 4.63
+UNIT_L = 3.53
+UNIT_SPACE = 0.60
+ARRAY = 6
+C_TARGET = 200e-15
+
+# Frame, photodiode and load of the benches
+T_HALF = 10e-6
+C_PD = 100e-15
+C_LOAD = 0.5e-12
+SAMPLINGS = 3
+
+
+def unit_capacitance(area, edge):
+    """One cap_cmim unit from the area and edge densities, in F."""
+    return area * UNIT_W * UNIT_L + edge * 2 * (UNIT_W + UNIT_L)
+
+
+def units_per_capacitor(area, edge):
+    """Active units for each capacitor: the target rounded to an even count."""
+    inner = (ARRAY - 2) ** 2 // 2
+    count = 2 * round(C_TARGET / unit_capacitance(area, edge) / 2)
+    if count != inner:
+        raise ValueError(f"{count} units make {C_TARGET * 1e15:.0f} fF, but the "
+                         f"{ARRAY} x {ARRAY} array holds {inner} for each capacitor")
+    return count
+
+
+def array_size():
+    """Width and height of the unit array with its dummy ring, in um."""
+    return (ARRAY * UNIT_W + (ARRAY - 1) * UNIT_SPACE, ARRAY * UNIT_L + (ARRAY - 1) * UNIT_SPACE)
+
+
+def evaluate(area, edge, units, ota, temp):
+    """Capacitance, full scale, feedback factor, noise and dynamic range at one corner."""
+    c = units * unit_capacitance(area, edge)
+    c_in = ota["cin_ff"] * 1e-15
+    beta = c / (c + C_PD + c_in)
+    c_effective = C_LOAD + c * (C_PD + c_in) / (c + C_PD + c_in)
+    kt = K_BOLTZMANN * (temp + 273.15)
+
+    # Integrate the OTA's white noise over the closed-loop bandwidth
+    gm1 = ota["gm1_us"] * 1e-6
+    density = (ota["noise_nv"] * 1e-9) ** 2
+    v_ota = math.sqrt(density * gm1 / (4 * beta * c_effective))
+    v_ktc = math.sqrt(SAMPLINGS * kt / c)
+    v_total = math.hypot(v_ota, v_ktc)
+
+    # Finite-gain error at the range ends
+    gain = 10 ** (ota["gain_edge_db"] / 20)
+    return {
+        "c_ff": c * 1e15,
+        "full_scale_na": SWING * c / T_HALF * 1e9,
+        "beta": beta,
+        "crossover_mhz": beta * gm1 / (2 * math.pi * c_effective) / 1e6,
+        "edge_error_mv": SWING / (gain * beta) * 1e3,
+        "ktc_uv": math.sqrt(kt / c) * 1e6,
+        "noise_ktc_uv": v_ktc * 1e6,
+        "noise_ota_uv": v_ota * 1e6,
+        "noise_uv": v_total * 1e6,
+        "dr_db": 20 * math.log10(2 * SWING / v_total),
+        "vref": VREF,
+    }
