@@ -9,17 +9,20 @@ and mode changes, and against the noise, headroom and area budgets.
 This page lists the twelve findings of that review and the five cases of a
 second review, with the fix for each and the test or run that must show it.
 Each fix of the design review is part of the plan. The figures in the failing
-cases come from the reviews themselves. Nothing on this page was simulated or
-measured in this project yet.
+cases come from the reviews themselves. The sizing figures named in rows 5,
+6 and 7 are estimates from the gm/ID tables (``make sizing``, see the sizing
+guide). No bench of this project has run yet.
 
 What exists now
 ---------------
 
-The project so far builds its foundation (the first issue): the technology
-grid, the export to GDS, the guard_ring and cmos_switch primitives, schematic
-netlists, and sign-off of those primitive cells in CI. No row below has its
-test yet. Each row names the later part that brings its test, and it stays on
-the pending list until that test runs in CI.
+The project so far builds its foundation: the technology grid, the export to
+GDS, the guard_ring and cmos_switch primitives, schematic netlists, and
+sign-off of those primitive cells in CI. The sizing part has landed too, with
+the gm/ID tables, the edge-gain check, the noise budget with every device and
+the lengths of finding 6. No row below has all of its tests yet. Each row names
+the later part that brings the rest, and it stays on the pending list until
+that test runs in CI.
 
 .. list-table:: Later parts and what they bring
    :header-rows: 1
@@ -113,9 +116,10 @@ benches are those of the plan, section Verification.
      - vref is 0.57 V. The open-loop gain at vref ± 0.3 V must be at least
        50 dB at the slow corner and at the ss/cap_bcs crossing. The two-stage
        Miller OTA is the fallback, and the range is never changed.
-     - The sizing tests and the edge-gain check, from the sizing part.
-       gain_edge_db in ota_loop and the crossing study, from the OTA part.
-       Pending.
+     - The edge-gain check of the sizing holds at every corner, with
+       52.5 dB at the slow corner and at the ss/cap_bcs crossing
+       (``make sizing``). gain_edge_db in ota_loop and the crossing study,
+       from the OTA part. Pending.
    * - 6
      - Cascode length at the slow corner
      - sg13_lv_nmos has a gds/ID of 0.95 /V at L = 0.5 um (ss, 85 °C,
@@ -126,8 +130,10 @@ benches are those of the plan, section Verification.
        branches carry half the input device current (I_1 = 0.4 uA,
        I_b = 0.2 uA, I_f = 0.6 uA). The mirror pole counts in the phase
        margin.
-     - The lengths and the current split come with the sizing part. ota_loop
-       at the slow corner comes with the OTA part. Pending.
+     - The sizing sets the current split, an NMOS cascode of 2 um and a
+       mirror of 4 um, and estimates 62.2 dB at the slow corner
+       (``make sizing``). ota_loop at the slow corner comes with the OTA
+       part. Pending.
    * - 7
      - Noise budget with the input pair alone
      - The folding sources and the mirror multiply the pair's noise power by
@@ -138,8 +144,9 @@ benches are those of the plan, section Verification.
      - C = 200 fF and the current split of finding 6, which gives a factor of
        3. The budget counts every device that carries noise and gives 64.4 dB
        at the slow corner. Case 2 below adds a rule for the .noise run.
-     - The noise budget with every device, from the sizing part. ctia_noise,
-       from the CTIA part. Pending.
+     - The sizing's noise budget counts every device and estimates 64.2 dB
+       at the slow corner and 63.6 dB at the ss/cap_bcs crossing
+       (``make sizing``). ctia_noise, from the CTIA part. Pending.
    * - 8
      - Reset kT/C missing from the noise transient
      - .tran gives MOSFETs no noise, and the sources at vref and ``in`` move A

@@ -24,6 +24,23 @@ The switch ports are `a` (driven side), `b` (the side that floats when the
 switch is open), `en` (NMOS gate), `en_b` (PMOS gate), `vdd` and `vss`.
 Everything the plan holds beyond these cells is listed in `signoff/pending`.
 
+## Sizing
+
+The OTA, its bias cell and the CTIA capacitors are sized by the gm/ID method
+from ngspice lookup tables of the kit's devices at every corner of the
+specification. `make sizing` builds the tables into `build/tables` and writes
+the sizes and the estimated figures at each corner into `build/sizing`.
+The committed copies in `sizing/` must equal them, which signoff checks, so
+after a change to `manhattan/sizing` you run `make update-sizing` and commit
+both files. The sizing stops with an error when an estimate misses a check,
+such as an open-loop gain under 50 dB at vref ± 0.3 V. `doc/sizing.rst`
+gives the chosen sizes and the figures.
+
+| file | holds |
+|---|---|
+| sizing/ota_folded_cascode.toml | OTA and bias device sizes, and per corner the gain, edge gains, unity-gain frequency, phase margin and input noise estimates |
+| sizing/ctia.toml | capacitor units, and per corner the capacitance, full-scale current, noise budget and dynamic range |
+
 ## Technology grid
 
 | item | value |
@@ -40,14 +57,14 @@ must be installed there. The MOS template takes `type`, `w` (per finger),
 
 ## Use
 
-You need Python 3.10 or newer, the kit in `$PDK_ROOT`, and the `signoff`
+You need Python 3.11 or newer, ngspice, the kit in `$PDK_ROOT`, and the `signoff`
 command on your PATH. `signoff` is the project's sign-off tool. It runs the
 kit's DRC deck, LVS with Magic and netgen, extraction, and the benches of the
 specification.
 
 ```
 pip install ".[test]"
-make          # writes build/gds/CELL.gds and build/netlist/CELL.spice
+make          # writes build/gds/CELL.gds, build/netlist/CELL.spice and build/sizing
 make test     # runs pytest, then signoff run signoff/ctia.toml
 ```
 
