@@ -129,7 +129,7 @@ def test_missing_table_fails(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (garble_number, f"not {len(COLUMNS)} numbers"),
-    (drop_row, "rows, not the 3834 of a full grid"),
+    (drop_row, "rows, not the .* of a full grid"),
     (rename_column, "has columns .* gmid"),
     (drop_header, "no table header"),
     (dip_current, "does not rise with VGS"),
@@ -145,7 +145,7 @@ def test_edited_copy_unchanged_reads(tmp_path):
     assert MosTable(edited_copy(tmp_path, "tt_nmos.txt", lambda lines: None)).axes[0] == [1, 2, 4]
 
 
-@pytest.mark.parametrize("vds, word", [(0.601, "0.6010"), (0.049, "0.0490")])
+@pytest.mark.parametrize("vds, word", [(1.201, "1.2010"), (0.049, "0.0490")])
 def test_vds_off_grid_fails(nmos, vds, word):
     print(f"VDS {vds} V just past the grid fails")
     with pytest.raises(TableError, match=f"VDS = {word} V is outside"):
@@ -153,8 +153,8 @@ def test_vds_off_grid_fails(nmos, vds, word):
 
 
 def test_vds_at_grid_top_passes(nmos):
-    print("VDS exactly 0.6 V at the top of the grid passes")
-    assert nmos("gm_id", 1.0, 0.3, 0.6) > 0
+    print("VDS exactly 1.2 V at the top of the grid passes")
+    assert nmos("gm_id", 1.0, 0.3, 1.2) > 0
 
 
 def test_length_off_grid_fails(nmos):

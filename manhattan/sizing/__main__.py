@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from . import checks, ctia, ota
-from .lookup import MosTable, read_cmim
-from .tables import TableError, corners
+from .lookup import FlickerTable, MosTable, read_cmim
+from .tables import CROSSINGS, TableError, corners
 
 GENERATOR = "python -m manhattan.sizing"
 HEADER = f"# Written by {GENERATOR} from the gm/ID tables in build/tables; do not edit"
@@ -23,10 +23,11 @@ ROLES = {
     "casp": "PMOS cascode, each side",
     "casn": "NMOS cascode, each side",
     "mirror": "NMOS mirror, each side",
-    "bn": "reference diode, gives vbn",
-    "sink": "NMOS sink of each bias branch",
-    "bp": "PMOS diode, gives vbp",
-    "source": "PMOS source of the vcn branch",
+    "bp": "reference diode, gives vbp",
+    "source_bn": "PMOS source at vbp that feeds bn",
+    "source_cn": "PMOS source at vbp that feeds cn",
+    "bn": "NMOS diode, gives vbn",
+    "sink": "NMOS sink at vbn that feeds cp",
     "cp": "PMOS cascode-bias diode, gives vcp",
     "cn": "NMOS cascode-bias diode, gives vcn",
 }
@@ -95,10 +96,11 @@ def ctia_text(units, figures, corner_list):
 
 
 OTA_FIGURES = ("gain_db", "gain_low_edge_db", "gain_high_edge_db", "gain_edge_db", "ugbw_mhz",
-               "fold_pole_mhz", "mirror_pole_mhz", "pm_deg", "idd_ua", "gm1_us", "gm_id1", "cin_ff",
-               "noise_nv", "foot_p_mv", "foot_n_mv", "input_cascode_vds_mv", "pair_source_mv")
+               "fold_pole_mhz", "mirror_pole_mhz", "pm_deg", "idd_ua", "i_tail_ua", "i_f_ua",
+               "i_b_ua", "i_b_low_ua", "bias_ua", "gm1_us", "gm_id1", "cin_ff",
+               "noise_nv", "flicker_1hz_nv", "noise_1khz_nv", "foot_p_mv", "foot_n_mv", "input_cascode_vds_mv", "pair_source_mv")
 CTIA_FIGURES = ("c_ff", "full_scale_na", "beta", "crossover_mhz", "edge_error_mv", "ktc_uv",
-                "noise_ktc_uv", "noise_ota_uv", "noise_uv", "dr_db")
+                "noise_ktc_uv", "noise_ota_uv", "noise_flicker_uv", "noise_uv", "dr_db")
 
 
 def load(folder, corner_list):
@@ -107,6 +109,8 @@ def load(folder, corner_list):
     mos, cmim = {}, {}
     for name, corner in corner_list.items():
         tables = {kind: MosTable(folder / f"{name}_{kind}.txt") for kind in MODELS}
+        tables.update({f"{kind}_flicker": FlickerTable(folder / f"{name}_{kind}_flicker.txt")
+                       for kind in MODELS})
         mos[name] = (tables, corner["vdd"])
         cmim[name] = read_cmim(folder / f"{name}_cmim.txt")
     return mos, cmim
@@ -119,8 +123,10 @@ def size(folder, limits):
     mos, cmim = load(folder, corner_list)
 
     # Size at the typical corner, then judge every corner
-    print(f"sizing the OTA at tt and searching the cascode-bias diodes over {len(mos)} corners")
-    sizes = ota.size_ota(mos)
+    # Leave the crossings out of the search, because they share the MOS tables of a corner
+    searched = {name: mos[name] for name in corner_list if name not in CROSSINGS}
+    print(f"sizing the OTA at tt and searching the cascode-bias diodes over {len(searched)} corners")
+    sizes = ota.size_ota(searched)
     units = ctia.units_per_capacitor(*cmim["tt"])
     figures = {}
     for name, corner in corner_list.items():

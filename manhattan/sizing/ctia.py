@@ -17,6 +17,9 @@ C_PD = 100e-15
 C_LOAD = 0.5e-12
 SAMPLINGS = 3
 
+# Lowest frequency of the noise integral, as in the .noise run of the CTIA benches
+F_LOW = 1e3
+
 
 def unit_capacitance(area, edge):
     """One cap_cmim unit from the area and edge densities, in F."""
@@ -46,12 +49,15 @@ def evaluate(area, edge, units, ota, temp):
     c_effective = C_LOAD + c * (C_PD + c_in) / (c + C_PD + c_in)
     kt = K_BOLTZMANN * (temp + 273.15)
 
-    # Integrate the OTA's white noise over the closed-loop bandwidth
+    # Integrate the OTA's white and flicker noise over the closed-loop bandwidth
     gm1 = ota["gm1_us"] * 1e-6
     density = (ota["noise_nv"] * 1e-9) ** 2
+    crossover = beta * gm1 / (2 * math.pi * c_effective)
     v_ota = math.sqrt(density * gm1 / (4 * beta * c_effective))
+    flicker = (ota["flicker_1hz_nv"] * 1e-9) ** 2
+    v_flicker = math.sqrt(flicker / beta ** 2 * 0.5 * math.log(1 + (crossover / F_LOW) ** 2))
     v_ktc = math.sqrt(SAMPLINGS * kt / c)
-    v_total = math.hypot(v_ota, v_ktc)
+    v_total = math.sqrt(v_ota ** 2 + v_flicker ** 2 + v_ktc ** 2)
 
     # Finite-gain error at the range ends
     gain = 10 ** (ota["gain_edge_db"] / 20)
@@ -59,11 +65,12 @@ def evaluate(area, edge, units, ota, temp):
         "c_ff": c * 1e15,
         "full_scale_na": SWING * c / T_HALF * 1e9,
         "beta": beta,
-        "crossover_mhz": beta * gm1 / (2 * math.pi * c_effective) / 1e6,
+        "crossover_mhz": crossover / 1e6,
         "edge_error_mv": SWING / (gain * beta) * 1e3,
         "ktc_uv": math.sqrt(kt / c) * 1e6,
         "noise_ktc_uv": v_ktc * 1e6,
         "noise_ota_uv": v_ota * 1e6,
+        "noise_flicker_uv": v_flicker * 1e6,
         "noise_uv": v_total * 1e6,
         "dr_db": 20 * math.log10(2 * SWING / v_total),
         "vref": VREF,

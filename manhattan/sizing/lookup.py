@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .tables import COLUMNS, QUANTITIES, TableError
+from .tables import COLUMNS, FLICKER_COLUMNS, QUANTITIES, TableError
 
 # Quantities interpolated on a log scale because they span decades
 LOG = ("id_w",)
@@ -107,6 +107,46 @@ class MosTable:
             raise TableError(f"{quantity} = {shown:.4g} is not reached on the VGS grid "
                              f"at L = {l_um} um in {self.path}")
         return float(np.interp(target, part, axis))
+
+
+class FlickerTable:
+    """Gate-referred flicker density at 1 Hz times W·L, over length and VGS."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"the table {path} is missing; run make tables")
+        self.path = path
+        self.meta, names, body = read_header(path)
+        if tuple(names) != FLICKER_COLUMNS:
+            raise TableError(f"{path} has columns {' '.join(names)}, not {' '.join(FLICKER_COLUMNS)}")
+        try:
+            data = np.array([line.split() for line in body if line.strip()], dtype=float)
+        except ValueError:
+            raise TableError(f"{path} has a line that is not three numbers") from None
+        if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+            raise TableError(f"{path} has a line that is not three finite numbers")
+        if np.any(data[:, 2] <= 0):
+            raise TableError(f"{path} has a density that is not positive")
+
+        # Demand a full grid of lengths and VGS
+        self.l, self.vgs = np.unique(data[:, 0]), np.unique(data[:, 1])
+        if len(data) != len(self.l) * len(self.vgs):
+            raise TableError(f"{path} does not hold a full grid of lengths and VGS")
+        data = data[np.lexsort((data[:, 1], data[:, 0]))]
+        if not np.array_equal(data[:, 1].reshape(len(self.l), -1), np.tile(self.vgs, (len(self.l), 1))):
+            raise TableError(f"{path} does not hold a full grid of lengths and VGS")
+        self.log = np.log(data[:, 2].reshape(len(self.l), len(self.vgs)))
+
+    def __call__(self, l_um, vgs):
+        """The density at one length, interpolated on a log scale in VGS."""
+        found = np.flatnonzero(np.abs(self.l - l_um) < 1e-6)
+        if not len(found):
+            raise TableError(f"L = {l_um} um is not on the grid of {self.path}")
+        if not self.vgs[0] - 1e-9 <= vgs <= self.vgs[-1] + 1e-9:
+            raise TableError(f"VGS = {vgs:.4f} V is outside {self.vgs[0]} to {self.vgs[-1]} V "
+                             f"in {self.path}")
+        return float(np.exp(np.interp(vgs, self.vgs, self.log[found[0]])))
 
 
 def read_cmim(path):

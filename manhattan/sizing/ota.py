@@ -3,17 +3,22 @@
 import itertools
 import math
 from dataclasses import dataclass
+from fractions import Fraction
 
 from .tables import TableError
 
 K_BOLTZMANN = 1.380649e-23
 Q_ELECTRON = 1.602176634e-19
 
-# Currents of the design, in A
+# Currents of the design, in A. The tail and each folding source are 3 and 7/3 times the
+# reference, so that each bias copy is a count of equal fingers: the kit's ID/W moves by up to
+# 40 % between finger widths of 0.3 and 1 um, which a width ratio would copy. The folding
+# sources sit at about 0.1 V of VSD against their diode's 0.38 V and lose about 8 %, which
+# leaves each output branch near I_1/3 rather than the nominal I_F - I_1.
 I_REF = 250e-9
-I_1 = 0.4e-6
-I_B = 0.2e-6
-I_F = I_1 + I_B
+I_1 = 375e-9
+I_F = 7 * I_REF / 3
+I_B = I_F - I_1
 I_TAIL = 2 * I_1
 
 # Signal range and loads
@@ -27,8 +32,8 @@ FINGER_MAX = 2.0
 FINGER_MIN = 0.3
 GRID = 0.01
 
-# Highest VDS that the tables hold; a larger VDS is read there, which overstates gds
-VDS_TOP = 0.6
+# Highest VDS that the tables hold
+VDS_TOP = 1.2
 
 
 @dataclass(frozen=True)
@@ -48,15 +53,17 @@ class Group:
 GROUPS = {
     "pair": Group("nmos", I_1, 22.0, 2.0, vds=0.6, vsb=0.3, even=True),
     "tail": Group("nmos", I_TAIL, 12.0, 2.0, vds=0.3),
-    "fold": Group("pmos", I_F, 22.0, 1.0, vds=0.15, even=True),
+    "fold": Group("pmos", I_F, 22.0, 1.0, vds=0.15),
     "casp": Group("pmos", I_B, 24.0, 1.0, vds=0.3, vsb=0.13, even=True),
     "casn": Group("nmos", I_B, 24.0, 2.0, vds=0.3, vsb=0.13, even=True),
-    "mirror": Group("nmos", I_B, 16.0, 4.0, vds=0.15, even=True),
+    "mirror": Group("nmos", I_B, 16.0, 4.0, vds=0.15),
 }
 
-# Bias devices: the group that each copies and its current, from one reference
-MIRRORED = {"bn": ("tail", I_REF), "sink": ("tail", I_REF), "bp": ("fold", I_REF),
-            "source": ("fold", 2 * I_REF)}
+# Bias devices: the group that each copies with equal fingers, and its current. The reference
+# is drawn from the PMOS diode bp, and PMOS copies feed the NMOS diodes, because a copy sits at
+# a VDS far from its diode's and sg13_lv_nmos carries about 30 % more at 0.8 V than at 0.3 V.
+MIRRORED = {"bp": ("fold", I_REF), "source_bn": ("fold", I_REF), "source_cn": ("fold", 2 * I_REF),
+            "bn": ("tail", I_REF), "sink": ("tail", I_REF)}
 
 # Cascode-bias diodes: type, length, current and the widths searched for the best edge gain.
 # The vcn branch carries twice the reference, because a 0.3 um wide, 4 um long NMOS diode at
@@ -153,65 +160,106 @@ def cascode_resistance(cascode, foot_conductance):
     return r + (1 + (cascode["gm"] + cascode["gmb"]) * r) / foot_conductance
 
 
-def operating_point(tables, sizes, vdd, vout):
-    """Gain and node voltages of the OTA at one output voltage, from the tables."""
+def current(table, size, vgs, vds, vsb=0.0):
+    """Drain current of a device at its terminal voltages."""
+    return size.total * table("id_w", size.l, vgs, min(max(vds, 0.05), VDS_TOP), vsb)
+
+
+def bias_point(tables, sizes, vdd):
+    """Bias voltages (as VGS magnitudes from their rails) and the branch currents of ota_bias."""
     nmos, pmos = tables["nmos"], tables["pmos"]
+    vbp = diode_vgs(pmos, sizes["bp"], I_REF)
 
-    # Bias voltages from the diodes
-    vcp = diode_vgs(pmos, sizes["cp"], CASCODE_BIAS["cp"][2])
-    vcn = diode_vgs(nmos, sizes["cn"], CASCODE_BIAS["cn"][2])
+    # Solve each branch where a copy feeds a diode, since the copy's VDS hangs on the diode
+    def branch(copy_table, copy, copy_vgs, diode_table, diode_size, start):
+        flow = start
+        for _ in range(30):
+            vgs = diode_vgs(diode_table, diode_size, flow)
+            flow, previous = current(copy_table, copy, copy_vgs, vdd - vgs), flow
+            if abs(flow - previous) < 1e-12:
+                break
+        return diode_vgs(diode_table, diode_size, flow), flow
 
-    # Feet of the two cascodes at this output
-    foot_p = cascode_foot(pmos, sizes["casp"], vcp, I_B, vdd - vout)
-    foot_n = cascode_foot(nmos, sizes["casn"], vcn, I_B, vout)
-    top = vdd - foot_p
+    vbn, i_bn = branch(pmos, sizes["source_bn"], vbp, nmos, sizes["bn"], I_REF)
+    vcn, i_cn = branch(pmos, sizes["source_cn"], vbp, nmos, sizes["cn"], CASCODE_BIAS["cn"][2])
+    vcp, i_cp = branch(nmos, sizes["sink"], vbn, pmos, sizes["cp"], CASCODE_BIAS["cp"][2])
+    return {"vbn": vbn, "vbp": vbp, "vcp": vcp, "vcn": vcn, "i_bias": i_bn + i_cn + i_cp}
+
+
+def operating_point(tables, sizes, vdd, vout):
+    """Currents, node voltages and gain of the OTA at one output voltage, from the tables."""
+    nmos, pmos = tables["nmos"], tables["pmos"]
+    bias = bias_point(tables, sizes, vdd)
+
+    # Solve the tail, folding and branch currents with the feet and the pair's source
+    source, i_1, i_f = 0.3, I_1, I_F
+    for _ in range(40):
+        i_b = i_f - i_1
+        if i_b <= 0:
+            raise TableError(f"the folding sources carry {i_f * 1e9:.0f} nA, no more than "
+                             f"the input device's {i_1 * 1e9:.0f} nA")
+        foot_p = cascode_foot(pmos, sizes["casp"], bias["vcp"], i_b, vdd - vout)
+        pair = read(nmos, sizes["pair"], i_1, vdd - foot_p - source, source)
+        source = VREF - pair["vgs"]
+        i_tail = current(nmos, sizes["tail"], bias["vbn"], source)
+        i_f, previous = current(pmos, sizes["fold"], bias["vbp"], foot_p), (i_1, i_f)
+        i_1 = i_tail / 2
+        if abs(i_1 - previous[0]) < 1e-12 and abs(i_f - previous[1]) < 1e-12:
+            break
+    i_b = i_f - i_1
+    foot_n = cascode_foot(nmos, sizes["casn"], bias["vcn"], i_b, vout)
     if vdd - foot_p - vout < 0.05 or vout - foot_n < 0.05:
         raise TableError(f"a cascode leaves saturation at an output of {vout:.3f} V")
 
-    # Input device with its source found by iteration
-    source = 0.3
-    for _ in range(20):
-        pair = read(nmos, sizes["pair"], I_1, top - source, source)
-        if abs(VREF - pair["vgs"] - source) < 1e-5:
-            break
-        source = VREF - pair["vgs"]
-
     # Upper and lower halves of the output stage
-    fold = read(pmos, sizes["fold"], I_F, foot_p)
-    casp = read(pmos, sizes["casp"], I_B, vdd - foot_p - vout, foot_p)
-    mirror = read(nmos, sizes["mirror"], I_B, foot_n)
-    casn = read(nmos, sizes["casn"], I_B, vout - foot_n, foot_n)
+    pair = read(nmos, sizes["pair"], i_1, vdd - foot_p - source, source)
+    fold = read(pmos, sizes["fold"], i_f, foot_p)
+    casp = read(pmos, sizes["casp"], i_b, vdd - foot_p - vout, foot_p)
+    mirror = read(nmos, sizes["mirror"], i_b, foot_n)
+    casn = read(nmos, sizes["casn"], i_b, vout - foot_n, foot_n)
     up = cascode_resistance(casp, fold["gds"] + pair["gds"])
     down = cascode_resistance(casn, mirror["gds"])
     gain = pair["gm"] * up * down / (up + down)
 
     # Input cascode of the wide-swing mirror, whose foot follows the mirror gate
-    input_foot = cascode_foot(nmos, sizes["casn"], vcn, I_B, mirror["vgs"])
+    input_foot = cascode_foot(nmos, sizes["casn"], bias["vcn"], i_b, mirror["vgs"])
     return {"gain_db": 20 * math.log10(gain), "gm1": pair["gm"], "gm_id1": pair["gm_id"],
+            "i_1": i_1, "i_f": i_f, "i_b": i_b, "i_tail": i_tail, "i_bias": bias["i_bias"],
             "source": source, "foot_p": foot_p, "foot_n": foot_n, "cin": pair["cgg"],
             "mirror_vgs": mirror["vgs"], "input_cascode_vds": mirror["vgs"] - input_foot,
-            "r_up": up, "r_down": down, "mirror": mirror, "casp": casp, "fold": fold}
+            "r_up": up, "r_down": down, "mirror": mirror, "casp": casp, "fold": fold, "pair": pair}
+
+
+def ratio(copy, source):
+    """A current ratio as a small fraction."""
+    return Fraction(copy / source).limit_denominator(12)
 
 
 def diode(kind, width, l):
     return Size(kind, width, l, 1)
 
 
-def edge_gains(tables_by_corner, sizes):
-    """Both edge gains at every corner, as a list of (corner, output, dB)."""
-    gains = []
+def edge_points(tables_by_corner, sizes):
+    """Operating points at both range ends of every corner, as (corner, output, point)."""
+    points = []
     for name, (tables, vdd) in tables_by_corner.items():
         for vout in (VREF - SWING, VREF + SWING):
-            gains.append((name, vout, operating_point(tables, sizes, vdd, vout)["gain_db"]))
-    return gains
+            points.append((name, vout, operating_point(tables, sizes, vdd, vout)))
+    return points
 
 
 def least_edge_gain(tables_by_corner, sizes):
-    """The lowest edge gain over all corners, or None where the stage cannot bias."""
+    """The lowest edge gain over all corners, or None where the stage cannot bias or the
+    mirror's input cascode drops under 4 U_T."""
     try:
-        return min(gain for _, _, gain in edge_gains(tables_by_corner, sizes))
+        points = edge_points(tables_by_corner, sizes)
     except TableError:
         return None
+    for name, _, point in points:
+        floor = 4 * K_BOLTZMANN * (tables_by_corner[name][0]["nmos"].temp + 273.15) / Q_ELECTRON
+        if point["input_cascode_vds"] < floor:
+            return None
+    return min(point["gain_db"] for _, _, point in points)
 
 
 def size_ota(tables_by_corner, typical="tt"):
@@ -219,16 +267,21 @@ def size_ota(tables_by_corner, typical="tt"):
     tables = tables_by_corner[typical][0]
     sizes = {name: size_group(tables, group) for name, group in GROUPS.items()}
 
-    # Widen a copied group whose scaled bias copy would fall under the finger minimum
-    for name, (copied, current) in MIRRORED.items():
-        group = GROUPS[copied]
-        least = FINGER_MIN * group.current / current
-        if sizes[copied].total < least - 1e-9:
-            sizes[copied] = fingers(group.kind, least, group.l, group.even)
+    # Give each copied group a finger count that every copy divides, then copy its fingers
+    for copied in dict.fromkeys(group for group, _ in MIRRORED.values()):
+        group, size = GROUPS[copied], sizes[copied]
+        step = math.lcm(*(ratio(current, group.current).denominator
+                          for name, (source, current) in MIRRORED.items() if source == copied))
+        if group.even:
+            step = math.lcm(step, 2)
+        count = step * math.ceil(size.nf / step)
+        sizes[copied] = Size(size.kind, max(snap(size.total / count), FINGER_MIN), size.l, count)
     for name, (copied, current) in MIRRORED.items():
         source = sizes[copied]
-        sizes[name] = fingers(source.kind, source.total * current / GROUPS[copied].current,
-                              source.l, False)
+        count = source.nf * ratio(current, GROUPS[copied].current)
+        if count.denominator != 1:
+            raise TableError(f"{name} would need {count} fingers of {copied}")
+        sizes[name] = Size(source.kind, source.w, source.l, int(count))
 
     # Start the cascode-bias diodes from the best point of a coarse joint grid
     coarse = []
@@ -281,7 +334,15 @@ def evaluate(tables, sizes, vdd, temp):
     unity, fold, mirror_pole, margin = poles(middle)
 
     # Input-referred white noise of both halves, every device in weak inversion
-    density = math.sqrt(2 * 2 * Q_ELECTRON * (I_1 + I_F + I_B) / middle["gm1"] ** 2)
+    flow = middle["i_1"] + middle["i_f"] + middle["i_b"]
+    density = math.sqrt(2 * 2 * Q_ELECTRON * flow / middle["gm1"] ** 2)
+
+    # Input-referred flicker of both halves at 1 Hz, each device through its gm
+    flicker = 0.0
+    for name, kind in (("pair", "nmos"), ("fold", "pmos"), ("mirror", "nmos")):
+        device, size = middle[name], sizes[name]
+        gate = tables[f"{kind}_flicker"](size.l, device["vgs"]) / (size.total * size.l)
+        flicker += 2 * gate * (device["gm"] / middle["gm1"]) ** 2
     thermal = K_BOLTZMANN * (temp + 273.15) / Q_ELECTRON
     return {
         "gain_db": middle["gain_db"],
@@ -292,11 +353,18 @@ def evaluate(tables, sizes, vdd, temp):
         "fold_pole_mhz": fold / 1e6,
         "mirror_pole_mhz": mirror_pole / 1e6,
         "pm_deg": margin,
-        "idd_ua": (2 * I_F) * 1e6,
+        "idd_ua": 2 * middle["i_f"] * 1e6,
+        "i_tail_ua": middle["i_tail"] * 1e6,
+        "i_f_ua": middle["i_f"] * 1e6,
+        "i_b_ua": middle["i_b"] * 1e6,
+        "i_b_low_ua": min(p["i_b"] for p in (low, middle, high)) * 1e6,
+        "bias_ua": middle["i_bias"] * 1e6,
         "gm1_us": middle["gm1"] * 1e6,
         "gm_id1": middle["gm_id1"],
         "cin_ff": middle["cin"] * 1e15,
         "noise_nv": density * 1e9,
+        "flicker_1hz_nv": math.sqrt(flicker) * 1e9,
+        "noise_1khz_nv": math.sqrt(density ** 2 + flicker / 1e3) * 1e9,
         "foot_p_mv": middle["foot_p"] * 1e3,
         "foot_n_mv": middle["foot_n"] * 1e3,
         "input_cascode_vds_mv": min(p["input_cascode_vds"] for p in (low, middle, high)) * 1e3,

@@ -22,9 +22,15 @@ COLUMNS = ("l_um", "vsb", "vds", "vgs") + QUANTITIES
 # Grid of the full tables (lengths in um, voltages as magnitudes in V)
 L_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
 VGS = tuple(round(0.01 * k, 2) for k in range(121))
-VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.45, 0.6)
+VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2)
 VSB = (0.0, 0.4)
 W_UM = 1.0
+
+# Flicker grid: gate-referred density at 10 Hz over VGS, at VDS = 0.3 V and VSB = 0
+FLICKER_VGS = tuple(round(0.1 + 0.05 * k, 2) for k in range(13))
+FLICKER_VDS = 0.3
+FLICKER_HZ = 10.0
+FLICKER_COLUMNS = ("l_um", "vgs", "flicker_v2um2")
 
 # Reduced grid of the small table committed for the unit tests
 SMALL_L_UM = (1.0, 2.0, 4.0)
@@ -88,6 +94,49 @@ def mos_deck(corner, device):
                       f"wrdata sweep_{i}_{j}.txt {saved}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def flicker_deck(corner, device):
+    """A .noise deck of one device per length over the flicker VGS grid."""
+    model = DEVICES[device]
+    sign = 1 if device == "nmos" else -1
+    lines = [f"flicker noise of {model} at corner {corner['name']}",
+             f".lib cornerMOSlv.lib mos_{corner['process']}",
+             f".temp {corner['temp']}"]
+    for k, l in enumerate(L_UM):
+        lines += [f"vg{k} g{k} 0 dc 0 ac 1", f"vd{k} d{k} 0 {sign * FLICKER_VDS}",
+                  f"xm{k} d{k} g{k} 0 0 {model} w={W_UM}u l={l}u ng=1",
+                  f"h{k} o{k} 0 vd{k} 1"]
+
+    # Read the drain current noise through a 1 ohm transresistance, referred to the gate
+    lines += [".control", "set num_threads=1"]
+    for vgs in FLICKER_VGS:
+        for k in range(len(L_UM)):
+            lines += [f"alter vg{k} dc = {sign * vgs}",
+                      f"noise v(o{k}) vg{k} dec 1 {FLICKER_HZ:g} {10 * FLICKER_HZ:g}",
+                      "setplot previous", "print inoise_spectrum[0]", "setplot const"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flicker_rows(stdout, lengths=L_UM, vgs_top=VGS[-1]):
+    """Rows of length, VGS and gate-referred flicker density at 1 Hz times W·L."""
+    values = []
+    for line in stdout.splitlines():
+        if line.startswith("inoise_spectrum[0]"):
+            try:
+                values.append(float(line.split("=")[1]))
+            except (IndexError, ValueError):
+                raise TableError(f"ngspice printed a garbled noise line: {line!r}") from None
+    expected = len(FLICKER_VGS) * len(L_UM)
+    if len(values) != expected or not all(np.isfinite(v) and v > 0 for v in values):
+        raise TableError(f"ngspice printed {len(values)} of {expected} positive noise densities")
+    rows = []
+    for i, vgs in enumerate(FLICKER_VGS):
+        for k, l in enumerate(L_UM):
+            if l in lengths and vgs <= vgs_top + 1e-9:
+                rows.append((l, vgs, values[i * len(L_UM) + k] ** 2 * FLICKER_HZ * W_UM * l))
+    return sorted(rows)
 
 
 def cmim_deck(corner):
@@ -181,9 +230,9 @@ def cmim_densities(stdout):
     return area, edge
 
 
-def header(corner, device, small=False):
+def header(corner, device, small=False, what="table"):
     command = f"{GENERATOR} --corner {corner['name']} --device {device}" + (" --small" if small else "")
-    return [f"# {device} table written by {command}; do not edit",
+    return [f"# {device} {what} written by {command}; do not edit",
             f"# corner {corner['name']} process {corner['process']} temp {corner['temp']} "
             f"cap {corner['cap']} w_um {W_UM}"]
 
@@ -192,6 +241,14 @@ def write_mos(path, corner, device, rows, small=False):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     text = header(corner, device, small) + [" ".join(COLUMNS)]
+    text += [" ".join(f"{x:.6g}" for x in row) for row in rows]
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def write_flicker(path, corner, device, rows, small=False):
+    path = Path(path)
+    text = header(corner, device, small, "flicker table") + [" ".join(FLICKER_COLUMNS)]
     text += [" ".join(f"{x:.6g}" for x in row) for row in rows]
     path.write_text("\n".join(text) + "\n")
     return path
@@ -213,9 +270,14 @@ def build(corner, device, out, small=False):
     if device == "cmim":
         area, edge = cmim_densities(run_ngspice(cmim_deck(corner), folder))
         return write_cmim(out / f"{corner['name']}_cmim.txt", corner, area, edge)
+    # Write the flicker table beside the main table of the device
     run_ngspice(mos_deck(corner, device), folder)
-    return write_mos(out / f"{corner['name']}_{device}.txt", corner, device,
+    noise = run_ngspice(flicker_deck(corner, device), out / "runs" / f"{corner['name']}_{device}_flicker")
+    path = write_mos(out / f"{corner['name']}_{device}.txt", corner, device,
                      mos_rows(folder, device, **grid), small)
+    write_flicker(out / f"{corner['name']}_{device}_flicker.txt", corner, device,
+                  flicker_rows(noise, **grid), small)
+    return path
 
 
 def main(argv=None):
