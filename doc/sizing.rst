@@ -42,24 +42,32 @@ Voltages are magnitudes, so a PMOS table reads like an NMOS one.
    * - VGS
      - 0 to 1.2 V in 10 mV steps
    * - VDS
-     - 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.45 and 0.6 V
+     - 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0 and 1.2 V
    * - VSB
      - 0 and 0.4 V
 
-The VDS grid is dense near saturation, where gds changes fastest. Values
-between grid points are interpolated linearly in VSB, VDS and VGS, with ID/W
-on a log scale. A length must lie on the grid. A VDS above 0.6 V is read at
-0.6 V. That overstates gds, so the gain estimates err low. The input pair's
-source sits near 0.29 V, which is why the second VSB value is 0.4 V.
+The VDS grid is dense near saturation, where gds changes fastest, and it
+reaches 1.2 V. The input pair, the bias copies and the cascodes at the range
+ends sit between 0.7 and 1.0 V. sg13_lv_nmos carries about 30 % more current
+at 0.8 V than at 0.3 V, and a grid that stopped at 0.6 V hid that from the
+bias currents. Values between grid points are interpolated linearly in VSB,
+VDS and VGS, with ID/W on a log scale. A length must lie on the grid. The
+input pair's source sits near 0.29 V, which is why the second VSB value is
+0.4 V.
 
-Each corner also has a cap_cmim table with the area and edge capacitance,
-solved from an AC run of two plates of different shapes. The ss/cap_bcs
-crossing has its own tables. Its MOS tables equal those of the slow corner,
-and its capacitors are those of cap_bcs at 85 °C.
+Each device type also has a flicker table from .noise runs of one device per
+length, at VDS = 0.3 V and VGS from 0.1 to 0.7 V in 50 mV steps. It holds the
+gate-referred noise density at 10 Hz, scaled to 1 Hz and multiplied by W·L,
+so a device's flicker density is that value over W·L·f. Each corner also has
+a cap_cmim table with the area and edge capacitance, solved from an AC run of
+two plates of different shapes. The ss/cap_bcs crossing has its own tables.
+Its MOS tables equal those of the slow corner, and its capacitors are those
+of cap_bcs at 85 °C.
 
-``tests/cases/tables`` holds a small typical-corner table for the unit tests
+``tests/cases/tables`` holds small typical-corner tables for the unit tests
 (L of 1, 2 and 4 um, VGS up to 0.7 V), written by the same command with
-``--small``. A test rebuilds it and compares it with the committed copy.
+``--small``. A test rebuilds them and compares them with the committed
+copies.
 
 The OTA
 -------
@@ -68,59 +76,69 @@ The OTA is a folded cascode with an NMOS input pair, PMOS folding sources and
 cascodes, and a wide-swing NMOS cascode mirror. The design picks a gm/ID at
 the typical corner and a length for each group. The width follows from ID/W
 at that gm/ID, on the 10 nm grid, in fingers of at most 2 um and at least
-0.3 um (the MOS template's contact). Matched groups have an even finger
-count.
+0.3 um (the MOS template's contact). The input pair has an even finger count
+for its common-centroid row.
 
 .. list-table:: OTA devices (sizing/ota_folded_cascode.toml)
    :header-rows: 1
 
    * - Group
      - Device
-     - ID
+     - Nominal ID
      - gm/ID at tt
      - W (fingers × width)
      - L
    * - pair
      - sg13_lv_nmos
-     - 0.4 uA each
+     - 0.375 uA each
      - 22
-     - 2 × 0.8 um
+     - 2 × 0.75 um
      - 2 um
    * - tail
      - sg13_lv_nmos
-     - 0.8 uA
+     - 0.75 uA
      - 12 or less
-     - 1 × 0.96 um
+     - 3 × 0.3 um
      - 2 um
    * - fold
      - sg13_lv_pmos
-     - 0.6 uA each
+     - 0.583 uA each
      - 22
-     - 4 × 1.11 um
+     - 7 × 0.62 um
      - 1 um
    * - casp
      - sg13_lv_pmos
-     - 0.2 uA each
+     - 0.208 uA each
      - 24
-     - 2 × 1.1 um
+     - 2 × 1.14 um
      - 1 um
    * - casn
      - sg13_lv_nmos
-     - 0.2 uA each
+     - 0.208 uA each
      - 24
-     - 2 × 0.64 um
+     - 2 × 0.66 um
      - 2 um
    * - mirror
      - sg13_lv_nmos
-     - 0.2 uA each
-     - 16 or less
-     - 2 × 0.3 um
+     - 0.208 uA each
+     - 16
+     - 1 × 0.57 um
      - 4 um
 
-The tail is widened from its gm/ID of 12 to 0.96 um, so that its copy in the
-bias cell, at 250 nA, is not narrower than 0.3 um. The mirror reaches the
-0.3 um finger minimum before its gm/ID of 16. Both therefore run at a lower
-gm/ID than picked, which the corner figures include.
+The tail and each folding source carry 3 and 7/3 times the 250 nA
+reference. Every bias copy uses the finger width of the device it copies, so
+that its ratio is a count of equal fingers. The kit's ID/W changes with the
+finger width by up to 40 % between 0.3 and 1 um (ff, −40 °C), and a ratio of
+unequal widths copies that error. The tail reaches the 0.3 um finger minimum
+of its copy before its gm/ID of 12, so it runs at a lower gm/ID.
+
+The folding sources sit at about 0.1 V of VSD, against the 0.38 V of their
+reference diode, and carry about 6 % less than their nominal copy. The
+output branches therefore carry 0.15 to 0.18 uA, not the nominal 0.208 uA,
+which the figures below include. Compared with the plan's starting split
+(I_1 = 0.4 uA, I_b = 0.2 uA, I_f = 0.6 uA), this split keeps gm1/I_b and
+the noise factor 1 + (I_f + I_b)/I_1 near their planned values, and it lets
+each bias copy be a count of equal fingers.
 
 The NMOS devices limit the gain. At the slow corner sg13_lv_nmos has a gds/ID
 near 0.7 /V even at L = 2 to 4 um, while sg13_lv_pmos at 1 um is below
@@ -130,48 +148,54 @@ cascodes run deep in weak inversion (gm/ID of 24).
 The bias cell
 -------------
 
-ota_bias makes the four bias voltages from one reference current of 250 nA
-that enters the vbn node. Every device is a scaled copy of the device it
-biases or a long diode of the same type, so the voltages follow process and
-temperature.
+ota_bias makes the four bias voltages from one reference current of 250 nA,
+which is drawn out of the vbp node. The reference diode is PMOS, and PMOS
+copies feed the NMOS diodes. A copy sits at a VDS far from its diode's, and
+the PMOS devices carry nearly the same current at both, while the NMOS
+devices do not.
 
 .. list-table:: Bias devices (sizing/ota_folded_cascode.toml)
    :header-rows: 1
 
    * - Device
      - Role
-     - ID
+     - Nominal ID
      - W (fingers × width)
      - L
+   * - bp
+     - reference diode, gives vbp (3 fingers of a folding source)
+     - 0.25 uA
+     - 3 × 0.62 um
+     - 1 um
+   * - source_bn
+     - PMOS source at vbp that feeds bn
+     - 0.25 uA
+     - 3 × 0.62 um
+     - 1 um
    * - bn
-     - diode from the reference, gives vbn (copy of the tail)
+     - NMOS diode, gives vbn (1 finger of the tail)
      - 0.25 uA
      - 1 × 0.3 um
      - 2 um
    * - sink
-     - NMOS sink at vbn, one for the vbp and one for the vcp branch
+     - NMOS sink at vbn that feeds cp
      - 0.25 uA
      - 1 × 0.3 um
      - 2 um
-   * - bp
-     - PMOS diode, gives vbp (copy of a folding source)
-     - 0.25 uA
-     - 1 × 1.85 um
-     - 1 um
    * - cp
      - PMOS cascode-bias diode, gives vcp
      - 0.25 uA
-     - 1 × 0.9 um
+     - 1 × 1.35 um
      - 4 um
-   * - source
-     - PMOS source at vbp that feeds the vcn branch
+   * - source_cn
+     - PMOS source at vbp that feeds cn
      - 0.5 uA
-     - 2 × 1.85 um
+     - 6 × 0.62 um
      - 1 um
    * - cn
      - NMOS cascode-bias diode, gives vcn
      - 0.5 uA
-     - 1 × 0.35 um
+     - 1 × 0.45 um
      - 4 um
 
 The cascode-bias diodes set the voltage left under each cascode (its foot),
@@ -179,12 +203,13 @@ which is the VDS of the folding source or of the mirror device. The headroom
 at the slow corner is 0.27 V for each two-device stack at the range ends, so
 the foot decides how the stack shares it. The sizing searches the two diode
 widths, first on a coarse grid and then in 0.05 um steps, for the highest
-lowest edge gain over all corners. The vcn branch carries twice the
-reference. At the reference alone, the narrowest legal 4 um diode gives too
-low a vcn, and the slow-corner edge gain falls to about 50.9 dB.
+lowest edge gain over the three corners. It keeps only widths that leave the
+mirror's input cascode at least 4 U_T of VDS at every corner. The vcn branch
+carries twice the reference, because the narrowest legal 4 um diode at the
+reference alone gives too low a vcn.
 
-The bias cell draws 1 uA from vdd besides the reference. It is shared by a
-row of pixels and is not part of the OTA's supply current.
+The bias cell draws about 1.1 uA from vdd besides the reference. It is
+shared by a row of pixels and is not part of the OTA's supply current.
 
 Capacitors
 ----------
@@ -211,35 +236,40 @@ ota_loop, ctia_transfer and ctia_noise benches measure the real figures.
      - Gain at vref + 0.3 V
      - Unity gain into 0.5 pF
      - Phase margin
-     - Input noise
+     - Supply current
+     - Input noise, white and at 1 kHz
    * - tt
-     - 65.5 dB
-     - 61.2 dB
-     - 62.5 dB
-     - 2.80 MHz
-     - 84.2°
-     - 99.6 nV/√Hz
+     - 65.1 dB
+     - 62.0 dB
+     - 63.6 dB
+     - 2.68 MHz
+     - 83.9°
+     - 1.10 uA
+     - 99.5 and 836 nV/√Hz
    * - slow
-     - 62.2 dB
-     - 52.5 dB
-     - 52.6 dB
-     - 2.33 MHz
+     - 61.5 dB
+     - 55.0 dB
+     - 54.7 dB
+     - 2.20 MHz
      - 84.4°
-     - 119.6 nV/√Hz
+     - 1.10 uA
+     - 121.9 and 1002 nV/√Hz
    * - fast
-     - 67.4 dB
-     - 64.0 dB
-     - 65.6 dB
-     - 3.55 MHz
-     - 83.6°
-     - 78.6 nV/√Hz
+     - 69.4 dB
+     - 67.0 dB
+     - 68.5 dB
+     - 3.48 MHz
+     - 82.9°
+     - 1.09 uA
+     - 76.3 and 656 nV/√Hz
    * - slow_cap_bcs
-     - 62.2 dB
-     - 52.5 dB
-     - 52.6 dB
-     - 2.33 MHz
+     - 61.5 dB
+     - 55.0 dB
+     - 54.7 dB
+     - 2.20 MHz
      - 84.4°
-     - 119.6 nV/√Hz
+     - 1.10 uA
+     - 121.9 and 1002 nV/√Hz
 
 .. list-table:: CTIA estimates (sizing/ctia.toml)
    :header-rows: 1
@@ -249,64 +279,68 @@ ota_loop, ctia_transfer and ctia_noise benches measure the real figures.
      - Full scale
      - Feedback factor
      - Finite-gain error at the ends
-     - Noise (kT/C terms, OTA, total)
+     - Noise (kT/C terms, OTA white, OTA flicker, total)
      - Dynamic range
    * - tt
      - 201.4 fF
      - 6.04 nA
-     - 0.642
+     - 0.645
      - 0.4 mV
-     - 249, 244, 348 uV
-     - 64.7 dB
+     - 249, 238, 110, 361 uV
+     - 64.4 dB
    * - slow
      - 221.0 fF
      - 6.63 nA
-     - 0.664
-     - 1.1 mV
-     - 259, 262, 369 uV
-     - 64.2 dB
+     - 0.666
+     - 0.8 mV
+     - 259, 259, 126, 387 uV
+     - 63.8 dB
    * - fast
      - 181.7 fF
      - 5.45 nA
-     - 0.617
-     - 0.3 mV
-     - 231, 222, 320 uV
-     - 65.5 dB
+     - 0.619
+     - 0.2 mV
+     - 231, 212, 91, 327 uV
+     - 65.3 dB
    * - slow_cap_bcs
      - 181.8 fF
      - 5.45 nA
-     - 0.619
-     - 1.2 mV
-     - 286, 273, 395 uV
-     - 63.6 dB
+     - 0.621
+     - 0.9 mV
+     - 286, 269, 135, 415 uV
+     - 63.2 dB
 
-The lowest edge gain is 52.5 dB, at the slow corner and at the ss/cap_bcs
-crossing, which share their MOS tables. The lowest dynamic range is 63.6 dB,
+The lowest edge gain is 54.7 dB, at the slow corner and at the ss/cap_bcs
+crossing, which share their MOS tables. The lowest dynamic range is 63.2 dB,
 at the crossing, where the smaller capacitor raises kT/C.
 
 How the estimates are made
 --------------------------
 
-The gain is gm of an input device times the output resistance. The upper
-half is the PMOS cascode over the folding source and the input device's
-drain, the lower half the NMOS cascode over the mirror device. Each
-resistance uses gm, gmb and gds at the device's own VDS and VSB. The feet
-come from solving each cascode's gate voltage against its bias diode. The
-edge gains are found at vref ± 0.3 V with the cascode's VDS reduced
-accordingly.
+The sizing solves the bias cell and the OTA at each corner and output
+voltage. Each diode's VGS comes from its current, each copy's current from
+its VGS and its own VDS, and the tail, folding and branch currents, the
+pair's source and the two feet are iterated together. The gain is gm of an
+input device times the output resistance. The upper half is the PMOS cascode
+over the folding source and the input device's drain, the lower half the
+NMOS cascode over the mirror device. Each resistance uses gm, gmb and gds at
+the device's own VDS and VSB.
 
 The unity-gain frequency is gm/(2π·0.5 pF). The phase margin counts the
 folding node (cascode gm + gmb over its gate capacitance) and the mirror
 (mirror gm over twice its gate capacitance, with the zero at twice the
 pole).
 
-The noise follows the plan's weak-inversion budget. Each device carries the
-shot noise 2qI, so the folding sources and the mirror multiply the pair's
-noise power by 1 + (I_f + I_b)/I_1 = 3. The input-referred density is
-integrated over the closed-loop bandwidth of the CTIA, with the feedback
+The white noise follows the plan's weak-inversion budget. Each device carries
+the shot noise 2qI, so the folding sources and the mirror multiply the
+pair's noise power by 1 + (I_f + I_b)/I_1. The flicker noise of the pair, the
+folding sources and the mirror devices is read from the flicker tables at
+each device's VGS and referred to the input through its gm. The OTA's noise
+is integrated over the closed-loop bandwidth of the CTIA, with the feedback
 factor C/(C + C_pd + C_in) and the load 0.5 pF plus C in series with
-C_pd + C_in. Three kT/C terms at the corner's temperature and capacitance are
-added. The dynamic range is 20·log10(0.6 V / total).
+C_pd + C_in, and the flicker part from 1 kHz up, as in the plan's .noise run.
+Three kT/C terms at the corner's temperature and capacitance are added. The
+dynamic range is 20·log10(0.6 V / total).
 
 .. list-table:: Checks that stop the sizing
    :header-rows: 1
@@ -323,19 +357,23 @@ added. The dynamic range is 20·log10(0.6 V / total).
      - half the error that the ctia_inl row allows over 0.6 V (1.5 mV)
    * - VDS of the mirror's input cascode
      - at least 4 U_T, so that the wide-swing mirror copies its current
-   * - cascode bias
-     - each cascode's foot lies between 0 and 0.4 V and each cascode keeps
-       at least 50 mV of VDS
+   * - bias
+     - each cascode's foot lies between 0 and 0.4 V, each cascode keeps at
+       least 50 mV of VDS, and the folding sources carry more than the input
+       devices
 
 What the estimates leave out
 ----------------------------
 
-- Every mirror is assumed to copy its current exactly. ota_loop measures the
-  real branch currents.
 - Drain junction capacitance is not in the pole estimates, because the
   tables hold cgg only.
-- Flicker noise and the OTA noise frozen on the photodiode capacitance at
-  each switch opening are not in the budget. ctia_noise measures both.
+- The OTA noise frozen on the photodiode capacitance at each switch opening
+  is not in the budget. ctia_noise measures it.
+- The table's ID/W is that of a 1 um finger. The sizing's fingers are 0.3 to
+  1.35 um wide, and the width effect above changes their currents by a few
+  percent. The copies are exact by their equal fingers.
+- Mismatch is not estimated. The ctia_residual row and its 30 samples judge
+  it.
 - The switches are not sized here. Their source reaches 0.87 V above their
   body, beyond the tables' 0.4 V of VSB, so the CTIA part sizes them with its
   own runs.
@@ -355,15 +393,19 @@ Checks against a second calculation
    * - gm and ID of the sized input device
      - an ngspice operating point at the same voltages, within 10 %
      - tests/test_sizing.py
-   * - foot and output resistance of the lower half
-     - an ngspice run of the NMOS cascode, mirror device and vcn diode
+   * - gains at vref and at the range ends, branch currents and feet at tt
+     - a DC sweep of the sized OTA and bias cell in ngspice
      - tests/test_sizing.py
-   * - input noise density, kT/C and dynamic range
+   * - input noise density at 1 kHz and 1 MHz at tt
+     - a .noise run of the same OTA
+     - tests/test_sizing.py
+   * - kT/C and dynamic range
      - the same formulas by hand in the test
      - tests/test_sizing.py
    * - every typical-corner figure
-     - a fresh evaluation from the committed small table
+     - a fresh evaluation from the committed small tables
      - tests/test_sizing.py
 
-The gain, unity-gain frequency and phase margin estimates are compared with
-the ota_loop bench when the OTA part brings it.
+A one-off run outside CI held the sizing against the same ngspice deck at all
+three corners before the sizes were committed. The gains agreed within
+0.3 dB, the tail and folding currents within 1 % and the feet within 5 mV.

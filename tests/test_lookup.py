@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from manhattan.sizing.lookup import MosTable, read_cmim
+from manhattan.sizing.lookup import FlickerTable, MosTable, read_cmim
 from manhattan.sizing.tables import COLUMNS, QUANTITIES, TableError
 
 CASES = Path(__file__).parent / "cases" / "tables"
@@ -200,3 +200,65 @@ def test_bad_cmim_table_fails(tmp_path, edit, message):
     print(f"a cap_cmim table edited by {edit.__name__} fails with '{message}'")
     with pytest.raises(TableError, match=message):
         read_cmim(edited_copy(tmp_path, "tt_cmim.txt", edit))
+
+
+@pytest.fixture(scope="module")
+def flicker():
+    return FlickerTable(CASES / "tt_nmos_flicker.txt")
+
+
+def test_flicker_grid_point_equals_file_row(flicker):
+    print("flicker at L = 2 um, VGS = 0.3 V equals its row of the file")
+    row = next(line for line in (CASES / "tt_nmos_flicker.txt").read_text().splitlines()
+               if line.startswith("2 0.3 "))
+    assert flicker(2.0, 0.3) == pytest.approx(float(row.split()[2]), rel=1e-9)
+
+
+def test_flicker_halfway_is_geometric_mean(flicker):
+    print("flicker halfway between two VGS points is their geometric mean")
+    expected = math.sqrt(flicker(1.0, 0.3) * flicker(1.0, 0.35))
+    assert flicker(1.0, 0.325) == pytest.approx(expected, rel=1e-9)
+
+
+# Edit a copy of the flicker table in one way each
+def garble_flicker(lines):
+    set_field(lines, "1 0.3 ", 2, "2.2e-1O")
+
+
+def drop_flicker_row(lines):
+    del lines[row_index(lines, "4 0.5 ")]
+
+
+def zero_flicker(lines):
+    set_field(lines, "2 0.4 ", 2, "0")
+
+
+def rename_flicker_column(lines):
+    lines[2] = lines[2].replace("flicker_v2um2", "flicker")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (garble_flicker, "not three numbers"),
+    (drop_flicker_row, "full grid"),
+    (zero_flicker, "not positive"),
+    (rename_flicker_column, "has columns"),
+    (drop_header, "no table header"),
+], ids=["garbled number", "row removed", "zero density", "wrong column", "no header"])
+def test_bad_flicker_table_fails(tmp_path, edit, message):
+    print(f"a flicker table edited by {edit.__name__} fails with '{message}'")
+    with pytest.raises(TableError, match=message):
+        FlickerTable(edited_copy(tmp_path, "tt_nmos_flicker.txt", edit))
+
+
+def test_missing_flicker_table_fails(tmp_path):
+    print("a missing flicker table fails")
+    with pytest.raises(TableError, match="missing"):
+        FlickerTable(tmp_path / "tt_nmos_flicker.txt")
+
+
+@pytest.mark.parametrize("l, vgs, word", [(1.5, 0.3, "L = 1.5"), (1.0, 0.701, "VGS = 0.7010"),
+                                          (1.0, 0.099, "VGS = 0.0990")])
+def test_flicker_off_grid_fails(flicker, l, vgs, word):
+    print(f"flicker at L = {l} um, VGS = {vgs} V is off the grid and fails")
+    with pytest.raises(TableError, match=word):
+        flicker(l, vgs)

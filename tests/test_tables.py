@@ -164,3 +164,61 @@ def test_operating_point_matches_table(tmp_path):
           f"{current * 1e6:.4f} uA, gm {simulated_gm * 1e6:.3f} uS against {gm * 1e6:.3f} uS")
     assert simulated_current == pytest.approx(current, rel=0.10)
     assert simulated_gm == pytest.approx(gm, rel=0.10)
+
+
+def test_pmos_sweep_and_flicker_match_committed_tables(found, tmp_path):
+    print("a fresh tt build of pmos gives the committed small table and flicker table")
+    tables.build(found["tt"], "pmos", tmp_path, small=True)
+    for name in ("tt_pmos.txt", "tt_pmos_flicker.txt"):
+        columns, rows = table_numbers(tmp_path / name)
+        committed_columns, committed_rows = table_numbers(CASES / name)
+        assert columns == committed_columns
+        assert np.array_equal(rows, committed_rows)
+
+
+def noise_lines(count, value="1.5e-06"):
+    return "\n".join(f"inoise_spectrum[0] = {value}" for _ in range(count))
+
+
+def test_flicker_output_reads():
+    count = len(tables.FLICKER_VGS) * len(tables.L_UM)
+    print(f"{count} printed noise densities give one row for each length and VGS")
+    rows = tables.flicker_rows(noise_lines(count))
+    assert len(rows) == count
+    assert rows[0][2] == pytest.approx(1.5e-6 ** 2 * tables.FLICKER_HZ * tables.W_UM * rows[0][0])
+
+
+@pytest.mark.parametrize("text, message", [
+    (noise_lines(len(tables.FLICKER_VGS) * len(tables.L_UM) - 1), "printed 155 of 156"),
+    (noise_lines(len(tables.FLICKER_VGS) * len(tables.L_UM), "0"), "positive"),
+    (noise_lines(1, "1.5e-O6"), "garbled"),
+], ids=["one missing", "zero density", "garbled"])
+def test_bad_flicker_output_fails(text, message):
+    print(f"ngspice noise output that is wrong fails with '{message}'")
+    with pytest.raises(TableError, match=message):
+        tables.flicker_rows(text)
+
+
+def test_flicker_falls_as_one_over_f(tmp_path):
+    print("the gate-referred noise at 10 Hz is flicker: its power falls tenfold to 100 Hz")
+    deck = """flicker slope of one device
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+vg g 0 dc 0.3 ac 1
+vd d 0 0.3
+xm d g 0 0 sg13_lv_nmos w=1u l=1u ng=1
+h1 o 0 vd 1
+.control
+set num_threads=1
+noise v(o) vg dec 1 10 100
+setplot previous
+print inoise_spectrum[0] inoise_spectrum[1]
+.endc
+.end
+"""
+    out = tables.run_ngspice(deck, tmp_path / "slope")
+    values = [float(v) for v in re.findall(r"^inoise_spectrum\[\d\] = (\S+)", out, re.M)]
+    assert len(values) == 2
+    ratio = (values[0] / values[1]) ** 2
+    print(f"power at 10 Hz over power at 100 Hz: {ratio:.2f}")
+    assert ratio == pytest.approx(10, rel=0.10)
