@@ -117,7 +117,7 @@ benches are those of the plan, section Verification.
        50 dB at the slow corner and at the ss/cap_bcs crossing. The two-stage
        Miller OTA is the fallback, and the range is never changed.
      - The edge-gain check of the sizing holds at every corner, with
-       52.5 dB at the slow corner and at the ss/cap_bcs crossing
+       54.7 dB at the slow corner and at the ss/cap_bcs crossing
        (``make sizing``). gain_edge_db in ota_loop and the crossing study,
        from the OTA part. Pending.
    * - 6
@@ -130,9 +130,10 @@ benches are those of the plan, section Verification.
        branches carry half the input device current (I_1 = 0.4 uA,
        I_b = 0.2 uA, I_f = 0.6 uA). The mirror pole counts in the phase
        margin.
-     - The sizing sets the current split, an NMOS cascode of 2 um and a
-       mirror of 4 um, and estimates 62.2 dB at the slow corner
-       (``make sizing``). ota_loop at the slow corner comes with the OTA
+     - The sizing sets an NMOS cascode of 2 um and a mirror of 4 um and
+       estimates 61.5 dB at the slow corner (``make sizing``). Its current
+       split is I_1 = 0.375 uA and I_f = 7/3 of the 250 nA reference, which
+       leaves 0.15 to 0.18 uA in each output branch (see the sizing guide). ota_loop at the slow corner comes with the OTA
        part. Pending.
    * - 7
      - Noise budget with the input pair alone
@@ -144,9 +145,9 @@ benches are those of the plan, section Verification.
      - C = 200 fF and the current split of finding 6, which gives a factor of
        3. The budget counts every device that carries noise and gives 64.4 dB
        at the slow corner. Case 2 below adds a rule for the .noise run.
-     - The sizing's noise budget counts every device and estimates 64.2 dB
-       at the slow corner and 63.6 dB at the ss/cap_bcs crossing
-       (``make sizing``). ctia_noise, from the CTIA part. Pending.
+     - The sizing's noise budget counts every device and their flicker noise
+       from 1 kHz, and estimates 63.8 dB at the slow corner and 63.2 dB at
+       the ss/cap_bcs crossing (``make sizing``). ctia_noise, from the CTIA part. Pending.
    * - 8
      - Reset kT/C missing from the noise transient
      - .tran gives MOSFETs no noise, and the sources at vref and ``in`` move A
