@@ -238,7 +238,7 @@ def rename_flicker_column(lines):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (garble_flicker, "not three numbers"),
+    (garble_flicker, "not 3 numbers"),
     (drop_flicker_row, "full grid"),
     (zero_flicker, "not positive"),
     (rename_flicker_column, "has columns"),

@@ -61,7 +61,7 @@ def device_values(name, size, current=None, gm_id=None):
 
 
 def ota_text(sizes, figures, corner_list):
-    parts = [HEADER, table_text("currents", {
+    parts = [HEADER, table_text("nominal", {
         name: rounded(name, current * 1e6) for name, current in (
             ("i_ref_ua", ota.I_REF), ("i_1_ua", ota.I_1), ("i_b_ua", ota.I_B), ("i_f_ua", ota.I_F),
             ("i_tail_ua", ota.I_TAIL))})]
@@ -87,7 +87,7 @@ def ctia_text(units, figures, corner_list):
         "array_width_um": round(width, 2), "array_height_um": round(height, 2)}),
         table_text("bench", {"vref": ota.VREF, "swing_v": ota.SWING, "t_half_us": ctia.T_HALF * 1e6,
                              "c_pd_ff": round(ctia.C_PD * 1e15, 1),
-                             "c_load_ff": round(ctia.C_LOAD * 1e15, 1)})]
+                             "c_load_ff": round(ota.C_LOAD * 1e15, 1)})]
     for name in figures:
         values = {"cap": corner_list[name]["cap"], "temp": corner_list[name]["temp"]}
         values.update({k: rounded(k, v) for k, v in figures[name].items() if k in CTIA_FIGURES})
@@ -160,6 +160,9 @@ def main(argv=None):
         print(f"{name:<14}{values['gain_db']:>8.2f}{values['gain_edge_db']:>8.2f}"
               f"{values['ugbw_mhz']:>8.3f}{values['pm_deg']:>7.1f}{values['noise_uv']:>9.1f}"
               f"{values['dr_db']:>8.2f}")
+    for key, what in (("gain_edge_db", "edge gain"), ("dr_db", "dynamic range")):
+        corner, value = checks.worst(figures, key)
+        print(f"lowest {what}: {value:.2f} dB at {corner}")
     for miss in misses:
         print(f"miss: {miss}", file=sys.stderr)
     if misses:

@@ -2,7 +2,7 @@
 
 import math
 
-from .ota import K_BOLTZMANN, SWING, VREF
+from .ota import C_LOAD, K_BOLTZMANN, SWING, VREF
 
 # Capacitor array: unit plate in um, spacing and the array with its dummy ring
 UNIT_W = 4.63
@@ -11,10 +11,9 @@ UNIT_SPACE = 0.60
 ARRAY = 6
 C_TARGET = 200e-15
 
-# Frame, photodiode and load of the benches
+# Frame and photodiode of the benches, and the sampling events of a frame difference
 T_HALF = 10e-6
 C_PD = 100e-15
-C_LOAD = 0.5e-12
 SAMPLINGS = 3
 
 # Lowest frequency of the noise integral, as in the .noise run of the CTIA benches

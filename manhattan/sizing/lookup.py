@@ -22,23 +22,29 @@ def read_header(path):
     return dict(zip(words[::2], words[1::2])), lines[2].split(), lines[3:]
 
 
+def read_numbers(path, columns):
+    """The header values and the rows of numbers of a table with the given columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"the table {path} is missing; run make tables")
+    meta, names, body = read_header(path)
+    if tuple(names) != tuple(columns):
+        raise TableError(f"{path} has columns {' '.join(names)}, not {' '.join(columns)}")
+    try:
+        data = np.array([line.split() for line in body if line.strip()], dtype=float)
+    except ValueError:
+        raise TableError(f"{path} has a line that is not {len(columns)} numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise TableError(f"{path} has a line that is not {len(columns)} finite numbers")
+    return meta, data
+
+
 class MosTable:
     """One device type at one corner, on a grid of L, VSB, VDS and VGS."""
 
     def __init__(self, path):
-        path = Path(path)
-        if not path.is_file():
-            raise TableError(f"the table {path} is missing; run make tables")
-        self.path = path
-        self.meta, names, body = read_header(path)
-        if tuple(names) != COLUMNS:
-            raise TableError(f"{path} has columns {' '.join(names)}, not {' '.join(COLUMNS)}")
-        try:
-            data = np.array([line.split() for line in body if line.strip()], dtype=float)
-        except ValueError:
-            raise TableError(f"{path} has a line that is not {len(COLUMNS)} numbers") from None
-        if data.ndim != 2 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-            raise TableError(f"{path} has a line that is not {len(COLUMNS)} finite numbers")
+        self.path = path = Path(path)
+        self.meta, data = read_numbers(path, COLUMNS)
 
         # Rebuild the grid and demand every point of it
         self.l, self.vsb, self.vds, self.vgs = (np.unique(data[:, k]) for k in range(4))
@@ -113,19 +119,8 @@ class FlickerTable:
     """Gate-referred flicker density at 1 Hz times W·L, over length and VGS."""
 
     def __init__(self, path):
-        path = Path(path)
-        if not path.is_file():
-            raise TableError(f"the table {path} is missing; run make tables")
-        self.path = path
-        self.meta, names, body = read_header(path)
-        if tuple(names) != FLICKER_COLUMNS:
-            raise TableError(f"{path} has columns {' '.join(names)}, not {' '.join(FLICKER_COLUMNS)}")
-        try:
-            data = np.array([line.split() for line in body if line.strip()], dtype=float)
-        except ValueError:
-            raise TableError(f"{path} has a line that is not three numbers") from None
-        if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-            raise TableError(f"{path} has a line that is not three finite numbers")
+        self.path = path = Path(path)
+        self.meta, data = read_numbers(path, FLICKER_COLUMNS)
         if np.any(data[:, 2] <= 0):
             raise TableError(f"{path} has a density that is not positive")
 
