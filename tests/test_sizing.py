@@ -326,3 +326,12 @@ def test_command_without_inl_row_fails(tmp_path, capsys):
     assert code == 2
     assert "has no row ctia_inl" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("order", [(1.2, 1.1), (1.1, 1.2)], ids=["1.2 V first", "1.1 V first"])
+def test_least_edge_gain_ignores_order(tables, sizes, order):
+    print(f"the least edge gain over two supplies, {order[0]} V listed first, is the lower of the two")
+    alone = [ota.least_edge_gain({"only": (tables, vdd)}, sizes) for vdd in order]
+    both = ota.least_edge_gain({f"at {vdd}": (tables, vdd) for vdd in order}, sizes)
+    assert alone[0] != pytest.approx(alone[1], abs=0.1)
+    assert both == min(alone)
