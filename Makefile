@@ -4,13 +4,16 @@ PYTHON ?= python3
 BUILD ?= build
 JOBS ?= $(shell nproc)
 
-# Corners of the specification and the sizing's crossing, and the tables of each
+# List the corners, the sizing's crossing and the tables of each
 CORNERS = tt slow fast slow_cap_bcs
-KINDS = nmos pmos cmim
-TABLES = $(foreach corner,$(CORNERS),$(foreach kind,$(KINDS),$(BUILD)/tables/$(corner)_$(kind).txt))
+MOS = $(foreach corner,$(CORNERS),$(foreach kind,nmos pmos,$(BUILD)/tables/$(corner)_$(kind)))
+TABLES = $(MOS:=.txt) $(MOS:=_flicker.txt) $(CORNERS:%=$(BUILD)/tables/%_cmim.txt)
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
 .PHONY: all tables sizing update-sizing layouts test pytest signoff pictures clean
+
+# Delete a target whose recipe failed, so that a failed sizing never looks up to date
+.DELETE_ON_ERROR:
 
 all: layouts sizing
 
@@ -18,8 +21,11 @@ all: layouts sizing
 tables:
 	$(MAKE) -j$(JOBS) $(TABLES)
 
-$(BUILD)/tables/%.txt: manhattan/sizing/tables.py signoff/ctia.limits.toml
+$(BUILD)/tables/%.txt $(BUILD)/tables/%_flicker.txt: manhattan/sizing/tables.py signoff/ctia.limits.toml
 	name=$*; $(PYTHON) -m manhattan.sizing.tables --corner $${name%_*} --device $${name##*_} --out $(BUILD)/tables
+
+$(BUILD)/tables/%_cmim.txt: manhattan/sizing/tables.py signoff/ctia.limits.toml
+	$(PYTHON) -m manhattan.sizing.tables --corner $* --device cmim --out $(BUILD)/tables
 
 # Size from the tables into build/, where signoff compares them with sizing/
 sizing: tables
@@ -28,9 +34,9 @@ sizing: tables
 $(SIZING) &: $(TABLES) $(wildcard manhattan/sizing/*.py)
 	$(PYTHON) -m manhattan.sizing --tables $(BUILD)/tables --out $(BUILD)/sizing
 
-# Rewrite the committed sizing files after a change to the sizing code
+# Copy a sizing that passed its checks over the committed files
 update-sizing: sizing
-	$(PYTHON) -m manhattan.sizing --tables $(BUILD)/tables --out sizing
+	cp $(SIZING) sizing/
 
 # Write every cell's GDS and schematic netlist into build/
 layouts:

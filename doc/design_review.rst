@@ -19,8 +19,8 @@ What exists now
 The project so far builds its foundation: the technology grid, the export to
 GDS, the guard_ring and cmos_switch primitives, schematic netlists, and
 sign-off of those primitive cells in CI. The sizing part has landed too, with
-the gm/ID tables, the edge-gain check, the noise budget with every device and
-the lengths of finding 6. No row below has all of its tests yet. Each row names
+the gm/ID tables, the edge-gain check, the noise budget and the lengths of
+finding 6. No row below has all of its tests yet. Each row names
 the later part that brings the rest, and it stays on the pending list until
 that test runs in CI.
 
@@ -33,9 +33,8 @@ that test runs in CI.
    * - the sizing part
      - gm/ID lookup tables and sizing, the sizing tests, the edge-gain check
        (at least 50 dB at vref ± 0.3 V at the slow corner and at the
-       ss/cap_bcs crossing), the noise budget with every device, the current
-       split (I_1 = 0.4 uA, I_b = 0.2 uA, I_f = 0.6 uA), and an L of 2 um or
-       more for the NMOS mirror and cascodes
+       ss/cap_bcs crossing), the noise budget, the current split, and an L of
+       2 um or more for the NMOS mirror and cascodes. This part has landed.
    * - the matched-primitives part
      - diff_pair, cascode_mirror, cap_array (units spaced by MIM.b with
        1.64 um TopMetal1 straps), and the layout-rule script
@@ -133,8 +132,8 @@ benches are those of the plan, section Verification.
      - The sizing sets an NMOS cascode of 2 um and a mirror of 4 um and
        estimates 61.5 dB at the slow corner (``make sizing``). Its current
        split is I_1 = 0.375 uA and I_f = 7/3 of the 250 nA reference, which
-       leaves 0.15 to 0.18 uA in each output branch (see the sizing guide). ota_loop at the slow corner comes with the OTA
-       part. Pending.
+       leaves 0.15 to 0.18 uA in each output branch (user guide, Sizing).
+       ota_loop at the slow corner comes with the OTA part. Pending.
    * - 7
      - Noise budget with the input pair alone
      - The folding sources and the mirror multiply the pair's noise power by
@@ -144,10 +143,12 @@ benches are those of the plan, section Verification.
      - high
      - C = 200 fF and the current split of finding 6, which gives a factor of
        3. The budget counts every device that carries noise and gives 64.4 dB
-       at the slow corner. Case 2 below adds a rule for the .noise run.
-     - The sizing's noise budget counts every device and their flicker noise
-       from 1 kHz, and estimates 63.8 dB at the slow corner and 63.2 dB at
-       the ss/cap_bcs crossing (``make sizing``). ctia_noise, from the CTIA part. Pending.
+       at the slow corner in the plan's estimate. Case 2 below adds a rule for
+       the .noise run.
+     - The sizing's noise budget counts the input devices, folding sources
+       and mirror devices with their flicker noise from 1 kHz, and estimates
+       63.8 dB at the slow corner and 63.2 dB at the ss/cap_bcs crossing
+       (``make sizing``). ctia_noise, from the CTIA part. Pending.
    * - 8
      - Reset kT/C missing from the noise transient
      - .tran gives MOSFETs no noise, and the sources at vref and ``in`` move A

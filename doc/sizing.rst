@@ -3,7 +3,7 @@ Sizing
 
 The sizing turns the specification into device sizes with the gm/ID method.
 ngspice sweeps sg13_lv_nmos and sg13_lv_pmos through the kit's models at
-every corner of ``signoff/ctia.limits.toml`` and at the ss/cap_bcs crossing.
+every corner of the specification and at the ss/cap_bcs crossing.
 The sizing code reads those tables, picks the widths of the OTA, its bias
 cell and the CTIA capacitors, and then estimates at every corner the figures
 that the later benches will measure. It stops with an error when an estimate
@@ -17,13 +17,14 @@ Running it
 
    make tables          # ngspice sweeps into build/tables, one thread each, in parallel
    make sizing          # sizes and figures into build/sizing
-   make update-sizing   # the same into sizing/, to be committed
+   make update-sizing   # copies a sizing that passed into sizing/, to be committed
 
 ``make sizing`` writes ``build/sizing/ota_folded_cascode.toml`` and
-``build/sizing/ctia.toml``. signoff's ``rebuilt`` check holds the committed
+``build/sizing/ctia.toml``. When a check misses, it prints the figures and the
+misses and deletes both files. signoff's ``rebuilt`` check holds the committed
 copies in ``sizing/`` equal to them, so you must run ``make update-sizing``
 and commit both files after any change to the sizing code. The tables take
-about 3 s on 8 cores and the sizing about 10 s.
+about 5 s on 8 cores and the sizing about 30 s.
 
 Lookup tables
 -------------
@@ -97,7 +98,7 @@ for its common-centroid row.
    * - tail
      - sg13_lv_nmos
      - 0.75 uA
-     - 12 or less
+     - 12 (15 as drawn)
      - 3 × 0.3 um
      - 2 um
    * - fold
@@ -128,17 +129,20 @@ for its common-centroid row.
 The tail and each folding source carry 3 and 7/3 times the 250 nA
 reference. Every bias copy uses the finger width of the device it copies, so
 that its ratio is a count of equal fingers. The kit's ID/W changes with the
-finger width by up to 40 % between 0.3 and 1 um (ff, −40 °C), and a ratio of
-unequal widths copies that error. The tail reaches the 0.3 um finger minimum
-of its copy before its gm/ID of 12, so it runs at a lower gm/ID.
+finger width (see the list of what the estimates leave out), and a ratio of
+unequal widths copies that error. The tail's copy in the bias cell, one
+finger at 250 nA, would be narrower than the finger minimum at a gm/ID of 12.
+The tail is therefore three minimum fingers, twice as wide as its gm/ID
+target asks, and it runs at a gm/ID of about 15 at tt.
 
 The folding sources sit at about 0.1 V of VSD, against the 0.38 V of their
 reference diode, and carry about 6 % less than their nominal copy. The
 output branches therefore carry 0.15 to 0.18 uA, not the nominal 0.208 uA,
-which the figures below include. Compared with the plan's starting split
-(I_1 = 0.4 uA, I_b = 0.2 uA, I_f = 0.6 uA), this split keeps gm1/I_b and
-the noise factor 1 + (I_f + I_b)/I_1 near their planned values, and it lets
-each bias copy be a count of equal fingers.
+which the figures below include. The architecture ("manhattan-opamp-cells
+architecture", section The folded-cascode OTA) starts from I_1 = 0.4 uA,
+I_b = 0.2 uA and I_f = 0.6 uA. This split keeps gm1/I_b and the noise factor
+1 + (I_f + I_b)/I_1 near those values, and it lets each bias copy be a count
+of equal fingers.
 
 The NMOS devices limit the gain. At the slow corner sg13_lv_nmos has a gds/ID
 near 0.7 /V even at L = 2 to 4 um, while sg13_lv_pmos at 1 um is below
@@ -203,10 +207,10 @@ which is the VDS of the folding source or of the mirror device. The headroom
 at the slow corner is 0.27 V for each two-device stack at the range ends, so
 the foot decides how the stack shares it. The sizing searches the two diode
 widths, first on a coarse grid and then in 0.05 um steps, for the highest
-lowest edge gain over the three corners. It keeps only widths that leave the
-mirror's input cascode at least 4 U_T of VDS at every corner. The vcn branch
-carries twice the reference, because the narrowest legal 4 um diode at the
-reference alone gives too low a vcn.
+lowest edge gain over the three corners. It keeps only widths that pass the
+mirror's input-cascode check below at every corner. The vcn branch carries
+twice the reference, which gains about 0.6 dB of edge gain at the slow corner
+over a diode at the reference alone.
 
 The bias cell draws about 1.1 uA from vdd besides the reference. It is
 shared by a row of pixels and is not part of the OTA's supply current.
@@ -331,16 +335,25 @@ folding node (cascode gm + gmb over its gate capacitance) and the mirror
 (mirror gm over twice its gate capacitance, with the zero at twice the
 pole).
 
-The white noise follows the plan's weak-inversion budget. Each device carries
-the shot noise 2qI, so the folding sources and the mirror multiply the
-pair's noise power by 1 + (I_f + I_b)/I_1. The flicker noise of the pair, the
-folding sources and the mirror devices is read from the flicker tables at
-each device's VGS and referred to the input through its gm. The OTA's noise
-is integrated over the closed-loop bandwidth of the CTIA, with the feedback
-factor C/(C + C_pd + C_in) and the load 0.5 pF plus C in series with
-C_pd + C_in, and the flicker part from 1 kHz up, as in the plan's .noise run.
+The white noise follows the weak-inversion budget of the architecture
+(section Signal range and budgets). The input devices, the folding sources
+and the mirror devices carry the shot noise 2qI, so the folding sources and
+the mirror multiply the pair's noise power by 1 + (I_f + I_b)/I_1. The flicker
+noise of the same devices is read from the flicker tables at each device's
+VGS and referred to the input through its gm. The cascodes are left out,
+because the resistance under each divides its noise by its intrinsic gain.
+The tail and the bias cell are left out too, because they move both halves
+alike and the mirror cancels that. The OTA's noise is integrated over the
+closed-loop bandwidth of the CTIA, with the feedback factor
+C/(C + C_pd + C_in) and the load 0.5 pF plus C in series with C_pd + C_in,
+and the flicker part from 1 kHz up, as in the architecture's .noise run.
 Three kT/C terms at the corner's temperature and capacitance are added. The
 dynamic range is 20·log10(0.6 V / total).
+
+The architecture's design value for the output noise is 400 uV. The
+ss/cap_bcs crossing exceeds it with 415 uV, mainly because of the flicker
+noise that the architecture's budget leaves out. The ctia_dynamic_range row
+of 60 dB still holds there with 3.2 dB to spare.
 
 .. list-table:: Checks that stop the sizing
    :header-rows: 1
@@ -369,9 +382,11 @@ What the estimates leave out
   tables hold cgg only.
 - The OTA noise frozen on the photodiode capacitance at each switch opening
   is not in the budget. ctia_noise measures it.
-- The table's ID/W is that of a 1 um finger. The sizing's fingers are 0.3 to
-  1.35 um wide, and the width effect above changes their currents by a few
-  percent. The copies are exact by their equal fingers.
+- The table's ID/W is that of a 1 um finger. At 0.3 um, sg13_lv_nmos
+  carries 13 % more per width at tt and 41 % more at ff and −40 °C (L = 2 um,
+  VGS = VDS = 0.3 V). That moves a narrow device's VGS at its current by a few mV. The
+  copy ratios are not affected, because they are counts of equal fingers.
+  The tail, its copies and the mirror have 0.3 to 0.57 um fingers.
 - Mismatch is not estimated. The ctia_residual row and its 30 samples judge
   it.
 - The switches are not sized here. Their source reaches 0.87 V above their
@@ -390,22 +405,38 @@ Checks against a second calculation
    * - gm/ID in deep weak inversion
      - 1/(n·U_T), with n from the table's subthreshold slope, within 10 %
      - tests/test_lookup.py
-   * - gm and ID of the sized input device
+   * - gm and ID of the sized input device at tt
      - an ngspice operating point at the same voltages, within 10 %
      - tests/test_sizing.py
-   * - gains at vref and at the range ends, branch currents and feet at tt
-     - a DC sweep of the sized OTA and bias cell in ngspice
+   * - foot and output resistance of the lower half at tt
+     - an ngspice run of the NMOS cascode, mirror device and vcn diode
      - tests/test_sizing.py
+   * - gains at vref and at the range ends, branch currents, feet and supply
+       current at tt, slow and fast
+     - a DC sweep of the sized OTA and bias cell in ngspice, within 1 dB,
+       3 % and 10 mV
+     - tests/test_ota_estimate.py
    * - input noise density at 1 kHz and 1 MHz at tt
-     - a .noise run of the same OTA
-     - tests/test_sizing.py
-   * - kT/C and dynamic range
+     - a .noise run of the same OTA, within 15 %
+     - tests/test_ota_estimate.py
+   * - white noise, kT/C and dynamic range at tt
      - the same formulas by hand in the test
      - tests/test_sizing.py
    * - every typical-corner figure
      - a fresh evaluation from the committed small tables
      - tests/test_sizing.py
 
-A one-off run outside CI held the sizing against the same ngspice deck at all
-three corners before the sizes were committed. The gains agreed within
-0.3 dB, the tail and folding currents within 1 % and the feet within 5 mV.
+A run of ``pytest -s tests/test_ota_estimate.py`` on the committed sizes
+printed agreement within 0.31 dB in gain, 1.7 % in current and 4.5 mV in the
+feet at all three corners, and within 2 % at 1 kHz and 8 % at 1 MHz for the
+noise.
+
+Planted fault
+-------------
+
+``tests/faults/cascode_l_min.patch`` cuts the length of both cascodes to
+0.13 um. signoff plants it in a copy of the project and runs ``make sizing``,
+which must fail and print that no pair of cascode-bias diodes biases the
+cascodes. A short NMOS cascode needs more VGS than a 4 um diode can give, so
+its foot falls below zero. The architecture's entry for this fault fails
+spec:ota_gain, which needs the ota_loop bench of the OTA part.

@@ -120,6 +120,9 @@ def test_weak_inversion_gm_id(device, l_um):
           f"against 1/(n U_T) = {expected:.2f} S/A")
     assert found == pytest.approx(expected, rel=0.10)
 
+    # Bound n, which a wrong temperature in the header would move
+    assert 1.0 < n < 1.6
+
 
 def test_missing_table_fails(tmp_path):
     print("a missing table file fails")
@@ -262,3 +265,28 @@ def test_flicker_off_grid_fails(flicker, l, vgs, word):
     print(f"flicker at L = {l} um, VGS = {vgs} V is off the grid and fails")
     with pytest.raises(TableError, match=word):
         flicker(l, vgs)
+
+
+def drop_temperature(lines):
+    lines[1] = lines[1].replace(" temp 27", "")
+
+
+def garble_temperature(lines):
+    lines[1] = lines[1].replace(" temp 27", " temp 2x7")
+
+
+@pytest.mark.parametrize("edit, message", [(drop_temperature, "no corner or no temperature"),
+                                           (garble_temperature, "temperature that is not a number")],
+                         ids=["no temperature", "garbled temperature"])
+def test_header_without_temperature_fails(tmp_path, edit, message):
+    print(f"a table edited by {edit.__name__} fails, because the 4 U_T floors need the temperature")
+    with pytest.raises(TableError, match=message):
+        MosTable(edited_copy(tmp_path, "tt_nmos.txt", edit))
+    with pytest.raises(TableError, match=message):
+        FlickerTable(edited_copy(tmp_path, "tt_nmos_flicker.txt", edit))
+
+
+def test_cmim_of_another_corner_fails():
+    print("a cap_cmim table read for the slow corner but holding tt fails")
+    with pytest.raises(TableError, match="holds corner tt, not slow"):
+        read_cmim(CASES / "tt_cmim.txt", "slow")

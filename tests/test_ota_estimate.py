@@ -10,18 +10,19 @@ import pytest
 from manhattan.sizing.tables import run_ngspice
 
 SIZING = Path("sizing/ota_folded_cascode.toml")
+PROCESS = {"tt": "tt", "slow": "ss", "fast": "ff"}
 
 # Devices of the OTA and its bias cell: instance, drain, gate, source, bulk, sizing entry
 OTA = [("tail", "tl", "vbn", "vss", "vss", "tail"),
        ("p1", "x1", "inn", "tl", "vss", "pair"), ("p2", "x2", "inp", "tl", "vss", "pair"),
        ("f1", "x1", "vbp", "vdd", "vdd", "fold"), ("f2", "x2", "vbp", "vdd", "vdd", "fold"),
-       ("c1", "y1", "vcp", "x1", "vdd", "casp"), ("c2", "out", "vcp", "x2", "vdd", "casp"),
-       ("n1", "y1", "vcn", "z1", "vss", "casn"), ("n2", "out", "vcn", "z2", "vss", "casn"),
+       ("c1", "y1", "vcp", "x1", "vdd", "pmos_cascode"), ("c2", "out", "vcp", "x2", "vdd", "pmos_cascode"),
+       ("n1", "y1", "vcn", "z1", "vss", "nmos_cascode"), ("n2", "out", "vcn", "z2", "vss", "nmos_cascode"),
        ("m1", "z1", "y1", "vss", "vss", "mirror"), ("m2", "z2", "y1", "vss", "vss", "mirror")]
-BIAS = [("bp", "vbp", "vbp", "vdd", "vdd", "bp"),
-        ("sbn", "vbn", "vbp", "vdd", "vdd", "source_bn"), ("bn", "vbn", "vbn", "vss", "vss", "bn"),
-        ("scn", "vcn", "vbp", "vdd", "vdd", "source_cn"), ("cn", "vcn", "vcn", "vss", "vss", "cn"),
-        ("s", "vcp", "vbn", "vss", "vss", "sink"), ("cp", "vcp", "vcp", "vdd", "vdd", "cp")]
+BIAS = [("diode_vbp", "vbp", "vbp", "vdd", "vdd", "diode_vbp"),
+        ("sbn", "vbn", "vbp", "vdd", "vdd", "source_vbn"), ("diode_vbn", "vbn", "vbn", "vss", "vss", "diode_vbn"),
+        ("scn", "vcn", "vbp", "vdd", "vdd", "source_vcn"), ("diode_vcn", "vcn", "vcn", "vss", "vss", "diode_vcn"),
+        ("s", "vcp", "vbn", "vss", "vss", "sink_vcp"), ("diode_vcp", "vcp", "vcp", "vdd", "vdd", "diode_vcp")]
 
 
 @pytest.fixture(scope="module")
@@ -43,18 +44,20 @@ def cells(sizing):
     return "\n".join(lines)
 
 
-def deck(sizing, control):
-    """The sized OTA, open loop, with the 250 nA reference drawn from vbp at tt."""
-    return f"""sized OTA at tt
-.lib cornerMOSlv.lib mos_tt
-.temp 27
+def deck(sizing, control, corner="tt"):
+    """The sized OTA, open loop on its own supply, with the 250 nA reference drawn from vbp."""
+    vdd, temp = sizing["corner"][corner]["vdd"], sizing["corner"][corner]["temp"]
+    return f"""sized OTA at {corner}
+.lib cornerMOSlv.lib mos_{PROCESS[corner]}
+.temp {temp}
 {cells(sizing)}
-vdd vdd 0 1.2
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
 iref vbp 0 250n
 xb vbn vbp vcn vcp vdd 0 bias
 vref inn 0 0.57
 vin inp 0 dc 0.57 ac 1
-xo inp inn out vbn vbp vcn vcp vdd 0 ota
+xo inp inn out vbn vbp vcn vcp vdda 0 ota
 cl out 0 0.5p
 .control
 set num_threads=1
@@ -75,9 +78,9 @@ def figures(stdout, names):
     return found
 
 
-@pytest.fixture(scope="module")
-def sweep(sizing, tmp_path_factory):
-    """Gains, currents and feet of the sized OTA from a DC sweep at tt."""
+@pytest.fixture(scope="module", params=list(PROCESS))
+def sweep(request, sizing, tmp_path_factory):
+    """Gains, currents and feet of the sized OTA from a DC sweep at one corner."""
     control = """let g = -deriv(v(out))
 meas dc glo find g when v(out)=0.27
 meas dc gmid find g when v(out)=0.57
@@ -86,42 +89,49 @@ meas dc vx find v(xo.x2) when v(out)=0.57
 meas dc vz find v(xo.z2) when v(out)=0.57
 meas dc itail find @n.xo.xtail.nsg13_lv_nmos[ids] when v(out)=0.57
 meas dc ifold find @n.xo.xf2.nsg13_lv_pmos[ids] when v(out)=0.57
-meas dc ibranch find @n.xo.xc2.nsg13_lv_pmos[ids] when v(out)=0.57"""
-    names = ["glo", "gmid", "ghi", "vx", "vz", "itail", "ifold", "ibranch"]
-    return figures(run_ngspice(deck(sizing, control), tmp_path_factory.mktemp("sweep")), names)
+meas dc ibranch find @n.xo.xc2.nsg13_lv_pmos[ids] when v(out)=0.57
+meas dc idd find i(vdda) when v(out)=0.57"""
+    names = ["glo", "gmid", "ghi", "vx", "vz", "itail", "ifold", "ibranch", "idd"]
+    stdout = run_ngspice(deck(sizing, control, request.param), tmp_path_factory.mktemp(request.param))
+    return request.param, figures(stdout, names)
 
 
 @pytest.mark.parametrize("name, key", [("gmid", "gain_db"), ("glo", "gain_low_edge_db"),
                                        ("ghi", "gain_high_edge_db")])
 def test_gain_against_a_dc_sweep(sizing, sweep, name, key):
-    simulated = 20 * math.log10(sweep[name])
-    estimate = sizing["corner"]["tt"][key]
-    print(f"{key} at tt: ngspice {simulated:.2f} dB, sizing {estimate:.2f} dB")
+    corner, found = sweep
+    simulated = 20 * math.log10(found[name])
+    estimate = sizing["corner"][corner][key]
+    print(f"{key} at {corner}: ngspice {simulated:.2f} dB, sizing {estimate:.2f} dB")
     assert simulated == pytest.approx(estimate, abs=1.0)
 
 
 @pytest.mark.parametrize("name, key", [("itail", "i_tail_ua"), ("ifold", "i_f_ua"),
                                        ("ibranch", "i_b_ua")])
 def test_current_against_a_dc_sweep(sizing, sweep, name, key):
-    simulated = abs(sweep[name]) * 1e6
-    estimate = sizing["corner"]["tt"][key]
-    print(f"{key} at tt: ngspice {simulated:.4f} uA, sizing {estimate:.4f} uA")
+    corner, found = sweep
+    simulated = abs(found[name]) * 1e6
+    estimate = sizing["corner"][corner][key]
+    print(f"{key} at {corner}: ngspice {simulated:.4f} uA, sizing {estimate:.4f} uA")
     assert simulated == pytest.approx(estimate, rel=0.03)
 
 
 def test_feet_against_a_dc_sweep(sizing, sweep):
-    corner = sizing["corner"]["tt"]
-    foot_p, foot_n = (1.2 - sweep["vx"]) * 1e3, sweep["vz"] * 1e3
-    print(f"feet at tt: PMOS {foot_p:.1f} mV against {corner['foot_p_mv']}, "
-          f"NMOS {foot_n:.1f} mV against {corner['foot_n_mv']}")
-    assert foot_p == pytest.approx(corner["foot_p_mv"], abs=10)
-    assert foot_n == pytest.approx(corner["foot_n_mv"], abs=10)
+    corner, found = sweep
+    figures_at = sizing["corner"][corner]
+    foot_p, foot_n = (figures_at["vdd"] - found["vx"]) * 1e3, found["vz"] * 1e3
+    print(f"feet at {corner}: PMOS {foot_p:.1f} mV against {figures_at['foot_p_mv']}, "
+          f"NMOS {foot_n:.1f} mV against {figures_at['foot_n_mv']}")
+    assert foot_p == pytest.approx(figures_at["foot_p_mv"], abs=10)
+    assert foot_n == pytest.approx(figures_at["foot_n_mv"], abs=10)
 
 
-def test_supply_current_is_both_folding_sources(sizing, sweep):
-    simulated = 2 * abs(sweep["ifold"]) * 1e6
-    print(f"idd at tt: two folding sources carry {simulated:.4f} uA, sizing {sizing['corner']['tt']['idd_ua']}")
-    assert simulated == pytest.approx(sizing["corner"]["tt"]["idd_ua"], rel=0.03)
+def test_supply_current_against_a_dc_sweep(sizing, sweep):
+    corner, found = sweep
+    simulated = abs(found["idd"]) * 1e6
+    estimate = sizing["corner"][corner]["idd_ua"]
+    print(f"idd at {corner}: the OTA's own supply gives {simulated:.4f} uA, sizing {estimate:.4f} uA")
+    assert simulated == pytest.approx(estimate, rel=0.03)
 
 
 @pytest.fixture(scope="module")

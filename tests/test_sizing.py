@@ -269,13 +269,13 @@ def test_lower_output_half_against_ngspice(committed, tables, sizes, tmp_path):
         ".lib cornerMOSlv.lib mos_tt",
         ".temp 27",
         "vdd vdd 0 1.2",
-        f"icn vdd vcn {bias['cn']['id_ua']}u",
-        device("cn", "vcn", "vcn", "0", "0", bias["cn"]),
+        f"icn vdd vcn {bias['diode_vcn']['id_ua']}u",
+        device("diode_vcn", "vcn", "vcn", "0", "0", bias["diode_vcn"]),
         f"ibranch vdd gate {corner['i_b_ua']}u",
-        device("input", "gate", "vcn", "inner", "0", stage["casn"]),
+        device("input", "gate", "vcn", "inner", "0", stage["nmos_cascode"]),
         device("copy", "inner", "gate", "0", "0", stage["mirror"]),
         device("mirror", "foot", "gate", "0", "0", stage["mirror"]),
-        device("cascode", "drain", "vcn", "foot", "0", stage["casn"]),
+        device("cascode", "drain", "vcn", "foot", "0", stage["nmos_cascode"]),
         "vdrain drain 0 0.57",
         ".control", "set num_threads=1", "set numdgt=12",
         "op", "print v(foot)",
@@ -332,6 +332,31 @@ def test_command_without_inl_row_fails(tmp_path, capsys):
 def test_least_edge_gain_ignores_order(tables, sizes, order):
     print(f"the least edge gain over two supplies, {order[0]} V listed first, is the lower of the two")
     alone = [ota.least_edge_gain({"only": (tables, vdd)}, sizes) for vdd in order]
-    both = ota.least_edge_gain({f"at {vdd}": (tables, vdd) for vdd in order}, sizes)
+    both, _ = ota.least_edge_gain({f"at {vdd}": (tables, vdd) for vdd in order}, sizes)
+    alone = [score for score, _ in alone]
     assert alone[0] != pytest.approx(alone[1], abs=0.1)
     assert both == min(alone)
+
+
+def test_limits_row_without_bound_fails(tmp_path):
+    print("spec_rows on a limits file whose ota_gain row has no min fails")
+    text = LIMITS.read_text().replace('figure = "ota_loop.gain_db"\nmin = 55\n', 'figure = "ota_loop.gain_db"\n')
+    assert text != LIMITS.read_text()
+    path = tmp_path / "ctia.limits.toml"
+    path.write_text(text)
+    with pytest.raises(TableError, match="no bound for ota_gain"):
+        checks.spec_rows(path)
+
+
+def test_table_of_another_corner_fails(tmp_path, capsys):
+    print("the command fails on a tables folder whose slow table holds the tt corner")
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for corner in ("tt", "slow", "fast", "slow_cap_bcs"):
+        for kind in ("nmos", "pmos", "nmos_flicker", "pmos_flicker", "cmim"):
+            text = (CASES / f"tt_{kind}.txt").read_text()
+            (folder / f"{corner}_{kind}.txt").write_text(
+                text if corner == "slow" else text.replace("corner tt ", f"corner {corner} "))
+    code = main(["--tables", str(folder), "--limits", str(LIMITS), "--out", str(tmp_path / "out")])
+    assert code == 2
+    assert "holds corner tt, not slow" in capsys.readouterr().err

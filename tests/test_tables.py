@@ -98,6 +98,13 @@ def test_sweep_matches_committed_table(found, tmp_path, device):
     assert rows.shape == committed_rows.shape
     assert np.array_equal(rows, committed_rows)
 
+    # Compare the flicker table written beside the nmos table
+    if device == "nmos":
+        columns, rows = table_numbers(tmp_path / "tt_nmos_flicker.txt")
+        committed_columns, committed_rows = table_numbers(CASES / "tt_nmos_flicker.txt")
+        assert columns == committed_columns
+        assert np.array_equal(rows, committed_rows)
+
 
 def test_full_sweep_file_reads(tmp_path):
     print(f"a sweep file of {len(tables.VGS)} rows of 7 columns reads")

@@ -12,7 +12,7 @@ GENERATOR = "python -m manhattan.sizing"
 HEADER = f"# Written by {GENERATOR} from the gm/ID tables in build/tables; do not edit"
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
-# Decimals of each written figure, so that a rebuild writes the same text
+# Round each written figure, so that a rebuild writes the same text
 DECIMALS = {"db": 2, "deg": 1, "mhz": 3, "mv": 1, "uv": 1, "nv": 1, "ff": 2, "na": 3, "us": 3,
             "ua": 3, "beta": 4, "gm_id1": 2, "vref": 3}
 
@@ -20,16 +20,16 @@ ROLES = {
     "pair": "input pair, each side",
     "tail": "tail current source",
     "fold": "folding source, each side",
-    "casp": "PMOS cascode, each side",
-    "casn": "NMOS cascode, each side",
+    "pmos_cascode": "PMOS cascode, each side",
+    "nmos_cascode": "NMOS cascode, each side",
     "mirror": "NMOS mirror, each side",
-    "bp": "reference diode, gives vbp",
-    "source_bn": "PMOS source at vbp that feeds bn",
-    "source_cn": "PMOS source at vbp that feeds cn",
-    "bn": "NMOS diode, gives vbn",
-    "sink": "NMOS sink at vbn that feeds cp",
-    "cp": "PMOS cascode-bias diode, gives vcp",
-    "cn": "NMOS cascode-bias diode, gives vcn",
+    "diode_vbp": "reference diode, gives vbp",
+    "source_vbn": "PMOS source at vbp that feeds diode_vbn",
+    "source_vcn": "PMOS source at vbp that feeds diode_vcn",
+    "diode_vbn": "NMOS diode, gives vbn",
+    "sink_vcp": "NMOS sink at vbn that feeds diode_vcp",
+    "diode_vcp": "PMOS cascode-bias diode, gives vcp",
+    "diode_vcn": "NMOS cascode-bias diode, gives vcn",
 }
 
 
@@ -111,8 +111,11 @@ def load(folder, corner_list):
         tables = {kind: MosTable(folder / f"{name}_{kind}.txt") for kind in MODELS}
         tables.update({f"{kind}_flicker": FlickerTable(folder / f"{name}_{kind}_flicker.txt")
                        for kind in MODELS})
+        for table in tables.values():
+            if table.corner != name:
+                raise TableError(f"{table.path} holds corner {table.corner}, not {name}")
         mos[name] = (tables, corner["vdd"])
-        cmim[name] = read_cmim(folder / f"{name}_cmim.txt")
+        cmim[name] = read_cmim(folder / f"{name}_cmim.txt", name)
     return mos, cmim
 
 
@@ -122,8 +125,8 @@ def size(folder, limits):
     rows = checks.spec_rows(limits)
     mos, cmim = load(folder, corner_list)
 
-    # Size at the typical corner, then judge every corner
-    # Leave the crossings out of the search, because they share the MOS tables of a corner
+    # Size at the typical corner and search over the corners
+    # The crossings are left out of the search, because each shares a corner's MOS tables.
     searched = {name: mos[name] for name in corner_list if name not in CROSSINGS}
     print(f"sizing the OTA at tt and searching the cascode-bias diodes over {len(searched)} corners")
     sizes = ota.size_ota(searched)

@@ -6,7 +6,7 @@ from pathlib import Path
 from .ota import EDGE_GAIN_DB, SWING
 from .tables import TableError
 
-# Specification rows that the sizing estimates, with the figure that estimates each
+# Map each estimated specification row to its figure
 ROWS = {
     "ota_gain": "gain_db",
     "ota_ugbw": "ugbw_mhz",
@@ -25,6 +25,9 @@ def spec_rows(limits):
     missing = [name for name in (*ROWS, "ctia_inl") if name not in rows]
     if missing:
         raise TableError(f"{path} has no row {', '.join(missing)}")
+    unbounded = [name for name in (*ROWS, "ctia_inl") if "min" not in rows[name] and "max" not in rows[name]]
+    if unbounded or "max" not in rows["ctia_inl"]:
+        raise TableError(f"{path} gives no bound for {', '.join(unbounded) or 'the ctia_inl maximum'}")
     return rows
 
 

@@ -4,19 +4,19 @@ import math
 
 from .ota import C_LOAD, K_BOLTZMANN, SWING, VREF
 
-# Capacitor array: unit plate in um, spacing and the array with its dummy ring
+# Set the unit plate and its spacing in um, and the array with its dummy ring
 UNIT_W = 4.63
 UNIT_L = 3.53
 UNIT_SPACE = 0.60
 ARRAY = 6
 C_TARGET = 200e-15
 
-# Frame and photodiode of the benches, and the sampling events of a frame difference
+# Set the frame, the photodiode and the sampling events of a frame difference
 T_HALF = 10e-6
 C_PD = 100e-15
 SAMPLINGS = 3
 
-# Lowest frequency of the noise integral, as in the .noise run of the CTIA benches
+# Start the noise integral at 1 kHz, as the .noise run of the CTIA benches does
 F_LOW = 1e3
 
 
@@ -58,7 +58,7 @@ def evaluate(area, edge, units, ota, temp):
     v_ktc = math.sqrt(SAMPLINGS * kt / c)
     v_total = math.sqrt(v_ota ** 2 + v_flicker ** 2 + v_ktc ** 2)
 
-    # Finite-gain error at the range ends
+    # Find the finite-gain error at the range ends
     gain = 10 ** (ota["gain_edge_db"] / 20)
     return {
         "c_ff": c * 1e15,

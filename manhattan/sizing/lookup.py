@@ -7,19 +7,26 @@ import numpy as np
 
 from .tables import COLUMNS, FLICKER_COLUMNS, QUANTITIES, TableError
 
-# Quantities interpolated on a log scale because they span decades
+# Interpolate currents on a log scale, because they span decades
 LOG = ("id_w",)
 
 
 def read_header(path):
-    """The key and value pairs of a table's second comment line."""
+    """The key and value pairs of a table's second comment line, with its corner and temperature."""
     lines = Path(path).read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("#") or not lines[1].startswith("#"):
         raise TableError(f"{path} has no table header")
     words = lines[1].lstrip("# ").split()
     if len(words) % 2:
         raise TableError(f"{path} has a garbled header line")
-    return dict(zip(words[::2], words[1::2])), lines[2].split(), lines[3:]
+    meta = dict(zip(words[::2], words[1::2]))
+    if "corner" not in meta or "temp" not in meta:
+        raise TableError(f"{path} names no corner or no temperature in its header")
+    try:
+        meta["temp"] = float(meta["temp"])
+    except ValueError:
+        raise TableError(f"{path} has a temperature that is not a number") from None
+    return meta, lines[2].split(), lines[3:]
 
 
 def read_numbers(path, columns):
@@ -64,8 +71,7 @@ class MosTable:
             raise TableError(f"{path} has a current that does not rise with VGS")
         self.grid = {q: np.log(v) if q in LOG else v for q, v in self.data.items()}
         self.axes = [axis.tolist() for axis in (self.l, self.vsb, self.vds, self.vgs)]
-        self.temp = float(self.meta.get("temp", "nan"))
-        self.corner = self.meta.get("corner", "?")
+        self.temp, self.corner = self.meta["temp"], self.meta["corner"]
 
     def length_index(self, l_um):
         for k, value in enumerate(self.axes[0]):
@@ -121,6 +127,7 @@ class FlickerTable:
     def __init__(self, path):
         self.path = path = Path(path)
         self.meta, data = read_numbers(path, FLICKER_COLUMNS)
+        self.corner = self.meta["corner"]
         if np.any(data[:, 2] <= 0):
             raise TableError(f"{path} has a density that is not positive")
 
@@ -144,12 +151,14 @@ class FlickerTable:
         return float(np.exp(np.interp(vgs, self.vgs, self.log[found[0]])))
 
 
-def read_cmim(path):
+def read_cmim(path, corner=None):
     """Area and edge capacitance of cap_cmim, in F/um^2 and F/um."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"the table {path} is missing; run make tables")
     meta, names, body = read_header(path)
+    if corner is not None and meta["corner"] != corner:
+        raise TableError(f"{path} holds corner {meta['corner']}, not {corner}")
     rows = [line.split() for line in body if line.strip()]
     if names != ["area_per_um2", "edge_per_um"] or len(rows) != 1 or len(rows[0]) != 2:
         raise TableError(f"{path} is not one row of area_per_um2 and edge_per_um")

@@ -10,29 +10,31 @@ from .tables import TableError
 K_BOLTZMANN = 1.380649e-23
 Q_ELECTRON = 1.602176634e-19
 
-# Currents of the design, in A. The tail and each folding source are 3 and 7/3 times the
-# reference, so that each bias copy is a count of equal fingers: the kit's ID/W moves by up to
-# 40 % between finger widths of 0.3 and 1 um, which a width ratio would copy. The folding
-# sources sit at about 0.1 V of VSD against their diode's 0.38 V and lose about 8 %, which
-# leaves each output branch near I_1/3 rather than the nominal I_F - I_1.
+# Set the design currents in A
+# The tail and each folding source carry 3 and 7/3 times the reference, so that each bias copy
+# is a count of equal fingers. The kit's ID/W moves by up to 40 % between finger widths of 0.3
+# and 1 um, and a ratio of unequal widths would copy that error. The folding sources sit at
+# about 0.1 V of VSD against their diode's 0.38 V and lose about 6 %. Each output branch then
+# carries about 0.45 I_1 instead of the nominal I_F - I_1.
 I_REF = 250e-9
 I_1 = 375e-9
 I_F = 7 * I_REF / 3
 I_B = I_F - I_1
 I_TAIL = 2 * I_1
 
-# Signal range and loads
+# Set the signal range and loads
 VREF = 0.57
 SWING = 0.3
 C_LOAD = 0.5e-12
 EDGE_GAIN_DB = 50.0
 
-# Finger width limits and the layout grid, in um; the MOS template needs 0.3 um for a contact
+# Set the finger limits and the layout grid in um
+# The MOS template needs a finger of 0.3 um for a contact.
 FINGER_MAX = 2.0
 FINGER_MIN = 0.3
 GRID = 0.01
 
-# Highest VDS that the tables hold
+# Match the top of the tables' VDS grid
 VDS_TOP = 1.2
 
 
@@ -49,26 +51,27 @@ class Group:
     even: bool = False
 
 
-# Device groups of the OTA, with the gm/ID and L that the design picks
+# Pick gm/ID and L for each device group of the OTA
 GROUPS = {
     "pair": Group("nmos", I_1, 22.0, 2.0, vds=0.6, vsb=0.3, even=True),
     "tail": Group("nmos", I_TAIL, 12.0, 2.0, vds=0.3),
     "fold": Group("pmos", I_F, 22.0, 1.0, vds=0.15),
-    "casp": Group("pmos", I_B, 24.0, 1.0, vds=0.3, vsb=0.13, even=True),
-    "casn": Group("nmos", I_B, 24.0, 2.0, vds=0.3, vsb=0.13, even=True),
+    "pmos_cascode": Group("pmos", I_B, 24.0, 1.0, vds=0.3, vsb=0.13, even=True),
+    "nmos_cascode": Group("nmos", I_B, 24.0, 2.0, vds=0.3, vsb=0.13, even=True),
     "mirror": Group("nmos", I_B, 16.0, 4.0, vds=0.15),
 }
 
-# Bias devices: the group that each copies with equal fingers, and its current. The reference
-# is drawn from the PMOS diode bp, and PMOS copies feed the NMOS diodes, because a copy sits at
-# a VDS far from its diode's and sg13_lv_nmos carries about 30 % more at 0.8 V than at 0.3 V.
-MIRRORED = {"bp": ("fold", I_REF), "source_bn": ("fold", I_REF), "source_cn": ("fold", 2 * I_REF),
-            "bn": ("tail", I_REF), "sink": ("tail", I_REF)}
+# Copy each bias device from a group with equal fingers
+# The reference is drawn from diode_vbp, and PMOS copies feed the NMOS diodes. A copy sits at a
+# VDS far from its diode's, and sg13_lv_nmos carries about 30 % more at 0.8 V than at 0.3 V.
+MIRRORED = {"diode_vbp": ("fold", I_REF), "source_vbn": ("fold", I_REF),
+            "source_vcn": ("fold", 2 * I_REF), "diode_vbn": ("tail", I_REF),
+            "sink_vcp": ("tail", I_REF)}
 
-# Cascode-bias diodes: type, length, current and the widths searched for the best edge gain.
-# The vcn branch carries twice the reference, because a 0.3 um wide, 4 um long NMOS diode at
-# the reference alone sits too low to lift the NMOS cascode's foot off its mirror device.
-CASCODE_BIAS = {"cp": ("pmos", 4.0, I_REF), "cn": ("nmos", 4.0, 2 * I_REF)}
+# Search the cascode-bias diodes over these widths
+# The vcn branch carries twice the reference, which gains about 0.6 dB of edge gain at the
+# slow corner over a diode at the reference alone.
+CASCODE_BIAS = {"diode_vcp": ("pmos", 4.0, I_REF), "diode_vcn": ("nmos", 4.0, 2 * I_REF)}
 DIODE_WIDTHS = tuple(round(0.3 + 0.05 * k, 2) for k in range(35))
 COARSE_WIDTHS = (0.3, 0.6, 1.2, 2.0)
 
@@ -168,7 +171,7 @@ def current(table, size, vgs, vds, vsb=0.0):
 def bias_point(tables, sizes, vdd):
     """Bias voltages (as VGS magnitudes from their rails) and the branch currents of ota_bias."""
     nmos, pmos = tables["nmos"], tables["pmos"]
-    vbp = diode_vgs(pmos, sizes["bp"], I_REF)
+    vbp = diode_vgs(pmos, sizes["diode_vbp"], I_REF)
 
     # Solve each branch where a copy feeds a diode, since the copy's VDS hangs on the diode
     def branch(copy_table, copy, copy_vgs, diode_table, diode_size, start):
@@ -180,9 +183,9 @@ def bias_point(tables, sizes, vdd):
                 break
         return diode_vgs(diode_table, diode_size, flow), flow
 
-    vbn, i_bn = branch(pmos, sizes["source_bn"], vbp, nmos, sizes["bn"], I_REF)
-    vcn, i_cn = branch(pmos, sizes["source_cn"], vbp, nmos, sizes["cn"], CASCODE_BIAS["cn"][2])
-    vcp, i_cp = branch(nmos, sizes["sink"], vbn, pmos, sizes["cp"], CASCODE_BIAS["cp"][2])
+    vbn, i_bn = branch(pmos, sizes["source_vbn"], vbp, nmos, sizes["diode_vbn"], I_REF)
+    vcn, i_cn = branch(pmos, sizes["source_vcn"], vbp, nmos, sizes["diode_vcn"], CASCODE_BIAS["diode_vcn"][2])
+    vcp, i_cp = branch(nmos, sizes["sink_vcp"], vbn, pmos, sizes["diode_vcp"], CASCODE_BIAS["diode_vcp"][2])
     return {"vbn": vbn, "vbp": vbp, "vcp": vcp, "vcn": vcn, "i_bias": i_bn + i_cn + i_cp}
 
 
@@ -198,7 +201,7 @@ def operating_point(tables, sizes, vdd, vout):
         if i_b <= 0:
             raise TableError(f"the folding sources carry {i_f * 1e9:.0f} nA, no more than "
                              f"the input device's {i_1 * 1e9:.0f} nA")
-        foot_p = cascode_foot(pmos, sizes["casp"], bias["vcp"], i_b, vdd - vout)
+        foot_p = cascode_foot(pmos, sizes["pmos_cascode"], bias["vcp"], i_b, vdd - vout)
         pair = read(nmos, sizes["pair"], i_1, vdd - foot_p - source, source)
         source = VREF - pair["vgs"]
         i_tail = current(nmos, sizes["tail"], bias["vbn"], source)
@@ -207,27 +210,28 @@ def operating_point(tables, sizes, vdd, vout):
         if abs(i_1 - previous[0]) < 1e-12 and abs(i_f - previous[1]) < 1e-12:
             break
     i_b = i_f - i_1
-    foot_n = cascode_foot(nmos, sizes["casn"], bias["vcn"], i_b, vout)
+    foot_n = cascode_foot(nmos, sizes["nmos_cascode"], bias["vcn"], i_b, vout)
     if vdd - foot_p - vout < 0.05 or vout - foot_n < 0.05:
         raise TableError(f"a cascode leaves saturation at an output of {vout:.3f} V")
 
-    # Upper and lower halves of the output stage
+    # Read both halves of the output stage
     pair = read(nmos, sizes["pair"], i_1, vdd - foot_p - source, source)
     fold = read(pmos, sizes["fold"], i_f, foot_p)
-    casp = read(pmos, sizes["casp"], i_b, vdd - foot_p - vout, foot_p)
+    upper_cascode = read(pmos, sizes["pmos_cascode"], i_b, vdd - foot_p - vout, foot_p)
     mirror = read(nmos, sizes["mirror"], i_b, foot_n)
-    casn = read(nmos, sizes["casn"], i_b, vout - foot_n, foot_n)
-    up = cascode_resistance(casp, fold["gds"] + pair["gds"])
-    down = cascode_resistance(casn, mirror["gds"])
+    lower_cascode = read(nmos, sizes["nmos_cascode"], i_b, vout - foot_n, foot_n)
+    up = cascode_resistance(upper_cascode, fold["gds"] + pair["gds"])
+    down = cascode_resistance(lower_cascode, mirror["gds"])
     gain = pair["gm"] * up * down / (up + down)
 
-    # Input cascode of the wide-swing mirror, whose foot follows the mirror gate
-    input_foot = cascode_foot(nmos, sizes["casn"], bias["vcn"], i_b, mirror["vgs"])
+    # Find the foot of the mirror's input cascode
+    input_foot = cascode_foot(nmos, sizes["nmos_cascode"], bias["vcn"], i_b, mirror["vgs"])
     return {"gain_db": 20 * math.log10(gain), "gm1": pair["gm"], "gm_id1": pair["gm_id"],
             "i_1": i_1, "i_f": i_f, "i_b": i_b, "i_tail": i_tail, "i_bias": bias["i_bias"],
             "source": source, "foot_p": foot_p, "foot_n": foot_n, "cin": pair["cgg"],
             "mirror_vgs": mirror["vgs"], "input_cascode_vds": mirror["vgs"] - input_foot,
-            "r_up": up, "r_down": down, "mirror": mirror, "casp": casp, "fold": fold, "pair": pair}
+            "r_up": up, "r_down": down, "mirror": mirror, "pmos_cascode": upper_cascode,
+            "fold": fold, "pair": pair}
 
 
 def ratio(copy, source):
@@ -249,17 +253,18 @@ def edge_points(tables_by_corner, sizes):
 
 
 def least_edge_gain(tables_by_corner, sizes):
-    """The lowest edge gain over all corners, or None where the stage cannot bias or the
-    mirror's input cascode drops under 4 U_T."""
+    """The lowest edge gain over all corners and None, or None and the reason why the stage
+    cannot bias or why the mirror's input cascode drops under 4 U_T."""
     try:
         points = edge_points(tables_by_corner, sizes)
-    except TableError:
-        return None
-    for name, _, point in points:
+    except TableError as error:
+        return None, str(error)
+    for name, vout, point in points:
         floor = 4 * K_BOLTZMANN * (tables_by_corner[name][0]["nmos"].temp + 273.15) / Q_ELECTRON
         if point["input_cascode_vds"] < floor:
-            return None
-    return min(point["gain_db"] for _, _, point in points)
+            return None, (f"the mirror's input cascode has {point['input_cascode_vds'] * 1e3:.1f} mV "
+                          f"at {name} and an output of {vout:.2f} V")
+    return min(point["gain_db"] for _, _, point in points), None
 
 
 def size_ota(tables_by_corner, typical="tt"):
@@ -288,11 +293,12 @@ def size_ota(tables_by_corner, typical="tt"):
     for widths in itertools.product(COARSE_WIDTHS, repeat=len(CASCODE_BIAS)):
         trial = dict(sizes, **{name: diode(kind, w, l)
                                for (name, (kind, l, _)), w in zip(CASCODE_BIAS.items(), widths)})
-        score = least_edge_gain(tables_by_corner, trial)
+        score, reason = least_edge_gain(tables_by_corner, trial)
         if score is not None:
             coarse.append((round(score, 3), tuple(-w for w in widths)))
     if not coarse:
-        raise TableError("no pair of cascode-bias diodes biases the cascodes at every corner")
+        raise TableError(f"no pair of cascode-bias diodes biases the cascodes at every corner; "
+                         f"the last pair failed because {reason}")
     start = max(coarse)[1]
     for (name, (kind, l, _)), width in zip(CASCODE_BIAS.items(), start):
         sizes[name] = diode(kind, -width, l)
@@ -303,11 +309,12 @@ def size_ota(tables_by_corner, typical="tt"):
             scores = []
             for width in DIODE_WIDTHS:
                 trial = dict(sizes, **{name: diode(kind, width, l)})
-                score = least_edge_gain(tables_by_corner, trial)
+                score, reason = least_edge_gain(tables_by_corner, trial)
                 if score is not None:
                     scores.append((round(score, 3), -width))
             if not scores:
-                raise TableError(f"no width of the {name} diode biases the cascodes at every corner")
+                raise TableError(f"no width of the {name} diode biases the cascodes at every corner; "
+                                 f"the last width failed because {reason}")
             sizes[name] = diode(kind, -max(scores)[1], l)
     return sizes
 
@@ -317,9 +324,9 @@ def poles(point):
 
     Each inner node counts the gate capacitance on it and leaves out the drain junctions.
     """
-    casp, mirror = point["casp"], point["mirror"]
+    upper_cascode, mirror = point["pmos_cascode"], point["mirror"]
     unity = point["gm1"] / (2 * math.pi * C_LOAD)
-    fold = (casp["gm"] + casp["gmb"]) / (2 * math.pi * casp["cgg"])
+    fold = (upper_cascode["gm"] + upper_cascode["gmb"]) / (2 * math.pi * upper_cascode["cgg"])
     mirror_pole = mirror["gm"] / (2 * math.pi * 2 * mirror["cgg"])
     margin = (90 - math.degrees(math.atan(unity / fold)) - math.degrees(math.atan(unity / mirror_pole))
               + math.degrees(math.atan(unity / (2 * mirror_pole))))
@@ -333,11 +340,14 @@ def evaluate(tables, sizes, vdd, temp):
     high = operating_point(tables, sizes, vdd, VREF + SWING)
     unity, fold, mirror_pole, margin = poles(middle)
 
-    # Input-referred white noise of both halves, every device in weak inversion
+    # Refer the white noise of both halves to the input
+    # Each device carries the shot noise 2qI of weak inversion. The cascodes are left out, because
+    # the resistance under each one divides its noise by its intrinsic gain, and the tail and the
+    # bias cell move both halves alike, which the mirror cancels.
     flow = middle["i_1"] + middle["i_f"] + middle["i_b"]
     density = math.sqrt(2 * 2 * Q_ELECTRON * flow / middle["gm1"] ** 2)
 
-    # Input-referred flicker of both halves at 1 Hz, each device through its gm
+    # Refer the flicker noise at 1 Hz to the input
     flicker = 0.0
     for name, kind in (("pair", "nmos"), ("fold", "pmos"), ("mirror", "nmos")):
         device, size = middle[name], sizes[name]

@@ -12,34 +12,33 @@ import numpy as np
 
 GENERATOR = "python -m manhattan.sizing.tables"
 KIT = "ihp-sg13g2"
-MODELS = Path("libs.tech/ngspice/models")
 SPICEINIT = Path("libs.tech/ngspice/.spiceinit")
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 QUANTITIES = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "vth")
 COLUMNS = ("l_um", "vsb", "vds", "vgs") + QUANTITIES
 
-# Grid of the full tables (lengths in um, voltages as magnitudes in V)
+# Set the grid of the full tables, lengths in um and voltages as magnitudes in V
 L_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
 VGS = tuple(round(0.01 * k, 2) for k in range(121))
 VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2)
 VSB = (0.0, 0.4)
 W_UM = 1.0
 
-# Flicker grid: gate-referred density at 10 Hz over VGS, at VDS = 0.3 V and VSB = 0
+# Read the flicker density at 10 Hz over VGS, at VDS = 0.3 V and VSB = 0
 FLICKER_VGS = tuple(round(0.1 + 0.05 * k, 2) for k in range(13))
 FLICKER_VDS = 0.3
 FLICKER_HZ = 10.0
 FLICKER_COLUMNS = ("l_um", "vgs", "flicker_v2um2")
 
-# Reduced grid of the small table committed for the unit tests
+# Reduce the grid for the small tables of the unit tests
 SMALL_L_UM = (1.0, 2.0, 4.0)
 SMALL_VGS_TOP = 0.7
 
-# Two cap_cmim plates whose capacitances give the area and edge terms
+# Solve the area and edge terms from two cap_cmim plates
 CMIM_PLATES = ((10.0, 10.0), (20.0, 5.0))
 
-# Crossings that the sizing judges beside the specification's corners
+# Judge these crossings beside the specification's corners
 CROSSINGS = {"slow_cap_bcs": {"from": "slow", "cap": "bcs"}}
 
 

@@ -29,12 +29,9 @@ Everything the plan holds beyond these cells is listed in `signoff/pending`.
 The OTA, its bias cell and the CTIA capacitors are sized by the gm/ID method
 from ngspice lookup tables of the kit's devices at every corner of the
 specification. `make sizing` builds the tables into `build/tables` and writes
-the sizes and the estimated figures at each corner into `build/sizing`.
-The committed copies in `sizing/` must equal them, which signoff checks, so
-after a change to `manhattan/sizing` you run `make update-sizing` and commit
-both files. The sizing stops with an error when an estimate misses a check,
-such as an open-loop gain under 50 dB at vref ± 0.3 V. `doc/sizing.rst`
-gives the chosen sizes and the figures.
+the sizes and the estimated figures at each corner into `build/sizing`, and
+`make update-sizing` copies them into `sizing/` for a commit. The user
+guide's Sizing chapter gives the chosen sizes, the figures and the checks.
 
 | file | holds |
 |---|---|
