@@ -360,3 +360,10 @@ def test_table_of_another_corner_fails(tmp_path, capsys):
     code = main(["--tables", str(folder), "--limits", str(LIMITS), "--out", str(tmp_path / "out")])
     assert code == 2
     assert "holds corner tt, not slow" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vds", [0.01, 1.3], ids=["below the grid", "above the grid"])
+def test_current_off_the_vds_grid_fails(tables, sizes, vds):
+    print(f"a drain current read at VDS = {vds} V, off the table grid, fails instead of clamping")
+    with pytest.raises(TableError, match="VDS"):
+        ota.current(tables["pmos"], sizes["fold"], 0.4, vds)

@@ -115,7 +115,6 @@ def size_group(tables, group):
 
 def read(table, size, current, vds, vsb=0.0):
     """VGS and the small-signal values of a device that carries a current."""
-    vds = min(vds, VDS_TOP)
     vgs = table.vgs_for("id_w", current / size.total, size.l, vds, vsb)
     values = {q: table(q, size.l, vgs, vds, vsb) for q in ("gm_id", "gds_id", "gmb_id", "cgg_w")}
     return {"vgs": vgs, "gm": values["gm_id"] * current, "gds": values["gds_id"] * current,
@@ -165,7 +164,7 @@ def cascode_resistance(cascode, foot_conductance):
 
 def current(table, size, vgs, vds, vsb=0.0):
     """Drain current of a device at its terminal voltages."""
-    return size.total * table("id_w", size.l, vgs, min(max(vds, 0.05), VDS_TOP), vsb)
+    return size.total * table("id_w", size.l, vgs, vds, vsb)
 
 
 def bias_point(tables, sizes, vdd):
@@ -180,8 +179,8 @@ def bias_point(tables, sizes, vdd):
             vgs = diode_vgs(diode_table, diode_size, flow)
             flow, previous = current(copy_table, copy, copy_vgs, vdd - vgs), flow
             if abs(flow - previous) < 1e-12:
-                break
-        return diode_vgs(diode_table, diode_size, flow), flow
+                return diode_vgs(diode_table, diode_size, flow), flow
+        raise TableError(f"the bias branch of the {diode_size.kind} diode does not settle")
 
     vbn, i_bn = branch(pmos, sizes["source_vbn"], vbp, nmos, sizes["diode_vbn"], I_REF)
     vcn, i_cn = branch(pmos, sizes["source_vcn"], vbp, nmos, sizes["diode_vcn"], CASCODE_BIAS["diode_vcn"][2])
@@ -209,6 +208,8 @@ def operating_point(tables, sizes, vdd, vout):
         i_1 = i_tail / 2
         if abs(i_1 - previous[0]) < 1e-12 and abs(i_f - previous[1]) < 1e-12:
             break
+    else:
+        raise TableError(f"the OTA's currents do not settle at an output of {vout:.3f} V")
     i_b = i_f - i_1
     foot_n = cascode_foot(nmos, sizes["nmos_cascode"], bias["vcn"], i_b, vout)
     if vdd - foot_p - vout < 0.05 or vout - foot_n < 0.05:
