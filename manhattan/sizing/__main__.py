@@ -14,7 +14,7 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # Round each written figure, so that a rebuild writes the same text
 DECIMALS = {"db": 2, "deg": 1, "mhz": 3, "mv": 1, "uv": 1, "nv": 1, "ff": 2, "na": 3, "us": 3,
-            "ua": 3, "beta": 4, "gm_id1": 2, "vref": 3}
+            "ua": 3, "beta": 4, "gm_id1": 2}
 
 ROLES = {
     "pair": "input pair, each side",
@@ -98,7 +98,8 @@ def ctia_text(units, figures, corner_list):
 OTA_FIGURES = ("gain_db", "gain_low_edge_db", "gain_high_edge_db", "gain_edge_db", "ugbw_mhz",
                "fold_pole_mhz", "mirror_pole_mhz", "pm_deg", "idd_ua", "i_tail_ua", "i_f_ua",
                "i_b_ua", "i_b_low_ua", "bias_ua", "gm1_us", "gm_id1", "cin_ff",
-               "noise_nv", "flicker_1hz_nv", "noise_1khz_nv", "foot_p_mv", "foot_n_mv", "input_cascode_vds_mv", "pair_source_mv")
+               "noise_nv", "flicker_1hz_nv", "noise_1khz_nv", "foot_p_mv", "foot_n_mv",
+               "input_cascode_vds_mv", "pair_source_mv")
 CTIA_FIGURES = ("c_ff", "full_scale_na", "beta", "crossover_mhz", "edge_error_mv", "ktc_uv",
                 "noise_ktc_uv", "noise_ota_uv", "noise_flicker_uv", "noise_uv", "dr_db")
 

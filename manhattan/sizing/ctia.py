@@ -2,7 +2,7 @@
 
 import math
 
-from .ota import C_LOAD, K_BOLTZMANN, SWING, VREF
+from .ota import C_LOAD, K_BOLTZMANN, SWING
 
 # Set the unit plate and its spacing in um, and the array with its dummy ring
 UNIT_W = 4.63
@@ -72,5 +72,4 @@ def evaluate(area, edge, units, ota, temp):
         "noise_flicker_uv": v_flicker * 1e6,
         "noise_uv": v_total * 1e6,
         "dr_db": 20 * math.log10(2 * SWING / v_total),
-        "vref": VREF,
     }
