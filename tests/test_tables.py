@@ -229,3 +229,13 @@ print inoise_spectrum[0] inoise_spectrum[1]
     ratio = (values[0] / values[1]) ** 2
     print(f"power at 10 Hz over power at 100 Hz: {ratio:.2f}")
     assert ratio == pytest.approx(10, rel=0.10)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("imag(i(v0))/(2*pi*1meg) = 1.5e-13\nimag(i(v1))/(2*pi*1meg) = 1.5e-1O", "garbled capacitance"),
+    ("imag(i(v0))/(2*pi*1meg) = 1.5e-13", "printed 1 of 2"),
+], ids=["garbled", "one missing"])
+def test_bad_cmim_output_fails(text, message):
+    print(f"ngspice capacitance output that is wrong fails with '{message}'")
+    with pytest.raises(TableError, match=message):
+        tables.cmim_densities(text)

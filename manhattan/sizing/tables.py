@@ -221,7 +221,10 @@ def cmim_densities(stdout):
     values = []
     for line in stdout.splitlines():
         if "imag(i(v" in line and "=" in line:
-            values.append(float(line.split("=")[1]))
+            try:
+                values.append(float(line.split("=")[1]))
+            except ValueError:
+                raise TableError(f"ngspice printed a garbled capacitance line: {line!r}") from None
     if len(values) != len(CMIM_PLATES):
         raise TableError(f"ngspice printed {len(values)} of {len(CMIM_PLATES)} capacitances")
     matrix = np.array([(w * l, 2 * (w + l)) for w, l in CMIM_PLATES])
