@@ -54,7 +54,7 @@ signoff: layouts sizing
 	signoff run signoff/ctia.toml -v
 
 # Redraw the layout pictures of doc/primitives.rst
-PICTURES = cmos_switch_sel nmos_ringed
+PICTURES = cmos_switch_sel nmos_ringed ota_mirror
 pictures: layouts
 	for cell in $(PICTURES); do \
 	  klayout -zz -r doc/render_layouts.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/pictures/$$cell.png; \

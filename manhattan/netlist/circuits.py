@@ -41,3 +41,55 @@ def mos_in_ring(name, params):
             devices.append(Device(f"MD{side}", MODELS[kind],
                                   {"d": net, "g": net, "s": net, "b": body}, w * dummies, l, dummies))
     return Circuit(name, ["d", "g", "s", body], devices)
+
+
+def end_dummies(kind, w, l, nets, prefix):
+    """One off dummy finger beside each row end, with both sides on the end column's net."""
+    body = BODY[kind]
+    return [Device(f"{prefix}{side}", MODELS[kind], {"d": net, "g": body, "s": net, "b": body}, w, l)
+            for side, net in zip("LR", nets)]
+
+
+def diff_pair(name, params):
+    """Pair from d1 and d2 to s, ABBA in one row with an off dummy at each end."""
+    kind, w, l, nf = params["type"], params["w"], params["l"], params["nf"]
+    body = BODY[kind]
+    devices = [
+        Device("MA", MODELS[kind], {"d": "d1", "g": "g1", "s": "s", "b": body}, w * nf, l, nf),
+        Device("MB", MODELS[kind], {"d": "d2", "g": "g2", "s": "s", "b": body}, w * nf, l, nf),
+    ]
+
+    # Both row ends are A's drain columns
+    devices += end_dummies(kind, w, l, ("d1", "d1"), "MD")
+    return Circuit(name, ["d1", "d2", "g1", "g2", "s", body], devices)
+
+
+def cascode_mirror(name, params):
+    """Cascode mirror from in to out, wide-swing with cascode gates on vc, or with diodes."""
+    kind, wide = params["type"], params["wide_swing"]
+    body = BODY[kind]
+    mirror, cascode = params["mirror"], params["cascode"]
+    mirror_gate = "in" if wide else "z1"
+    cascode_gate = "vc" if wide else "in"
+
+    def device(label, size, d, g, s):
+        return Device(label, MODELS[kind], {"d": d, "g": g, "s": s, "b": body},
+                      size["w"] * size["nf"], size["l"], size["nf"])
+
+    devices = [
+        device("M1", mirror, "z1", mirror_gate, body),
+        device("M2", mirror, "z2", mirror_gate, body),
+        device("M3", cascode, "in", cascode_gate, "z1"),
+        device("M4", cascode, "out", cascode_gate, "z2"),
+    ]
+
+    # Mirror row ends: z1 on the left, and on the right z1 after ABBA or z2 after AB
+    right = "z2" if mirror["nf"] % 2 else "z1"
+    devices += end_dummies(kind, mirror["w"], mirror["l"], ("z1", right), "MDM")
+
+    # Each cascode row starts on its drain and ends on its source after an odd count
+    for side, drain, source in (("I", "in", "z1"), ("O", "out", "z2")):
+        end = source if cascode["nf"] % 2 else drain
+        devices += end_dummies(kind, cascode["w"], cascode["l"], (drain, end), f"MDC{side}")
+    ports = ["in", "out"] + (["vc"] if wide else []) + [body]
+    return Circuit(name, ports, devices)

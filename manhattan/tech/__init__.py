@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from . import grid, mos, tap
+from . import grid, mos, row, tap
 from .layers import KitError, read_layer_properties, read_stream_map
 from .rules import RULES, rule
 
@@ -26,7 +26,7 @@ class Tech:
         self.rules = RULES
         self.placement = grid.placement_grid()
         self.routing = grid.routing_grids()
-        self.templates = {"mos": mos.template(), "tap": tap.template()}
+        self.templates = {"mos": mos.template(), "row": row.template(), "tap": tap.template()}
 
     def layer(self, name, purpose="drawing"):
         """GDS layer and datatype of a layer and purpose."""

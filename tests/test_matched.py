@@ -1,0 +1,134 @@
+"""Row template, diff_pair and cascode_mirror"""
+
+import numpy as np
+import pytest
+
+from manhattan import cells
+from manhattan.netlist import circuits
+from manhattan.primitives import cascode_mirror, diff_pair
+from manhattan.tech import grid, row
+
+PAIR = {"A": {"d": "d1", "g": "g1", "s": "s"}, "B": {"d": "d2", "g": "g2", "s": "s"}}
+
+
+def params(pattern, devices=PAIR, **extra):
+    return {"type": "nmos", "w": 750, "l": 2000, "pattern": pattern, "devices": devices,
+            "body": "vss", **extra}
+
+
+@pytest.mark.parametrize("pattern, nets", [
+    ("ABBA", ["d1", "s", "d2", "s", "d1"]),
+    ("AB", ["d1", "s", "d2"]),
+    ("AA", ["d1", "s", "d1"]),
+    ("BA", ["d2", "s", "d1"]),
+])
+def test_columns_walk_the_pattern(pattern, nets):
+    print(f"{pattern}: diffusion columns {nets}")
+    assert row.walk(pattern, PAIR) == nets
+
+
+def test_devices_that_share_no_net_cannot_abut():
+    print("a cascode pair with no common net cannot share diffusion")
+    devices = {"A": {"d": "in", "g": "vc", "s": "z1"}, "B": {"d": "out", "g": "vc", "s": "z2"}}
+    with pytest.raises(ValueError, match="share no net"):
+        row.walk("AB", devices)
+
+
+@pytest.mark.parametrize("extra, word", [
+    ({"w": 290}, "w must"),
+    ({"l": 125}, "l must"),
+    ({"type": "npn"}, "type"),
+    ({"pattern": "ABC"}, "letter"),
+    ({"devices": {"A": {"d": "x", "g": "g", "s": "x"}}, "pattern": "A"}, "drain and source"),
+    ({"body": None}, "body"),
+    ({"dummies": -1}, "dummies"),
+    ({"low": ["d1", "s"]}, "leave out"),
+    ({"high": ["g1"]}, "high rails"),
+])
+def test_bad_row_parameters_fail(extra, word):
+    print(f"row parameters with {extra} fail")
+    with pytest.raises(ValueError, match=word):
+        row.geometry({**params("ABBA"), **extra})
+
+
+@pytest.mark.parametrize("pattern, kind, w, l", [
+    ("ABBA", "nmos", 750, 2000), ("ABBAABBA", "pmos", 300, 130), ("AB", "nmos", 570, 4000),
+])
+def test_row_pins_lie_on_tracks(kit, pattern, kind, w, l):
+    p = params(pattern, type=kind, w=w, l=l)
+    print(f"{row.cellname(p)}: outline on the grid, one rail a net on its own track")
+    instance = kit.templates["row"].generate(params=p)
+    width, height = instance.size
+    assert width % grid.X_PITCH == 0 and height % grid.Y_PITCH == 0
+    rows = set()
+    for name, pin in instance.pins.items():
+        (x0, y0), (x1, y1) = np.sort(np.asarray(pin.xy), axis=0)
+        assert (y0 + y1) // 2 % grid.Y_PITCH == 0, name
+        assert 0 <= x0 < x1 <= width
+        rows.add((y0 + y1) // 2)
+    assert len(rows) == len(instance.pins) == 6
+
+
+def test_end_dummies_sit_on_the_end_columns_with_gates_on_the_body():
+    print("ABBA with one dummy a side: dummy columns repeat d1, dummy gates on vss")
+    geo = row.geometry(params("ABBA"))
+    assert [c["net"] for c in geo["columns"]] == ["d1", "d1", "s", "d2", "s", "d1", "d1"]
+    assert [g["net"] for g in geo["gates"]] == ["vss", "g1", "g2", "g2", "g1", "vss"]
+
+
+@pytest.mark.parametrize("nf", [2, 4, 6])
+def test_pair_centroids_coincide(nf):
+    print(f"{nf} fingers a side: the mean x of A's gates equals B's")
+    geo = row.geometry(diff_pair.row_params({"type": "nmos", "w": 500, "l": 500, "nf": nf}))
+    xs = {letter: [g["x"] for g in geo["gates"] if g["letter"] == letter] for letter in "AB"}
+    assert len(xs["A"]) == len(xs["B"]) == nf
+    assert sum(xs["A"]) == sum(xs["B"])
+
+
+@pytest.mark.parametrize("nf", [1, 3, 0, 2.0])
+def test_pair_needs_an_even_finger_count(nf):
+    print(f"a pair of {nf!r} fingers a side fails")
+    with pytest.raises(ValueError, match="even"):
+        diff_pair.pattern(nf)
+
+
+def test_mirror_interdigitates():
+    print("mirror patterns: 1 finger AB, 2 ABBA, 3 ABBAAB")
+    assert [cascode_mirror.interdigitate(nf) for nf in (1, 2, 3)] == ["AB", "ABBA", "ABBAAB"]
+
+
+@pytest.mark.parametrize("wide, ports", [(True, ["in", "out", "vc", "vss"]), (False, ["in", "out", "vss"])])
+def test_mirror_schematic_follows_the_option(wide, ports):
+    print(f"wide_swing={wide}: ports {ports}, mirror gates on {'in' if wide else 'z1'}")
+    size = {"w": 570, "l": 4000, "nf": 1}
+    circuit = circuits.cascode_mirror("m", {"type": "nmos", "wide_swing": wide,
+                                            "mirror": size, "cascode": dict(size, l=2000, nf=2)})
+    assert circuit.ports == ports
+    gates = {device.name: device.nets["g"] for device in circuit.devices}
+    assert gates["M1"] == gates["M2"] == ("in" if wide else "z1")
+    assert gates["M3"] == gates["M4"] == ("vc" if wide else "in")
+    assert len(circuit.devices) == 10
+
+
+def test_mirror_with_a_missing_size_fails():
+    print("a mirror without cascode sizes fails")
+    with pytest.raises(ValueError, match="cascode"):
+        cascode_mirror.check({"type": "nmos", "wide_swing": True, "mirror": {"w": 500, "l": 500, "nf": 1}})
+
+
+def test_ota_cells_take_the_committed_sizes():
+    print("ota_pair and ota_mirror carry the sizes of sizing/ota_folded_cascode.toml")
+    assert cells.CELLS["ota_pair"][1] == {"type": "nmos", "w": 750, "l": 2000, "nf": 2}
+    mirror = cells.CELLS["ota_mirror"][1]
+    assert mirror["mirror"] == {"w": 570, "l": 4000, "nf": 1}
+    assert mirror["cascode"] == {"w": 660, "l": 2000, "nf": 2}
+
+
+def test_missing_sizing_fails(tmp_path, monkeypatch):
+    print("a build away from the project's root fails on the missing sizing file")
+    monkeypatch.setattr(cells, "SIZING", tmp_path)
+    with pytest.raises(FileNotFoundError, match="ota_folded_cascode.toml"):
+        cells.sized("ota_folded_cascode", "pair")
+    (tmp_path / "ota_folded_cascode.toml").write_text("[ota_folded_cascode.tail]\n")
+    with pytest.raises(ValueError, match="no sizes"):
+        cells.sized("ota_folded_cascode", "pair")
