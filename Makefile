@@ -10,7 +10,7 @@ MOS = $(foreach corner,$(CORNERS),$(foreach kind,nmos pmos,$(BUILD)/tables/$(cor
 TABLES = $(MOS:=.txt) $(MOS:=_flicker.txt) $(CORNERS:%=$(BUILD)/tables/%_cmim.txt)
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
-.PHONY: all tables sizing update-sizing layouts test pytest signoff pictures clean
+.PHONY: all tables sizing update-sizing layouts test pytest signoff sweep pictures clean
 
 # Delete a target whose recipe failed, so that a failed sizing never looks up to date
 .DELETE_ON_ERROR:
@@ -52,6 +52,11 @@ pytest:
 # Only a last line of SIGNOFF PASS is signed off; OPEN means the pending rows
 signoff: layouts sizing
 	signoff run signoff/ctia.toml -v
+
+# Sweep the matched primitives over sizes through drc and lvs, outside CI
+sweep:
+	$(PYTHON) tests/sweep_primitives.py $(BUILD)/sweep
+	signoff run $(BUILD)/sweep/sweep.toml --only drc,lvs
 
 # Redraw the layout pictures of doc/primitives.rst
 PICTURES = cmos_switch_sel nmos_ringed ota_mirror

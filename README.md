@@ -19,9 +19,15 @@ is `signoff/ctia.limits.toml`.
 | cmos_switch_sel | the same with a 1 um long PMOS, as the capacitor selection switches need |
 | nmos_ringed | sg13_lv_nmos 2 x 1 um / 0.13 um with a shorted dummy finger at each end, in a substrate ring |
 | pmos_ringed | sg13_lv_pmos 2 x 1 um / 0.13 um with end dummies, in an n-well ring |
+| ota_pair | the OTA's input pair, sg13_lv_nmos 2 x 0.75 um / 2 um a side in ABBA order with end dummies, in a substrate ring |
+| diff_pair_pmos | sg13_lv_pmos pair, 4 x 1 um / 0.5 um a side in ABBAABBA order, in an n-well ring |
+| ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.57 um / 4 um and cascodes 2 x 0.66 um / 2 um |
+| cascode_mirror_pmos | PMOS cascode mirror with diode-connected input side, mirror 2 x 1 um / 1 um and cascodes 1 um / 0.5 um |
 
-The switch ports are `a` (driven side), `b` (the side that floats when the
-switch is open), `en` (NMOS gate), `en_b` (PMOS gate), `vdd` and `vss`.
+The pair ports are `d1`, `d2`, `g1`, `g2`, `s` and the body net, and the
+mirror ports are `in`, `out`, `vc` (wide-swing only) and the body net. The
+switch ports are `a` (driven side), `b` (the side that floats when the switch
+is open), `en` (NMOS gate), `en_b` (PMOS gate), `vdd` and `vss`.
 Everything the plan holds beyond these cells is listed in `signoff/pending`.
 
 ## Sizing
