@@ -133,68 +133,78 @@ def cellname(params):
     return name + ("_sd" if p["sd_short"] else "")
 
 
+def column_shapes(x, y, rows):
+    """Contacts of a diffusion column at x, its Metal1 and the Via1 onto its rail at y."""
+    via, cont, m1_half = rule("V1.a") // 2, rule("Cnt.a"), 105
+    shapes = [box("Cont", x - cont // 2, row, x + cont // 2, row + cont) for row in rows]
+    low = min(rows[0] - rule("M1.c1"), y - EXTENSION)
+    high = max(rows[-1] + cont + rule("M1.c1"), y + EXTENSION)
+    short = snap_up(rule("M1.d") / (2 * m1_half) - (high - low), 2 * 5)
+    if short > 0:
+        low, high = low - short // 2, high + short // 2
+    shapes.append(box("Metal1", x - m1_half, low, x + m1_half, high))
+    shapes.append(box("Via1", x - via, y - via, x + via, y + via))
+    return shapes
+
+
+def gate_shapes(x, length, bottom, y_gate, y):
+    """A gate finger from bottom to its contacted pad at y_gate, taken in Metal1 to its rail at y."""
+    via, cont, m1_half = rule("V1.a") // 2, rule("Cnt.a"), 105
+    pad = max(GATE_PAD, length) // 2
+    top = max(y_gate + GATE_M1[1] // 2, y + EXTENSION)
+    shapes = [box("GatPoly", x - length // 2, bottom, x + length // 2, y_gate),
+              box("GatPoly", x - pad, y_gate - GATE_PAD // 2, x + pad, y_gate + GATE_PAD // 2),
+              box("Cont", x - cont // 2, y_gate - cont // 2, x + cont // 2, y_gate + cont // 2),
+              box("Metal1", x - GATE_M1[0] // 2, y_gate - GATE_M1[1] // 2, x + GATE_M1[0] // 2, top)]
+    if y < y_gate:
+        shapes.append(box("Metal1", x - m1_half, y - EXTENSION, x + m1_half, y_gate))
+    shapes.append(box("Via1", x - via, y - via, x + via, y + via))
+    return shapes
+
+
+def rail_shapes(found):
+    """Metal2 rails from {net: (x0, x1, y)}."""
+    return [box("Metal2", x0, y - 100, x1, y + 100) for x0, x1, y in found.values()]
+
+
 def elements(params):
     """Every rectangle of the template, keyed by a short name."""
     geo = geometry(params)
     p = geo["params"]
-    shapes = []
     ax0, ay0, ax1, ay1 = geo["active"]
-    via = rule("V1.a") // 2
-    cont = rule("Cnt.a")
-    m1_half = 105
 
     # Draw active area and implants
-    shapes.append(box("Activ", ax0, ay0, ax1, ay1))
+    shapes = [box("Activ", ax0, ay0, ax1, ay1)]
     if p["type"] == "pmos":
         enclose = rule("pSD.i")
         shapes.append(box("pSD", ax0 - enclose, ay0 - enclose, ax1 + enclose, ay1 + enclose))
         well = rule("NW.c")
         shapes.append(box("NWell", ax0 - well, ay0 - well, ax1 + well, ay1 + well))
 
-    # Contact the diffusion columns and take them to their rails
+    # Contact the diffusion columns and draw the gates, each taken to its rail
     rows = contact_rows(ay0 + rule("Cnt.c"), ay1 - rule("Cnt.c"))
     for col in geo["columns"]:
-        x, y = col["x"], geo["y_rail"][col["net"]]
-        for row in rows:
-            shapes.append(box("Cont", x - cont // 2, row, x + cont // 2, row + cont))
-        low = min(rows[0] - rule("M1.c1"), y - EXTENSION)
-        high = max(rows[-1] + cont + rule("M1.c1"), y + EXTENSION)
-        short = snap_up(rule("M1.d") / (2 * m1_half) - (high - low), 2 * 5)
-        if short > 0:
-            low, high = low - short // 2, high + short // 2
-        shapes.append(box("Metal1", x - m1_half, low, x + m1_half, high))
-        shapes.append(box("Via1", x - via, y - via, x + via, y + via))
-
-    # Draw gates with a contacted pad above the active area
-    y_gate = geo["y_gate"]
-    pad = max(GATE_PAD, p["l"]) // 2
+        shapes += column_shapes(col["x"], geo["y_rail"][col["net"]], rows)
     for gate in geo["gates"]:
-        x = gate["x"]
-        shapes.append(box("GatPoly", x - p["l"] // 2, ay0 - rule("Gat.c"), x + p["l"] // 2, y_gate))
-        shapes.append(box("GatPoly", x - pad, y_gate - GATE_PAD // 2, x + pad, y_gate + GATE_PAD // 2))
-        shapes.append(box("Cont", x - cont // 2, y_gate - cont // 2, x + cont // 2, y_gate + cont // 2))
-        shapes.append(box("Metal1", x - GATE_M1[0] // 2, y_gate - GATE_M1[1] // 2,
-                          x + GATE_M1[0] // 2, y_gate + GATE_M1[1] // 2))
-        y = y_gate if gate["tie"] is None else geo["y_rail"][gate["tie"]]
-        if gate["tie"] is not None:
-            shapes.append(box("Metal1", x - m1_half, y - EXTENSION, x + m1_half, y_gate))
-        shapes.append(box("Via1", x - via, y - via, x + via, y + via))
+        y = geo["y_gate"] if gate["tie"] is None else geo["y_rail"][gate["tie"]]
+        shapes += gate_shapes(gate["x"], p["l"], ay0 - rule("Gat.c"), geo["y_gate"], y)
 
-    # Join each net's vias with a Metal2 rail
-    for name, (x0, x1, y) in rails(geo).items():
-        shapes.append(box("Metal2", x0, y - 100, x1, y + 100))
-
+    shapes += rail_shapes(rails(geo))
     return {f"r{i}": shape for i, shape in enumerate(shapes)}
 
 
-def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    width, height = geometry(params)["size"]
-    return VirtualInstance(name=name, libname="manhattan", cellname=cellname(params),
-                           xy=np.array([0, 0]), native_elements=elements(params),
-                           shape=shape, pitch=pitch, unit_size=np.array([width, height]),
-                           pins=pins(params), transform=transform, params=params)
+def generator(geometry, cellname, elements, pins):
+    """A laygo2 generate function from a template's geometry, name, rectangles and pins."""
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        width, height = geometry(params)["size"]
+        return VirtualInstance(name=name, libname="manhattan", cellname=cellname(params),
+                               xy=np.array([0, 0]), native_elements=elements(params),
+                               shape=shape, pitch=pitch, unit_size=np.array([width, height]),
+                               pins=pins(params), transform=transform, params=params)
+    return generate
 
 
 def template():
     """The laygo2 template of an NMOS or PMOS device."""
-    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name="mos")
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, name="mos",
+                               generate_func=generator(geometry, cellname, elements, pins))

@@ -4,11 +4,12 @@ import math
 import zlib
 
 import numpy as np
-from laygo2.object.physical import Pin, VirtualInstance
+from laygo2.object.physical import Pin
 from laygo2.object.template import UserDefinedTemplate
 
-from .grid import EXTENSION, SIZE_GRID, Y_PITCH, box, snap_up
-from .mos import GATE_M1, GATE_PAD, TYPES, contact_rows, finger_pitch, rail_span
+from .grid import SIZE_GRID, Y_PITCH, box
+from .mos import (TYPES, column_shapes, contact_rows, finger_pitch, gate_shapes, generator,
+                  rail_shapes, rail_span)
 from .rules import rule
 
 TERMINALS = ("d", "g", "s")
@@ -148,62 +149,28 @@ def elements(params):
     """Every rectangle of the row, keyed by a short name."""
     geo = geometry(params)
     p = geo["params"]
-    shapes = []
     ax0, ay0, ax1, ay1 = geo["active"]
-    via = rule("V1.a") // 2
-    cont = rule("Cnt.a")
-    m1_half = 105
 
     # Draw active area and implants, with pSD over the whole outline so that stacked rows merge
-    shapes.append(box("Activ", ax0, ay0, ax1, ay1))
+    shapes = [box("Activ", ax0, ay0, ax1, ay1)]
     if p["type"] == "pmos":
         shapes.append(box("pSD", 0, 0, *geo["size"]))
         well = rule("NW.c")
         shapes.append(box("NWell", ax0 - well, ay0 - well, ax1 + well, ay1 + well))
 
-    # Contact the diffusion columns and take each to its rail
+    # Contact the diffusion columns and draw the gates, each taken to its net's rail
     rows = contact_rows(ay0 + rule("Cnt.c"), ay1 - rule("Cnt.c"))
     for col in geo["columns"]:
-        x, y = col["x"], geo["y_rail"][col["net"]]
-        for row in rows:
-            shapes.append(box("Cont", x - cont // 2, row, x + cont // 2, row + cont))
-        low = min(rows[0] - rule("M1.c1"), y - EXTENSION)
-        high = max(rows[-1] + cont + rule("M1.c1"), y + EXTENSION)
-        short = snap_up(rule("M1.d") / (2 * m1_half) - (high - low), 2 * 5)
-        if short > 0:
-            low, high = low - short // 2, high + short // 2
-        shapes.append(box("Metal1", x - m1_half, low, x + m1_half, high))
-        shapes.append(box("Via1", x - via, y - via, x + via, y + via))
-
-    # Draw gates with a contacted pad and take each pad up to its rail
-    y_gate = geo["y_gate"]
-    pad = max(GATE_PAD, p["l"]) // 2
+        shapes += column_shapes(col["x"], geo["y_rail"][col["net"]], rows)
     for gate in geo["gates"]:
-        x, y = gate["x"], geo["y_rail"][gate["net"]]
-        shapes.append(box("GatPoly", x - p["l"] // 2, ay0 - rule("Gat.c"), x + p["l"] // 2, y_gate))
-        shapes.append(box("GatPoly", x - pad, y_gate - GATE_PAD // 2, x + pad, y_gate + GATE_PAD // 2))
-        shapes.append(box("Cont", x - cont // 2, y_gate - cont // 2, x + cont // 2, y_gate + cont // 2))
-        shapes.append(box("Metal1", x - GATE_M1[0] // 2, y_gate - GATE_M1[1] // 2,
-                          x + GATE_M1[0] // 2, max(y_gate + GATE_M1[1] // 2, y + EXTENSION)))
-        if y < y_gate:
-            shapes.append(box("Metal1", x - m1_half, y - EXTENSION, x + m1_half, y_gate))
-        shapes.append(box("Via1", x - via, y - via, x + via, y + via))
+        shapes += gate_shapes(gate["x"], p["l"], ay0 - rule("Gat.c"), geo["y_gate"],
+                              geo["y_rail"][gate["net"]])
 
-    # Join each net's vias with a Metal2 rail
-    for net, (x0, x1, y) in rails(geo).items():
-        shapes.append(box("Metal2", x0, y - 100, x1, y + 100))
-
+    shapes += rail_shapes(rails(geo))
     return {f"r{i}": shape for i, shape in enumerate(shapes)}
-
-
-def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    width, height = geometry(params)["size"]
-    return VirtualInstance(name=name, libname="manhattan", cellname=cellname(params),
-                           xy=np.array([0, 0]), native_elements=elements(params),
-                           shape=shape, pitch=pitch, unit_size=np.array([width, height]),
-                           pins=pins(params), transform=transform, params=params)
 
 
 def template():
     """The laygo2 template of a row of fingers of several devices with shared diffusion."""
-    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name="row")
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, name="row",
+                               generate_func=generator(geometry, cellname, elements, pins))
