@@ -114,12 +114,17 @@ def contact_rows(y0, y1):
     return [start + i * (size + space) for i in range(count)]
 
 
-def pins(params):
-    """Metal2 pins over the rails."""
+def rail_pins(found):
+    """Metal2 pins over rails given as {name: (x0, x1, y)}."""
     half = 100
     return {name: Pin(xy=np.array([[x0, y - half], [x1, y + half]]), layer=["Metal2", "pin"],
                       netname=name, name=name)
-            for name, (x0, x1, y) in rails(geometry(params)).items()}
+            for name, (x0, x1, y) in found.items()}
+
+
+def pins(params):
+    """Metal2 pins over the rails."""
+    return rail_pins(rails(geometry(params)))
 
 
 def bbox(params):

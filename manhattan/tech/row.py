@@ -4,12 +4,11 @@ import math
 import zlib
 
 import numpy as np
-from laygo2.object.physical import Pin
 from laygo2.object.template import UserDefinedTemplate
 
 from .grid import SIZE_GRID, Y_PITCH, box
 from .mos import (TYPES, column_shapes, contact_rows, finger_pitch, gate_shapes, generator,
-                  rail_shapes, rail_span)
+                  rail_pins, rail_shapes, rail_span)
 from .rules import rule
 
 TERMINALS = ("d", "g", "s")
@@ -125,10 +124,7 @@ def rails(geo):
 
 def pins(params):
     """Metal2 pins over the rails, named by net."""
-    half = 100
-    return {net: Pin(xy=np.array([[x0, y - half], [x1, y + half]]), layer=["Metal2", "pin"],
-                     netname=net, name=net)
-            for net, (x0, x1, y) in rails(geometry(params)).items()}
+    return rail_pins(rails(geometry(params)))
 
 
 def bbox(params):
