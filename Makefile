@@ -10,7 +10,7 @@ MOS = $(foreach corner,$(CORNERS),$(foreach kind,nmos pmos,$(BUILD)/tables/$(cor
 TABLES = $(MOS:=.txt) $(MOS:=_flicker.txt) $(CORNERS:%=$(BUILD)/tables/%_cmim.txt)
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
-.PHONY: all tables sizing update-sizing layouts test pytest signoff sweep pictures clean
+.PHONY: all tables sizing update-sizing layouts check-layout test pytest signoff sweep pictures clean
 
 # Delete a target whose recipe failed, so that a failed sizing never looks up to date
 .DELETE_ON_ERROR:
@@ -42,8 +42,16 @@ update-sizing: sizing
 layouts:
 	$(PYTHON) -m manhattan.build --out $(BUILD)
 
+# Hold every built GDS to the layout rules against its schematic netlist
+check-layout: layouts
+	status=0; for gds in $(BUILD)/gds/*.gds; do \
+	  cell=$$(basename $$gds .gds); \
+	  $(PYTHON) -m manhattan.checks.layout_rules $$gds $(BUILD)/netlist/$$cell.spice || status=1; \
+	done; exit $$status
+
 test:
 	$(MAKE) pytest
+	$(MAKE) check-layout
 	$(MAKE) signoff
 
 pytest:

@@ -1,0 +1,965 @@
+"""Layout rule check"""
+
+import itertools
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import tech
+from ..tech.rules import rule
+
+# Exit codes
+PASS, FAIL, ERROR = 0, 1, 2
+
+# Rules in the order they are printed
+RULES = ("guard_ring", "row_end_dummies", "cap_array_edge", "compensation_dummies", "centroids")
+
+# Limits and tolerances in nm, and the dummy's W tolerance in percent of half the switch's W
+RING_WIDTH = 2 * rule("Cnt.c") + rule("Cnt.a")
+CONTACT_GAP = 1000
+CENTROID_TOLERANCE = 5
+ARRAY_GAP = 5000
+HALF_W_TOLERANCE = 2
+
+# Conductors from Metal1 up, each joined to the next
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+         "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+METALS = tuple(name for name in STACK if "Metal" in name)
+DRAWN = STACK + ("Activ", "GatPoly", "Cont", "NWell", "pSD", "MIM", "Vmim")
+
+SUPPLIES = ("vdd", "vss")
+
+# Terminals of the device models that the rules read
+MOS_TERMINALS = ("d", "g", "s", "b")
+CAP_TERMINALS = ("plus", "minus")
+CAP_MODELS = ("cap_cmim",)
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+class InputError(Exception):
+    """An input is missing, unreadable or garbled."""
+
+
+# Schematic
+
+@dataclass
+class Device:
+    """One device of the schematic with its nets and sizes in nm."""
+
+    name: str
+    model: str
+    nets: dict
+    w: int = 0
+    l: int = 0
+    ng: int = 1
+
+    @property
+    def kind(self):
+        for kind in ("nmos", "pmos"):
+            if kind in self.model.lower():
+                return kind
+        return "cap" if self.model.lower() in CAP_MODELS else None
+
+
+@dataclass
+class Schematic:
+    """A subcircuit's ports and its devices, flattened."""
+
+    name: str
+    ports: list
+    devices: list
+
+    def supplies(self):
+        return [port for port in self.ports if port.lower() in SUPPLIES]
+
+
+def spice_value(text, where):
+    """A SPICE number with an optional scale suffix."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise InputError(f"{where}: unparsed value {text!r}")
+    scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def spice_lines(path):
+    """Numbered lines of a SPICE file with continuations joined and comments dropped."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"netlist {path} cannot be read: {error}") from None
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise InputError(f"{path}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def parse_device(tokens, where, subcircuits):
+    """A Device, or a ('subckt', name, model, nets) instance, from one device line."""
+    name = tokens[0]
+    if name[0].upper() not in "XM":
+        raise InputError(f"{where}: unparsed device line, {name[0]!r} devices are not read")
+    params = {}
+    positional = []
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            if not key or not value:
+                raise InputError(f"{where}: unparsed parameter {token!r}")
+            params[key.lower()] = value
+        elif params:
+            raise InputError(f"{where}: unparsed device line, {token!r} after the parameters")
+        else:
+            positional.append(token)
+    if len(positional) < 2:
+        raise InputError(f"{where}: unparsed device line, no nets and model")
+    model, nets = positional[-1], positional[:-1]
+
+    # Expand an instance of a subcircuit of the same file later
+    if model in subcircuits:
+        return ("subckt", name, model, nets)
+
+    device = Device(name, model, {})
+    terminals = {"nmos": MOS_TERMINALS, "pmos": MOS_TERMINALS, "cap": CAP_TERMINALS}.get(device.kind)
+    if terminals is None:
+        raise InputError(f"{where}: unparsed device line, model {model!r} is neither a MOS, "
+                         f"{' nor '.join(CAP_MODELS)} nor a subcircuit of the file")
+    if len(nets) != len(terminals):
+        raise InputError(f"{where}: unparsed device line, {model} takes {len(terminals)} nets, "
+                         f"not {len(nets)}")
+    device.nets = dict(zip(terminals, nets))
+
+    # Read sizes in nm
+    for key in ("w", "l"):
+        if key not in params:
+            raise InputError(f"{where}: unparsed device line, no {key}=")
+        setattr(device, key, round(spice_value(params[key], where) * 1e9))
+        if getattr(device, key) <= 0:
+            raise InputError(f"{where}: {key} of {name} must be positive")
+    for key in ("ng", "m"):
+        value = spice_value(params.get(key, "1"), where)
+        if value != int(value) or value < 1:
+            raise InputError(f"{where}: {key} of {name} must be a whole number of at least 1")
+        if key == "ng":
+            device.ng = int(value)
+        elif value != 1:
+            device.w *= int(value)
+            device.ng *= int(value)
+    return device
+
+
+def read_netlist(path, top):
+    """The flattened subcircuit named top from a SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"netlist {path} is missing")
+    lines = spice_lines(path)
+
+    # Find every subcircuit's name first, so instances can name later ones
+    names = {line.split()[1] for _, line in lines
+             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    subcircuits = {}
+    current = None
+    for number, line in lines:
+        where = f"{path}:{number}"
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise InputError(f"{where}: .subckt inside .subckt {current.name}")
+            if len(tokens) < 2:
+                raise InputError(f"{where}: .subckt with no name")
+            current = Schematic(tokens[1], tokens[2:], [])
+            subcircuits[current.name] = current
+        elif keyword == ".ends":
+            if current is None:
+                raise InputError(f"{where}: .ends with no .subckt")
+            current = None
+        elif keyword in (".end", ".include", ".lib", ".option", ".options"):
+            continue
+        elif current is None:
+            raise InputError(f"{where}: unparsed line outside a .subckt: {line!r}")
+        elif keyword.startswith("."):
+            raise InputError(f"{where}: unparsed line {line!r} in .subckt {current.name}")
+        else:
+            current.devices.append(parse_device(tokens, where, names))
+    if current is not None:
+        raise InputError(f"{path}: .subckt {current.name} has no .ends")
+    if not subcircuits:
+        raise InputError(f"netlist {path} has no .subckt")
+    if top not in subcircuits:
+        raise InputError(f"netlist {path} has no .subckt {top}, the GDS top cell "
+                         f"(it has {', '.join(subcircuits)})")
+
+    root = subcircuits[top]
+    return Schematic(root.name, list(root.ports), flatten(root, subcircuits, {}, "", ()))
+
+
+def flatten(circuit, subcircuits, mapping, prefix, above):
+    """The devices of a subcircuit with instances expanded and inner nets prefixed."""
+    if circuit.name in above:
+        raise InputError(f"subcircuit {circuit.name} instantiates itself")
+    devices = []
+    for item in circuit.devices:
+        if isinstance(item, Device):
+            nets = {t: mapping.get(n, prefix + n) for t, n in item.nets.items()}
+            devices.append(Device(prefix + item.name, item.model, nets, item.w, item.l, item.ng))
+            continue
+        _, name, model, nets = item
+        child = subcircuits[model]
+        if len(nets) != len(child.ports):
+            raise InputError(f"instance {prefix}{name} of {model} has {len(nets)} nets, "
+                             f"not {len(child.ports)}")
+        inner = {port: mapping.get(net, prefix + net) for port, net in zip(child.ports, nets)}
+        devices += flatten(child, subcircuits, inner, f"{prefix}{name}/", above + (circuit.name,))
+    return devices
+
+
+# Layout
+
+@dataclass
+class Finger:
+    """One MOS gate: GatPoly over Activ, with the diffusion on two opposite sides."""
+
+    box: db.Box
+    kind: str = None
+    gate: object = None
+    sides: tuple = ()
+    w: int = 0
+    l: int = 0
+    vertical: bool = True
+    row: int = -1
+    problem: str = ""
+
+    @property
+    def dummy(self):
+        return len(self.sides) == 2 and self.sides[0].cluster_id == self.sides[1].cluster_id
+
+    def names(self):
+        """Gate name and the set of side names, None where a net has no label."""
+        return self.gate.name if self.gate else None, frozenset(n.name for n in self.sides)
+
+
+@dataclass
+class Unit:
+    """One MIM unit with the nets of its top and bottom plates."""
+
+    box: db.Box
+    top: object = None
+    bottom: object = None
+
+    @property
+    def dummy(self):
+        return self.top is not None and self.bottom is not None \
+            and self.top.cluster_id == self.bottom.cluster_id
+
+
+class Extraction:
+    """Nets, regions, gates and MIM units of a GDS top cell.
+
+    The nets of the gates and units belong to the LayoutToNetlist object that
+    this holds, so they are valid only while the Extraction is kept.
+    """
+
+    def __init__(self, path, kit):
+        path = Path(path)
+        if not path.is_file():
+            raise InputError(f"GDS {path} is missing")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise InputError(f"GDS {path} cannot be read: {error}") from None
+        tops = self.layout.top_cells()
+        if len(tops) != 1:
+            raise InputError(f"GDS {path} has {len(tops)} top cells, not one")
+        self.cell = tops[0]
+        self.top = self.cell.name
+        self.indexes = {name: self.layout.layer(*kit.layer(name)) for name in DRAWN}
+        labels = {name: self.layout.layer(*kit.layer(name, "label")) for name in METALS}
+
+        # Keep the top cell's own labels, since labels in subcells name no port
+        texts = {name: [s.text for s in self.cell.shapes(index).each() if s.is_text()]
+                 for name, index in labels.items()}
+        self.cell.flatten(-1, True)
+        for name, index in labels.items():
+            self.cell.shapes(index).clear()
+            for text in texts[name]:
+                self.cell.shapes(index).insert(text)
+        self.regions = {name: db.Region(self.cell.begin_shapes_rec(index)).merged()
+                        for name, index in self.indexes.items()}
+        self.extract(labels)
+        self.fingers = self.find_fingers()
+        self.units = self.find_units()
+
+    def extract(self, labels):
+        """Connect the layers and name the nets from the labels."""
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
+        layers = {name: l2n.make_layer(index, name) for name, index in self.indexes.items()}
+
+        # Cut GatPoly out of Activ for diffusion, and split TopVia1 and Vmim over MIM from the rest
+        diffusion = layers["Activ"] - layers["GatPoly"]
+        mim_via = (layers["Vmim"] + layers["TopVia1"]) & layers["MIM"]
+        top_via = layers["TopVia1"] - mim_via
+        for name, region in (("diffusion", diffusion), ("mim_via", mim_via), ("top_via", top_via)):
+            l2n.register(region, name)
+            layers[name] = region
+
+        for name in ("diffusion", "GatPoly", "Cont", "MIM", "mim_via", "top_via") + STACK:
+            if name != "TopVia1":
+                l2n.connect(layers[name])
+        l2n.connect(layers["diffusion"], layers["Cont"])
+        l2n.connect(layers["GatPoly"], layers["Cont"])
+        l2n.connect(layers["Cont"], layers["Metal1"])
+        chain = [("top_via" if name == "TopVia1" else name) for name in STACK]
+        for lower, upper in zip(chain, chain[1:]):
+            l2n.connect(layers[lower], layers[upper])
+        l2n.connect(layers["MIM"], layers["mim_via"])
+        l2n.connect(layers["mim_via"], layers["TopMetal1"])
+        for name, index in labels.items():
+            text = l2n.make_text_layer(index, f"{name}_label")
+            l2n.connect(layers[name], text)
+        l2n.extract_netlist()
+        self.l2n = l2n
+        self.layers = layers
+        self.names = {net.name for net in self.net_list() if net.name}
+
+    def net_list(self):
+        circuit = self.l2n.netlist().circuit_by_name(self.top)
+        return list(circuit.each_net()) if circuit else []
+
+    def net_at(self, layer, point):
+        """The net of a layer's shape at a point, or None where the layer is absent."""
+        return self.l2n.probe_net(self.layers[layer], point)
+
+    def find_fingers(self):
+        """Every gate with its type, nets, W and L."""
+        gates = self.regions["Activ"] & self.regions["GatPoly"]
+        rows = list(self.regions["Activ"].each())
+        fingers = []
+        for polygon in gates.each():
+            finger = Finger(polygon.bbox())
+            fingers.append(finger)
+            finger.row = next(i for i, row in enumerate(rows)
+                              if row.bbox().contains(finger.box.center())
+                              and db.Region(row).interacting(db.Region(finger.box)).count())
+            if not polygon.is_box():
+                finger.problem = f"gate at {where(finger.box)} is not a rectangle"
+                continue
+            finger.kind = self.gate_kind(finger.box)
+            if finger.kind is None:
+                finger.problem = (f"gate at {where(finger.box)} is neither nmos (no NWell, no pSD) "
+                                  f"nor pmos (NWell and pSD)")
+                continue
+            finger.gate = self.net_at("GatPoly", finger.box.center())
+
+            # Probe the diffusion one nm outside each side
+            b, c = finger.box, finger.box.center()
+            probes = {"left": db.Point(b.left - 1, c.y), "right": db.Point(b.right + 1, c.y),
+                      "bottom": db.Point(c.x, b.bottom - 1), "top": db.Point(c.x, b.top + 1)}
+            nets = {side: self.net_at("diffusion", point) for side, point in probes.items()}
+            found = [side for side, net in nets.items() if net is not None]
+            if found == ["left", "right"]:
+                finger.sides, finger.w, finger.l = (nets["left"], nets["right"]), b.height(), b.width()
+            elif found == ["bottom", "top"]:
+                finger.sides, finger.w, finger.l = (nets["bottom"], nets["top"]), b.width(), b.height()
+                finger.vertical = False
+            else:
+                finger.problem = (f"gate at {where(b)} has diffusion on {len(found)} sides "
+                                  f"({', '.join(found) or 'none'}), not on two opposite sides")
+        return fingers
+
+    def gate_kind(self, box):
+        """nmos or pmos from the well and implant over a gate, or None when they disagree."""
+        shape = db.Region(box)
+        inside = {name: (shape - self.regions[name]).is_empty() for name in ("NWell", "pSD")}
+        outside = {name: (shape & self.regions[name]).is_empty() for name in ("NWell", "pSD")}
+        if inside["NWell"] and inside["pSD"]:
+            return "pmos"
+        if outside["NWell"] and outside["pSD"]:
+            return "nmos"
+        return None
+
+    def find_units(self):
+        """Every MIM unit with its plate nets."""
+        units = []
+        for polygon in self.regions["MIM"].each():
+            point = inner_point(polygon)
+            units.append(Unit(polygon.bbox(), self.net_at("MIM", point), self.net_at("Metal5", point)))
+        return units
+
+
+def inner_point(polygon):
+    """A point inside a polygon."""
+    if polygon.is_box():
+        return polygon.bbox().center()
+    return polygon.decompose_trapezoids()[0].bbox().center()
+
+
+def where(shape):
+    """A location in um for messages."""
+    if isinstance(shape, db.Region):
+        point = shape.bbox().center()
+    elif isinstance(shape, db.Box):
+        point = shape.center()
+    else:
+        point = shape
+    return f"({point.x / 1000:.3f}, {point.y / 1000:.3f}) um"
+
+
+def plural(count, word):
+    return f"{count} {word}" + ("" if count == 1 else "s")
+
+
+def identity(net):
+    """A net's label, or its number where it has none."""
+    return net.name or f"net {net.cluster_id}"
+
+
+def describe(net):
+    if net is None:
+        return "no net"
+    return net.name or "an unlabelled net"
+
+
+# Results
+
+@dataclass
+class Result:
+    rule: str
+    verdict: str
+    item: str
+    detail: str
+
+    def line(self):
+        return f"{self.rule:<21} {self.verdict:<4} {self.item}: {self.detail}"
+
+
+def passes(rule_name, item, detail):
+    return Result(rule_name, "pass", item, detail)
+
+
+def fails(rule_name, item, detail):
+    return Result(rule_name, "FAIL", item, detail)
+
+
+def nothing(rule_name, detail):
+    return Result(rule_name, "n/a", "cell", f"nothing to judge, {detail}")
+
+
+def undecided_fingers(rule_name, fingers):
+    """A failing result for each gate that the extraction could not read."""
+    return [fails(rule_name, f"gate at {where(f.box)}", f"cannot be decided: {f.problem}")
+            for f in fingers if f.problem]
+
+
+# Rule 1: guard rings
+
+def guard_ring(layout, schematic):
+    name = "guard_ring"
+    fingers = layout.fingers
+    if not fingers:
+        return [nothing(name, "the layout has no MOS gate (GatPoly over Activ)")]
+    results = undecided_fingers(name, fingers)
+    fingers = [f for f in fingers if not f.problem]
+
+    # List the holes of every Activ polygon, innermost first
+    holes = []
+    for polygon in layout.regions["Activ"].each():
+        for n in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(n)))
+            holes.append((hole.area(), hole))
+    holes.sort(key=lambda pair: pair[0])
+
+    # Assign each gate to the innermost closed ring around it
+    rings, loose = {}, {}
+    for finger in fingers:
+        inside = [i for i, (_, hole) in enumerate(holes)
+                  if (db.Region(finger.box) - db.Region(hole)).is_empty()]
+        if inside:
+            rings.setdefault(inside[0], []).append(finger)
+        else:
+            loose.setdefault(finger.row, []).append(finger)
+
+    for index in sorted(rings):
+        results.append(check_ring(layout, holes[index][1], rings[index]))
+    for row, group in sorted(loose.items()):
+        results.append(loose_row(layout, group))
+    return results
+
+
+def loose_row(layout, fingers):
+    """A failing result for gates that no closed Activ ring surrounds."""
+    box = db.Box()
+    for finger in fingers:
+        box += finger.box
+    item = f"{plural(len(fingers), fingers[0].kind + ' gate')} of the row at {where(box)}"
+    around = [p for p in layout.regions["Activ"].each()
+              if p.bbox().contains(box.p1) and p.bbox().contains(box.p2)
+              and not db.Region(p).interacting(db.Region(box)).count()]
+    if around:
+        return fails("guard_ring", item, "guard ring open in Activ: the tap Activ around the gates "
+                     "does not close")
+    return fails("guard_ring", item, "guard ring open or missing: no Activ ring around the gates")
+
+
+def check_ring(layout, hole, fingers):
+    """Judge one ring for the gates inside its hole."""
+    regions = layout.regions
+    inner = db.Region(hole)
+    band = inner.sized(RING_WIDTH) - inner
+    kinds = sorted({f.kind for f in fingers})
+    box = inner.sized(RING_WIDTH).bbox()
+    item = f"ring {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um at {where(box)} " \
+           f"around {plural(len(fingers), '/'.join(kinds) + ' gate')}"
+    if len(kinds) > 1:
+        return fails("guard_ring", item, "holds both nmos and pmos gates, so no one ring type fits")
+    kind = kinds[0]
+    problems = []
+
+    # Hold the Activ, then the implant over the band of one contacted strip
+    narrow = band - regions["Activ"]
+    if not narrow.is_empty():
+        problems.append(f"guard ring Activ narrower than a contacted strip "
+                        f"({RING_WIDTH / 1000:.2f} um) at {where(narrow)}")
+    if kind == "nmos":
+        implant, missing, wrong = "p+ ring in pSD", band - regions["pSD"], band & regions["NWell"]
+        wrong_text = "NWell over the p+ ring"
+    else:
+        implant, missing, wrong = "n+ ring in NWell", band - regions["NWell"], band & regions["pSD"]
+        wrong_text = "pSD over the n+ ring"
+    if not missing.is_empty():
+        problems.append(f"guard ring open in its implant: the {implant} is uncovered "
+                        f"at {where(missing)}")
+    if not wrong.is_empty():
+        problems.append(f"guard ring open in its implant: {wrong_text} at {where(wrong)}")
+
+    # Measure the longest stretch without contacts along the centre line
+    path = inner.sized(RING_WIDTH // 2)
+    contacts = [p.bbox() for p in regions["Cont"].interacting(band & regions["Activ"]).each()]
+    gap, at = longest_gap(next(path.each()), contacts)
+    if gap > CONTACT_GAP:
+        problems.append(f"guard ring open in Cont: {gap / 1000:.3f} um without contacts around "
+                        f"{where(at)} (limit {CONTACT_GAP / 1000:.2f} um)")
+
+    # Hold Metal1 over the centre line
+    line = inner.sized(RING_WIDTH // 2 + 5) - inner.sized(RING_WIDTH // 2 - 5)
+    bare = line - regions["Metal1"]
+    if not bare.is_empty():
+        problems.append(f"guard ring open in Metal1 at {where(bare)}")
+
+    if problems:
+        return fails("guard_ring", item, "; ".join(problems))
+    return passes("guard_ring", item, f"{implant} closed in Activ, implant, Cont (longest "
+                  f"stretch without contacts {gap / 1000:.3f} um, limit {CONTACT_GAP / 1000:.2f} um) "
+                  "and Metal1")
+
+
+def longest_gap(path, contacts):
+    """Longest stretch of a closed path between contacts, and the point in its middle."""
+    points = list(path.each_point_hull())
+    edges = list(zip(points, points[1:] + points[:1]))
+    lengths = [math.hypot(b.x - a.x, b.y - a.y) for a, b in edges]
+    perimeter = sum(lengths)
+
+    # Project each contact on the path and take its extent along it
+    spans = []
+    for box in contacts:
+        c = box.center()
+        best = None
+        start = 0.0
+        for (a, b), length in zip(edges, lengths):
+            ux, uy = (b.x - a.x) / length, (b.y - a.y) / length
+            along = min(max((c.x - a.x) * ux + (c.y - a.y) * uy, 0.0), length)
+            distance = math.hypot(a.x + ux * along - c.x, a.y + uy * along - c.y)
+            if best is None or distance < best[0]:
+                half = (abs(ux) * box.width() + abs(uy) * box.height()) / 2
+                best = (distance, start + along, half)
+            start += length
+        spans.append((best[1] - best[2], best[1] + best[2]))
+    spans.sort()
+
+    if not spans:
+        return perimeter, point_on(edges, lengths, 0.0)
+    gaps = []
+    for (_, end), (begin, _) in zip(spans, spans[1:] + [(spans[0][0] + perimeter, 0)]):
+        gaps.append((max(begin - end, 0.0), (begin + end) / 2 % perimeter))
+    gap, middle = max(gaps)
+    return round(gap), point_on(edges, lengths, middle)
+
+
+def point_on(edges, lengths, position):
+    """The point at an arc length along a closed path."""
+    for (a, b), length in zip(edges, lengths):
+        if position <= length:
+            t = position / length
+            return db.Point(round(a.x + (b.x - a.x) * t), round(a.y + (b.y - a.y) * t))
+        position -= length
+    return edges[0][0]
+
+
+# Rule 2: row-end dummies
+
+def row_end_dummies(layout, schematic):
+    name = "row_end_dummies"
+    if not layout.fingers:
+        return [nothing(name, "the layout has no MOS row")]
+    rows = {}
+    for finger in layout.fingers:
+        rows.setdefault(finger.row, []).append(finger)
+
+    matched_keys = matched_devices(layout.fingers)
+    results = []
+    for index in sorted(rows):
+        fingers = rows[index]
+        box = db.Box()
+        for finger in fingers:
+            box += finger.box
+        item = f"row at {where(box)} with {plural(len(fingers), 'finger')}"
+        unread = [f for f in fingers if f.problem]
+        if unread:
+            results.append(fails(name, item, f"cannot be decided: {unread[0].problem}"))
+            continue
+        if len({f.vertical for f in fingers}) > 1:
+            results.append(fails(name, item, "cannot be decided: its gates run both ways"))
+            continue
+        fingers.sort(key=lambda f: f.box.center().x if f.vertical else f.box.center().y)
+
+        # Name the devices of the row that have a matched partner anywhere in the cell
+        devices = {device_key(f) for f in fingers if not f.dummy}
+        matched = devices & matched_keys
+        ends = [f for f in (fingers[0], fingers[-1]) if not f.dummy]
+
+        if not devices:
+            results.append(passes(name, item, "dummy fingers only, so not a matched row"))
+        elif not matched:
+            results.append(passes(name, item, f"{plural(len(devices), 'device')} with no matched "
+                           "partner in the cell, so not a matched row"))
+        elif ends:
+            sides = ", ".join(f"at {where(f.box)} on {describe(f.sides[0])} and "
+                              f"{describe(f.sides[1])}" for f in ends)
+            results.append(fails(name, item, f"row of {plural(len(matched), 'matched device')} "
+                                 f"whose end finger is not a dummy ({sides})"))
+        else:
+            results.append(passes(name, item, f"row of {plural(len(matched), 'matched device')} "
+                           "with a dummy finger at both ends"))
+    return results
+
+
+def device_key(finger):
+    """A device of the layout: its type and its gate and diffusion nets."""
+    return finger.kind, finger.gate.cluster_id, frozenset(n.cluster_id for n in finger.sides)
+
+
+def matched_devices(fingers):
+    """Devices with a partner of equal type, W and L that shares its gate or a diffusion net.
+
+    This takes in a pair's two sides, a mirror's two devices and the two
+    cascodes of a mirror, whether they share one row or sit in rows of their own.
+    """
+    shapes = {}
+    for finger in fingers:
+        if not finger.problem and not finger.dummy:
+            shapes.setdefault(device_key(finger), (finger.w, finger.l))
+    matched = set()
+    for a, b in itertools.combinations(shapes, 2):
+        same = a[0] == b[0] and shapes[a] == shapes[b]
+        if same and (a[1] == b[1] or a[2] & b[2]):
+            matched |= {a, b}
+    return matched
+
+
+# Rule 3: capacitor array edges
+
+def arrays(units):
+    """Groups of MIM units closer than ARRAY_GAP to each other."""
+    groups = []
+    for unit in units:
+        near = [g for g in groups if any(distance(unit.box, other.box) <= ARRAY_GAP for other in g)]
+        merged = [unit] + [u for g in near for u in g]
+        groups = [g for g in groups if g not in near] + [merged]
+    return groups
+
+
+def distance(a, b):
+    """Edge to edge distance of two boxes, 0 where they touch or overlap."""
+    dx = max(a.left - b.right, b.left - a.right, 0)
+    dy = max(a.bottom - b.top, b.bottom - a.top, 0)
+    return math.hypot(dx, dy)
+
+
+def axis(values, tolerance):
+    """Sorted clusters of coordinates, each within tolerance of the one before."""
+    columns = []
+    for value in sorted(values):
+        if columns and value - columns[-1][-1] <= tolerance:
+            columns[-1].append(value)
+        else:
+            columns.append([value])
+    return columns
+
+
+def grid(units):
+    """{(column, row): unit} of an array, or raise ValueError when it is not a grid."""
+    tolerance = min(min(u.box.width(), u.box.height()) for u in units) / 2
+    columns = axis([u.box.center().x for u in units], tolerance)
+    rows = axis([u.box.center().y for u in units], tolerance)
+    places = {}
+    for unit in units:
+        c = unit.box.center()
+        i = next(k for k, column in enumerate(columns) if c.x in column)
+        j = next(k for k, row in enumerate(rows) if c.y in row)
+        if (i, j) in places:
+            raise ValueError(f"two units share the grid place at {where(c)}")
+        places[(i, j)] = unit
+    return places, len(columns), len(rows)
+
+
+def array_item(units):
+    box = db.Box()
+    for unit in units:
+        box += unit.box
+    return f"array of {len(units)} MIM units at {where(box)}"
+
+
+def cap_array_edge(layout, schematic):
+    name = "cap_array_edge"
+    if not layout.units:
+        return [nothing(name, "the layout has no MIM unit")]
+    supplies = schematic.supplies()
+    results = []
+    for units in arrays(layout.units):
+        item = array_item(units)
+        if not supplies:
+            results.append(fails(name, item, "cannot be decided: the schematic has no vdd or vss "
+                                 "port"))
+            continue
+        try:
+            places, nx, ny = grid(units)
+        except ValueError as error:
+            results.append(fails(name, item, f"cannot be decided: {error}"))
+            continue
+        problems = []
+
+        # Hold every edge place to a dummy on a supply
+        for i, j in itertools.product(range(nx), range(ny)):
+            unit = places.get((i, j))
+            edge = i in (0, nx - 1) or j in (0, ny - 1)
+            if unit is None:
+                problems.append(f"no unit at column {i}, row {j}" + (" of the edge" if edge else ""))
+            elif edge and unit.bottom is None:
+                problems.append(f"edge unit at {where(unit.box)} has no Metal5 bottom plate")
+            elif edge and not unit.dummy:
+                problems.append(f"edge unit at {where(unit.box)} is not a dummy (top on "
+                                f"{describe(unit.top)}, bottom on {describe(unit.bottom)})")
+            elif edge and unit.top.name not in supplies:
+                problems.append(f"edge dummy at {where(unit.box)} is on {describe(unit.top)}, "
+                                f"not on {' or '.join(supplies)}")
+        active = sum(1 for u in units if not u.dummy)
+        if problems:
+            results.append(fails(name, item, "; ".join(problems)))
+        else:
+            results.append(passes(name, item, f"{nx} x {ny} places, {active} active units inside "
+                                  f"a full ring of {len(units) - active} dummies on supplies"))
+    return results
+
+
+# Rule 4: compensation dummies
+
+def layout_fingers(layout, device):
+    """Fingers of a schematic MOS device, found by its gate and diffusion nets."""
+    sides = frozenset((device.nets["d"], device.nets["s"]))
+    return [f for f in layout.fingers if not f.problem and f.kind == device.kind
+            and f.names() == (device.nets["g"], sides)]
+
+
+def unlabelled(layout, device):
+    """Nets of a MOS device that have no label in the layout."""
+    return sorted({device.nets[t] for t in ("d", "g", "s")} - layout.names)
+
+
+def switch_of(dummy, mos):
+    """The switch device of a compensation dummy, or None and the reason."""
+    net = dummy.nets["d"]
+    switches = [d for d in mos if d.model == dummy.model and d.l == dummy.l
+                and d.nets["d"] != d.nets["s"] and net in (d.nets["d"], d.nets["s"])]
+
+    # Prefer a switch whose transmission-gate partner shares the dummy's gate
+    if len(switches) > 1:
+        paired = [d for d in switches if any(
+            p.kind != d.kind and {p.nets["d"], p.nets["s"]} == {d.nets["d"], d.nets["s"]}
+            and p.nets["g"] == dummy.nets["g"] for p in mos)]
+        switches = paired or switches
+    if len(switches) == 1:
+        return switches[0], ""
+    found = ", ".join(d.name for d in switches) or "none"
+    return None, (f"{len(switches)} switches of {dummy.model} and L {dummy.l / 1000:g} um "
+                  f"touch {net} ({found})")
+
+
+def compensation_dummies(layout, schematic):
+    name = "compensation_dummies"
+    mos = [d for d in schematic.devices if d.kind in ("nmos", "pmos")]
+
+    # Take a dummy whose gate is held on a supply or its body for an end dummy
+    fixed = set(schematic.supplies())
+    dummies = [d for d in mos if d.nets["d"] == d.nets["s"]
+               and d.nets["g"] not in fixed | {d.nets["d"], d.nets["b"]}]
+    if not dummies:
+        return [nothing(name, "the schematic has no device with source and drain on one net "
+                        "and its gate on a signal")]
+    results = []
+    for dummy in dummies:
+        net = dummy.nets["d"]
+        item = f"{dummy.name} on {net}"
+        switch, reason = switch_of(dummy, mos)
+        if switch is None:
+            results.append(fails(name, item, f"cannot be decided: {reason}"))
+            continue
+        missing = unlabelled(layout, dummy) + unlabelled(layout, switch)
+        if missing:
+            nets = ", ".join(sorted(set(missing)))
+            results.append(fails(name, item, f"cannot be decided: nets {nets} have no label in "
+                                 "the layout"))
+            continue
+        w_dummy = sum(f.w for f in layout_fingers(layout, dummy))
+        w_switch = sum(f.w for f in layout_fingers(layout, switch))
+        if not (w_dummy and w_switch):
+            empty = dummy.name if not w_dummy else switch.name
+            results.append(fails(name, item, f"cannot be decided: no gate of {empty} in the layout"))
+            continue
+
+        # Compare twice the dummy's W with the switch's W in whole nm
+        error = abs(2 * w_dummy - w_switch)
+        detail = (f"W {w_dummy / 1000:.3f} um against {switch.name}'s {w_switch / 1000:.3f} um, "
+                  f"ratio {w_dummy / w_switch:.3f} (half within {HALF_W_TOLERANCE} %)")
+        if error * 100 > HALF_W_TOLERANCE * w_switch:
+            results.append(fails(name, item, detail))
+        else:
+            results.append(passes(name, item, detail))
+    return results
+
+
+# Rule 5: centroids
+
+def centroid(boxes):
+    """Area-weighted centre of boxes, in nm."""
+    area = sum(b.area() for b in boxes)
+    return (sum(b.center().x * b.area() for b in boxes) / area,
+            sum(b.center().y * b.area() for b in boxes) / area)
+
+
+def diff_pairs(schematic):
+    """Pairs of equal devices that share a source and have different gates."""
+    mos = [d for d in schematic.devices if d.kind in ("nmos", "pmos") and d.nets["d"] != d.nets["s"]]
+    return [(a, b) for a, b in itertools.combinations(mos, 2)
+            if (a.model, a.w, a.l, a.ng, a.nets["s"]) == (b.model, b.w, b.l, b.ng, b.nets["s"])
+            and a.nets["g"] != b.nets["g"]]
+
+
+def worst_distance(centres):
+    """Largest distance between any two centres, and the pair."""
+    pairs = [(math.dist(centres[a], centres[b]), a, b)
+             for a, b in itertools.combinations(sorted(centres), 2)]
+    return max(pairs)
+
+
+def centroids(layout, schematic):
+    name = "centroids"
+    results = []
+    limit = f"tolerance {CENTROID_TOLERANCE} nm"
+    for a, b in diff_pairs(schematic):
+        item = f"pair {a.name}/{b.name}"
+        missing = sorted(set(unlabelled(layout, a) + unlabelled(layout, b)))
+        if missing:
+            results.append(fails(name, item, f"cannot be decided: nets {', '.join(missing)} have "
+                                 "no label in the layout"))
+            continue
+        boxes = {d.name: [f.box for f in layout_fingers(layout, d)] for d in (a, b)}
+        empty = [n for n, found in boxes.items() if not found]
+        if empty:
+            results.append(fails(name, item, f"cannot be decided: no gate of {', '.join(empty)} "
+                                 "in the layout"))
+            continue
+        gap, _, _ = worst_distance({n: centroid(found) for n, found in boxes.items()})
+        detail = f"gate centroids {gap:.1f} nm apart ({limit})"
+        results.append((fails if gap > CENTROID_TOLERANCE else passes)(name, item, detail))
+
+    # Group each array's active units into capacitors by their plate nets
+    for units in arrays(layout.units):
+        capacitors = {}
+        for unit in units:
+            if not unit.dummy and unit.top is not None and unit.bottom is not None:
+                key = f"{identity(unit.top)}/{identity(unit.bottom)}"
+                capacitors.setdefault(key, []).append(unit.box)
+        item = array_item(units)
+        if len(capacitors) < 2:
+            count = plural(len(capacitors), "capacitor")
+            results.append(Result(name, "n/a", item, f"nothing to judge, {count} in the array"))
+            continue
+        centres = {key: centroid(boxes) for key, boxes in capacitors.items()}
+        gap, first, second = worst_distance(centres)
+        detail = (f"{len(capacitors)} capacitors, the centroids of {first} and {second} lie "
+                  f"{gap:.1f} nm apart, the most of any two ({limit})")
+        results.append((fails if gap > CENTROID_TOLERANCE else passes)(name, item, detail))
+
+    if not results:
+        return [nothing(name, "the schematic has no diff pair and the layout no capacitor array")]
+    return results
+
+
+CHECKS = {"guard_ring": guard_ring, "row_end_dummies": row_end_dummies,
+          "cap_array_edge": cap_array_edge, "compensation_dummies": compensation_dummies,
+          "centroids": centroids}
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 2:
+        print("LAYOUT RULES ERROR: usage: python -m manhattan.checks.layout_rules GDS NETLIST")
+        return ERROR
+    gds, netlist = args
+
+    # Read both inputs before judging anything
+    try:
+        kit = tech.load()
+        layout = Extraction(gds, kit)
+        schematic = read_netlist(netlist, layout.top)
+    except (InputError, tech.KitError) as error:
+        print(f"LAYOUT RULES ERROR: {error}")
+        return ERROR
+    print(f"layout rules of {layout.top}: {gds} against {netlist}")
+
+    # Judge every rule in order and print each item
+    failed = []
+    count = 0
+    for rule_name in RULES:
+        for result in CHECKS[rule_name](layout, schematic):
+            print(result.line())
+            count += 1
+            if result.verdict == "FAIL" and rule_name not in failed:
+                failed.append(rule_name)
+    if failed:
+        print(f"LAYOUT RULES FAIL {layout.top}: {', '.join(failed)}")
+        return FAIL
+    print(f"LAYOUT RULES PASS {layout.top}: {len(RULES)} rules, {count} items")
+    return PASS
+
+
+if __name__ == "__main__":
+    sys.exit(main())

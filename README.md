@@ -68,8 +68,13 @@ specification.
 ```
 pip install ".[test]"
 make          # writes build/gds/CELL.gds, build/netlist/CELL.spice and build/sizing
-make test     # runs pytest, then signoff run signoff/ctia.toml
+make test     # runs pytest, make check-layout, then signoff run signoff/ctia.toml
 ```
+
+`make check-layout` holds every built GDS to the library's own layout rules
+against its schematic netlist: closed guard rings, end dummies on matched
+rows, a dummy ring on capacitor arrays, half-W compensation dummies and
+common centroids. The user guide's Layout rules chapter describes them.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every check that failed is on the pending list, and
