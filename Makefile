@@ -67,7 +67,7 @@ sweep:
 	signoff run $(BUILD)/sweep/sweep.toml --only drc,lvs
 
 # Redraw the layout pictures of doc/primitives.rst
-PICTURES = cmos_switch_sel nmos_ringed ota_mirror
+PICTURES = cmos_switch_sel nmos_ringed ota_mirror cap_array_ctia
 pictures: layouts
 	for cell in $(PICTURES); do \
 	  klayout -zz -r doc/render_layouts.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/pictures/$$cell.png; \

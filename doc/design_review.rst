@@ -20,7 +20,8 @@ The project so far builds its foundation: the technology grid, the export to
 GDS, the guard_ring and cmos_switch primitives, schematic netlists, and
 sign-off of those primitive cells in CI. The sizing part has landed too, with
 the gm/ID tables, the edge-gain check, the noise budget and the lengths of
-finding 6. No row below has all of its tests yet. Each row names
+finding 6. The matched-primitives part has added diff_pair, cascode_mirror,
+cap_array and the layout-rule script. No row below has all of its tests yet. Each row names
 the later part that brings the rest, and it stays on the pending list until
 that test runs in CI.
 
@@ -37,7 +38,8 @@ that test runs in CI.
        2 um or more for the NMOS mirror and cascodes. This part has landed.
    * - the matched-primitives part
      - diff_pair, cascode_mirror, cap_array (units spaced by MIM.b with
-       1.64 um TopMetal1 straps), and the layout-rule script
+       1.64 um TopMetal1 straps), and the layout-rule script. This part has
+       landed.
    * - the OTA part
      - ota_folded_cascode, ota_bias, the ota_loop bench (gain_edge_db, with
        ugbw_mhz and pm_deg in may_fail), and the crossing study (sf and fs,
@@ -199,8 +201,11 @@ benches are those of the plan, section Verification.
        units at least 2.68 um wide. A 6 × 6 array of 4.63 × 3.53 um units
        gives about 200 fF per capacitor inside 32 um. The 24 um goal is
        dropped.
-     - cap_array and the layout-rule script, from the matched-primitives
-       part. ctia_width and ctia_height, from the CTIA part. Pending.
+     - cap_array_ctia holds 201 fF per capacitor from area and edge at tt in
+       a 29.32 × 28.96 um outline, and passes the layout-rule script. The
+       dummy ring has its own Metal5 (vss), 1.8 um from the active units,
+       because Metal5 encloses each MIM by 0.6 um. ctia_width and
+       ctia_height, from the CTIA part. Pending.
    * - 12
      - Floating-plate budget and residual cross-check
      - The smallest legal switch with half-size dummies puts 1.25 fF on the
@@ -212,6 +217,9 @@ benches are those of the plan, section Verification.
        benches. The residual is compared with the numpy model run with a
        known OTA offset (vref shifted by 5 mV).
      - ctia_residual and its residual test, from the CTIA part. Pending.
+       The extraction of cap_array_ctia puts 4.8 fF from t1 to t2, vss and
+       the substrate, and 3.5 fF from t2, which is more than the budget
+       leaves beside the switch.
 
 Cases of the second review
 --------------------------

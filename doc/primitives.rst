@@ -196,4 +196,150 @@ mirror without the wide-swing option (mirror 2 x 1 um / 1 um, cascodes
    ota_mirror: the interdigitated mirror row below, the two cascode segments
    above, and the Metal3 joins between them.
 
+cap_array
+---------
+
+``cap_array(tech, params, name)`` draws two matched cap_cmim capacitors, C1
+from ``t1`` to ``bot`` and C2 from ``t2`` to ``bot``, in common centroid
+inside a full ring of dummy units. The active units stand in columns assigned
+A B B A, so the centroids of C1 (A) and C2 (B) coincide exactly. Every unit
+on the edge of the array is a dummy with both plates on ``vss``.
+
+The top plates are the MIM layer, reached through Vmim cuts from TopMetal1.
+An end column has a 1.64 um TopMetal1 strap down its middle, and two
+neighbouring columns of one capacitor share one strap across their gap. The
+C1 straps join in a bridge above the active units and the C2 straps in a
+bridge below them. Both bridges span every strap, so that each top plate has
+as much TopMetal1 over the bottom plate. No TopMetal1 crosses the MIM of
+another net. All active units share one Metal5 bottom plate, which also runs
+under both bridges and shields them from the wiring below.
+
+Connect the selection switches to ``t1`` and ``t2`` and the driven node to
+``bot``, because the top plate is the one that floats. Each bridge comes down
+through two TopVia1 cuts to a Metal5 island in a notch of the bottom plate,
+at the middle of the array. You reach ``t1`` and ``t2`` there with Via4 from
+below. You reach ``bot`` with Via4 anywhere on the bottom plate outside the
+MIM, and ``vss`` anywhere on the dummies' Metal5 ring.
+
+The dummies have their own Metal5 ring, because Metal5 encloses each MIM by
+0.6 um (MIM.c) and a sheet wider than 10 um needs 0.6 um of space to its
+neighbour (M5.f). The active and dummy MIM are therefore 1.8 um apart at the
+sides. At the ends they are 3.82 um apart, because the bridges run between
+them. Each dummy has one cut, and its TopMetal1 runs outward to a TopVia1 on
+the ring's Metal5. Dummies can be narrower than the active units.
+
+.. list-table:: Parameters (sizes in nm, on the 10 nm grid)
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Least value
+   * - w
+     - active unit width
+     - 2680, so that the dummy straps of neighbouring columns keep the
+       TopMetal1 space
+   * - l
+     - active unit length
+     - 2240 in one row, 2680 in more rows
+   * - columns
+     - active columns
+     - a multiple of 4
+   * - rows
+     - active rows
+     - 1
+   * - dummy
+     - width of the dummy ring's units across the ring
+     - 1260
+
+The generator refuses a bottom plate wider than 30 um in both directions,
+because Metal5 would then need slits (Slt.c).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - t1
+     - TopMetal1
+     - top plate of C1 (the upper bridge)
+   * - t2
+     - TopMetal1
+     - top plate of C2 (the lower bridge)
+   * - bot
+     - Metal5
+     - bottom plate of both capacitors
+   * - vss
+     - Metal5
+     - both plates of every dummy
+
+Two cells are listed. ``cap_array_ctia`` takes its unit and counts from the
+``[capacitor]`` table of ``sizing/ctia.toml``. ``cap_array_small`` is one row
+of the least unit. The figures below come from
+``signoff run signoff/ctia.toml`` (signoff 1.6c) after ``make layouts``, in
+which both cells passed drc, lvs and pex. The plate capacitances are read
+from the extracted netlist of that run.
+
+.. list-table:: Measured arrays
+   :header-rows: 1
+
+   * - Cell
+     - Active units
+     - Unit (um)
+     - Outline (um)
+     - area_um2
+     - wiring_fF
+   * - cap_array_ctia
+     - 4 x 4, 8 for each capacitor
+     - 4.63 x 3.53
+     - 29.32 x 28.96
+     - 849.11
+     - 31.66
+   * - cap_array_small
+     - 4 x 1, 2 for each capacitor
+     - 2.68 x 2.24
+     - 21.52 x 15.28
+     - 328.83
+     - 16.26
+
+Each capacitor of ``cap_array_ctia`` is 201.35 fF at tt from its area and
+edge, as the sizing expects. In the extracted netlist C(t1 to bot) is
+204.7 fF and C(t2 to bot) 204.5 fF, so the wiring adds 0.19 fF more to C1
+than to C2. Note that the wiring also couples each floating plate to other
+nets, which the CTIA's held charge feels.
+
+.. list-table:: Wiring capacitance of cap_array_ctia from the extraction (fF)
+   :header-rows: 1
+
+   * - Plate
+     - to bot
+     - to the other plate
+     - to vss
+     - to the substrate
+   * - t1
+     - 3.39
+     - 1.28
+     - 1.69
+     - 1.84
+   * - t2
+     - 3.20
+     - 1.28
+     - 0.97
+     - 1.23
+
+Most of the coupling between the plates is the sidewall between the straps of
+neighbouring A and B columns. Plate t1 sees more of vss, because its end
+columns face the dummies at the sides. Magic counts TopMetal1 over a MIM as
+facing the substrate, although the plate's own MIM lies under it, so the
+substrate column is higher than the layout gives.
+
+The outline is larger than the 30.78 x 24.18 um that ``sizing/ctia.toml``
+gives, because that figure spaces the dummies like the active units.
+
+.. figure:: pictures/cap_array_ctia.png
+   :width: 60%
+
+   cap_array_ctia: 4 x 4 active units in A B B A columns inside the ring of
+   narrower dummy units, with the t1 bridge above and the t2 bridge below.
+
 The pictures are made by ``make pictures`` with ``doc/render_layouts.py``.

@@ -8,6 +8,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from .netlist import circuits
+from .primitives.cap_array import MIM_SPACE, cap_array
 from .primitives.cascode_mirror import cascode_mirror
 from .primitives.cmos_switch import cmos_switch
 from .primitives.diff_pair import diff_pair
@@ -18,16 +19,25 @@ from .tech.grid import X_PITCH, Y_PITCH, snap_up
 SIZING = Path("sizing")
 
 
-def sized(part, group):
-    """A device group of a committed sizing file as type, w, l (nm) and nf."""
+def read_sizing(part):
+    """A committed sizing file as a dict, and its path for messages."""
     path = SIZING / f"{part}.toml"
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; run the build from the project's root")
     with path.open("rb") as file:
         try:
-            sizes = tomllib.load(file)[part][group]
-        except (tomllib.TOMLDecodeError, KeyError) as error:
-            raise ValueError(f"{path}: no sizes for {part}.{group} ({error})") from None
+            return tomllib.load(file), path
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path} is garbled: {error}") from None
+
+
+def sized(part, group):
+    """A device group of a committed sizing file as type, w, l (nm) and nf."""
+    table, path = read_sizing(part)
+    try:
+        sizes = table[part][group]
+    except KeyError as error:
+        raise ValueError(f"{path}: no sizes for {part}.{group} ({error})") from None
     kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
     return {"type": kinds[sizes["model"]], "w": round(sizes["w_um"] * 1000),
             "l": round(sizes["l_um"] * 1000), "nf": sizes["nf"]}
@@ -36,6 +46,24 @@ def sized(part, group):
 def ota(group):
     """Finger width, length and count of an OTA device group."""
     return {key: value for key, value in sized("ota_folded_cascode", group).items() if key != "type"}
+
+
+def capacitor_array(part):
+    """Unit w and l (nm) and active columns and rows of a committed [capacitor] table."""
+    sizing, path = read_sizing(part)
+    try:
+        table = sizing["capacitor"]
+        w, l, space = (round(table[key] * 1000) for key in ("unit_w_um", "unit_l_um", "unit_space_um"))
+        columns, units = table["array"] - 2, 2 * table["units_each"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no capacitor array ({error})") from None
+
+    # Hold the sizing's array to one ring of dummies and the MIM.b space
+    if space != MIM_SPACE or columns < 1 or units % columns:
+        raise ValueError(f"{path}: {units} units at {space} nm do not fill {columns} columns "
+                         f"at the MIM.b space of {MIM_SPACE} nm")
+    return {"w": w, "l": l, "columns": columns, "rows": units // columns}
+
 
 # Cells that signoff judges, with the generator and its parameters (sizes in nm)
 CELLS = {
@@ -52,6 +80,8 @@ CELLS = {
     "cascode_mirror_pmos": ("cascode_mirror", {"type": "pmos", "wide_swing": False,
                                                "mirror": {"w": 1000, "l": 1000, "nf": 2},
                                                "cascode": {"w": 1000, "l": 500, "nf": 1}}),
+    "cap_array_ctia": ("cap_array", {**capacitor_array("ctia"), "dummy": 1260}),
+    "cap_array_small": ("cap_array", {"w": 2680, "l": 2240, "columns": 4, "rows": 1, "dummy": 1260}),
 }
 
 
@@ -77,9 +107,10 @@ def mos_in_ring(tech, params, name):
 
 
 LAYOUTS = {"cmos_switch": cmos_switch, "mos_in_ring": mos_in_ring, "diff_pair": diff_pair,
-           "cascode_mirror": cascode_mirror}
+           "cascode_mirror": cascode_mirror, "cap_array": cap_array}
 SCHEMATICS = {"cmos_switch": circuits.cmos_switch, "mos_in_ring": circuits.mos_in_ring,
-              "diff_pair": circuits.diff_pair, "cascode_mirror": circuits.cascode_mirror}
+              "diff_pair": circuits.diff_pair, "cascode_mirror": circuits.cascode_mirror,
+              "cap_array": circuits.cap_array}
 
 
 def layout(tech, name):

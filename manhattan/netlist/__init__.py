@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 TERMINALS = ("d", "g", "s", "b")
+PLATES = ("plus", "minus")
 
 
 @dataclass
@@ -24,6 +25,24 @@ class Device:
         nets = " ".join(self.nets[t] for t in TERMINALS)
         return (f"X{self.name} {nets} {self.model} w={um(self.w)} l={um(self.l)} "
                 f"ng={self.ng} m=1")
+
+
+@dataclass
+class Capacitor:
+    """One kit MIM capacitor from its top plate (plus) to its bottom plate (minus), sizes in nm."""
+
+    name: str
+    model: str
+    nets: dict
+    w: int
+    l: int
+
+    def line(self):
+        for plate in PLATES:
+            if plate not in self.nets:
+                raise ValueError(f"capacitor {self.name} has no {plate} net")
+        nets = " ".join(self.nets[p] for p in PLATES)
+        return f"X{self.name} {nets} {self.model} w={um(self.w)} l={um(self.l)} m=1"
 
 
 @dataclass

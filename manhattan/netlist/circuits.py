@@ -1,6 +1,6 @@
 """Circuit descriptions"""
 
-from . import Circuit, Device
+from . import Capacitor, Circuit, Device
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BODY = {"nmos": "vss", "pmos": "vdd"}
@@ -93,3 +93,25 @@ def cascode_mirror(name, params):
         devices += end_dummies(kind, cascode["w"], cascode["l"], (drain, end), f"MDC{side}")
     ports = ["in", "out"] + (["vc"] if wide else []) + [body]
     return Circuit(name, ports, devices)
+
+
+def cap_array(name, params):
+    """Two matched MIM capacitors, t1 and t2 to bot, in columns A B B A with a ring of dummies on vss."""
+    w, l, columns, rows, dummy = (params[key] for key in ("w", "l", "columns", "rows", "dummy"))
+    devices = []
+
+    # List the active units column by column
+    counts = {"t1": 0, "t2": 0}
+    for column in range(columns):
+        plate = "t1" if column % 4 in (0, 3) else "t2"
+        for _ in range(rows):
+            counts[plate] += 1
+            devices.append(Capacitor(f"C{plate[1]}_{counts[plate]}", "cap_cmim",
+                                     {"plus": plate, "minus": "bot"}, w, l))
+
+    # List the dummies: two sides, two ends and four corners
+    sizes = [(dummy, l)] * (2 * rows) + [(w, dummy)] * (2 * columns) + [(dummy, dummy)] * 4
+    for number, (dummy_w, dummy_l) in enumerate(sizes, start=1):
+        devices.append(Capacitor(f"CD_{number}", "cap_cmim", {"plus": "vss", "minus": "vss"},
+                                 dummy_w, dummy_l))
+    return Circuit(name, ["t1", "t2", "bot", "vss"], devices)

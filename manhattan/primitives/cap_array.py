@@ -1,0 +1,309 @@
+"""MIM capacitor array"""
+
+import numbers
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin
+
+from ..tech.grid import SIZE_GRID, box
+from ..tech.rules import rule
+
+# Kit deck values in nm that the rule table does not hold
+CUT = 420             # Vmim and TopVia1 size (TV1.a)
+CUT_SPACE = 840       # Vmim space, as the kit's own cap_cmim is drawn
+VIA_SPACE = 420       # TopVia1 space (TV1.b)
+CUT_ENCLOSURE = 360   # MIM enclosure of a cut (MIM.d)
+TOP_ENCLOSURE = 420   # TopMetal1 enclosure of a cut (TV1.d)
+TOP_TO_MIM = 600      # TopMetal1 space to MIM (MIM.e)
+WIDE_SPACE = 600      # Metal5 space beside a sheet wider than 10 um (M5.f)
+MIM_AREA = 1_300_000  # least MIM area in nm2 (MIM.f)
+SLIT_WIDTH = 30_000   # widest Metal5 sheet without slits (Slt.c)
+
+MIM_WIDTH = rule("MIM.a")
+MIM_SPACE = rule("MIM.b")
+BOTTOM_ENCLOSURE = rule("MIM.c")
+TOP_WIDTH = rule("TM1.a")
+TOP_SPACE = rule("TM1.b")
+
+# Keep each dummy's TopVia1 clear of its MIM by MIM.c. The KLayout deck sets no
+# such space, but Magic's rules keep TopVia1 well away from a MIM's cuts.
+VIA_TO_MIM = BOTTOM_ENCLOSURE
+
+# Hold a dummy strap's inner edge inside its MIM, so that no strap edge lies on a MIM edge
+INSET = 60
+
+# Dummy and active MIM lie on separate Metal5 sheets at the sides
+SIDE_GAP = 2 * BOTTOM_ENCLOSURE + WIDE_SPACE
+
+# A bridge runs between the active units and each end row of dummies
+END_GAP = max(SIDE_GAP, TOP_TO_MIM + TOP_WIDTH + TOP_SPACE - INSET)
+
+# A strap stops this far inside the end row where it passes the other net's bridge
+STRAP_STOP = TOP_SPACE - TOP_TO_MIM
+
+# A strap over two columns of one net reaches this far into each
+REACH = CUT_ENCLOSURE + CUT + TOP_ENCLOSURE
+
+# The dummy straps run from their MIM outward past a TopVia1
+OUTER = VIA_TO_MIM + CUT + TOP_ENCLOSURE
+
+# Least sizes: dummy straps of neighbouring units one TopMetal1 space apart,
+# a cut in an end row beside the other net's bridge, and a dummy's cut and strap
+LEAST_W = TOP_WIDTH + TOP_SPACE - MIM_SPACE
+LEAST_L = STRAP_STOP + TOP_ENCLOSURE + CUT + CUT_ENCLOSURE
+LEAST_DUMMY = CUT_ENCLOSURE + CUT + TOP_ENCLOSURE + INSET
+
+NETS = ("t1", "t2")
+
+
+def check(params):
+    """Return the array parameters, or raise ValueError on a bad one."""
+    names = ("w", "l", "columns", "rows", "dummy")
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise ValueError(f"cap_array needs {', '.join(missing)}")
+    p = {name: params[name] for name in names}
+
+    # Check the counts
+    for name in ("columns", "rows"):
+        value = p[name]
+        if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < 1:
+            raise ValueError(f"cap_array {name} must be a positive integer, not {value!r}")
+    if p["columns"] % 4:
+        raise ValueError(f"cap_array columns must be a multiple of 4 for ABBA, not {p['columns']}")
+
+    # Check the sizes against the grid and the least legal unit
+    least = {"w": LEAST_W, "l": LEAST_L if p["rows"] == 1 else LEAST_W, "dummy": LEAST_DUMMY}
+    for name, low in least.items():
+        value = p[name]
+        if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value % SIZE_GRID:
+            raise ValueError(f"cap_array {name} must be a whole number of nm on the "
+                             f"{SIZE_GRID} nm grid, not {value!r}")
+        if value < max(low, MIM_WIDTH):
+            raise ValueError(f"cap_array {name} = {value} nm is below the least unit of "
+                             f"{max(low, MIM_WIDTH)} nm (MIM.a is {MIM_WIDTH} nm)")
+
+    # Check the MIM area rule and the Metal5 slit rule
+    if p["dummy"] * p["dummy"] < MIM_AREA:
+        raise ValueError(f"a {p['dummy']} nm corner dummy is below the MIM.f area")
+    width = p["columns"] * (p["w"] + MIM_SPACE) - MIM_SPACE + 2 * BOTTOM_ENCLOSURE
+    height = p["rows"] * (p["l"] + MIM_SPACE) - MIM_SPACE + 2 * (END_GAP - MIM_SPACE)
+    if min(width, height) > SLIT_WIDTH:
+        raise ValueError(f"the bottom plate of {width} x {height} nm would need Metal5 slits")
+    return p
+
+
+def column_net(column):
+    """t1 or t2 for a column in the pattern A B B A."""
+    return NETS[0] if column % 4 in (0, 3) else NETS[1]
+
+
+def column_groups(columns):
+    """Runs of neighbouring columns of one net, as (net, first, last)."""
+    found = []
+    for c in range(columns):
+        net = column_net(c)
+        if found and found[-1][0] == net:
+            found[-1] = (net, found[-1][1], c)
+        else:
+            found.append((net, c, c))
+    return found
+
+
+def cut_rows(low, high, size=CUT, space=CUT_SPACE):
+    """Lower edges of the cuts that fit between low and high, centred on the 5 nm grid."""
+    count = (high - low - size) // (size + space) + 1
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    start = low + (high - low - span) // 2
+    start -= start % 5
+    return [start + i * (size + space) for i in range(count)]
+
+
+def across(low, high, outward):
+    """Cut, TopVia1 and strap spans across a dummy, from its inner edge outward.
+
+    outward is -1 where the ring's outside is below low, +1 where it is above high.
+    """
+    if outward > 0:
+        spans = across(-high, -low, -1)
+        return tuple((-b, -a) for a, b in spans)
+    cut_end = high - INSET - TOP_ENCLOSURE
+    via_end = low - VIA_TO_MIM
+    return (cut_end - CUT, cut_end), (via_end - CUT, via_end), (via_end - CUT - TOP_ENCLOSURE, high - INSET)
+
+
+def along(low, high):
+    """Cut and strap spans along a dummy, centred on it."""
+    start = (low + high) // 2 - CUT // 2
+    start -= start % 5
+    cut = (start, start + CUT)
+    middle = start + CUT // 2
+    return cut, (middle - TOP_WIDTH // 2, middle + TOP_WIDTH // 2)
+
+
+def corner(low, high, outward):
+    """Cut and strap spans of a corner dummy along the ring, its strap reaching outward."""
+    cut, _, strap = across(low, high, outward)
+    if outward > 0:
+        return cut, (strap[0], strap[0] + TOP_WIDTH)
+    return cut, (strap[1] - TOP_WIDTH, strap[1])
+
+
+def plan(params):
+    """Every shape of the array in nm, with the origin at the outline's lower left."""
+    p = check(params)
+    w, l, columns, rows, dummy = p["w"], p["l"], p["columns"], p["rows"], p["dummy"]
+    pitch_x, pitch_y = w + MIM_SPACE, l + MIM_SPACE
+
+    # Place the active block inside the dummy ring
+    margin_x = OUTER + dummy + SIDE_GAP
+    margin_y = OUTER + dummy + END_GAP
+    ax0, ay0 = margin_x, margin_y
+    ax1, ay1 = ax0 + columns * pitch_x - MIM_SPACE, ay0 + rows * pitch_y - MIM_SPACE
+    width, height = ax1 + margin_x, ay1 + margin_y
+    found = {"params": p, "size": (width, height), "active": (ax0, ay0, ax1, ay1),
+             "units": [], "cuts": [], "vias": [], "top": [], "bottom": [], "pins": {}}
+
+    # Strap each run of columns: one column in its middle, two across their gap
+    x_left = [ax0 + c * pitch_x for c in range(columns)]
+    straps = []
+    for net, first, last in column_groups(columns):
+        if first == last:
+            middle = x_left[first] + w // 2
+            x0, x1 = middle - TOP_WIDTH // 2, middle + TOP_WIDTH // 2
+        else:
+            x0, x1 = x_left[first] + w - REACH, x_left[last] + REACH
+        straps.append((net, first, last, x0, x1))
+
+    # Join t1 in a bridge above the active units and t2 in one below, both across every
+    # strap, so that each plate has as much TopMetal1 over the bottom plate
+    x0, x1 = straps[0][3], straps[-1][4]
+    bridges = {NETS[0]: (x0, ay1 + TOP_TO_MIM, x1, ay1 + TOP_TO_MIM + TOP_WIDTH),
+               NETS[1]: (x0, ay0 - TOP_TO_MIM - TOP_WIDTH, x1, ay0 - TOP_TO_MIM)}
+    found["top"] += list(bridges.values())
+
+    # Run each strap from its own bridge to short of the other one, and cut its units
+    for net, first, last, x0, x1 in straps:
+        if net == NETS[0]:
+            y0, y1 = ay0 + STRAP_STOP, bridges[net][3]
+        else:
+            y0, y1 = bridges[net][1], ay1 - STRAP_STOP
+        found["top"].append((x0, y0, x1, y1))
+        for c in range(first, last + 1):
+            ux0, ux1 = x_left[c], x_left[c] + w
+            xs = cut_rows(max(ux0 + CUT_ENCLOSURE, x0 + TOP_ENCLOSURE),
+                          min(ux1 - CUT_ENCLOSURE, x1 - TOP_ENCLOSURE))
+            for r in range(rows):
+                uy0 = ay0 + r * pitch_y
+                ys = cut_rows(max(uy0 + CUT_ENCLOSURE, y0 + TOP_ENCLOSURE),
+                              min(uy0 + l - CUT_ENCLOSURE, y1 - TOP_ENCLOSURE))
+                found["units"].append({"box": (ux0, uy0, ux1, uy0 + l), "net": net, "column": c, "row": r})
+                found["cuts"] += [(x, y, x + CUT, y + CUT) for x in xs for y in ys]
+
+    # Ring the active block with dummies: sides on the rows, ends on the columns, four corners
+    left, right = ax0 - SIDE_GAP - dummy, ax1 + SIDE_GAP
+    bottom, top = ay0 - END_GAP - dummy, ay1 + END_GAP
+    xs = [(left, left + dummy)] + [(x, x + w) for x in x_left] + [(right, right + dummy)]
+    ys = [(bottom, bottom + dummy)] + [(ay0 + r * pitch_y, ay0 + r * pitch_y + l) for r in range(rows)]
+    ys += [(top, top + dummy)]
+    for i, (ux0, ux1) in enumerate(xs):
+        for j, (uy0, uy1) in enumerate(ys):
+            side = -1 if i == 0 else 1 if i == len(xs) - 1 else 0
+            end = -1 if j == 0 else 1 if j == len(ys) - 1 else 0
+            if not (side or end):
+                continue
+            found["units"].append({"box": (ux0, uy0, ux1, uy1), "net": "vss", "column": i - 1, "row": j - 1})
+
+            # Strap each dummy outward to a TopVia1 on the ring's Metal5, sides and corners in x
+            if side:
+                cut_x, via_x, strap_x = across(ux0, ux1, side)
+                cut_y, strap_y = corner(uy0, uy1, end) if end else along(uy0, uy1)
+                via_y = cut_y
+            else:
+                cut_y, via_y, strap_y = across(uy0, uy1, end)
+                cut_x, strap_x = along(ux0, ux1)
+                via_x = cut_x
+            found["cuts"].append((cut_x[0], cut_y[0], cut_x[1], cut_y[1]))
+            found["vias"].append((via_x[0], via_y[0], via_x[1], via_y[1]))
+            found["top"].append((strap_x[0], strap_y[0], strap_x[1], strap_y[1]))
+
+    # Draw the dummies' Metal5 ring
+    hole = (left + dummy + BOTTOM_ENCLOSURE, bottom + dummy + BOTTOM_ENCLOSURE,
+            right - BOTTOM_ENCLOSURE, top - BOTTOM_ENCLOSURE)
+    found["bottom"] += [("vss", shape) for shape in ((0, 0, width, hole[1]), (0, hole[3], width, height),
+                                                     (0, hole[1], hole[0], hole[3]),
+                                                     (hole[2], hole[1], width, hole[3]))]
+
+    # Draw the bottom plate under the units and under both bridges
+    reach = END_GAP - BOTTOM_ENCLOSURE - WIDE_SPACE
+    x0, x1 = ax0 - BOTTOM_ENCLOSURE, ax1 + BOTTOM_ENCLOSURE
+    middle = (ax0 + ax1) // 2
+    notch = (middle - TOP_WIDTH // 2 - WIDE_SPACE, middle + TOP_WIDTH // 2 + WIDE_SPACE)
+    found["bottom"].append(("bot", (x0, ay0 - BOTTOM_ENCLOSURE, x1, ay1 + BOTTOM_ENCLOSURE)))
+    for y0, y1 in ((ay1 + BOTTOM_ENCLOSURE, ay1 + reach), (ay0 - reach, ay0 - BOTTOM_ENCLOSURE)):
+        found["bottom"] += [("bot", (x0, y0, notch[0], y1)), ("bot", (notch[1], y0, x1, y1))]
+
+    # Land each bridge on a Metal5 island in the notch, for the block's vias from below
+    clear = BOTTOM_ENCLOSURE + WIDE_SPACE
+    islands = {NETS[0]: (ay1 + clear, ay1 + reach, bridges[NETS[0]][3] - TOP_ENCLOSURE - CUT),
+               NETS[1]: (ay0 - reach, ay0 - clear, bridges[NETS[1]][1] + TOP_ENCLOSURE)}
+    for net, (y0, y1, via_y) in islands.items():
+        found["bottom"].append((net, (middle - TOP_WIDTH // 2, y0, middle + TOP_WIDTH // 2, y1)))
+        for x in (middle - VIA_SPACE // 2 - CUT, middle + VIA_SPACE // 2):
+            found["vias"].append((x, via_y, x + CUT, via_y + CUT))
+
+    # Label the bridges, a strip of the bottom plate and the ring's left side
+    found["pins"] = {
+        NETS[0]: ("TopMetal1", bridges[NETS[0]]),
+        NETS[1]: ("TopMetal1", bridges[NETS[1]]),
+        "bot": ("Metal5", (x0, ay0 - BOTTOM_ENCLOSURE, x1, ay0)),
+        "vss": ("Metal5", (0, 0, hole[0], height)),
+    }
+    return found
+
+
+def cap_array(tech, params, name="cap_array"):
+    """Two matched cap_cmim capacitors in common centroid inside a ring of dummy units.
+
+    The active units stand in columns assigned A B B A (repeated), so the
+    centroids of t1 (A) and t2 (B) coincide. An end column has a TopMetal1
+    strap down its middle, and two neighbouring columns of one net share a
+    strap across their gap. The t1 straps join in a bridge above the array and
+    the t2 straps in a bridge below it. Both bridges span every strap, so that
+    each top plate has as much TopMetal1 over the bottom plate. The top plates (TopMetal1, PLUS) go to
+    the selection switches, and every active unit shares one Metal5 bottom
+    plate, the port bot, which also runs under both bridges. Each bridge lands
+    on a Metal5 island in a notch of the bottom plate, where a block reaches it
+    from below.
+
+    No TopMetal1 crosses MIM of another net. What the floating plates still see
+    is the sidewall of the other net's nearest straps and bridge ends, the dummy
+    straps beside the end columns and the bridges, and the notch under each
+    bridge.
+
+    The dummies have both plates on vss and their own Metal5 ring, one wide
+    Metal5 space (M5.f) from the bottom plate. Each dummy's TopMetal1 strap
+    runs outward from its cut to a TopVia1 on that ring.
+    """
+    found = plan(params)
+    design = Design(name=name, libname="manhattan")
+
+    # Draw plates, cuts and straps
+    for unit in found["units"]:
+        design.append(box("MIM", *unit["box"]))
+    for cut in found["cuts"]:
+        design.append(box("Vmim", *cut))
+    for via in found["vias"]:
+        design.append(box("TopVia1", *via))
+    for shape in found["top"]:
+        design.append(box("TopMetal1", *shape))
+    for net, shape in found["bottom"]:
+        design.append(box("Metal5", *shape, netname=net))
+
+    for net, (layer, shape) in found["pins"].items():
+        x0, y0, x1, y1 = shape
+        design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=net, name=net))
+    return design, {}
