@@ -104,9 +104,10 @@ Every diffusion net has its own Metal2 rail below the gate pads and every
 gate net its own rail above them. A gate on a diffusion net (a diode) is taken
 down to that net's rail. The dummy fingers have both diffusion sides on the
 end column's net and their gates on the body net. They are off, so they
-load the end column's net with only their overlap and junction capacitance. When you place two rows side by side, you
-can pass the same ``low`` and ``high`` rail lists to both, so that each net
-lies on the same track in both rows and their rails can be joined.
+load the end column's net with only their overlap and junction capacitance.
+When you place two rows side by side, you can pass the same ``low`` and
+``high`` rail lists to both, so that each net lies on the same track in both
+rows and their rails can be joined.
 
 .. list-table:: Row template parameters
    :header-rows: 1
@@ -131,8 +132,9 @@ diff_pair
 
 ``diff_pair(tech, params, name)`` draws an NMOS or PMOS pair in one row with
 the fingers in ABBA order (ABBAABBA for four fingers a side), one dummy
-finger at each row end and its own guard ring. The common source is shared
-between the A and B fingers, so the centroids of A and B coincide. The
+finger at each row end and its own guard ring. The ABBA order puts the
+centroids of A and B at the same point, and the A and B fingers share the
+common source column between them. The
 parameters are ``type``, ``w`` (per finger), ``l`` and ``nf`` (fingers a side,
 even).
 
@@ -160,8 +162,9 @@ cascode_mirror
 ``cascode_mirror(tech, params, name)`` draws an NMOS or PMOS cascode current
 mirror from ``in`` to ``out``. The two mirror devices are interdigitated in
 one row (AB for one finger each, ABBA for two) with their sources on the body
-net. The two cascode devices share no net, so each has its own row segment
-above the mirror, and the segments carry the same rail tracks. Metal3 lines
+net. The two cascode devices share no diffusion net, so each has its own
+row segment above the mirror, and the segments carry the same rail tracks.
+Metal3 lines
 join the mirror drains to the cascode sources. Every row segment has a dummy
 finger at each end, and the whole mirror sits in one guard ring.
 
@@ -186,7 +189,8 @@ the mirror needs no bias.
 
 ``ota_mirror`` is the OTA's wide-swing NMOS mirror at the committed sizes
 (mirror 0.57 um / 4 um, cascodes 2 x 0.66 um / 2 um), 30.12 x 6.24 um with
-its ring. The 4 um gates set the width. ``cascode_mirror_pmos`` is a PMOS
+its ring. The two cascode segments (14.4 um each) set the width, and the
+mirror row with its 4 um gates is 24 um wide. ``cascode_mirror_pmos`` is a PMOS
 mirror without the wide-swing option (mirror 2 x 1 um / 1 um, cascodes
 1 um / 0.5 um), 15.18 x 6.66 um.
 
@@ -333,8 +337,11 @@ columns face the dummies at the sides. Magic counts TopMetal1 over a MIM as
 facing the substrate, although the plate's own MIM lies under it, so the
 substrate column is higher than the layout gives.
 
-The outline is larger than the 30.78 x 24.18 um that ``sizing/ctia.toml``
-gives, because that figure spaces the dummies like the active units.
+The outline is narrower and taller than the 30.78 x 24.18 um that
+``sizing/ctia.toml`` gives. That figure gives the dummies the size and the
+spacing of the active units. Here the dummies are 1.26 um across, the sides
+leave 1.8 um for the separate Metal5, and the ends leave 3.82 um for the
+bridges.
 
 .. figure:: pictures/cap_array_ctia.png
    :width: 60%

@@ -15,15 +15,15 @@ from .primitives.diff_pair import diff_pair
 from .primitives.guard_ring import guard_ring
 from .tech.grid import X_PITCH, Y_PITCH, snap_up
 
-# Committed sizes, read from the project's root
-SIZING = Path("sizing")
+# Committed sizes, beside the package in the project's tree
+SIZING = Path(__file__).resolve().parents[1] / "sizing"
 
 
 def read_sizing(part):
     """A committed sizing file as a dict, and its path for messages."""
     path = SIZING / f"{part}.toml"
     if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run the build from the project's root")
+        raise FileNotFoundError(f"{path} is missing; build from the project's tree, not an installed copy")
     with path.open("rb") as file:
         try:
             return tomllib.load(file), path
@@ -34,13 +34,13 @@ def read_sizing(part):
 def sized(part, group):
     """A device group of a committed sizing file as type, w, l (nm) and nf."""
     table, path = read_sizing(part)
+    kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
     try:
         sizes = table[part][group]
-    except KeyError as error:
-        raise ValueError(f"{path}: no sizes for {part}.{group} ({error})") from None
-    kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-    return {"type": kinds[sizes["model"]], "w": round(sizes["w_um"] * 1000),
-            "l": round(sizes["l_um"] * 1000), "nf": sizes["nf"]}
+        return {"type": kinds[sizes["model"]], "w": round(sizes["w_um"] * 1000),
+                "l": round(sizes["l_um"] * 1000), "nf": sizes["nf"]}
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no sizes for {part}.{group} ({error!r})") from None
 
 
 def ota(group):

@@ -227,7 +227,7 @@ def test_least_parameters_pass(change):
     ({"columns": 6}, "multiple of 4"),
     ({"columns": 0}, "positive integer"),
     ({"rows": 2.0}, "positive integer"),
-    ({"w": 1000}, "MIM.a"),
+    ({"w": 1000}, "least unit"),
     ({"w": array.LEAST_W - 10}, "least unit"),
     ({"l": array.LEAST_W - 10}, "least unit"),
     ({"l": array.LEAST_L - 10, "rows": 1}, "least unit"),
@@ -248,16 +248,18 @@ def test_missing_parameter_fails():
         array.plan({key: value for key, value in GOOD.items() if key != "dummy"})
 
 
-@pytest.mark.parametrize("text, word", [
-    ("[capacitor]\nunit_w_um = 4.63\n", "no capacitor array"),
-    ("[capacitor\nunit_w_um = 4.63\n", "garbled"),
-    ("[capacitor]\nunit_w_um = 4.63\nunit_l_um = 3.53\nunit_space_um = 0.5\narray = 6\nunits_each = 8\n",
+@pytest.mark.parametrize("fault, text, word", [
+    ("no unit_l_um", "[capacitor]\nunit_w_um = 4.63\n", "no capacitor array"),
+    ("an unclosed table header", "[capacitor\nunit_w_um = 4.63\n", "garbled"),
+    ("unit_space_um = 0.5",
+     "[capacitor]\nunit_w_um = 4.63\nunit_l_um = 3.53\nunit_space_um = 0.5\narray = 6\nunits_each = 8\n",
      "MIM.b"),
-    ("[capacitor]\nunit_w_um = 4.63\nunit_l_um = 3.53\nunit_space_um = 0.6\narray = 5\nunits_each = 8\n",
+    ("array = 5",
+     "[capacitor]\nunit_w_um = 4.63\nunit_l_um = 3.53\nunit_space_um = 0.6\narray = 5\nunits_each = 8\n",
      "columns"),
 ])
-def test_bad_sizing_table_fails(tmp_path, monkeypatch, text, word):
-    print(f"the capacitor reader refuses a table that says {text.splitlines()[-1]!r}")
+def test_bad_sizing_table_fails(tmp_path, monkeypatch, fault, text, word):
+    print(f"the capacitor reader refuses a table with {fault}")
     (tmp_path / "ctia.toml").write_text(text)
     monkeypatch.setattr(cells, "SIZING", tmp_path)
     with pytest.raises(ValueError, match=word):

@@ -1,5 +1,7 @@
 """Row template, diff_pair and cascode_mirror"""
 
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -28,7 +30,7 @@ def test_columns_walk_the_pattern(pattern, nets):
 
 
 def test_devices_that_share_no_net_cannot_abut():
-    print("a cascode pair with no common net cannot share diffusion")
+    print("a cascode pair with no common diffusion net cannot share diffusion")
     devices = {"A": {"d": "in", "g": "vc", "s": "z1"}, "B": {"d": "out", "g": "vc", "s": "z2"}}
     with pytest.raises(ValueError, match="share no net"):
         row.walk("AB", devices)
@@ -85,10 +87,11 @@ def test_pair_centroids_coincide(nf):
     assert sum(xs["A"]) == sum(xs["B"])
 
 
-@pytest.mark.parametrize("nf", [1, 3, 0, 2.0])
-def test_pair_needs_an_even_finger_count(nf):
+@pytest.mark.parametrize("nf, word", [(1, "at least 2"), (3, "even"), (0, "at least 2"),
+                                      (2.0, "integer"), (True, "integer")])
+def test_pair_needs_an_even_finger_count(nf, word):
     print(f"a pair of {nf!r} fingers a side fails")
-    with pytest.raises(ValueError, match="even"):
+    with pytest.raises(ValueError, match=word):
         diff_pair.pattern(nf)
 
 
@@ -118,17 +121,34 @@ def test_mirror_with_a_missing_size_fails():
 
 def test_ota_cells_take_the_committed_sizes():
     print("ota_pair and ota_mirror carry the sizes of sizing/ota_folded_cascode.toml")
-    assert cells.CELLS["ota_pair"][1] == {"type": "nmos", "w": 750, "l": 2000, "nf": 2}
+    with (cells.SIZING / "ota_folded_cascode.toml").open("rb") as file:
+        sizes = tomllib.load(file)["ota_folded_cascode"]
+
+    def nm(group):
+        return {"w": round(sizes[group]["w_um"] * 1000), "l": round(sizes[group]["l_um"] * 1000),
+                "nf": sizes[group]["nf"]}
+
+    assert cells.CELLS["ota_pair"][1] == {"type": "nmos", **nm("pair")}
     mirror = cells.CELLS["ota_mirror"][1]
-    assert mirror["mirror"] == {"w": 570, "l": 4000, "nf": 1}
-    assert mirror["cascode"] == {"w": 660, "l": 2000, "nf": 2}
+    assert mirror["mirror"] == nm("mirror") == {"w": 570, "l": 4000, "nf": 1}
+    assert mirror["cascode"] == nm("nmos_cascode")
 
 
 def test_missing_sizing_fails(tmp_path, monkeypatch):
-    print("a build away from the project's root fails on the missing sizing file")
+    print("a missing sizing file, a missing group and an unknown model each fail")
     monkeypatch.setattr(cells, "SIZING", tmp_path)
     with pytest.raises(FileNotFoundError, match="ota_folded_cascode.toml"):
         cells.sized("ota_folded_cascode", "pair")
     (tmp_path / "ota_folded_cascode.toml").write_text("[ota_folded_cascode.tail]\n")
     with pytest.raises(ValueError, match="no sizes"):
         cells.sized("ota_folded_cascode", "pair")
+    (tmp_path / "ota_folded_cascode.toml").write_text('[ota_folded_cascode.pair]\nmodel = "npn13G2"\n')
+    with pytest.raises(ValueError, match="no sizes"):
+        cells.sized("ota_folded_cascode", "pair")
+
+
+@pytest.mark.parametrize("nf", [0, 1.0, None])
+def test_mirror_needs_a_whole_finger_count(nf):
+    print(f"a mirror device of {nf!r} fingers fails")
+    with pytest.raises(ValueError, match="integer"):
+        cascode_mirror.interdigitate(nf)

@@ -39,6 +39,9 @@ SIDE_GAP = 2 * BOTTOM_ENCLOSURE + WIDE_SPACE
 # A bridge runs between the active units and each end row of dummies
 END_GAP = max(SIDE_GAP, TOP_TO_MIM + TOP_WIDTH + TOP_SPACE - INSET)
 
+# The bottom plate runs this far beyond the end units, under the bridges
+BOTTOM_REACH = END_GAP - BOTTOM_ENCLOSURE - WIDE_SPACE
+
 # A strap stops this far inside the end row where it passes the other net's bridge
 STRAP_STOP = TOP_SPACE - TOP_TO_MIM
 
@@ -53,6 +56,9 @@ OUTER = VIA_TO_MIM + CUT + TOP_ENCLOSURE
 LEAST_W = TOP_WIDTH + TOP_SPACE - MIM_SPACE
 LEAST_L = STRAP_STOP + TOP_ENCLOSURE + CUT + CUT_ENCLOSURE
 LEAST_DUMMY = CUT_ENCLOSURE + CUT + TOP_ENCLOSURE + INSET
+
+# The least sizes exceed MIM.a, and the least corner dummy MIM.f, so check() holds both
+assert min(LEAST_W, LEAST_L, LEAST_DUMMY) >= MIM_WIDTH and LEAST_DUMMY ** 2 >= MIM_AREA
 
 NETS = ("t1", "t2")
 
@@ -80,15 +86,12 @@ def check(params):
         if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value % SIZE_GRID:
             raise ValueError(f"cap_array {name} must be a whole number of nm on the "
                              f"{SIZE_GRID} nm grid, not {value!r}")
-        if value < max(low, MIM_WIDTH):
-            raise ValueError(f"cap_array {name} = {value} nm is below the least unit of "
-                             f"{max(low, MIM_WIDTH)} nm (MIM.a is {MIM_WIDTH} nm)")
+        if value < low:
+            raise ValueError(f"cap_array {name} = {value} nm is below the least unit of {low} nm")
 
-    # Check the MIM area rule and the Metal5 slit rule
-    if p["dummy"] * p["dummy"] < MIM_AREA:
-        raise ValueError(f"a {p['dummy']} nm corner dummy is below the MIM.f area")
+    # Check the Metal5 slit rule on the bottom plate
     width = p["columns"] * (p["w"] + MIM_SPACE) - MIM_SPACE + 2 * BOTTOM_ENCLOSURE
-    height = p["rows"] * (p["l"] + MIM_SPACE) - MIM_SPACE + 2 * (END_GAP - MIM_SPACE)
+    height = p["rows"] * (p["l"] + MIM_SPACE) - MIM_SPACE + 2 * BOTTOM_REACH
     if min(width, height) > SLIT_WIDTH:
         raise ValueError(f"the bottom plate of {width} x {height} nm would need Metal5 slits")
     return p
@@ -238,7 +241,7 @@ def plan(params):
                                                      (hole[2], hole[1], width, hole[3]))]
 
     # Draw the bottom plate under the units and under both bridges
-    reach = END_GAP - BOTTOM_ENCLOSURE - WIDE_SPACE
+    reach = BOTTOM_REACH
     x0, x1 = ax0 - BOTTOM_ENCLOSURE, ax1 + BOTTOM_ENCLOSURE
     middle = (ax0 + ax1) // 2
     notch = (middle - TOP_WIDTH // 2 - WIDE_SPACE, middle + TOP_WIDTH // 2 + WIDE_SPACE)
@@ -273,11 +276,11 @@ def cap_array(tech, params, name="cap_array"):
     strap down its middle, and two neighbouring columns of one net share a
     strap across their gap. The t1 straps join in a bridge above the array and
     the t2 straps in a bridge below it. Both bridges span every strap, so that
-    each top plate has as much TopMetal1 over the bottom plate. The top plates (TopMetal1, PLUS) go to
-    the selection switches, and every active unit shares one Metal5 bottom
-    plate, the port bot, which also runs under both bridges. Each bridge lands
-    on a Metal5 island in a notch of the bottom plate, where a block reaches it
-    from below.
+    each top plate has as much TopMetal1 over the bottom plate. The top plates
+    (TopMetal1, PLUS) go to the selection switches, and every active unit
+    shares one Metal5 bottom plate, the port bot, which also runs under both
+    bridges. Each bridge lands on a Metal5 island in a notch of the bottom
+    plate, where a block reaches it from below.
 
     No TopMetal1 crosses MIM of another net. What the floating plates still see
     is the sidewall of the other net's nearest straps and bridge ends, the dummy

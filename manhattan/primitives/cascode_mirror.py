@@ -1,6 +1,7 @@
 """Cascode current mirror"""
 
 from ..netlist.circuits import BODY
+from ..tech.mos import check_count
 from .ringed import bridge, connect, enclose, label, new_design, place, tie_to_ring
 from .tracks import rail
 
@@ -22,30 +23,30 @@ def check(params):
 
 def interdigitate(nf):
     """ABBA repeated, with AB at the end for an odd finger count."""
-    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
-        raise ValueError(f"a mirror device needs at least one finger, not {nf!r}")
+    check_count("mirror", "finger count", nf, 1)
     return "ABBA" * (nf // 2) + "AB" * (nf % 2)
+
+
+def gates(wide_swing):
+    """Gate nets of the mirror and of the cascodes."""
+    return ("in", "vc") if wide_swing else ("z1", "in")
 
 
 def rows(params):
     """Row template parameters of the mirror row and of the two cascode devices."""
-    p = check(params)
-    kind, body = p["type"], BODY[p["type"]]
-    mirror_gate = "in" if p["wide_swing"] else "z1"
-    cascode_gate = "vc" if p["wide_swing"] else "in"
-    mirror = {"type": kind, **p["mirror"], "pattern": interdigitate(p["mirror"]["nf"]),
+    kind, body = params["type"], BODY[params["type"]]
+    mirror_gate, cascode_gate = gates(params["wide_swing"])
+    size = {key: params["mirror"][key] for key in ("w", "l")}
+    mirror = {"type": kind, **size, "pattern": interdigitate(params["mirror"]["nf"]),
               "devices": {"A": {"d": "z1", "g": mirror_gate, "s": body},
                           "B": {"d": "z2", "g": mirror_gate, "s": body}},
               "body": body}
-    mirror.pop("nf")
-    high = ["vc", body] if p["wide_swing"] else [body]
-    cascodes = []
-    for drain, source in (("in", "z1"), ("out", "z2")):
-        row = {"type": kind, **p["cascode"], "pattern": "A" * p["cascode"]["nf"],
-               "devices": {"A": {"d": drain, "g": cascode_gate, "s": source}},
-               "body": body, "low": CASCODE_LOW, "high": high}
-        row.pop("nf")
-        cascodes.append(row)
+    high = [cascode_gate, body] if params["wide_swing"] else [body]
+    size = {key: params["cascode"][key] for key in ("w", "l")}
+    cascodes = [{"type": kind, **size, "pattern": "A" * params["cascode"]["nf"],
+                 "devices": {"A": {"d": drain, "g": cascode_gate, "s": source}},
+                 "body": body, "low": CASCODE_LOW, "high": high}
+                for drain, source in (("in", "z1"), ("out", "z2"))]
     return mirror, cascodes
 
 
@@ -58,19 +59,18 @@ def cascode_mirror(tech, params, name="cascode_mirror"):
     wide_swing the mirror gates are on in and the cascode gates on the port
     vc; without it the mirror and cascode devices on the in side are diodes.
     """
-    p = check(params)
-    mirror_params, cascode_params = rows(p)
+    wide = check(params)["wide_swing"]
+    mirror_params, cascode_params = rows(params)
     design = new_design(name)
     mirror = place(design, tech, mirror_params, 0, 0, "mirror")
     left = place(design, tech, cascode_params[0], 0, mirror.size[1], "cascode_in")
     right = place(design, tech, cascode_params[1], left.size[0], mirror.size[1], "cascode_out")
     width = max(mirror.size[0], left.size[0] + right.size[0])
-    ring, inner = enclose(design, tech, p["type"], (width, mirror.size[1] + left.size[1]), name)
+    ring, inner = enclose(design, tech, params["type"], (width, mirror.size[1] + left.size[1]), name)
 
     # Join the cascode rows' shared gate and body rails
-    body = BODY[p["type"]]
-    shared = [body] + (["vc"] if p["wide_swing"] else ["in"])
-    for net in shared:
+    body = BODY[params["type"]]
+    for net in (body, gates(wide)[1]):
         bridge(design, left, right, net)
     tie_to_ring(design, inner, [rail(mirror, body), rail(left, body)])
 
@@ -78,12 +78,12 @@ def cascode_mirror(tech, params, name="cascode_mirror"):
     used = set()
     connect(design, tech, [rail(mirror, "z1"), rail(left, "z1")], used)
     connect(design, tech, [rail(mirror, "z2"), rail(right, "z2")], used)
-    if p["wide_swing"]:
+    if wide:
         connect(design, tech, [rail(left, "in"), rail(mirror, "in")], used)
 
     # Label the ports
     label(design, left, "in")
     label(design, right, "out")
-    if p["wide_swing"]:
+    if wide:
         label(design, left, "vc")
     return design, {ring.cellname: ring}

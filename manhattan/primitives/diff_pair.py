@@ -1,6 +1,7 @@
 """Common-centroid differential pair"""
 
 from ..netlist.circuits import BODY
+from ..tech.mos import check_count
 from .ringed import enclose, label, new_design, place, tie_to_ring
 from .tracks import rail
 
@@ -9,7 +10,8 @@ PORTS = ("d1", "d2", "g1", "g2", "s")
 
 def pattern(nf):
     """ABBA repeated, so that the centroids of A and B coincide."""
-    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 2 or nf % 2:
+    check_count("pair", "finger count", nf, 2)
+    if nf % 2:
         raise ValueError(f"a common-centroid pair needs an even number of fingers per side, not {nf!r}")
     return "ABBA" * (nf // 2)
 
@@ -37,4 +39,3 @@ def diff_pair(tech, params, name="diff_pair"):
     for port in PORTS:
         label(design, row, port)
     return design, {ring.cellname: ring}
-

@@ -5,7 +5,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from ..netlist.circuits import BODY
-from ..tech.grid import EXTENSION, X_PITCH, Y_PITCH, box, snap_up
+from ..tech.grid import EXTENSION, WIDTH, X_PITCH, Y_PITCH, box, snap_up
 from ..tech.rules import rule
 from .guard_ring import guard_ring, ring_lines
 from .tracks import join, rail
@@ -25,7 +25,8 @@ def bridge(design, left, right, net):
     u0, u1, v = rail(right, net)
     if y != v:
         raise ValueError(f"the {net} rails of {left.name} and {right.name} lie on different tracks")
-    design.append(box("Metal2", min(x1, u1), y - 100, max(x0, u0), y + 100))
+    half = WIDTH["Metal2"] // 2
+    design.append(box("Metal2", min(x1, u1), y - half, max(x0, u0), y + half))
 
 
 def connect(design, tech, rails, used):
@@ -49,7 +50,10 @@ def connect(design, tech, rails, used):
 
 
 def enclose(design, tech, kind, size, name):
-    """Add a guard ring of the body net around the box from the origin to size, and return the net."""
+    """Add a guard ring of the body net around the box from the origin to size.
+
+    Returns the ring's design and the box inside it, snapped to the placement grid.
+    """
     body = BODY[kind]
     width, height = (snap_up(v, p) for v, p in zip(size, (X_PITCH, Y_PITCH)))
     ring = guard_ring(tech, (0, 0, width, height), kind, body, name=f"{name}_ring")
@@ -64,17 +68,16 @@ def enclose(design, tech, kind, size, name):
 def tie_to_ring(design, inner, rails):
     """Run body rails out to the ring's left strip and drop a Via1 onto its Metal1."""
     left = ring_lines(inner)[0]
-    via = rule("V1.a") // 2
+    via, half = rule("V1.a") // 2, WIDTH["Metal2"] // 2
     for x0, x1, y in rails:
-        design.append(box("Metal2", left - EXTENSION, y - 100, x1, y + 100))
+        design.append(box("Metal2", left - EXTENSION, y - half, x1, y + half))
         design.append(box("Via1", left - via, y - via, left + via, y + via))
 
 
-def label(design, instance, net, name=None):
+def label(design, instance, net):
     """Label a row's Metal2 rail of a net as a port."""
     pin = instance.pins[net]
-    port = name or net
-    design.append(Pin(xy=pin.xy, layer=pin.layer, netname=port, name=port))
+    design.append(Pin(xy=pin.xy, layer=pin.layer, netname=net, name=net))
 
 
 def new_design(name):

@@ -26,23 +26,46 @@ def finger_pitch(length):
     return 2 * X_PITCH * math.ceil(need / (2 * X_PITCH))
 
 
+# Activ starts half a track above the lowest rail, which leaves the gate end cap inside
+Y_ACTIVE = Y_PITCH + Y_PITCH // 2
+
+
+def check_sizes(what, kind, w, l):
+    """Raise ValueError on a bad device type, finger width or gate length."""
+    if kind not in TYPES:
+        raise ValueError(f"{what} type must be nmos or pmos, not {kind!r}")
+    minimum_w = 2 * rule("Cnt.c") + rule("Cnt.a")
+    for name, value, least in (("w", w, minimum_w), ("l", l, rule("Gat.a"))):
+        if (not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < least
+                or value % SIZE_GRID):
+            raise ValueError(f"{what} {name} must be a whole number of nm on the "
+                             f"{SIZE_GRID} nm grid and at least {least}, not {value!r}")
+
+
+def check_count(what, name, value, least):
+    """Raise ValueError unless a count is an integer of at least least."""
+    if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < least:
+        raise ValueError(f"{what} {name} must be an integer of at least {least}, not {value!r}")
+
+
 def check(params):
     """Return the parameters with defaults, or raise ValueError on a bad one."""
     merged = {"dummies": 0, "sd_short": False, **params}
-    kind, w, l = merged.get("type"), merged.get("w"), merged.get("l")
-    if kind not in TYPES:
-        raise ValueError(f"MOS type must be nmos or pmos, not {kind!r}")
-    minimum_w = 2 * rule("Cnt.c") + rule("Cnt.a")
-    for name, value, least in (("w", w, minimum_w), ("l", l, rule("Gat.a"))):
-        if not isinstance(value, numbers.Integral) or value < least or value % SIZE_GRID:
-            raise ValueError(f"MOS {name} must be a whole number of nm on the "
-                             f"{SIZE_GRID} nm grid and at least {least}, not {value!r}")
-    for name in ("nf", "dummies"):
-        value = merged.get(name)
-        least = 1 if name == "nf" else 0
-        if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < least:
-            raise ValueError(f"MOS {name} must be an integer of at least {least}, not {value!r}")
+    check_sizes("MOS", merged.get("type"), merged.get("w"), merged.get("l"))
+    check_count("MOS", "nf", merged.get("nf"), 1)
+    check_count("MOS", "dummies", merged.get("dummies"), 0)
     return merged
+
+
+def gate_track(w):
+    """The lowest track for gate pads a contact clear of Activ of finger width w."""
+    contact_clear = rule("Cnt.e") + rule("Cnt.a") // 2
+    return Y_PITCH * math.ceil((Y_ACTIVE + w + contact_clear) / Y_PITCH)
+
+
+def active_box(pitch, count, w):
+    """Activ of count fingers, 150 nm past the outer contact columns."""
+    return pitch // 2 - 150, Y_ACTIVE, pitch // 2 + count * pitch + 150, Y_ACTIVE + w
 
 
 def geometry(params):
@@ -65,12 +88,9 @@ def geometry(params):
         tie = None if real else (nets[first] if g < first else nets[last])
         gates.append({"x": (g + 1) * pitch, "tie": tie})
 
-    # Start Activ half a track above the S rail, which leaves the gate end cap inside
+    # Put the S rail on the lowest track and the gate pads above Activ
     y_rail = {"S": Y_PITCH, "D": 2 * Y_PITCH}
-    y_active = Y_PITCH + Y_PITCH // 2
-    top = y_active + p["w"]
-    contact_clear = rule("Cnt.e") + rule("Cnt.a") // 2
-    y_gate = Y_PITCH * math.ceil((top + contact_clear) / Y_PITCH)
+    y_gate = gate_track(p["w"])
 
     return {
         "params": p,
@@ -79,7 +99,7 @@ def geometry(params):
         "gates": gates,
         "y_rail": y_rail,
         "y_gate": y_gate,
-        "active": (pitch // 2 - 150, y_active, pitch // 2 + count * pitch + 150, top),
+        "active": active_box(pitch, count, p["w"]),
         "size": ((count + 1) * pitch, y_gate + Y_PITCH),
     }
 

@@ -23,10 +23,13 @@ is `signoff/ctia.limits.toml`.
 | diff_pair_pmos | sg13_lv_pmos pair, 4 x 1 um / 0.5 um a side in ABBAABBA order, in an n-well ring |
 | ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.57 um / 4 um and cascodes 2 x 0.66 um / 2 um |
 | cascode_mirror_pmos | PMOS cascode mirror with diode-connected input side, mirror 2 x 1 um / 1 um and cascodes 1 um / 0.5 um |
+| cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, 4 x 4 units of 4.63 x 3.53 um in A B B A columns inside a ring of dummy units, 29.32 x 28.96 um |
+| cap_array_small | two capacitors of 2 units of 2.68 x 2.24 um each in one row, with its dummy ring |
 
 The pair ports are `d1`, `d2`, `g1`, `g2`, `s` and the body net, and the
 mirror ports are `in`, `out`, `vc` (wide-swing only) and the body net. The
-switch ports are `a` (driven side), `b` (the side that floats when the switch
+array ports are `t1` and `t2` (top plates), `bot` (the shared bottom plate)
+and `vss` (the dummies). The switch ports are `a` (driven side), `b` (the side that floats when the switch
 is open), `en` (NMOS gate), `en_b` (PMOS gate), `vdd` and `vss`.
 Everything the plan holds beyond these cells is listed in `signoff/pending`.
 
