@@ -128,6 +128,46 @@ def test_a_missing_kit_exits_2(built, tmp_path):
     assert "LAYOUT RULES ERROR" in run.stdout
 
 
+def crash(*args):
+    raise RuntimeError("planted crash")
+
+
+@pytest.mark.parametrize("where", ["rule", "extraction"])
+def test_a_crash_exits_2(built, monkeypatch, where):
+    print(f"nmos_ringed: an unexpected exception in the {where} exits 2 with LAYOUT RULES ERROR, "
+          "not 1 with a traceback")
+    if where == "rule":
+        monkeypatch.setitem(layout_rules.CHECKS, "centroids", crash)
+    else:
+        monkeypatch.setattr(Extraction, "find_units", crash)
+    code, text = judge(*cell_files(built, "nmos_ringed"))
+    assert code == 2
+    last = text.splitlines()[-1]
+    assert last.startswith("LAYOUT RULES ERROR") and "RuntimeError: planted crash" in last
+    assert "LAYOUT RULES FAIL" not in text and "LAYOUT RULES PASS" not in text
+
+
+def cleared(edit):
+    edit.cell.clear_shapes()
+
+
+@pytest.mark.parametrize("name, rules", [
+    ("ota_mirror", ("guard_ring", "row_end_dummies")),
+    ("nmos_ringed", ("guard_ring", "row_end_dummies")),
+    ("cap_array_ctia", ("cap_array_edge", "capacitors", "centroids")),
+])
+def test_an_empty_layout_fails(built, kit, tmp_path, name, rules):
+    print(f"{name}: an empty top cell against the real netlist fails {', '.join(rules)}, "
+          "since the schematic has devices for them")
+    gds, netlist = cell_files(built, name)
+    code, text = judge(edited(gds, tmp_path / f"{name}.gds", cleared, kit), netlist)
+    assert code == 1
+    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: {', '.join(rules)}"
+    for rule_name in rules:
+        (line,) = lines(text, rule_name, "FAIL")
+        assert "but the layout no" in line
+
+
 # Rule 1: guard rings
 
 def slot(edit, name, ring, outward):
@@ -287,6 +327,39 @@ def test_a_cascode_row_without_an_end_dummy_fails(built, kit, tmp_path, name):
     assert len(lines(text, "row_end_dummies", "pass")) == 2
 
 
+def ratioed(edit, path, amount):
+    """Narrow one device of the lowest row at both ends of its gates, then cut the row's left end.
+
+    The device is the one that owns the rightmost active finger of the row.
+    """
+    layout = Extraction(path, edit.kit)
+    lowest = min(f.box.bottom for f in layout.fingers)
+    row = [f for f in layout.fingers if f.box.bottom == lowest]
+    device = layout_rules.device_key(max((f for f in row if not f.dummy), key=lambda f: f.box.left))
+    for finger in row:
+        if not finger.dummy and layout_rules.device_key(finger) == device:
+            box = finger.box
+            edit.cut("Activ", db.Box(box.left, box.top - amount, box.right, box.top + 10))
+            edit.cut("Activ", db.Box(box.left, box.bottom - 10, box.right, box.bottom + amount))
+    gate = min(row, key=lambda f: f.box.left).box
+    outline = next(polygon.bbox() for polygon in edit.region("Activ").each()
+                   if not polygon.holes() and polygon.bbox().contains(gate.center()))
+    edit.cut("Activ", db.Box(outline.left - 10, outline.bottom - 10, gate.right, outline.top + 10))
+
+
+@pytest.mark.parametrize("name", generated("diff_pair") + generated("cascode_mirror"))
+def test_a_ratioed_row_without_an_end_dummy_fails(built, kit, tmp_path, name):
+    print(f"{name}: one device of the lowest row drawn 100 nm narrower is still matched, "
+          "so the row fails without its left end dummy")
+    gds, netlist = cell_files(built, name)
+    copy = edited(gds, tmp_path / f"{name}.gds", lambda edit: ratioed(edit, gds, 50), kit)
+    code, text = judge(copy, netlist)
+    assert code == 1
+    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: row_end_dummies"
+    (line,) = lines(text, "row_end_dummies", "FAIL")
+    assert "end finger is not a dummy" in line
+
+
 def test_an_unmatched_row_needs_no_end_dummy(built, kit, tmp_path):
     print("nmos_ringed: one device in its row, so the row rule passes without its right end dummy")
     gds, netlist = cell_files(built, "nmos_ringed")
@@ -391,11 +464,11 @@ def move_finger(edit, path, gate, shift):
     ("g1", 2 * CENTROID_TOLERANCE, "pass"),
 ])
 def test_pair_centroids(built, kit, tmp_path, name, gate, shift, verdict):
-    print(f"{name}: one of two {gate} fingers moved {shift} nm moves its centroid {shift / 2:g} nm "
-          f"against {CENTROID_TOLERANCE} nm: {verdict}")
     gds, netlist = cell_files(built, name)
     nf = cells.CELLS[name][1]["nf"]
     shift = shift * nf // 2
+    print(f"{name}: one of {nf} {gate} fingers moved {shift} nm moves its centroid {shift / nf:g} nm "
+          f"against {CENTROID_TOLERANCE} nm: {verdict}")
     copy = edited(gds, tmp_path / f"{name}.gds", lambda edit: move_finger(edit, gds, gate, shift), kit)
     code, text = judge(copy, netlist)
     (line,) = lines(text, "centroids", verdict)
@@ -463,7 +536,9 @@ def test_a_drawn_array_passes(kit, tmp_path):
     assert code == 0
     assert "4 active units" not in text and "8 active units inside a full ring of 16 dummies" in text
     assert lines(text, "centroids", "pass")
-    assert "nothing to judge, the layout has no MOS gate" in lines(text, "guard_ring", "n/a")[0]
+    assert len(lines(text, "capacitors", "pass")) == 2
+    assert "nothing to judge, the schematic has no MOS device and the layout no MOS gate" in \
+        lines(text, "guard_ring", "n/a")[0]
 
 
 @pytest.mark.parametrize("place", [(0, 0), (2, 0), (5, 2), (3, 3)])
@@ -502,6 +577,29 @@ def test_an_array_without_a_supply_port_cannot_be_decided(kit, tmp_path):
     code, text = judge(gds, netlist)
     assert code == 1
     assert "cannot be decided: the schematic has no vdd or vss port" in text
+
+
+@pytest.mark.parametrize("old, new, item, words", [
+    ("t1 bot cap_cmim w=2u l=2u m=4", "t1 bot cap_cmim w=2u l=2u m=5", "t1/bot",
+     "4 units of 16.0000 um2 in all against the schematic's 5 of 20.0000 um2"),
+    ("t1 bot cap_cmim w=2u l=2u m=4", "t1 bot cap_cmim w=2.1u l=2u m=4", "t1/bot",
+     "4 units of 16.0000 um2 in all against the schematic's 4 of 16.8000 um2"),
+    ("XCD ", "XC9 t3 bot cap_cmim w=2u l=2u m=2\nXCD ", "t3/bot", "no active MIM unit"),
+    ("XC1 t2 bot cap_cmim w=2u l=2u m=4\n", "", "t2/bot", "not a capacitor of the schematic"),
+    ("XC0 t1 bot", "XC0 bot t1", "bot/t1", "4 units have the plates the other way round"),
+])
+def test_capacitors_match_the_schematic(kit, tmp_path, old, new, item, words):
+    print(f"a drawn ABBA array against a schematic with {old!r} made {new!r} fails "
+          f"capacitor {item}: '{words}'")
+    gds, netlist = draw_array(tmp_path / "caps.gds", kit)
+    text = netlist.read_text()
+    assert old in text
+    netlist.write_text(text.replace(old, new))
+    code, text = judge(gds, netlist)
+    assert code == 1
+    assert text.splitlines()[-1] == "LAYOUT RULES FAIL caps: capacitors"
+    (line,) = [line for line in lines(text, "capacitors", "FAIL") if f"capacitor {item}:" in line]
+    assert words in line
 
 
 @pytest.mark.parametrize("shifts, verdict", [
@@ -553,6 +651,31 @@ def test_a_built_array_missing_a_dummy_fails(built, kit, tmp_path, name, corner)
     code, text = judge(edited(gds, tmp_path / f"{name}.gds", remove, kit), netlist)
     assert code == 1
     assert "no unit at column" in lines(text, "cap_array_edge", "FAIL")[0]
+
+
+def short_t1(edit):
+    """Join the Metal5 island under the t1 bridge to the bottom plate beside it."""
+    solid = [p for p in edit.region("Metal5").each() if not p.holes()]
+    plate = max(solid, key=lambda p: p.area())
+    island = max((p.bbox() for p in solid if p != plate), key=lambda box: box.bottom)
+    edit.add("Metal5", island.enlarged(700, 0))
+
+
+@pytest.mark.parametrize("name", generated("cap_array"))
+def test_a_shorted_capacitor_fails(built, kit, tmp_path, name):
+    print(f"{name}: t1 joined to bot in Metal5 turns C1's units into inner dummies, "
+          "and both capacitors no longer match the schematic")
+    gds, netlist = cell_files(built, name)
+    code, text = judge(edited(gds, tmp_path / f"{name}.gds", short_t1, kit), netlist)
+    assert code == 1
+    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: cap_array_edge, capacitors"
+    (edge,) = lines(text, "cap_array_edge", "FAIL")
+    assert "is a dummy inside the array" in edge
+    failed = lines(text, "capacitors", "FAIL")
+    for item in ("t1/bot", "t2/bot"):
+        (line,) = [line for line in failed if f"capacitor {item}:" in line]
+        assert "no active MIM unit" in line
+    assert any("not a capacitor of the schematic" in line for line in failed)
 
 
 @pytest.mark.parametrize("name", generated("cap_array"))

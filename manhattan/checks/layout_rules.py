@@ -4,6 +4,7 @@ import itertools
 import math
 import re
 import sys
+import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,7 +17,8 @@ from ..tech.rules import rule
 PASS, FAIL, ERROR = 0, 1, 2
 
 # Rules in the order they are printed
-RULES = ("guard_ring", "row_end_dummies", "cap_array_edge", "compensation_dummies", "centroids")
+RULES = ("guard_ring", "row_end_dummies", "cap_array_edge", "capacitors", "compensation_dummies",
+         "centroids")
 
 # Limits and tolerances in nm, and the dummy's W tolerance in percent of half the switch's W
 RING_WIDTH = 2 * rule("Cnt.c") + rule("Cnt.a")
@@ -37,6 +39,7 @@ SUPPLIES = ("vdd", "vss")
 MOS_TERMINALS = ("d", "g", "s", "b")
 CAP_TERMINALS = ("plus", "minus")
 CAP_MODELS = ("cap_cmim",)
+MOS_KINDS = ("nmos", "pmos")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
@@ -51,7 +54,11 @@ class InputError(Exception):
 
 @dataclass
 class Device:
-    """One device of the schematic with its nets and sizes in nm."""
+    """One device of the schematic with its nets and sizes in nm.
+
+    A MOS device's m is folded into its W and finger count. A capacitor keeps
+    the W and L of one unit and counts its m in units.
+    """
 
     name: str
     model: str
@@ -59,6 +66,7 @@ class Device:
     w: int = 0
     l: int = 0
     ng: int = 1
+    units: int = 1
 
     @property
     def kind(self):
@@ -78,6 +86,19 @@ class Schematic:
 
     def supplies(self):
         return [port for port in self.ports if port.lower() in SUPPLIES]
+
+    def count(self, kinds):
+        return sum(1 for device in self.devices if device.kind in kinds)
+
+    def capacitors(self):
+        """{(plus, minus): [units, area in nm2]} of the capacitors that are not on one net."""
+        found = {}
+        for device in self.devices:
+            if device.kind == "cap" and device.nets["plus"] != device.nets["minus"]:
+                total = found.setdefault((device.nets["plus"], device.nets["minus"]), [0, 0])
+                total[0] += device.units
+                total[1] += device.units * device.w * device.l
+        return found
 
 
 def spice_value(text, where):
@@ -157,6 +178,8 @@ def parse_device(tokens, where, subcircuits):
             raise InputError(f"{where}: {key} of {name} must be a whole number of at least 1")
         if key == "ng":
             device.ng = int(value)
+        elif device.kind == "cap":
+            device.units = int(value)
         elif value != 1:
             device.w *= int(value)
             device.ng *= int(value)
@@ -218,7 +241,8 @@ def flatten(circuit, subcircuits, mapping, prefix, above):
     for item in circuit.devices:
         if isinstance(item, Device):
             nets = {t: mapping.get(n, prefix + n) for t, n in item.nets.items()}
-            devices.append(Device(prefix + item.name, item.model, nets, item.w, item.l, item.ng))
+            devices.append(Device(prefix + item.name, item.model, nets, item.w, item.l, item.ng,
+                                  item.units))
             continue
         _, name, model, nets = item
         child = subcircuits[model]
@@ -257,9 +281,10 @@ class Finger:
 
 @dataclass
 class Unit:
-    """One MIM unit with the nets of its top and bottom plates."""
+    """One MIM unit with its area in nm2 and the nets of its top and bottom plates."""
 
     box: db.Box
+    area: int = 0
     top: object = None
     bottom: object = None
 
@@ -400,7 +425,8 @@ class Extraction:
         units = []
         for polygon in self.regions["MIM"].each():
             point = inner_point(polygon)
-            units.append(Unit(polygon.bbox(), self.net_at("MIM", point), self.net_at("Metal5", point)))
+            units.append(Unit(polygon.bbox(), polygon.area(), self.net_at("MIM", point),
+                              self.net_at("Metal5", point)))
         return units
 
 
@@ -462,6 +488,27 @@ def nothing(rule_name, detail):
     return Result(rule_name, "n/a", "cell", f"nothing to judge, {detail}")
 
 
+def absent(rule_name, count, noun, missing):
+    """The result of a rule whose layer the layout lacks, decided by the schematic's devices.
+
+    The rule has nothing to judge only when the schematic has no device for
+    that layer either. Otherwise the layout has lost what the schematic asks for.
+    """
+    if count:
+        return fails(rule_name, "cell", f"the schematic has {plural(count, noun)} but the "
+                     f"layout {missing}")
+    return nothing(rule_name, f"the schematic has no {noun} and the layout {missing}")
+
+
+def no_gate(rule_name, schematic):
+    return absent(rule_name, schematic.count(MOS_KINDS), "MOS device",
+                  "no MOS gate (GatPoly over Activ)")
+
+
+def no_mim(rule_name, schematic):
+    return absent(rule_name, schematic.count(("cap",)), "cap_cmim device", "no MIM unit")
+
+
 def undecided_fingers(rule_name, fingers):
     """A failing result for each gate that the extraction could not read."""
     return [fails(rule_name, f"gate at {where(f.box)}", f"cannot be decided: {f.problem}")
@@ -474,7 +521,7 @@ def guard_ring(layout, schematic):
     name = "guard_ring"
     fingers = layout.fingers
     if not fingers:
-        return [nothing(name, "the layout has no MOS gate (GatPoly over Activ)")]
+        return [no_gate(name, schematic)]
     results = undecided_fingers(name, fingers)
     fingers = [f for f in fingers if not f.problem]
 
@@ -618,7 +665,7 @@ def point_on(edges, lengths, position):
 def row_end_dummies(layout, schematic):
     name = "row_end_dummies"
     if not layout.fingers:
-        return [nothing(name, "the layout has no MOS row")]
+        return [no_gate(name, schematic)]
     rows = {}
     for finger in layout.fingers:
         rows.setdefault(finger.row, []).append(finger)
@@ -667,18 +714,20 @@ def device_key(finger):
 
 
 def matched_devices(fingers):
-    """Devices with a partner of equal type, W and L that shares its gate or a diffusion net.
+    """Devices with a partner of equal type and L that shares its gate or a diffusion net.
 
     This takes in a pair's two sides, a mirror's two devices and the two
     cascodes of a mirror, whether they share one row or sit in rows of their own.
+    W is left out on purpose, since a ratioed mirror needs its end dummies as
+    much as an equal one.
     """
-    shapes = {}
+    lengths = {}
     for finger in fingers:
         if not finger.problem and not finger.dummy:
-            shapes.setdefault(device_key(finger), (finger.w, finger.l))
+            lengths.setdefault(device_key(finger), set()).add(finger.l)
     matched = set()
-    for a, b in itertools.combinations(shapes, 2):
-        same = a[0] == b[0] and shapes[a] == shapes[b]
+    for a, b in itertools.combinations(lengths, 2):
+        same = a[0] == b[0] and lengths[a] == lengths[b]
         if same and (a[1] == b[1] or a[2] & b[2]):
             matched |= {a, b}
     return matched
@@ -740,7 +789,7 @@ def array_item(units):
 def cap_array_edge(layout, schematic):
     name = "cap_array_edge"
     if not layout.units:
-        return [nothing(name, "the layout has no MIM unit")]
+        return [no_mim(name, schematic)]
     supplies = schematic.supplies()
     results = []
     for units in arrays(layout.units):
@@ -756,7 +805,7 @@ def cap_array_edge(layout, schematic):
             continue
         problems = []
 
-        # Hold every edge place to a dummy on a supply
+        # Hold every edge place to a dummy on a supply, and every inner place to an active unit
         for i, j in itertools.product(range(nx), range(ny)):
             unit = places.get((i, j))
             edge = i in (0, nx - 1) or j in (0, ny - 1)
@@ -770,6 +819,9 @@ def cap_array_edge(layout, schematic):
             elif edge and unit.top.name not in supplies:
                 problems.append(f"edge dummy at {where(unit.box)} is on {describe(unit.top)}, "
                                 f"not on {' or '.join(supplies)}")
+            elif not edge and unit.dummy:
+                problems.append(f"unit at {where(unit.box)} is a dummy inside the array, not on its "
+                                f"edge (both plates on {describe(unit.top)})")
         active = sum(1 for u in units if not u.dummy)
         if problems:
             results.append(fails(name, item, "; ".join(problems)))
@@ -779,7 +831,54 @@ def cap_array_edge(layout, schematic):
     return results
 
 
-# Rule 4: compensation dummies
+# Rule 4: capacitors against the schematic
+
+def capacitors(layout, schematic):
+    name = "capacitors"
+    if not layout.units:
+        return [no_mim(name, schematic)]
+    wanted = schematic.capacitors()
+    results = []
+
+    # Group the active units of the whole cell by the labels of their plates
+    drawn = {}
+    for unit in layout.units:
+        if unit.bottom is None:
+            results.append(fails(name, f"MIM unit at {where(unit.box)}", "cannot be decided: it has "
+                                 "no Metal5 bottom plate"))
+        elif not unit.dummy:
+            drawn.setdefault((identity(unit.top), identity(unit.bottom)), []).append(unit)
+
+    # Find each schematic capacitor with its units and area
+    for (plus, minus), (units, area) in sorted(wanted.items()):
+        item = f"capacitor {plus}/{minus}"
+        found = drawn.get((plus, minus))
+        if not found:
+            swapped = drawn.get((minus, plus))
+            detail = f"no active MIM unit has its top plate on {plus} and its bottom plate on {minus}"
+            if swapped:
+                detail += f" ({plural(len(swapped), 'unit')} have the plates the other way round)"
+            results.append(fails(name, item, detail))
+            continue
+        drawn_area = sum(u.area for u in found)
+        detail = (f"{plural(len(found), 'unit')} of {drawn_area / 1e6:.4f} um2 in all against the "
+                  f"schematic's {units} of {area / 1e6:.4f} um2")
+        good = len(found) == units and drawn_area == area
+        results.append((passes if good else fails)(name, item, detail))
+
+    # Fail every active group that the schematic lacks
+    for (top, bottom), found in sorted(drawn.items()):
+        if (top, bottom) not in wanted:
+            results.append(fails(name, f"capacitor {top}/{bottom}",
+                                 f"{plural(len(found), 'active MIM unit')} with the top plate on "
+                                 f"{top} and the bottom plate on {bottom}, not a capacitor of the "
+                                 "schematic"))
+    if not results:
+        return [nothing(name, "the schematic and the layout have no capacitor apart from dummies")]
+    return results
+
+
+# Rule 5: compensation dummies
 
 def layout_fingers(layout, device):
     """Fingers of a schematic MOS device, found by its gate and diffusion nets."""
@@ -855,7 +954,7 @@ def compensation_dummies(layout, schematic):
     return results
 
 
-# Rule 5: centroids
+# Rule 6: centroids
 
 def centroid(boxes):
     """Area-weighted centre of boxes, in nm."""
@@ -918,14 +1017,19 @@ def centroids(layout, schematic):
                   f"{gap:.1f} nm apart, the most of any two ({limit})")
         results.append((fails if gap > CENTROID_TOLERANCE else passes)(name, item, detail))
 
+    # Fail a missing array that the schematic asks for
+    if not layout.units:
+        missing = no_mim(name, schematic)
+        if missing.verdict == "FAIL":
+            results.append(missing)
     if not results:
-        return [nothing(name, "the schematic has no diff pair and the layout no capacitor array")]
+        return [nothing(name, "the schematic has no diff pair and no cap_cmim device")]
     return results
 
 
 CHECKS = {"guard_ring": guard_ring, "row_end_dummies": row_end_dummies,
-          "cap_array_edge": cap_array_edge, "compensation_dummies": compensation_dummies,
-          "centroids": centroids}
+          "cap_array_edge": cap_array_edge, "capacitors": capacitors,
+          "compensation_dummies": compensation_dummies, "centroids": centroids}
 
 
 def main(argv=None):
@@ -935,14 +1039,24 @@ def main(argv=None):
         return ERROR
     gds, netlist = args
 
-    # Read both inputs before judging anything
+    # Report a crash as an error, never as a rule failure
     try:
-        kit = tech.load()
-        layout = Extraction(gds, kit)
-        schematic = read_netlist(netlist, layout.top)
+        return judge(gds, netlist)
     except (InputError, tech.KitError) as error:
         print(f"LAYOUT RULES ERROR: {error}")
-        return ERROR
+    except Exception as error:
+        traceback.print_exc()
+        print(f"LAYOUT RULES ERROR: the script crashed with {type(error).__name__}: {error}")
+    return ERROR
+
+
+def judge(gds, netlist):
+    """Read both inputs, judge every rule, print the results and return the exit code."""
+
+    # Read both inputs before judging anything
+    kit = tech.load()
+    layout = Extraction(gds, kit)
+    schematic = read_netlist(netlist, layout.top)
     print(f"layout rules of {layout.top}: {gds} against {netlist}")
 
     # Judge every rule in order and print each item

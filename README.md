@@ -76,8 +76,8 @@ make test     # runs pytest, make check-layout, then signoff run signoff/ctia.to
 
 `make check-layout` holds every built GDS to the library's own layout rules
 against its schematic netlist: closed guard rings, end dummies on matched
-rows, a dummy ring on capacitor arrays, half-W compensation dummies and
-common centroids. The user guide's Layout rules chapter describes them.
+rows, a dummy ring on capacitor arrays, capacitor units that match the
+schematic, half-W compensation dummies and common centroids. The user guide's Layout rules chapter describes them.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every check that failed is on the pending list, and
