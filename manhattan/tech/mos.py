@@ -142,14 +142,18 @@ def rail_pins(found):
             for name, (x0, x1, y) in found.items()}
 
 
-def pins(params):
-    """Metal2 pins over the rails."""
-    return rail_pins(rails(geometry(params)))
+def outline(geometry, rails):
+    """The bbox and pins functions of a template from its geometry and its Metal2 rails."""
+    def bbox(params):
+        width, height = geometry(params)["size"]
+        return np.array([[0, 0], [width, height]])
+
+    def pins(params):
+        return rail_pins(rails(geometry(params)))
+    return bbox, pins
 
 
-def bbox(params):
-    width, height = geometry(params)["size"]
-    return np.array([[0, 0], [width, height]])
+bbox, pins = outline(geometry, rails)
 
 
 def cellname(params):

@@ -2,12 +2,11 @@
 
 import zlib
 
-import numpy as np
 from laygo2.object.template import UserDefinedTemplate
 
 from .grid import Y_PITCH, box
 from .mos import (active_box, check_count, check_sizes, column_shapes, contact_rows, finger_pitch,
-                  gate_shapes, gate_track, generator, rail_pins, rail_shapes, rail_span)
+                  gate_shapes, gate_track, generator, outline, rail_shapes, rail_span)
 from .rules import rule
 
 TERMINALS = ("d", "g", "s")
@@ -109,14 +108,7 @@ def rails(outline):
     return {net: (*rail_span(points), outline["y_rail"][net]) for net, points in xs.items()}
 
 
-def pins(params):
-    """Metal2 pins over the rails, named by net."""
-    return rail_pins(rails(geometry(params)))
-
-
-def bbox(params):
-    width, height = geometry(params)["size"]
-    return np.array([[0, 0], [width, height]])
+bbox, pins = outline(geometry, rails)
 
 
 def cellname(params):
