@@ -10,12 +10,12 @@ MOS = $(foreach corner,$(CORNERS),$(foreach kind,nmos pmos,$(BUILD)/tables/$(cor
 TABLES = $(MOS:=.txt) $(MOS:=_flicker.txt) $(CORNERS:%=$(BUILD)/tables/%_cmim.txt)
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
-.PHONY: all tables sizing update-sizing layouts check-layout test pytest signoff sweep pictures clean
+.PHONY: all tables sizing update-sizing layouts views check-layout test pytest signoff sweep crossings pictures clean
 
 # Delete a target whose recipe failed, so that a failed sizing never looks up to date
 .DELETE_ON_ERROR:
 
-all: layouts sizing
+all: layouts sizing views
 
 # Run the ngspice sweeps in parallel, one thread each
 tables:
@@ -42,6 +42,10 @@ update-sizing: sizing
 layouts:
 	$(PYTHON) -m manhattan.build --out $(BUILD)
 
+# Write the xschem symbols from the circuit descriptions
+views:
+	$(PYTHON) -m manhattan.views --out $(BUILD)/views
+
 # Hold every built GDS to the layout rules against its schematic netlist
 check-layout: layouts
 	status=0; for gds in $(BUILD)/gds/*.gds; do \
@@ -58,13 +62,17 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means the pending rows
-signoff: layouts sizing
+signoff: layouts sizing views
 	signoff run signoff/ctia.toml -v
 
 # Sweep the matched primitives over sizes through drc and lvs, outside CI
 sweep:
 	$(PYTHON) tests/sweep_primitives.py $(BUILD)/sweep
 	signoff run $(BUILD)/sweep/sweep.toml --only drc,lvs
+
+# Run ota_loop on the schematic at the crossings of the specification's ranges, outside CI
+crossings: layouts
+	signoff sim signoff/crossings.toml ota_loop --schematic
 
 # Redraw the layout pictures of doc/primitives.rst
 PICTURES = cmos_switch_sel nmos_ringed ota_mirror cap_array_ctia

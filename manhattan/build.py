@@ -27,9 +27,12 @@ def main(argv=None):
     # Write every cell's two views
     out = Path(args.out)
     for name in args.cells or cells.CELLS:
+        spice = cells.schematic(name).write(out / "netlist" / f"{name}.spice")
+        if not cells.has_layout(name):
+            print(f"built {name}: {spice} (schematic only)")
+            continue
         design, library = cells.layout(kit, name)
         gds = write_gds(design, out / "gds" / f"{name}.gds", kit, library)
-        spice = cells.schematic(name).write(out / "netlist" / f"{name}.spice")
         print(f"built {name}: {gds} {spice}")
     return 0
 

@@ -31,16 +31,17 @@ def read_sizing(part):
             raise ValueError(f"{path} is garbled: {error}") from None
 
 
-def sized(part, group):
-    """A device group of a committed sizing file as type, w, l (nm) and nf."""
+def sized(part, group, section=None):
+    """A device group of a committed sizing file's section (default: the part) as type, w, l (nm) and nf."""
     table, path = read_sizing(part)
     kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+    section = section or part
     try:
-        sizes = table[part][group]
+        sizes = table[section][group]
         return {"type": kinds[sizes["model"]], "w": round(sizes["w_um"] * 1000),
                 "l": round(sizes["l_um"] * 1000), "nf": sizes["nf"]}
     except (KeyError, TypeError) as error:
-        raise ValueError(f"{path}: no sizes for {part}.{group} ({error!r})") from None
+        raise ValueError(f"{path}: no sizes for {section}.{group} ({error!r})") from None
 
 
 def ota(group):
@@ -65,6 +66,16 @@ def capacitor_array(part):
     return {"w": w, "l": l, "columns": columns, "rows": units // columns}
 
 
+# Device groups of the OTA and of its bias cell in sizing/ota_folded_cascode.toml
+OTA_GROUPS = ("pair", "tail", "fold", "pmos_cascode", "nmos_cascode", "mirror")
+BIAS_GROUPS = ("diode_vbp", "source_vbn", "diode_vbn", "source_vcn", "diode_vcn", "sink_vcp",
+               "diode_vcp")
+
+
+def sized_groups(section, groups):
+    return {group: sized("ota_folded_cascode", group, section) for group in groups}
+
+
 # Cells that signoff judges, with the generator and its parameters (sizes in nm)
 CELLS = {
     "cmos_switch_min": ("cmos_switch", {"n_w": 500, "n_l": 130, "n_nf": 2,
@@ -82,6 +93,8 @@ CELLS = {
                                                "cascode": {"w": 1000, "l": 500, "nf": 1}}),
     "cap_array_ctia": ("cap_array", {**capacitor_array("ctia"), "dummy": 1260}),
     "cap_array_small": ("cap_array", {"w": 2680, "l": 2240, "columns": 4, "rows": 1, "dummy": 1260}),
+    "ota_folded_cascode": ("ota_folded_cascode", sized_groups("ota_folded_cascode", OTA_GROUPS)),
+    "ota_bias": ("ota_bias", sized_groups("ota_bias", BIAS_GROUPS)),
 }
 
 
@@ -110,12 +123,20 @@ LAYOUTS = {"cmos_switch": cmos_switch, "mos_in_ring": mos_in_ring, "diff_pair": 
            "cascode_mirror": cascode_mirror, "cap_array": cap_array}
 SCHEMATICS = {"cmos_switch": circuits.cmos_switch, "mos_in_ring": circuits.mos_in_ring,
               "diff_pair": circuits.diff_pair, "cascode_mirror": circuits.cascode_mirror,
-              "cap_array": circuits.cap_array}
+              "cap_array": circuits.cap_array, "ota_folded_cascode": circuits.ota_folded_cascode,
+              "ota_bias": circuits.ota_bias}
+
+
+def has_layout(name):
+    """Whether a listed cell has a layout generator yet; the others are schematics only."""
+    return CELLS[name][0] in LAYOUTS
 
 
 def layout(tech, name):
     """The design of a listed cell and the designs it instantiates."""
     generator, params = CELLS[name]
+    if generator not in LAYOUTS:
+        raise ValueError(f"{name} has a schematic only, no layout generator yet")
     return LAYOUTS[generator](tech, params, name)
 
 

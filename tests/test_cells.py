@@ -15,7 +15,7 @@ def built(tmp_path_factory):
     return out
 
 
-@pytest.mark.parametrize("name", list(cells.CELLS))
+@pytest.mark.parametrize("name", [name for name in cells.CELLS if cells.has_layout(name)])
 def test_every_port_is_labelled_on_metal(built, name):
     print(f"{name}: every schematic port has a metal label in the top cell")
     layout = db.Layout()
@@ -28,6 +28,15 @@ def test_every_port_is_labelled_on_metal(built, name):
             labels |= {s.text.string for s in top.shapes(layout.find_layer(info)).each() if s.is_text()}
     assert set(cells.schematic(name).ports) <= labels
     assert (built / "netlist" / f"{name}.spice").read_text().startswith(f"* {name}")
+
+
+@pytest.mark.parametrize("name", ["ota_folded_cascode", "ota_bias"])
+def test_schematic_only_cells_have_no_gds(built, name, kit):
+    print(f"{name}: the build writes its schematic and no GDS, and asking for its layout fails")
+    assert (built / "netlist" / f"{name}.spice").read_text().startswith(f"* {name}")
+    assert not (built / "gds" / f"{name}.gds").exists()
+    with pytest.raises(ValueError, match="schematic only"):
+        cells.layout(kit, name)
 
 
 @pytest.mark.parametrize("around, pair", [("nmos", (14, 0)), ("pmos", (31, 0))])

@@ -97,7 +97,7 @@ class Edit:
 
 # Built cells
 
-@pytest.mark.parametrize("name", list(cells.CELLS))
+@pytest.mark.parametrize("name", [name for name in cells.CELLS if cells.has_layout(name)])
 def test_every_built_cell_passes(built, name):
     print(f"{name}: every layout rule holds on the freshly built GDS")
     code, text = judge(*cell_files(built, name))

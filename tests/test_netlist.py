@@ -78,3 +78,36 @@ def test_bad_size_fails(value):
     print(f"a size of {value} nm fails")
     with pytest.raises(ValueError):
         um(value)
+
+
+def test_ota_reads_the_committed_sizes():
+    print("ota_folded_cascode: each device group has the committed W, L and fingers")
+    found = devices("ota_folded_cascode")
+    for name, group in (("MT", "tail"), ("PMA", "pair"), ("PMB", "pair"), ("MF1", "fold"),
+                        ("MC2", "pmos_cascode"), ("NM1", "mirror"), ("NM4", "nmos_cascode")):
+        size = cells.sized("ota_folded_cascode", group)
+        assert (found[name].w, found[name].l, found[name].ng) == (size["w"] * size["nf"], size["l"], size["nf"])
+
+
+def test_ota_inputs_and_folds():
+    print("ota_folded_cascode: inp folds into the mirror's diode side, inn into out")
+    found = devices("ota_folded_cascode")
+    assert (found["PMA"].nets["g"], found["PMA"].nets["d"]) == ("inp", "x1")
+    assert (found["PMB"].nets["g"], found["PMB"].nets["d"]) == ("inn", "x2")
+    assert found["MC1"].nets["d"] == found["NM1"].nets["g"] == found["NM3"].nets["d"] == "y1"
+    assert found["MC2"].nets["d"] == found["NM4"].nets["d"] == "out"
+
+
+def test_bias_diodes_are_diodes():
+    print("ota_bias: each diode has its gate on its drain, and vbp feeds every PMOS source")
+    found = devices("ota_bias")
+    for name in ("MDP", "MDN", "MDC", "MDK"):
+        assert found[name].nets["g"] == found[name].nets["d"]
+    assert {found[name].nets["g"] for name in ("MDP", "MSN", "MSC")} == {"vbp"}
+
+
+def test_embedding_needs_every_port():
+    print("a circuit embedded without a net for one of its ports fails")
+    pair = circuits.diff_pair("pair", {"type": "nmos", "w": 500, "l": 500, "nf": 2})
+    with pytest.raises(ValueError, match="no net for ports s"):
+        circuits.embed(pair, "P", {"d1": "a", "d2": "b", "g1": "c", "g2": "d", "vss": "vss"})

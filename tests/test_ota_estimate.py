@@ -1,28 +1,15 @@
 """Sizing estimates against ngspice runs of the sized OTA"""
 
 import math
-import re
 import tomllib
-from pathlib import Path
 
 import pytest
 
+import benchrun
 from manhattan.sizing.tables import run_ngspice
 
-SIZING = Path("sizing/ota_folded_cascode.toml")
-PROCESS = {"tt": "tt", "slow": "ss", "fast": "ff"}
-
-# Devices of the OTA and its bias cell: instance, drain, gate, source, bulk, sizing entry
-OTA = [("tail", "tl", "vbn", "vss", "vss", "tail"),
-       ("p1", "x1", "inn", "tl", "vss", "pair"), ("p2", "x2", "inp", "tl", "vss", "pair"),
-       ("f1", "x1", "vbp", "vdd", "vdd", "fold"), ("f2", "x2", "vbp", "vdd", "vdd", "fold"),
-       ("c1", "y1", "vcp", "x1", "vdd", "pmos_cascode"), ("c2", "out", "vcp", "x2", "vdd", "pmos_cascode"),
-       ("n1", "y1", "vcn", "z1", "vss", "nmos_cascode"), ("n2", "out", "vcn", "z2", "vss", "nmos_cascode"),
-       ("m1", "z1", "y1", "vss", "vss", "mirror"), ("m2", "z2", "y1", "vss", "vss", "mirror")]
-BIAS = [("diode_vbp", "vbp", "vbp", "vdd", "vdd", "diode_vbp"),
-        ("sbn", "vbn", "vbp", "vdd", "vdd", "source_vbn"), ("diode_vbn", "vbn", "vbn", "vss", "vss", "diode_vbn"),
-        ("scn", "vcn", "vbp", "vdd", "vdd", "source_vcn"), ("diode_vcn", "vcn", "vcn", "vss", "vss", "diode_vcn"),
-        ("s", "vcp", "vbn", "vss", "vss", "sink_vcp"), ("diode_vcp", "vcp", "vcp", "vdd", "vdd", "diode_vcp")]
+SIZING = benchrun.ROOT / "sizing" / "ota_folded_cascode.toml"
+CORNERS = ["tt", "slow", "fast"]
 
 
 @pytest.fixture(scope="module")
@@ -30,38 +17,30 @@ def sizing():
     return tomllib.loads(SIZING.read_text())
 
 
-def cells(sizing):
-    """Subcircuits of the OTA and the bias cell at the committed sizes."""
-    devices = dict(sizing["ota_folded_cascode"], **sizing["ota_bias"])
-
-    def line(name, drain, gate, source, bulk, entry):
-        size = devices[entry]
-        return (f"x{name} {drain} {gate} {source} {bulk} {size['model']} "
-                f"w={round(size['w_um'] * size['nf'], 3)}u l={size['l_um']}u ng={size['nf']}")
-
-    lines = [".subckt ota inp inn out vbn vbp vcn vcp vdd vss"] + [line(*d) for d in OTA] + [".ends"]
-    lines += [".subckt bias vbn vbp vcn vcp vdd vss"] + [line(*d) for d in BIAS] + [".ends"]
-    return "\n".join(lines)
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """The schematics of the OTA and its bias cell, as the build writes them."""
+    return benchrun.netlists(["ota_folded_cascode", "ota_bias"], tmp_path_factory.mktemp("cells"))
 
 
-def deck(sizing, control, corner="tt"):
-    """The sized OTA, open loop on its own supply, with the 250 nA reference drawn from vbp."""
-    vdd, temp = sizing["corner"][corner]["vdd"], sizing["corner"][corner]["temp"]
+def deck(netlists, control, corner="tt"):
+    """The sized OTA, open loop on its own supply, with the 250 nA reference drawn from vbp.
+
+    vin drives the inverting input, so the output falls as vin rises.
+    """
     return f"""sized OTA at {corner}
-.lib cornerMOSlv.lib mos_{PROCESS[corner]}
-.temp {temp}
-{cells(sizing)}
-vdd vdd 0 {vdd}
-vdda vdda 0 {vdd}
+{benchrun.header(benchrun.corner(corner), netlists)}
+vdd vdd 0 {{vdd}}
+vdda vdda 0 {{vdd}}
 iref vbp 0 250n
-xb vbn vbp vcn vcp vdd 0 bias
-vref inn 0 0.57
-vin inp 0 dc 0.57 ac 1
-xo inp inn out vbn vbp vcn vcp vdda 0 ota
+xb vbn vbp vcn vcp vdd 0 ota_bias
+vref ref 0 0.57
+vin in 0 dc 0.57 ac 1
+xo ref in out vbn vbp vcn vcp vdda 0 ota_folded_cascode
 cl out 0 0.5p
 .control
 set num_threads=1
-save all @n.xo.xtail.nsg13_lv_nmos[ids] @n.xo.xf2.nsg13_lv_pmos[ids] @n.xo.xc2.nsg13_lv_pmos[ids]
+save all @n.xo.xmt.nsg13_lv_nmos[ids] @n.xo.xmf2.nsg13_lv_pmos[ids] @n.xo.xmc2.nsg13_lv_pmos[ids]
 dc vin 0.56 0.58 0.000005
 {control}
 .endc
@@ -69,31 +48,22 @@ dc vin 0.56 0.58 0.000005
 """
 
 
-def figures(stdout, names):
-    """Values that ngspice printed as NAME = NUMBER, all of them or a failure."""
-    found = {key.lower(): float(value) for key, value in re.findall(r"^(\w+(?:\[\d+\])?)\s*=\s*(\S+)",
-                                                                     stdout, re.M)}
-    missing = [name for name in names if name not in found]
-    assert not missing, f"ngspice printed no {', '.join(missing)}"
-    return found
-
-
-@pytest.fixture(scope="module", params=list(PROCESS))
-def sweep(request, sizing, tmp_path_factory):
+@pytest.fixture(scope="module", params=CORNERS)
+def sweep(request, netlists, tmp_path_factory):
     """Gains, currents and feet of the sized OTA from a DC sweep at one corner."""
     control = """let g = -deriv(v(out))
 meas dc glo find g when v(out)=0.27
 meas dc gmid find g when v(out)=0.57
 meas dc ghi find g when v(out)=0.87
 meas dc vx find v(xo.x2) when v(out)=0.57
-meas dc vz find v(xo.z2) when v(out)=0.57
-meas dc itail find @n.xo.xtail.nsg13_lv_nmos[ids] when v(out)=0.57
-meas dc ifold find @n.xo.xf2.nsg13_lv_pmos[ids] when v(out)=0.57
-meas dc ibranch find @n.xo.xc2.nsg13_lv_pmos[ids] when v(out)=0.57
+meas dc vz find v(xo.mirror_z2) when v(out)=0.57
+meas dc itail find @n.xo.xmt.nsg13_lv_nmos[ids] when v(out)=0.57
+meas dc ifold find @n.xo.xmf2.nsg13_lv_pmos[ids] when v(out)=0.57
+meas dc ibranch find @n.xo.xmc2.nsg13_lv_pmos[ids] when v(out)=0.57
 meas dc idd find i(vdda) when v(out)=0.57"""
     names = ["glo", "gmid", "ghi", "vx", "vz", "itail", "ifold", "ibranch", "idd"]
-    stdout = run_ngspice(deck(sizing, control, request.param), tmp_path_factory.mktemp(request.param))
-    return request.param, figures(stdout, names)
+    stdout = run_ngspice(deck(netlists, control, request.param), tmp_path_factory.mktemp(request.param))
+    return request.param, benchrun.figures(stdout, names)
 
 
 @pytest.mark.parametrize("name, key", [("gmid", "gain_db"), ("glo", "gain_low_edge_db"),
@@ -135,14 +105,14 @@ def test_supply_current_against_a_dc_sweep(sizing, sweep):
 
 
 @pytest.fixture(scope="module")
-def noise(sizing, tmp_path_factory):
+def noise(netlists, tmp_path_factory):
     """Input-referred noise of the sized OTA at 1 kHz and 1 MHz, balanced at vref."""
-    control = """meas dc vbalance find v(inp) when v(out)=0.57
+    control = """meas dc vbalance find v(in) when v(out)=0.57
 alter vin dc = $&vbalance
 noise v(out) vin dec 10 1k 1meg
 setplot previous
 print inoise_spectrum[0] inoise_spectrum[30]"""
-    return figures(run_ngspice(deck(sizing, control), tmp_path_factory.mktemp("noise")),
+    return benchrun.figures(run_ngspice(deck(netlists, control), tmp_path_factory.mktemp("noise")),
                    ["inoise_spectrum[0]", "inoise_spectrum[30]"])
 
 

@@ -115,3 +115,62 @@ def cap_array(name, params):
         devices.append(Capacitor(f"CD_{number}", "cap_cmim", {"plus": "vss", "minus": "vss"},
                                  dummy_w, dummy_l))
     return Circuit(name, ["t1", "t2", "bot", "vss"], devices)
+
+
+def embed(circuit, prefix, nets):
+    """A circuit's devices under a name prefix, its ports on the given nets and its inner nets
+    named after the circuit."""
+    missing = [port for port in circuit.ports if port not in nets]
+    if missing:
+        raise ValueError(f"{circuit.name}: no net for ports {', '.join(missing)}")
+    devices = []
+    for device in circuit.devices:
+        placed = {terminal: nets[net] if net in circuit.ports else f"{circuit.name}_{net}"
+                  for terminal, net in device.nets.items()}
+        devices.append(type(device)(**{**vars(device), "name": f"{prefix}{device.name}",
+                                       "nets": placed}))
+    return devices
+
+
+def mos(name, size, d, g, s):
+    """One device of a sized group, its body on the rail of its type."""
+    return Device(name, MODELS[size["type"]], {"d": d, "g": g, "s": s, "b": BODY[size["type"]]},
+                  size["w"] * size["nf"], size["l"], size["nf"])
+
+
+def ota_folded_cascode(name, params):
+    """Folded-cascode OTA: NMOS pair, PMOS folding sources and cascodes, wide-swing NMOS mirror.
+
+    inp drives the side that folds into the mirror's diode (y1), and inn the output side, so
+    out rises with inp. The pair and the mirror are the diff_pair and cascode_mirror
+    descriptions, end dummies included.
+    """
+    pair = diff_pair("pair", {**params["pair"], "type": "nmos"})
+    mirror = cascode_mirror("mirror", {"type": "nmos", "wide_swing": True,
+                                       "mirror": params["mirror"], "cascode": params["nmos_cascode"]})
+    devices = [mos("MT", params["tail"], "tail", "vbn", "vss")]
+    devices += embed(pair, "P", {"d1": "x1", "d2": "x2", "g1": "inp", "g2": "inn", "s": "tail",
+                                 "vss": "vss"})
+    devices += [mos("MF1", params["fold"], "x1", "vbp", "vdd"),
+                mos("MF2", params["fold"], "x2", "vbp", "vdd"),
+                mos("MC1", params["pmos_cascode"], "y1", "vcp", "x1"),
+                mos("MC2", params["pmos_cascode"], "out", "vcp", "x2")]
+    devices += embed(mirror, "N", {"in": "y1", "out": "out", "vc": "vcn", "vss": "vss"})
+    return Circuit(name, ["inp", "inn", "out", "vbn", "vbp", "vcn", "vcp", "vdd", "vss"], devices)
+
+
+def ota_bias(name, params):
+    """Bias of the OTA from one reference current drawn out of vbp.
+
+    The PMOS diode at vbp copies the reference into the NMOS diodes of vbn and vcn. An NMOS
+    sink at vbn feeds the PMOS diode of vcp. The cascode-bias diodes are long replicas, so
+    vcn and vcp follow the process and the temperature of the OTA's cascodes.
+    """
+    devices = [mos("MDP", params["diode_vbp"], "vbp", "vbp", "vdd"),
+               mos("MSN", params["source_vbn"], "vbn", "vbp", "vdd"),
+               mos("MDN", params["diode_vbn"], "vbn", "vbn", "vss"),
+               mos("MSC", params["source_vcn"], "vcn", "vbp", "vdd"),
+               mos("MDC", params["diode_vcn"], "vcn", "vcn", "vss"),
+               mos("MKP", params["sink_vcp"], "vcp", "vbn", "vss"),
+               mos("MDK", params["diode_vcp"], "vcp", "vcp", "vdd")]
+    return Circuit(name, ["vbn", "vbp", "vcn", "vcp", "vdd", "vss"], devices)

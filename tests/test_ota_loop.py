@@ -1,0 +1,166 @@
+"""The ota_loop bench against a second calculation at tt"""
+
+import math
+import tomllib
+
+import pytest
+
+import benchrun
+
+BENCH = benchrun.ROOT / "benches" / "ota_loop.sp"
+SIZING = benchrun.ROOT / "sizing" / "ota_folded_cascode.toml"
+CELLS = ["ota_folded_cascode", "ota_bias"]
+Q = 1.602176634e-19
+
+# The OTA at vref with its loop closed at DC only, through a 1 GH inductor, and inn shifted
+# above out by a DC source to set the output
+CIRCUIT = """vbias vddb 0 {vdd}
+iref vbp 0 250n
+xbias vbn vbp vcn vcp vddb 0 ota_bias
+vota vddo 0 {vdd}
+vin inp 0 dc 0.57 ac 1
+xdut inp inn out vbn vbp vcn vcp vddo 0 ota_folded_cascode
+vshift inn fb dc SHIFT
+lfb fb out 1G
+cac inn 0 1
+cload out 0 0.5p"""
+
+LOOP = """open-loop OTA, loop closed at DC by a 1 GH inductor
+{header}
+vbias vddb 0 {{vdd}}
+iref vbp 0 250n
+xbias vbn vbp vcn vcp vddb 0 ota_bias
+vota vddo 0 {{vdd}}
+vin inp 0 dc 0.57 ac 1
+xdut inp inn out vbn vbp vcn vcp vddo 0 ota_folded_cascode
+vshift inn fb {shift}
+lfb fb out 1G
+cac inn 0 1
+cload out 0 0.5p
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+LOOP = """ac dec 20 1 1g
+let a = v(out) / v(inp)
+let adb = db(a)
+let pm = 180 + 180 / pi * cph(a)
+let fmhz = real(frequency) / 1e6
+meas ac gain find adb at=1
+meas ac ugbw find fmhz when adb=0
+meas ac margin find pm when adb=0
+op
+let vout = v(out)
+print vout"""
+
+BRANCHES = """op
+let fold = abs(@n.xdut.xmf1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmf2.nsg13_lv_pmos[ids])
+let sink = @n.xdut.xmt.nsg13_lv_nmos[ids] + @n.xdut.xnm1.nsg13_lv_nmos[ids] + @n.xdut.xnm2.nsg13_lv_nmos[ids]
+let supply = -i(vota)
+print fold sink supply"""
+
+NOISE = """noise v(out) vin dec 10 1k 1meg
+setplot previous
+print inoise_spectrum[30]"""
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    return benchrun.netlists(CELLS, tmp_path_factory.mktemp("cells"))
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return benchrun.corner("tt")
+
+
+@pytest.fixture(scope="module")
+def bench(netlists, tt, tmp_path_factory):
+    """The bench's figures at tt."""
+    names = ["gain_db", "ugbw_mhz", "pm_deg", "idd_ua", "gain_low_edge_db", "gain_high_edge_db",
+             "gain_edge_db"]
+    return benchrun.run(benchrun.compose(BENCH, tt, netlists), tmp_path_factory.mktemp("bench"), names)
+
+
+def open_loop(netlists, tt, control, shift=0.0):
+    """The inductor-closed OTA deck at tt with one control block."""
+    return "\n".join(["open-loop OTA, loop closed at DC by a 1 GH inductor", benchrun.header(tt, netlists),
+                      CIRCUIT.replace("SHIFT", f"{shift}"), ".control", "set num_threads=1", control,
+                      ".endc", ".end"])
+
+
+@pytest.fixture(scope="module")
+def loop(netlists, tt, tmp_path_factory):
+    """Open-loop gain, crossing and margin at vref and at both range ends."""
+    found = {}
+    for name, shift in (("mid", 0.0), ("low", 0.31), ("high", -0.31)):
+        text = open_loop(netlists, tt, LOOP, shift)
+        found[name] = benchrun.run(text, tmp_path_factory.mktemp(name), ["gain", "ugbw", "margin", "vout"])
+    return found
+
+
+def test_loop_gain_against_the_inductor_method(bench, loop):
+    mid = loop["mid"]
+    print(f"loop gain at 1 Hz: probe {bench['gain_db']:.2f} dB, inductor {mid['gain']:.2f} dB")
+    assert bench["gain_db"] == pytest.approx(mid["gain"], abs=0.5)
+
+
+def test_unity_gain_frequency_against_the_inductor_method(bench, loop):
+    mid = loop["mid"]
+    print(f"unity-gain frequency: probe {bench['ugbw_mhz']:.3f} MHz, inductor {mid['ugbw']:.3f} MHz")
+    assert bench["ugbw_mhz"] == pytest.approx(mid["ugbw"], rel=0.05)
+
+
+def test_phase_margin_against_the_inductor_method(bench, loop):
+    mid = loop["mid"]
+    print(f"phase margin: probe {bench['pm_deg']:.2f} deg, inductor {mid['margin']:.2f} deg")
+    assert bench["pm_deg"] == pytest.approx(mid["margin"], abs=2.0)
+
+
+@pytest.mark.parametrize("edge, level", [("low", 0.26), ("high", 0.88)])
+def test_edge_gain_against_the_inductor_method(bench, loop, edge, level):
+    found = loop[edge]
+    print(f"{edge} edge: DC sweep {bench[f'gain_{edge}_edge_db']:.2f} dB, inductor "
+          f"{found['gain']:.2f} dB with the output at {found['vout']:.4f} V")
+    assert found["vout"] == pytest.approx(level, abs=0.005)
+    assert bench[f"gain_{edge}_edge_db"] == pytest.approx(found["gain"], abs=0.5)
+    assert bench["gain_edge_db"] == min(bench["gain_low_edge_db"], bench["gain_high_edge_db"])
+
+
+def test_supply_current_against_the_branch_currents(bench, netlists, tt, tmp_path):
+    text = open_loop(netlists, tt, BRANCHES)
+    found = benchrun.run(text, tmp_path / "op", ["fold", "sink", "supply"])
+    fold, sink = found["fold"] * 1e6, found["sink"] * 1e6
+    print(f"idd: bench {bench['idd_ua']:.4f} uA, folding sources {fold:.4f} uA, "
+          f"tail and mirror {sink:.4f} uA")
+    assert bench["idd_ua"] == pytest.approx(fold, rel=0.01)
+    assert bench["idd_ua"] == pytest.approx(sink, rel=0.01)
+
+
+def test_unity_gain_frequency_against_the_pair_gm(bench):
+    sized = tomllib.loads(SIZING.read_text())["corner"]["tt"]
+    hand = sized["gm1_us"] * 1e-6 / (2 * math.pi * 0.5e-12) / 1e6
+    print(f"unity-gain frequency: bench {bench['ugbw_mhz']:.3f} MHz, gm1/(2 pi 0.5 pF) {hand:.3f} MHz")
+    assert bench["ugbw_mhz"] == pytest.approx(hand, rel=0.2)
+
+
+def test_input_noise_against_the_pair_gm(netlists, tt, tmp_path):
+    sized = tomllib.loads(SIZING.read_text())["corner"]["tt"]
+    i_1, gm1 = sized["i_tail_ua"] / 2 * 1e-6, sized["gm1_us"] * 1e-6
+    factor = 1 + (sized["i_f_ua"] + sized["i_b_ua"]) / (sized["i_tail_ua"] / 2)
+    hand = math.sqrt(2 * 2 * Q * i_1 / gm1 ** 2 * factor) * 1e9
+    text = open_loop(netlists, tt, NOISE)
+    simulated = benchrun.run(text, tmp_path / "noise", ["inoise_spectrum[30]"])["inoise_spectrum[30]"] * 1e9
+    print(f"input noise at 1 MHz: .noise {simulated:.1f} nV/rtHz, hand {hand:.1f} nV/rtHz "
+          f"with the factor {factor:.2f}")
+    assert simulated == pytest.approx(hand, rel=0.15)
+
+
+def test_edge_gain_at_the_slow_corner(netlists, tmp_path):
+    at = benchrun.corner("slow")
+    found = benchrun.run(benchrun.compose(BENCH, at, netlists), tmp_path / "slow", ["gain_edge_db"])
+    print(f"edge gain at slow: {found['gain_edge_db']:.2f} dB, at least 50 dB for the INL budget")
+    assert found["gain_edge_db"] >= 50
