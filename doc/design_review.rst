@@ -11,7 +11,8 @@ second review, with the fix for each and the test or run that must show it.
 Each fix of the design review is part of the plan. The figures in the failing
 cases come from the reviews themselves. The sizing figures named in rows 5,
 6 and 7 are estimates from the gm/ID tables (``make sizing``, see the sizing
-guide). No bench of this project has run yet.
+guide). The ota_loop figures named in rows 5, 6 and 9 come from the
+OTA chapter's runs on the schematic.
 
 What exists now
 ---------------
@@ -21,7 +22,10 @@ GDS, the guard_ring and cmos_switch primitives, schematic netlists, and
 sign-off of those primitive cells in CI. The sizing part has landed too, with
 the gm/ID tables, the edge-gain check, the noise budget and the lengths of
 finding 6. The matched-primitives part has added diff_pair, cascode_mirror,
-cap_array and the layout-rule script. No row below has all of its tests yet. Each row names
+cap_array and the layout-rule script. The OTA part has added the schematics
+of ota_folded_cascode and ota_bias, the ota_loop bench and the OTA's crossing
+study. Rows 5 and 6 have their tests on the schematic, and the extracted
+runs come with the OTA layout. Each other row names
 the later part that brings the rest, and it stays on the pending list until
 that test runs in CI.
 
@@ -43,7 +47,10 @@ that test runs in CI.
    * - the OTA part
      - ota_folded_cascode, ota_bias, the ota_loop bench (gain_edge_db, with
        ugbw_mhz and pm_deg in may_fail), and the crossing study (sf and fs,
-       ss at −40 °C, ff at 85 °C)
+       ss at −40 °C, ff at 85 °C). This part has landed with schematics.
+   * - the OTA layout part
+     - the layouts of ota_folded_cascode and ota_bias, the extracted ota_loop
+       runs, and the tail-via fault
    * - the CTIA part
      - the ctia cell, the schedule module and its numpy model, test_schedule,
        the ctia_transfer, ctia_residual and ctia_noise benches, and the
@@ -119,8 +126,10 @@ benches are those of the plan, section Verification.
        Miller OTA is the fallback, and the range is never changed.
      - The edge-gain check of the sizing holds at every corner, with
        54.7 dB at the slow corner and at the ss/cap_bcs crossing
-       (``make sizing``). gain_edge_db in ota_loop and the crossing study,
-       from the OTA part. Pending.
+       (``make sizing``). On the schematic, ota_loop gives a gain_edge_db of
+       53.07 dB at the slow corner and at ss/cap_bcs, and at least that at
+       every crossing (OTA chapter). ``tests/test_ota_loop.py`` requires
+       50 dB at the slow corner. Done on the schematic.
    * - 6
      - Cascode length at the slow corner
      - sg13_lv_nmos has a gds/ID of 0.95 /V at L = 0.5 um (ss, 85 °C,
@@ -135,7 +144,8 @@ benches are those of the plan, section Verification.
        estimates 61.5 dB at the slow corner (``make sizing``). Its current
        split is I_1 = 0.375 uA and I_f = 7/3 of the 250 nA reference, which
        leaves 0.15 to 0.18 uA in each output branch (user guide, Sizing).
-       ota_loop at the slow corner comes with the OTA part. Pending.
+       ota_loop gives 61.82 dB at the slow corner on the schematic (OTA
+       chapter). The extracted run comes with the OTA layout. Pending.
    * - 7
      - Noise budget with the input pair alone
      - The folding sources and the mirror multiply the pair's noise power by
@@ -175,8 +185,10 @@ benches are those of the plan, section Verification.
        are in may_fail. The INL and DR post scripts always print a figure,
        with the reason when a guard trips. Each post script is tested on flat
        and half-slope data, and each fault entry is run once.
-     - may_fail in ota_loop, from the OTA part. The post scripts, their tests
-       and the planted faults, from the CTIA part. Pending.
+     - ugbw_mhz and pm_deg are in ota_loop's may_fail, and a dead stand-in
+       loop still prints gain_db (``tests/test_ota_loop_bench.py``). The
+       tail-via fault comes with the OTA layout, and the post scripts, their
+       tests and the capacitor fault with the CTIA part. Pending.
    * - 10
      - Floating-plate leakage at the fast, hot, low-supply crossing
      - With its fixed plate on ``out`` and full scale in two frames, a held

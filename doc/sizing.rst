@@ -413,8 +413,8 @@ Checks against a second calculation
      - tests/test_sizing.py
    * - gains at vref and at the range ends, branch currents, feet and supply
        current at tt, slow and fast
-     - a DC sweep of the sized OTA and bias cell in ngspice, within 1 dB,
-       3 % and 10 mV
+     - a DC sweep of the ota_folded_cascode and ota_bias schematics in
+       ngspice, within 1 dB, 3 % and 10 mV
      - tests/test_ota_estimate.py
    * - input noise density at 1 kHz and 1 MHz at tt
      - a .noise run of the same OTA, within 15 %
@@ -426,8 +426,9 @@ Checks against a second calculation
      - a fresh evaluation from the committed small tables
      - tests/test_sizing.py
 
-A run of ``pytest -s tests/test_ota_estimate.py`` on the committed sizes
-printed agreement within 0.31 dB in gain, 1.7 % in current and 4.5 mV in the
+A run of ``pytest -s tests/test_ota_estimate.py`` at commit e3f3a2c, on the
+schematics with their end dummies, printed agreement within 0.31 dB in gain,
+1.7 % in current and 4.5 mV in the
 feet at all three corners, and within 2 % at 1 kHz and 8 % at 1 MHz for the
 noise.
 
@@ -438,5 +439,6 @@ Planted fault
 0.13 um. signoff plants it in a copy of the project and runs ``make sizing``,
 which must fail and print that no pair of cascode-bias diodes biases the
 cascodes. A short NMOS cascode needs more VGS than a 4 um diode can give, so
-its foot falls below zero. The architecture's entry for this fault fails
-spec:ota_gain, which needs the ota_loop bench of the OTA part.
+its foot falls below zero. A second entry, ``cascode_l_min_gain``, puts the
+same lengths into the committed sizes and must fail spec:ota_gain (see the
+OTA chapter).

@@ -25,12 +25,17 @@ is `signoff/ctia.limits.toml`.
 | cascode_mirror_pmos | PMOS cascode mirror with diode-connected input side, mirror 2 x 1 um / 1 um and cascodes 1 um / 0.5 um |
 | cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, 4 x 4 units of 4.63 x 3.53 um in A B B A columns inside a ring of dummy units, 29.32 x 28.96 um |
 | cap_array_small | two capacitors of 2 units of 2.68 x 2.24 um each in one row, with its dummy ring |
+| ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror; schematic only |
+| ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp; schematic only |
 
 The pair ports are `d1`, `d2`, `g1`, `g2`, `s` and the body net, and the
 mirror ports are `in`, `out`, `vc` (wide-swing only) and the body net. The
 array ports are `t1` and `t2` (top plates), `bot` (the shared bottom plate)
 and `vss` (the dummies). The switch ports are `a` (driven side), `b` (the side that floats when the switch
 is open), `en` (NMOS gate), `en_b` (PMOS gate), `vdd` and `vss`.
+The OTA ports are `inp`, `inn`, `out`, the four biases `vbn`, `vbp`, `vcn`
+and `vcp`, `vdd` and `vss`, and the bias cell has the four biases, `vdd` and
+`vss`. Both have xschem symbols in `views/`, written by `make views`.
 Everything the plan holds beyond these cells is listed in `signoff/pending`.
 
 ## Sizing
@@ -46,6 +51,19 @@ guide's Sizing chapter gives the chosen sizes, the figures and the checks.
 |---|---|
 | sizing/ota_folded_cascode.toml | OTA and bias device sizes, and per corner the gain, edge gains, unity-gain frequency, phase margin and input noise estimates |
 | sizing/ctia.toml | capacitor units, and per corner the capacitance, full-scale current, noise budget and dynamic range |
+
+## Benches
+
+`benches/ota_loop.sp` holds the OTA in unity feedback into 0.5 pF and
+measures its loop gain with a Tian probe, its unity-gain frequency, phase
+margin and supply current, and its open-loop gain at vref ± 0.31 V. The
+user guide's OTA chapter gives the figures on the schematic at every corner
+and at twelve crossings.
+
+```
+signoff sim signoff/ctia.toml ota_loop --schematic   # the three corners, after make layouts
+make crossings                                       # the crossings in signoff/crossings.toml, outside CI
+```
 
 ## Technology grid
 
@@ -70,7 +88,7 @@ specification.
 
 ```
 pip install ".[test]"
-make          # writes build/gds/CELL.gds, build/netlist/CELL.spice and build/sizing
+make          # writes build/gds/CELL.gds, build/netlist/CELL.spice, build/sizing and build/views
 make test     # runs pytest, make check-layout, then signoff run signoff/ctia.toml
 ```
 
