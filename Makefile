@@ -44,7 +44,7 @@ layouts:
 
 # Write the xschem symbols from the circuit descriptions
 views:
-	$(PYTHON) -m manhattan.views --out $(BUILD)/views
+	$(PYTHON) -m manhattan.views --out $(BUILD)/views/symbols
 
 # Hold every built GDS to the layout rules against its schematic netlist
 check-layout: layouts

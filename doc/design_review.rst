@@ -24,8 +24,8 @@ the gm/ID tables, the edge-gain check, the noise budget and the lengths of
 finding 6. The matched-primitives part has added diff_pair, cascode_mirror,
 cap_array and the layout-rule script. The OTA part has added the schematics
 of ota_folded_cascode and ota_bias, the ota_loop bench and the OTA's crossing
-study. Rows 5 and 6 have their tests on the schematic, and the extracted
-runs come with the OTA layout. Each other row names
+study. Rows 5 and 6 are met on the schematic, and their extracted runs come
+with the OTA layout. Each other row names
 the later part that brings the rest, and it stays on the pending list until
 that test runs in CI.
 
@@ -128,8 +128,8 @@ benches are those of the plan, section Verification.
        54.7 dB at the slow corner and at the ss/cap_bcs crossing
        (``make sizing``). On the schematic, ota_loop gives a gain_edge_db of
        53.07 dB at the slow corner and at ss/cap_bcs, and at least that at
-       every crossing (OTA chapter). ``tests/test_ota_loop.py`` requires
-       50 dB at the slow corner. Done on the schematic.
+       every crossing (OTA chapter). The project's row ota_edge_gain holds it
+       to 50 dB. The extracted run comes with the OTA layout. Pending.
    * - 6
      - Cascode length at the slow corner
      - sg13_lv_nmos has a gds/ID of 0.95 /V at L = 0.5 um (ss, 85 °C,
@@ -185,8 +185,10 @@ benches are those of the plan, section Verification.
        are in may_fail. The INL and DR post scripts always print a figure,
        with the reason when a guard trips. Each post script is tested on flat
        and half-slope data, and each fault entry is run once.
-     - ugbw_mhz and pm_deg are in ota_loop's may_fail, and a dead stand-in
-       loop still prints gain_db (``tests/test_ota_loop_bench.py``). The
+     - ugbw_mhz and pm_deg are in ota_loop's may_fail. A dead or inverted
+       OTA prints failing gain_db and edge gains instead of voiding the run
+       (``tests/test_ota_loop_bench.py`` on a stand-in, and edited copies of
+       the schematic in ``signoff sim``). The
        tail-via fault comes with the OTA layout, and the post scripts, their
        tests and the capacitor fault with the CTIA part. Pending.
    * - 10

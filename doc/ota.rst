@@ -26,8 +26,9 @@ rises, and ``inn`` acts the other way.
 
 The input pair and the mirror are the diff_pair and cascode_mirror circuit
 descriptions with their end dummies, so the later layout can use those
-primitives as they are. The schematic also holds the pair's two dummies on
-x1 and the mirror's dummies on its inner nodes, y1 and ``out``.
+primitives as they are. The schematic therefore holds the pair's two
+dummies on x1, the mirror row's dummies on its inner nodes (mirror_z1 and
+mirror_z2), and the cascode rows' dummies on y1 and ``out``.
 
 .. list-table:: ota_folded_cascode ports
    :header-rows: 1
@@ -48,8 +49,8 @@ x1 and the mirror's dummies on its inner nodes, y1 and ``out``.
      - input
      - gate biases from ota_bias
    * - vdd, vss
-     - supply
-     - 1.2 V ± 5 % and ground
+     - inout
+     - supplies, 1.2 V ± 5 % and ground
 
 ota_bias is shared by a row of pixels and drives gates only. The 250 nA
 reference is drawn out of vbp through the PMOS diode MDP. Two PMOS copies
@@ -64,28 +65,34 @@ vcp follow the cascodes over process and temperature.
    * - Port
      - Direction
      - Function
-   * - vbp
-     - reference
-     - 250 nA drawn out of this node, and the folding sources' gate bias
-   * - vbn, vcn, vcp
+   * - vbn
      - output
-     - tail, NMOS cascode and PMOS cascode gate biases
+     - tail gate bias
+   * - vbp
+     - inout
+     - 250 nA drawn out of this node, and the folding sources' gate bias
+   * - vcn
+     - output
+     - NMOS cascode gate bias
+   * - vcp
+     - output
+     - PMOS cascode gate bias
    * - vdd, vss
-     - supply
-     - 1.2 V ± 5 % and ground
+     - inout
+     - supplies, 1.2 V ± 5 % and ground
 
 Symbols
 -------
 
-The xschem symbols ``views/ota_folded_cascode.sym`` and ``views/ota_bias.sym``
+The xschem symbols ``views/symbols/ota_folded_cascode.sym`` and
+``views/symbols/ota_bias.sym``
 are written from the circuit descriptions by ``make views``
 (``python -m manhattan.views``), and signoff's ``rebuilt`` check holds the
-committed copies equal to a fresh write. To place them, add ``views/`` to
+committed copies equal to a fresh write. To place them, add ``views/symbols`` to
 XSCHEM_LIBRARY_PATH and include ``build/netlist/ota_folded_cascode.spice``
 and ``build/netlist/ota_bias.spice`` in your testbench, because the symbols
 carry no circuit of their own. xschem lists each instance's nets in the
-order of the port tables above. The supplies are inout pins, and so is vbp
-on ota_bias, which takes the reference and feeds the OTA.
+order and with the directions of the port tables above.
 
 The ota_loop bench
 ------------------
@@ -123,9 +130,15 @@ range. Each copy and the bias cell have their own supply source.
    * - gain_edge_db
      - the lower of the two edge gains
 
-ugbw_mhz and pm_deg are in the bench's may_fail, so a loop that never
-reaches 0 dB still prints gain_db, which then fails its row. The bench also
-prints slope_low and slope_high, the two slopes as ratios.
+A broken OTA must fail on printed figures and never void the run, because
+signoff counts a voided run as a crash. ugbw_mhz and pm_deg are in the
+bench's may_fail, so a loop that never reaches 0 dB still prints gain_db,
+which then fails its row. An open-loop output that never reaches a range
+end, or moves the wrong way, gets a slope of 0.001 and an edge gain of
+−60 dB. A loop whose phase starts near 180°, which is positive feedback,
+prints its gain as a negative number of dB and counts its margin from 0.
+The bench also prints slope_low and slope_high, the two slopes as ratios,
+where the output crosses the range ends.
 
 To run the bench on the schematic at the three corners of the
 specification, use:
@@ -141,9 +154,13 @@ two-pole response and known slopes at the range ends
 The stand-in gives the inn node a load, so a bench that used the voltage
 injection alone would read 6 dB high. Two cases have the lower slope at one
 end and then at the other, and gain_edge_db must pick it in both. A dead
-loop with a gain of 0.2 must still print gain_db, idd_ua and the edge gains
-while the ugbw_mhz and pm_deg measures fail, and a run without ota_bias
-must fail.
+stand-in with a gain of 0.2 everywhere must print gain_db, idd_ua and edge
+gains of −60 dB, with no failed measure but ugbw_mhz and pm_deg. A stand-in
+with its inputs swapped must print a negative gain_db and −60 dB edge
+gains. A run without ota_bias must fail. On the transistor-level schematic,
+an opened tail and swapped pair inputs printed gain_db of −98.1 dB and
+−77.4 dB at tt, with edge gains of −60 dB, in a ``signoff sim`` run on
+edited copies of the netlist.
 
 Results on the schematic
 ------------------------
@@ -183,28 +200,29 @@ does not exist yet.
      - 1.108
      - 1.092
    * - gain_low_edge_db
-     - at least 50 dB (INL budget)
+     - at least 50 dB (ota_edge_gain)
      - 61.44
      - 53.07
      - 66.91
    * - gain_high_edge_db
-     - at least 50 dB (INL budget)
+     - at least 50 dB (ota_edge_gain)
      - 63.34
      - 53.14
      - 68.59
    * - gain_edge_db
-     - at least 50 dB (INL budget)
+     - at least 50 dB (ota_edge_gain)
      - 61.44
      - 53.07
      - 66.91
 
-The edge gain has no row of its own. It is the budget that keeps the
-finite-gain error at the range ends under half the INL row, and
-``tests/test_ota_loop.py`` requires at least 50 dB at the slow corner. The
-slope falls quickly near the range ends at the slow corner. A DC sweep of the
-same schematics in ``tests/test_ota_estimate.py`` gives 54.75 dB at
-vref − 0.30 V, against 53.07 dB at vref − 0.31 V. The sizing's estimate of
-54.68 dB at ± 0.30 V agrees with the former.
+The edge gain is the budget that keeps the finite-gain error at the range
+ends under half the INL row. It has no row in the specification, so
+``signoff/ctia.toml`` adds the binding row ota_edge_gain with a minimum of
+50 dB, which signoff judges like the others. The slope falls quickly near
+the range ends at the slow corner. A DC sweep of the same schematics in
+``tests/test_ota_estimate.py`` gives 54.75 dB at vref − 0.30 V on the low
+side, against 53.07 dB at vref − 0.31 V. The sizing's estimate for the low
+side at vref − 0.30 V is 54.95 dB.
 
 Checks against a second calculation
 -----------------------------------
@@ -253,14 +271,19 @@ printed by ``pytest -s tests/test_ota_loop.py`` at commit e3f3a2c.
      - 2.301 MHz
      - 2.683 MHz, gm1/(2π·0.5 pF) with the sizing's gm1
      - 20 %
+   * - ugbw_mhz
+     - 2.301 MHz
+     - 2.382 MHz, the short-circuit Gm of 7.48 uS over 2π·0.5 pF
+     - 5 %
 
 The open-loop method reads a slightly higher unity-gain frequency, because
 its ``inn`` is held by 1 F and so the output does not drive the pair's gate.
 The unity-gain frequency is 14 % under gm1/(2π·0.5 pF). The pair's gm at
-the operating point is 8.43 uS, equal to the sizing's, so the crossing
-points to about 0.58 pF on the output. The difference from the 0.5 pF load is
-the output branch's drain and dummy capacitance, which the hand value leaves
-out.
+the operating point is 8.43 uS, equal to the sizing's, but the OTA's
+short-circuit transconductance at 1 kHz, with ``out`` held by 1 F, is only
+7.48 uS. That Gm over 2π·0.5 pF gives 2.382 MHz, within 3.5 % of the bench,
+and the test holds the two within 5 %. Where the rest of the pair's signal
+current goes was not broken down.
 
 The same test runs .noise on the inductor-closed OTA and gives the
 input-referred density for the CTIA's noise work. At 1 MHz and tt it reads
@@ -376,13 +399,13 @@ of the specification's ranges (a supply of 1.2 V ± 5 % and an ambient of
      - 1.119
      - 55.97
 
-Every crossing meets the four rows, and the edge gain stays at 53.07 dB or
-more. The lowest gain and edge gain are at the slow corner itself. The OTA
+Every crossing meets the four OTA rows of the specification and the
+ota_edge_gain row, with an edge gain of 53.07 dB or more. The lowest gain and edge gain are at the slow corner itself. The OTA
 holds no capacitor, so the capacitor corners change nothing, and ss_cap_bcs
 equals slow and ff_cap_wcs equals fast. ss_cold shows that the NMOS pair
-takes the 0.57 V common mode at −40 °C. The hot crossings at 1.14 V are the
-lowest in edge gain after the slow corner, because the output stack has the
-least headroom there. No crossing needed a change of the sizing, so the
+takes the 0.57 V common mode at −40 °C. The hot crossings are the lowest in
+edge gain after the slow corner. At 1.14 V the high edge binds, and at
+1.26 V the low edge. No crossing needed a change of the sizing, so the
 two-stage Miller OTA, the fallback for an edge gain under 50 dB, is not
 needed.
 
@@ -394,8 +417,9 @@ The [[fault]] entry ``cascode_l_min_gain`` plants
 cascodes to 0.13 um in the committed sizes, rebuilds with ``make layouts``
 and must fail spec:ota_gain. The sizing itself refuses that length (entry
 ``cascode_l_min_sizing``, see the Sizing chapter), so this patch changes the
-sizes that the netlist reads. In signoff's fault check of @FAULTRUN@, the
-loop gain fell to 32.6 to 34.5 dB at the three corners.
+sizes that the netlist reads. In the fault check of the clean-clone CI run
+at commit f23bc70, the loop gain fell to 32.6 to 34.5 dB at the three
+corners.
 
 What is not done
 ----------------

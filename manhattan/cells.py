@@ -66,7 +66,7 @@ def capacitor_array(part):
     return {"w": w, "l": l, "columns": columns, "rows": units // columns}
 
 
-# Device groups of the OTA and of its bias cell in sizing/ota_folded_cascode.toml
+# Name the device groups of the OTA and its bias cell in sizing/ota_folded_cascode.toml
 OTA_GROUPS = ("pair", "tail", "fold", "pmos_cascode", "nmos_cascode", "mirror")
 BIAS_GROUPS = ("diode_vbp", "source_vbn", "diode_vbn", "source_vcn", "diode_vcn", "sink_vcp",
                "diode_vcp")

@@ -1,4 +1,4 @@
-"""Benches run in pytest as signoff runs them: corner models, temperature, supply and cells first"""
+"""Bench runs for pytest"""
 
 import re
 import tomllib
@@ -24,7 +24,7 @@ def netlists(names, folder):
 
 
 def header(at, paths):
-    """Models, temperature, supply and cells of one corner, as signoff puts them first."""
+    """Models, temperature, supply and cells of one corner, put first as signoff does."""
     lines = [f".lib cornerMOSlv.lib mos_{at['process']}",
              f".lib cornerCAP.lib cap_{at['cap']}",
              f".temp {at['temp']}",

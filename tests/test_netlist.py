@@ -1,5 +1,7 @@
 """Schematic netlists"""
 
+import tomllib
+
 import pytest
 
 from manhattan import cells
@@ -81,12 +83,20 @@ def test_bad_size_fails(value):
 
 
 def test_ota_reads_the_committed_sizes():
-    print("ota_folded_cascode: each device group has the committed W, L and fingers")
-    found = devices("ota_folded_cascode")
-    for name, group in (("MT", "tail"), ("PMA", "pair"), ("PMB", "pair"), ("MF1", "fold"),
-                        ("MC2", "pmos_cascode"), ("NM1", "mirror"), ("NM4", "nmos_cascode")):
-        size = cells.sized("ota_folded_cascode", group)
-        assert (found[name].w, found[name].l, found[name].ng) == (size["w"] * size["nf"], size["l"], size["nf"])
+    print("ota_folded_cascode and ota_bias: each device has the total W, L and fingers of its sizing entry")
+    committed = tomllib.loads((cells.SIZING / "ota_folded_cascode.toml").read_text())
+    pairs = [("ota_folded_cascode", name, group) for name, group in (
+        ("MT", "tail"), ("PMA", "pair"), ("PMB", "pair"), ("MF1", "fold"), ("MF2", "fold"),
+        ("MC1", "pmos_cascode"), ("MC2", "pmos_cascode"), ("NM1", "mirror"), ("NM2", "mirror"),
+        ("NM3", "nmos_cascode"), ("NM4", "nmos_cascode"))]
+    pairs += [("ota_bias", name, group) for name, group in (
+        ("MDP", "diode_vbp"), ("MSN", "source_vbn"), ("MDN", "diode_vbn"), ("MSC", "source_vcn"),
+        ("MDC", "diode_vcn"), ("MKP", "sink_vcp"), ("MDK", "diode_vcp"))]
+    for cell, name, group in pairs:
+        entry, device = committed[cell][group], devices(cell)[name]
+        assert device.model == entry["model"]
+        assert device.w == round(entry["w_um"] * entry["nf"] * 1000), (cell, name)
+        assert (device.l, device.ng) == (round(entry["l_um"] * 1000), entry["nf"]), (cell, name)
 
 
 def test_ota_inputs_and_folds():

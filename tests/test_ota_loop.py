@@ -12,8 +12,9 @@ SIZING = benchrun.ROOT / "sizing" / "ota_folded_cascode.toml"
 CELLS = ["ota_folded_cascode", "ota_bias"]
 Q = 1.602176634e-19
 
-# The OTA at vref with its loop closed at DC only, through a 1 GH inductor, and inn shifted
-# above out by a DC source to set the output
+# Close the OTA's loop at DC only, through a 1 GH inductor
+# A DC source shifts inn above out, so the output can be set to a range end while the inputs
+# stay at vref.
 CIRCUIT = """vbias vddb 0 {vdd}
 iref vbp 0 250n
 xbias vbn vbp vcn vcp vddb 0 ota_bias
@@ -24,25 +25,6 @@ vshift inn fb dc SHIFT
 lfb fb out 1G
 cac inn 0 1
 cload out 0 0.5p"""
-
-LOOP = """open-loop OTA, loop closed at DC by a 1 GH inductor
-{header}
-vbias vddb 0 {{vdd}}
-iref vbp 0 250n
-xbias vbn vbp vcn vcp vddb 0 ota_bias
-vota vddo 0 {{vdd}}
-vin inp 0 dc 0.57 ac 1
-xdut inp inn out vbn vbp vcn vcp vddo 0 ota_folded_cascode
-vshift inn fb {shift}
-lfb fb out 1G
-cac inn 0 1
-cload out 0 0.5p
-.control
-set num_threads=1
-{control}
-.endc
-.end
-"""
 
 LOOP = """ac dec 20 1 1g
 let a = v(out) / v(inp)
@@ -61,6 +43,11 @@ let fold = abs(@n.xdut.xmf1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmf2.nsg13_lv_pmos
 let sink = @n.xdut.xmt.nsg13_lv_nmos[ids] + @n.xdut.xnm1.nsg13_lv_nmos[ids] + @n.xdut.xnm2.nsg13_lv_nmos[ids]
 let supply = -i(vota)
 print fold sink supply"""
+
+SHORT = """ac dec 10 1k 10k
+let gm = abs(i(vsense) / v(inp))
+let gm_1k = gm[0]
+print gm_1k"""
 
 NOISE = """noise v(out) vin dec 10 1k 1meg
 setplot previous
@@ -159,8 +146,10 @@ def test_input_noise_against_the_pair_gm(netlists, tt, tmp_path):
     assert simulated == pytest.approx(hand, rel=0.15)
 
 
-def test_edge_gain_at_the_slow_corner(netlists, tmp_path):
-    at = benchrun.corner("slow")
-    found = benchrun.run(benchrun.compose(BENCH, at, netlists), tmp_path / "slow", ["gain_edge_db"])
-    print(f"edge gain at slow: {found['gain_edge_db']:.2f} dB, at least 50 dB for the INL budget")
-    assert found["gain_edge_db"] >= 50
+def test_unity_gain_frequency_against_the_short_circuit_gm(bench, netlists, tt, tmp_path):
+    text = open_loop(netlists, tt, SHORT).replace("cload out 0 0.5p", "vsense out held 0\ncheld held 0 1")
+    gm = benchrun.run(text, tmp_path / "short", ["gm_1k"])["gm_1k"]
+    hand = gm / (2 * math.pi * 0.5e-12) / 1e6
+    print(f"unity-gain frequency: bench {bench['ugbw_mhz']:.3f} MHz, short-circuit Gm {gm * 1e6:.3f} uS "
+          f"over 2 pi 0.5 pF gives {hand:.3f} MHz")
+    assert bench["ugbw_mhz"] == pytest.approx(hand, rel=0.05)

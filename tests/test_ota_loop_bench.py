@@ -20,40 +20,41 @@ CASES = {
                        "idd": 1.5e-6},
     "high_edge_lower": {"gain": 1000, "slope_low": 500, "slope_high": 200, "f2": 8e6,
                         "idd": 3e-6},
-    "dead_loop": {"gain": 0.2, "slope_low": 200, "slope_high": 500, "f2": 20e6, "idd": 1.5e-6,
-                  "half": 0.001},
 }
+DEAD = {"gain": 0.2, "slope_low": 0.2, "slope_high": 0.2, "f2": 20e6, "idd": 1.5e-6, "half": 0.001}
+MAY_FAIL = {"ugbw_mhz", "pm_deg"}
 LOOP = ["gain_db", "ugbw_mhz", "pm_deg", "idd_ua"]
 EDGES = ["slope_low", "slope_high", "gain_low_edge_db", "gain_high_edge_db", "gain_edge_db"]
 
 
 def values(name):
-    return dict(SHARED, **CASES[name])
+    return dict(SHARED, **(DEAD if name == "dead_loop" else CASES[name]))
 
 
-def netlist(folder, settings, bias=True):
+def netlist(folder, settings, bias=True, swapped=False):
     """Cells of the names the bench expects, built on the stand-ins."""
     lines = []
     if bias:
         lines += [".subckt ota_bias vbn vbp vcn vcp vdd vss",
                   "xstandin vbn vbp vcn vcp vdd vss standin_bias", ".ends"]
     listed = " ".join(f"{key}={value:g}" for key, value in settings.items())
+    inputs = "inn inp" if swapped else "inp inn"
     lines += [".subckt ota_folded_cascode inp inn out vbn vbp vcn vcp vdd vss",
-              f"xstandin inp inn out vdd vss standin_ota {listed}", ".ends"]
+              f"xstandin {inputs} out vdd vss standin_ota {listed}", ".ends"]
     path = folder / "cells.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def deck(folder, settings, bias=True):
-    paths = [STANDIN, netlist(folder, settings, bias)]
+def deck(folder, settings, bias=True, swapped=False):
+    paths = [STANDIN, netlist(folder, settings, bias, swapped)]
     return benchrun.compose(BENCH, benchrun.corner("tt"), paths)
 
 
-def attempt(folder, settings, bias=True):
+def attempt(folder, settings, bias=True, swapped=False):
     """Run the bench where it may fail; whether the harness raised, and ngspice's log."""
     try:
-        run_ngspice(deck(folder, settings, bias), folder / "run")
+        run_ngspice(deck(folder, settings, bias, swapped), folder / "run")
     except TableError:
         return True, (folder / "run" / "ngspice.log").read_text()
     return False, (folder / "run" / "ngspice.log").read_text()
@@ -101,11 +102,16 @@ def dead(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def inverted(tmp_path_factory):
+    return attempt(tmp_path_factory.mktemp("inverted"), values("low_edge_lower"), swapped=True)
+
+
+@pytest.fixture(scope="module")
 def unbiased(tmp_path_factory):
     return attempt(tmp_path_factory.mktemp("no_bias"), values("low_edge_lower"), bias=False)
 
 
-@pytest.mark.parametrize("name", CASES)
+@pytest.mark.parametrize("name", list(CASES))
 def test_standin_crosses_both_edges_inside_the_sweep(name):
     settings = values(name)
     middle = settings["half"] / settings["gain"]
@@ -153,13 +159,31 @@ def test_dead_loop_prints_gain_and_current_but_no_crossing(dead):
     assert raised
 
 
-def test_dead_loop_still_prints_edge_gains(dead):
+def failed_measures(log):
+    return set(re.findall(r"(?m)^\s*meas \w+ (\w+) .* failed!", log))
+
+
+def test_dead_loop_prints_failing_edge_gains(dead):
     _, log = dead
-    found = benchrun.figures(log, EDGES)
-    expected = edges(values("dead_loop"))
-    print(f"dead loop: {compared(found, expected, EDGES)}")
+    found = benchrun.figures(log, EDGES[2:])
+    failed = failed_measures(log)
+    print(f"dead loop: edge gains {[found[key] for key in EDGES[2:]]} dB, failed measures {sorted(failed)}")
     for key in EDGES[2:]:
-        assert found[key] == pytest.approx(expected[key], abs=0.3)
+        assert found[key] == pytest.approx(-60)
+    assert failed == MAY_FAIL
+
+
+def test_inverted_loop_fails_gain_margin_and_edges(inverted):
+    _, log = inverted
+    found = benchrun.figures(log, ["gain_db", "idd_ua"] + EDGES[2:])
+    failed = failed_measures(log)
+    print(f"inputs swapped: gain_db {found['gain_db']:.2f}, pm_deg {found.get('pm_deg', 'absent')}, "
+          f"edge gains {[found[key] for key in EDGES[2:]]} dB, failed measures {sorted(failed)}")
+    assert found["gain_db"] < 0
+    assert found.get("pm_deg", 0) < 60
+    for key in EDGES[2:]:
+        assert found[key] == pytest.approx(-60)
+    assert failed <= MAY_FAIL
 
 
 def test_missing_bias_cell_fails(unbiased):

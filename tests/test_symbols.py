@@ -15,7 +15,7 @@ from manhattan.views import symbol
 from manhattan.views.__main__ import main
 
 ROOT = Path(__file__).resolve().parents[1]
-VIEWS = ROOT / "views"
+VIEWS = ROOT / "views" / "symbols"
 
 # Restate the port directions apart from the writer's table
 EXPECTED = {
@@ -57,13 +57,13 @@ def xschem():
 
 
 def test_committed_symbols_are_fresh(fresh):
-    print(f"views/*.sym equal a fresh python -m manhattan.views in {fresh}")
+    print(f"views/symbols/*.sym equal a fresh python -m manhattan.views in {fresh}")
     committed = sorted(p.name for p in VIEWS.glob("*.sym"))
     written = sorted(p.name for p in fresh.glob("*.sym"))
     assert committed == written == sorted(f"{name}.sym" for name in EXPECTED)
     for name in written:
         assert (VIEWS / name).read_text() == (fresh / name).read_text(), (
-            f"views/{name} differs from a fresh write; run python -m manhattan.views --out views")
+            f"views/symbols/{name} differs from a fresh write; run make views and copy it")
 
 
 @pytest.mark.parametrize("name", list(EXPECTED))
@@ -99,7 +99,7 @@ def test_xschem_netlists_the_ports_in_order(xschem, tmp_path, name):
     schematic = tmp_path / "top.sch"
     schematic.write_text("\n".join(records) + "\n")
 
-    # Run xschem without X, with a library path of views/ and its own devices
+    # Run xschem without X, with a library path of views/symbols and its own devices
     rc = tmp_path / "xschemrc"
     rc.write_text(f'set XSCHEM_LIBRARY_PATH "{VIEWS}:$XSCHEM_SHAREDIR/xschem_library"\n')
     home = tmp_path / "home"

@@ -12,7 +12,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m manhattan.views",
                                      description="Write the xschem symbol of each cell that has one.")
     parser.add_argument("cells", nargs="*", help=f"cells to write (default: {', '.join(PLACEMENT)})")
-    parser.add_argument("--out", default="build/views", help="symbol folder")
+    parser.add_argument("--out", default="build/views/symbols", help="symbol folder")
     args = parser.parse_args(argv)
 
     unknown = [name for name in args.cells if name not in PLACEMENT]

@@ -18,9 +18,9 @@ isupply vdd vss {idd}
 * Shape the DC transfer
 * The output is 0.57 V at zero input, has slope gain within 0.57 +/- half V, slope_low
 * below and slope_high above, and rests at 0.05 V and 1.15 V.
-btransfer core vss v=pwl(v(inp,inn), -1, 0.05, {-half/gain-(0.52-half)/slope_low}, 0.05,
+btransfer core vss v=pwl(v(inp,inn), -100, 0.05, {-half/gain-(0.52-half)/slope_low}, 0.05,
 + {-half/gain}, {0.57-half}, {half/gain}, {0.57+half},
-+ {half/gain+(0.58-half)/slope_high}, 1.15, 1, 1.15)
++ {half/gain+(0.58-half)/slope_high}, 1.15, 100, 1.15)
 
 * Place the non-dominant pole
 * Numparam knows no pi, so 2 pi is written out.

@@ -25,8 +25,8 @@ is `signoff/ctia.limits.toml`.
 | cascode_mirror_pmos | PMOS cascode mirror with diode-connected input side, mirror 2 x 1 um / 1 um and cascodes 1 um / 0.5 um |
 | cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, 4 x 4 units of 4.63 x 3.53 um in A B B A columns inside a ring of dummy units, 29.32 x 28.96 um |
 | cap_array_small | two capacitors of 2 units of 2.68 x 2.24 um each in one row, with its dummy ring |
-| ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror; schematic only |
-| ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp; schematic only |
+| ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror (schematic only) |
+| ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp (schematic only) |
 
 The pair ports are `d1`, `d2`, `g1`, `g2`, `s` and the body net, and the
 mirror ports are `in`, `out`, `vc` (wide-swing only) and the body net. The
@@ -35,7 +35,7 @@ and `vss` (the dummies). The switch ports are `a` (driven side), `b` (the side t
 is open), `en` (NMOS gate), `en_b` (PMOS gate), `vdd` and `vss`.
 The OTA ports are `inp`, `inn`, `out`, the four biases `vbn`, `vbp`, `vcn`
 and `vcp`, `vdd` and `vss`, and the bias cell has the four biases, `vdd` and
-`vss`. Both have xschem symbols in `views/`, written by `make views`.
+`vss`. Both have xschem symbols in `views/symbols`, written by `make views`.
 Everything the plan holds beyond these cells is listed in `signoff/pending`.
 
 ## Sizing
