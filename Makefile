@@ -10,7 +10,7 @@ MOS = $(foreach corner,$(CORNERS),$(foreach kind,nmos pmos,$(BUILD)/tables/$(cor
 TABLES = $(MOS:=.txt) $(MOS:=_flicker.txt) $(CORNERS:%=$(BUILD)/tables/%_cmim.txt)
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
-.PHONY: all tables sizing update-sizing layouts views check-layout test pytest signoff sweep crossings pictures clean
+.PHONY: all tables sizing update-sizing layouts views check-layout test pytest signoff sweep crossings characterise datasheet pictures clean
 
 # Delete a target whose recipe failed, so that a failed sizing never looks up to date
 .DELETE_ON_ERROR:
@@ -73,6 +73,14 @@ sweep:
 # Run ota_loop on the schematic at the crossings of the specification's ranges, outside CI
 crossings: layouts
 	signoff sim signoff/crossings.toml ota_loop --schematic
+
+# Run ota_loop at the crossings and draw its plots, outside CI
+characterise: crossings
+	$(PYTHON) -m manhattan.datasheet.plots --sim build/signoff/ctia-crossings.sim.ota_loop/spec --out doc/pictures
+
+# Write doc/datasheet.rst and its plots from the full sign-off report and the crossings run
+datasheet: characterise signoff
+	$(PYTHON) -m manhattan.datasheet --report build/signoff/ctia/report.json --sim build/signoff/ctia-crossings.sim.ota_loop/spec --out doc/datasheet.rst
 
 # Redraw the layout pictures of doc/primitives.rst
 PICTURES = cmos_switch_sel nmos_ringed ota_mirror cap_array_ctia

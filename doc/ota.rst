@@ -166,7 +166,7 @@ Results on the schematic
 ------------------------
 
 The figures below were printed by
-``signoff sim signoff/ctia.toml ota_loop --schematic`` at commit e3f3a2c.
+``signoff sim signoff/ctia.toml ota_loop --schematic`` at commit 0cd39bc.
 Every row of the specification holds at every corner. The rows stay on the
 pending list, because signoff judges them on the extracted layout, which
 does not exist yet.
@@ -233,7 +233,7 @@ through a 1 GH inductor from ``out`` to ``inn``, with 1 F from ``inn`` to
 ground and the AC signal on ``inp``. For the edge gains, a DC source in the
 feedback path holds ``inn`` 0.31 V above or below ``out``, which sets the
 output at a range end while the inputs stay at vref. The values below were
-printed by ``pytest -s tests/test_ota_loop.py`` at commit e3f3a2c.
+printed by ``pytest -s tests/test_ota_loop.py`` at commit 0cd39bc.
 
 .. list-table:: ota_loop at tt against a second calculation
    :header-rows: 1
@@ -302,7 +302,7 @@ Crossings
 of the specification's ranges (a supply of 1.2 V ± 5 % and an ambient of
 −40 to 85 °C) that the three corners leave out. The crossings are listed in
 ``signoff/crossings.toml``. The run is outside CI. The table was printed by
-``make crossings`` at commit e3f3a2c.
+``make crossings`` at commit 0cd39bc.
 
 .. list-table:: ota_loop at the crossings, on the schematic
    :header-rows: 1

@@ -1,0 +1,1 @@
+"""Datasheet of the OTA and its bias cell"""

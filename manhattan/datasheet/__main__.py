@@ -1,0 +1,424 @@
+"""Datasheet writer"""
+
+import argparse
+import csv
+import hashlib
+import json
+import math
+import os
+import sys
+import textwrap
+from pathlib import Path
+
+from .. import cells
+from ..views.symbol import DIRECTIONS
+from .plots import CORNERS, BENCH, DatasheetError, draw, revision, run_name
+
+GENERATOR = "python -m manhattan.datasheet"
+OTA_PREFIX = "ota_"
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+RUN_TITLE = "* run at "
+
+# Describe each port of the two cells
+FUNCTIONS = {
+    "ota_folded_cascode": {
+        "inp": "non-inverting input, at vref = 0.57 V",
+        "inn": "inverting input",
+        "out": "output",
+        "vbn": "tail gate bias from ota_bias",
+        "vbp": "folding-source gate bias from ota_bias",
+        "vcn": "NMOS cascode gate bias from ota_bias",
+        "vcp": "PMOS cascode gate bias from ota_bias",
+        "vdd": "supply, 1.2 V ± 5 %",
+        "vss": "ground",
+    },
+    "ota_bias": {
+        "vbn": "tail gate bias",
+        "vbp": "folding-source gate bias, with the 250 nA reference drawn out of it",
+        "vcn": "NMOS cascode gate bias",
+        "vcp": "PMOS cascode gate bias",
+        "vdd": "supply, 1.2 V ± 5 %",
+        "vss": "ground",
+    },
+}
+
+
+def shown(value):
+    """A value rounded to four significant digits for display, trailing zeros kept."""
+    if abs(value) >= 1e4:
+        return f"{value:.0f}"
+    return f"{value:#.4g}".rstrip(".")
+
+
+def paragraph(text):
+    return textwrap.wrap(text, width=96) + [""]
+
+
+def words(names):
+    """A list of names in a sentence."""
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def read_report(path):
+    """Version, name, verdict and the spec items by name of a signoff report."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+        header = {key: report[key] for key in ("version", "name", "verdict")}
+        items = report["checks"]["spec"]["items"]
+        inputs = report.get("inputs", {})
+        by_name = {item["name"]: item for item in items}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path} is garbled or holds no spec check ({error!r})") from None
+    if not all(isinstance(value, str) and value for value in header.values()):
+        raise DatasheetError(f"{path}: version, name and verdict must be words, not {header}")
+    if not isinstance(inputs, dict):
+        raise DatasheetError(f"{path}: inputs must be a table of paths and hashes")
+    return dict(header, items=by_name, inputs=inputs)
+
+
+def check_inputs(report, path, root):
+    """Refuse a report whose inputs have changed since its run."""
+    for name, digest in report["inputs"].items():
+        source = Path(root) / name
+        if not source.is_file():
+            raise DatasheetError(f"{path}: input {name} is missing now, so run signoff again")
+        if hashlib.sha256(source.read_bytes()).hexdigest() != digest:
+            raise DatasheetError(f"{path}: input {name} changed since the run, so run signoff again")
+
+
+def read_values(path):
+    """Each row's (where, value, unit, netlist) records of a values.csv, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    with path.open(newline="") as file:
+        reader = csv.DictReader(file)
+        if reader.fieldnames != VALUE_COLUMNS:
+            raise DatasheetError(f"{path} is garbled: columns {reader.fieldnames}, "
+                                 f"not {VALUE_COLUMNS}")
+        rows = {}
+        seen = set()
+        for line, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{line} is garbled: value {record['value']!r}") from None
+            if not math.isfinite(value) or not all(record[key] for key in VALUE_COLUMNS):
+                raise DatasheetError(f"{path}:{line} is garbled: {record}")
+            key = (record["row"], record["where"], record["netlist"])
+            if key in seen:
+                raise DatasheetError(f"{path}:{line} repeats {', '.join(key)}")
+            seen.add(key)
+            rows.setdefault(record["row"], []).append(
+                (record["where"], value, record["unit"], record["netlist"]))
+    if not rows:
+        raise DatasheetError(f"{path} holds no values")
+    return rows
+
+
+def read_table(path):
+    """The data rows of a signoff spec/table.md as dicts."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    cells_of = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if len(cells_of) < 3 or cells_of[0] != TABLE_COLUMNS or not all(
+            set(cell) <= {"-", ":"} and cell for cell in cells_of[1]):
+        raise DatasheetError(f"{path} is garbled: no table with the columns {', '.join(TABLE_COLUMNS)}")
+    for number, row in enumerate(cells_of[2:], start=3):
+        if len(row) != len(TABLE_COLUMNS) or not lines[number - 1].startswith("|"):
+            raise DatasheetError(f"{path}:{number} is garbled: {lines[number - 1]!r}")
+    return [dict(zip(TABLE_COLUMNS, row)) for row in cells_of[2:]]
+
+
+def parse_limit(text, where):
+    """The lower and upper bound of a limit such as 'at least 55' (None where absent)."""
+    bounds = {}
+    for part in text.split(", "):
+        kind, _, number = part.rpartition(" ")
+        if kind not in ("at least", "at most") or kind in bounds:
+            raise DatasheetError(f"{where}: limit {text!r} is garbled")
+        try:
+            bounds[kind] = float(number)
+        except ValueError:
+            raise DatasheetError(f"{where}: limit {text!r} is garbled") from None
+        if not math.isfinite(bounds[kind]):
+            raise DatasheetError(f"{where}: limit {text!r} is garbled")
+    return bounds.get("at least"), bounds.get("at most")
+
+
+def worst(records, low, high):
+    """The corner and value with the least margin to the limit, the first of equals."""
+    def margin(record):
+        value = record[1]
+        margins = [value - low if low is not None else math.inf,
+                   high - value if high is not None else math.inf]
+        return min(margins)
+
+    chosen = min(records, key=margin)
+    return chosen[0], chosen[1]
+
+
+def join(table, values, path):
+    """Each measured row's table entry, by the row names of values.csv."""
+    # Match the rows in order and hold each match to its unit and range
+    # table.md names a row by its description only. Both files list the rows in the
+    # specification's order, and values.csv only the measured ones.
+    measured = [row for row in table if row["Worst"]]
+    if len(measured) != len(values):
+        raise DatasheetError(f"{path} lists {len(measured)} measured rows, but its values.csv "
+                             f"lists {len(values)}")
+    joined = {}
+    for row, (name, records) in zip(measured, values.items()):
+        try:
+            least, greatest = float(row["Least"]), float(row["Greatest"])
+        except ValueError:
+            raise DatasheetError(f"{path}: row {row['Row']!r} has a garbled range") from None
+        numbers = [record[1] for record in records]
+        units = {record[2] for record in records}
+        if (units != {row["Unit"]} or not math.isclose(least, min(numbers), rel_tol=1e-3)
+                or not math.isclose(greatest, max(numbers), rel_tol=1e-3)):
+            raise DatasheetError(f"{path}: row {row['Row']!r} does not match {name} in values.csv")
+        joined[name] = row
+    return joined
+
+
+def spec_rows(report, report_path, table, table_path, values, values_path):
+    """Name, meaning, limit, worst schematic value, corner and state of every OTA row."""
+    joined = join(table, values, table_path)
+    names = [name for name in report["items"] if name.startswith(OTA_PREFIX) and "/" not in name]
+    if not names:
+        raise DatasheetError(f"{report_path} judges no OTA row ({OTA_PREFIX}*)")
+
+    rows = []
+    for name in names:
+        if name not in joined:
+            raise DatasheetError(f"{report_path} judges {name}, but {values_path} holds no value for it")
+        entry = joined[name]
+        low, high = parse_limit(entry["Limit"], f"{table_path}: row {name}")
+        schematic = [record for record in values[name] if record[3] == "schematic"]
+        if not schematic:
+            raise DatasheetError(f"{values_path} holds no schematic value for {name}")
+        where, value = worst(schematic, low, high)
+        item = report["items"][name]
+        rows.append({"name": name, "about": entry["Row"], "limit": f"{entry['Limit']} {entry['Unit']}",
+                     "worst": value, "unit": entry["Unit"], "where": where, "result": entry["Status"],
+                     "status": item.get("status"), "pending": item.get("pending")})
+    return rows
+
+
+def read_sim(spec):
+    """Values by row and corner, conditions by corner, and the run's name of a sim folder."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise DatasheetError(f"{spec} is missing")
+    name, bench = run_name(spec)
+    if bench != BENCH:
+        raise DatasheetError(f"{spec} is a run of {bench}, not of {BENCH}")
+    values = read_values(spec / "values.csv")
+
+    # Hold every value to the schematic and each row to one unit
+    netlists = {record[3] for records in values.values() for record in records}
+    if netlists != {"schematic"}:
+        raise DatasheetError(f"{spec / 'values.csv'} holds netlists {sorted(netlists)}, "
+                             f"not only the schematic")
+    for row, records in values.items():
+        if len({record[2] for record in records}) != 1:
+            raise DatasheetError(f"{spec / 'values.csv'} gives {row} in more than one unit")
+
+    # List the corners in file order, the specification's three first
+    corners = []
+    for records in values.values():
+        corners += [record[0] for record in records if record[0] not in corners]
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing:
+        raise DatasheetError(f"{spec / 'values.csv'} has no values at {', '.join(missing)}")
+
+    # Read each corner's conditions from the title of its deck
+    conditions = {}
+    for corner in corners:
+        deck = spec / BENCH / corner / "run.sp"
+        if not deck.is_file():
+            raise DatasheetError(f"{deck} is missing")
+        title = deck.read_text().partition("\n")[0]
+        if not title.startswith(RUN_TITLE) or not title[len(RUN_TITLE):].strip():
+            raise DatasheetError(f"{deck} is garbled: its title {title!r} names no corner")
+        conditions[corner] = title[len(RUN_TITLE):].strip()
+    table = {row: {record[0]: record[1] for record in records} for row, records in values.items()}
+    units = {row: records[0][2] for row, records in values.items()}
+    return {"name": name, "values": table, "units": units, "conditions": conditions,
+            "corners": list(CORNERS) + [c for c in corners if c not in CORNERS]}
+
+
+def list_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def port_table(name):
+    ports = cells.schematic(name).ports
+    functions = FUNCTIONS[name]
+    if list(functions) != ports or set(DIRECTIONS[name]) != set(ports):
+        raise ValueError(f"{name}: the datasheet's port functions {list(functions)} or directions "
+                         f"differ from the schematic's ports {ports}")
+    rows = [[port, DIRECTIONS[name][port], functions[port]] for port in ports]
+    return list_table(f"{name} ports", ["Port", "Direction", "Function"], rows)
+
+
+def corner_table(title, sim, corners):
+    rows = list(sim["values"])
+    header = ["Corner", "Conditions"] + [f"{row} ({sim['units'][row]})" for row in rows]
+    body = [[corner, sim["conditions"][corner]]
+            + [shown(sim["values"][row][corner]) if corner in sim["values"][row] else "none"
+               for row in rows]
+            for corner in corners]
+    return list_table(title, header, body)
+
+
+def figure(path, caption):
+    return [f".. figure:: {path}", "", f"   {caption}", ""]
+
+
+def document(report, rows, sim, pictures, source, command):
+    """The text of the datasheet."""
+    main = list(CORNERS)
+    crossings = [corner for corner in sim["corners"] if corner not in CORNERS]
+    run = f"signoff sim {sim['name']} {BENCH} --schematic"
+    lines = [f".. Written by {command}",
+             "   from signoff's report and a signoff sim run. Do not edit it by hand.", ""]
+    lines += heading("OTA datasheet", "=")
+
+    # Describe the cells and the runs
+    lines += paragraph(
+        "ota_folded_cascode is the CTIA's amplifier, a single-ended folded cascode with an NMOS "
+        "input pair, PMOS folding sources and cascodes, and a wide-swing NMOS cascode mirror that "
+        "turns the folded current into one output. ota_bias makes its four gate biases from one "
+        "250 nA reference current. It drives gates only, so you can share one bias cell among a "
+        "row of pixels. The bias cell's current is not counted in the OTA's supply current.")
+    lines += paragraph(
+        "The figures are measured by the ota_loop bench (``benches/ota_loop.sp``) with the OTA in "
+        "unity feedback into 0.5 pF, vref = 0.57 V on inp and ota_bias fed by 250 nA. The edge "
+        "gains are the open-loop gain of a second copy with its output at vref − 0.31 V and "
+        "vref + 0.31 V.")
+    lines += paragraph(
+        f"This datasheet was written by ``{GENERATOR}`` at {source}. The specification rows come "
+        f"from signoff {report['version']}'s report of the configuration {report['name']}, whose "
+        f"verdict was {report['verdict']}. The corner and crossing tables and the plots come from "
+        f"``{run}``. Every value is rounded to four significant digits for display, and the "
+        "values.csv files of both runs hold them as signoff printed them.")
+
+    # List the ports
+    lines += heading("Ports", "-")
+    lines += paragraph("ota_folded_cascode and ota_bias have these ports, in the order of their "
+                       "subcircuits and xschem symbols.")
+    lines += port_table("ota_folded_cascode") + port_table("ota_bias")
+
+    # List the specification rows with their state in signoff
+    lines += heading("Specification rows", "-")
+    lines += paragraph("Each row must hold at every corner. The worst value is the one nearest its "
+                       "limit over the report's corners on the schematic.")
+    reasons = []
+    body = []
+    for row in rows:
+        state = row["result"]
+        if row["pending"]:
+            if row["pending"] not in reasons:
+                reasons.append(row["pending"])
+            state += f", pending ({reasons.index(row['pending']) + 1})"
+        elif row["status"] != "pass":
+            state += f", signoff status {row['status']}"
+        body.append([row["name"], row["about"], row["limit"], f"{shown(row['worst'])} {row['unit']}",
+                     row["where"], state])
+    lines += list_table("OTA rows", ["Row", "Meaning", "Limit", "Worst on the schematic", "Corner",
+                                     "Status"], body)
+    if reasons:
+        lines += paragraph("A pending row is open in signoff, and its number gives the reason that "
+                           "the report holds for it:")
+        lines += [f"{number}. {reason}" for number, reason in enumerate(reasons, start=1)] + [""]
+
+    # Tabulate the corners and the crossings
+    lines += heading("Corners", "-")
+    lines += paragraph(f"These are the ota_loop figures at the specification's corners, from "
+                       f"``{run}``. The conditions are those that signoff gave each run.")
+    lines += corner_table("ota_loop at the corners, on the schematic", sim, main)
+    lines += heading("Crossings", "-")
+    if crossings:
+        lines += paragraph("The crossings combine the ends of the supply and temperature ranges "
+                           "with process and capacitor corners that the three corners leave out. "
+                           "They come from the same run.")
+        lines += corner_table("ota_loop at the crossings, on the schematic", sim, crossings)
+    else:
+        lines += paragraph(f"The run of {sim['name']} holds no crossings, only {words(main)}.")
+
+    # Show both plots with the run that drew them
+    drawn = f"Drawn at {source} from ``{run}``."
+    lines += heading("Plots", "-")
+    lines += figure(pictures["bode"],
+                    f"Loop gain and 180° plus the loop phase at {words(main)}. The dots mark the "
+                    f"unity-gain frequency. {drawn}")
+    lines += figure(pictures["transfer"],
+                    f"Open-loop output against inn, and open-loop gain against the output, at "
+                    f"{words(main)}. The dashed lines are the range ends at vref ± 0.31 V. {drawn}")
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def write(report_path, spec, out, pictures, root="."):
+    """Read both runs, draw the plots and write the datasheet."""
+    report_path, spec, out, pictures = (Path(p) for p in (report_path, spec, out, pictures))
+    report = read_report(report_path)
+    check_inputs(report, report_path, root)
+    table_path = report_path.parent / "spec" / "table.md"
+    values_path = report_path.parent / "spec" / "values.csv"
+    rows = spec_rows(report, report_path, read_table(table_path), table_path, read_values(values_path),
+                     values_path)
+    sim = read_sim(spec)
+
+    # Draw the plots, then name the commit with the outputs left out
+    bode, transfer = draw(spec, pictures, root)
+    source = revision(root, (out, bode, transfer))
+    relative = {key: Path(os.path.relpath(path, out.parent)).as_posix()
+                for key, path in (("bode", bode), ("transfer", transfer))}
+    command = (f"{GENERATOR} --report {report_path.as_posix()} --sim {spec.as_posix()} "
+               f"--out {out.as_posix()}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(document(report, rows, sim, relative, source, command))
+    return out, bode, transfer
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the OTA datasheet from signoff's "
+                                     "report and an ota_loop sim run.")
+    parser.add_argument("--report", default="build/signoff/ctia/report.json", help="signoff report.json")
+    parser.add_argument("--sim", default="build/signoff/ctia-crossings.sim.ota_loop/spec",
+                        help="spec folder of an ota_loop sim run")
+    parser.add_argument("--out", default="doc/datasheet.rst", help="datasheet to write")
+    parser.add_argument("--pictures", help="picture folder (default: pictures beside --out)")
+    args = parser.parse_args(argv)
+    pictures = args.pictures or Path(args.out).parent / "pictures"
+
+    # Refuse a missing or garbled input with exit 2
+    try:
+        paths = write(args.report, args.sim, args.out, pictures)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"wrote {path} ({path.stat().st_size} bytes)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* run at ff, 1.26 V, -40 C
+.end

@@ -1,0 +1,2 @@
+* run at ff, 1.14 V, 85 C
+.end

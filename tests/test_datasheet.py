@@ -1,0 +1,301 @@
+"""OTA datasheet and its plots"""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from manhattan.datasheet import plots
+from manhattan.datasheet.__main__ import main, port_table, worst
+from manhattan.datasheet.plots import DatasheetError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "datasheet"
+PENDING = "the OTA has a schematic only, and its layout brings the extracted run."
+PNG = b"\x89PNG\r\n\x1a\n"
+PNG_LIMIT = 80_000
+
+
+@pytest.fixture
+def runs(tmp_path):
+    """A copy of the small report and sim run, with the paths of both."""
+    shutil.copytree(CASES, tmp_path / "cases")
+    report = tmp_path / "cases" / "report" / "report.json"
+    spec = tmp_path / "cases" / "small.sim.ota_loop" / "spec"
+    return {"report": report, "spec": spec, "out": tmp_path / "doc" / "datasheet.rst"}
+
+
+def write_datasheet(runs):
+    """Exit status of the writer, and the text it wrote or None."""
+    status = main(["--report", str(runs["report"]), "--sim", str(runs["spec"]), "--out", str(runs["out"])])
+    return status, runs["out"].read_text() if runs["out"].is_file() else None
+
+
+def table_row(text, name):
+    """The cells of one list-table row that starts with name."""
+    lines = text.splitlines()
+    start = lines.index(f"   * - {name}")
+    cells = []
+    for line in lines[start + 1:]:
+        if not line.startswith("     - "):
+            break
+        cells.append(line[len("     - "):])
+    return cells
+
+
+def set_values(runs, records):
+    """Rewrite the report's values.csv with (row, where, value, unit) records in this order."""
+    lines = ["row,where,value,unit,netlist"] + [f"{r},{w},{v},{u},schematic" for r, w, v, u in records]
+    (runs["report"].parent / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_worst_of_a_min_row_in_both_orders():
+    print("min row: the least value wins whether it comes first or last")
+    records = [("tt", 60.0), ("slow", 58.0)]
+    assert worst(records, 55, None) == ("slow", 58.0)
+    assert worst(records[::-1], 55, None) == ("slow", 58.0)
+
+
+def test_worst_of_a_max_row_in_both_orders():
+    print("max row: the greatest value wins whether it comes first or last")
+    records = [("tt", 1.2), ("slow", 1.5)]
+    assert worst(records, None, 3) == ("slow", 1.5)
+    assert worst(records[::-1], None, 3) == ("slow", 1.5)
+
+
+def test_worst_of_a_two_sided_row_in_both_orders():
+    print("row within -10 to 10: the value nearest either bound wins in both orders")
+    records = [("tt", -7.0), ("slow", 8.0)]
+    assert worst(records, -10, 10) == ("slow", 8.0)
+    assert worst(records[::-1], -10, 10) == ("slow", 8.0)
+
+
+@pytest.mark.parametrize("order", ["least first", "least last"])
+def test_datasheet_takes_the_least_of_a_min_row(runs, order):
+    print(f"ota_gain with the least value at tt, {order}: the datasheet names 55.50 dB at tt")
+    gain = [("ota_gain", "tt", 55.5, "dB"), ("ota_gain", "slow", 58, "dB"), ("ota_gain", "fast", 62, "dB")]
+    rest = [("ota_supply_current", "tt", 1.2, "uA"), ("ota_supply_current", "slow", 1.5, "uA"),
+            ("ota_supply_current", "fast", 1.1, "uA"), ("ota_edge_gain", "tt", 55, "dB"),
+            ("ota_edge_gain", "slow", 52, "dB"), ("ota_edge_gain", "fast", 57, "dB")]
+    set_values(runs, (gain if order == "least first" else gain[::-1]) + rest)
+
+    # Hold signoff's table to the new range
+    table = runs["report"].parent / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| 58 | dB | slow | 58 | 62 |", "| 55.5 | dB | tt | 55.5 | 62 |"))
+    status, text = write_datasheet(runs)
+    assert status == 0
+    assert table_row(text, "ota_gain")[2:4] == ["55.50 dB", "tt"]
+
+
+@pytest.mark.parametrize("order", ["greatest first", "greatest last"])
+def test_datasheet_takes_the_greatest_of_a_max_row(runs, order):
+    print(f"ota_supply_current with the greatest value at fast, {order}: the datasheet names 1.500 uA")
+    current = [("ota_supply_current", "fast", 1.5, "uA"), ("ota_supply_current", "tt", 1.2, "uA"),
+               ("ota_supply_current", "slow", 1.1, "uA")]
+    rest = [("ota_gain", "tt", 60, "dB"), ("ota_gain", "slow", 58, "dB"), ("ota_gain", "fast", 62, "dB"),
+            ("ota_edge_gain", "tt", 55, "dB"), ("ota_edge_gain", "slow", 52, "dB"),
+            ("ota_edge_gain", "fast", 57, "dB")]
+    ordered = current if order == "greatest first" else current[::-1]
+    set_values(runs, rest[:3] + ordered + rest[3:])
+    status, text = write_datasheet(runs)
+    assert status == 0
+    assert table_row(text, "ota_supply_current")[2:4] == ["1.500 uA", "fast"]
+
+
+def test_datasheet_marks_pending_rows_with_their_reason(runs):
+    print("ota_gain and ota_supply_current are pending with one reason, ota_edge_gain passed")
+    status, text = write_datasheet(runs)
+    assert status == 0
+    assert table_row(text, "ota_gain")[-1] == "met on the schematic, pending (1)"
+    assert table_row(text, "ota_supply_current")[-1] == "met on the schematic, pending (1)"
+    assert table_row(text, "ota_edge_gain")[-1] == "met"
+    assert f"1. {PENDING}" in text.splitlines()
+    assert "ctia_inl" not in text
+
+
+def test_datasheet_names_its_generator_and_run(runs):
+    print("the first lines are a reST comment naming the generator, and the text names both runs")
+    status, text = write_datasheet(runs)
+    assert status == 0
+    lines = text.splitlines()
+    assert lines[0].startswith(".. Written by python -m manhattan.datasheet --report ")
+    assert "Do not edit it by hand." in lines[1] and lines[1].startswith("   ")
+
+    # Name signoff's version, verdict and configuration, and the commit
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    flat = " ".join(text.split())
+    assert "signoff 1.6c's report of the configuration small, whose verdict was OPEN" in flat
+    assert "``signoff sim small ota_loop --schematic``" in flat
+    assert f"at commit {commit}" in flat
+
+
+def test_datasheet_lists_corners_crossings_and_ports(runs):
+    print("tt, slow and fast in the corner table, hot in the crossing table, both port tables")
+    status, text = write_datasheet(runs)
+    assert status == 0
+    corners, crossings = text.split("Crossings\n---------")
+    assert table_row(corners, "tt") == ["tt, 1.2 V, 27 C", "60.00", "1.200"]
+    assert table_row(corners, "slow") == ["ss, 1.14 V, 85 C", "58.00", "1.500"]
+    assert table_row(crossings, "hot") == ["ff, 1.14 V, 85 C", "59.00", "1.300"]
+    assert "   * - hot" not in corners
+    assert ".. list-table:: ota_folded_cascode ports" in text and ".. list-table:: ota_bias ports" in text
+    assert ".. figure:: pictures/ota_loop_bode.png" in text
+    assert ".. figure:: pictures/ota_loop_transfer.png" in text
+
+
+def test_port_tables_follow_the_schematic():
+    print("each port table lists the subcircuit's ports in order, with the symbol's directions")
+    from manhattan import cells
+    for name in ("ota_folded_cascode", "ota_bias"):
+        lines = port_table(name)
+        ports = [line[len("   * - "):] for line in lines if line.startswith("   * - ")][1:]
+        assert ports == cells.schematic(name).ports
+
+
+MISSING = {
+    "report": "report/report.json",
+    "table": "report/spec/table.md",
+    "values": "report/spec/values.csv",
+    "sim values": "small.sim.ota_loop/spec/values.csv",
+    "corner deck": "small.sim.ota_loop/spec/ota_loop/hot/run.sp",
+    "ac wrdata": "small.sim.ota_loop/spec/ota_loop/slow/ota_loop_ac.txt",
+    "dc wrdata": "small.sim.ota_loop/spec/ota_loop/fast/ota_loop_dc.txt",
+}
+
+
+@pytest.mark.parametrize("name", list(MISSING))
+def test_missing_input_is_refused(runs, capsys, name):
+    print(f"{MISSING[name]} deleted: exit 2, the file named, nothing written")
+    path = runs["report"].parents[1] / MISSING[name]
+    path.unlink()
+    status, text = write_datasheet(runs)
+    assert status == 2 and text is None
+    assert str(path) in capsys.readouterr().err
+
+
+def test_missing_corner_folder_is_refused(runs, capsys):
+    print("sim run without the slow folder: exit 2, the folder named")
+    folder = runs["spec"] / "ota_loop" / "slow"
+    shutil.rmtree(folder)
+    status, text = write_datasheet(runs)
+    assert status == 2 and text is None
+    assert str(folder) in capsys.readouterr().err
+
+
+GARBLED = {
+    "truncated report": ("report/report.json", lambda text: text[: len(text) // 2]),
+    "report without spec": ("report/report.json",
+                            lambda text: json.dumps(dict(json.loads(text), checks={}))),
+    "table without header": ("report/spec/table.md", lambda text: "\n".join(text.splitlines()[2:])),
+    "table with a garbled limit": ("report/spec/table.md",
+                                   lambda text: text.replace("at least 55", "over 55")),
+    "values with a word": ("report/spec/values.csv", lambda text: text.replace("60,dB", "sixty,dB")),
+    "values with a repeated line": ("report/spec/values.csv",
+                                    lambda text: text + text.splitlines()[1] + "\n"),
+    "values header only": ("report/spec/values.csv", lambda text: text.splitlines()[0] + "\n"),
+    "values of another row": ("report/spec/values.csv", lambda text: text.replace("ota_gain", "ota_other")),
+    "sim values in other columns": ("small.sim.ota_loop/spec/values.csv",
+                                    lambda text: text.replace("row,where", "where,row")),
+    "deck without a corner title": ("small.sim.ota_loop/spec/ota_loop/tt/run.sp", lambda text: ".end\n"),
+    "ac wrdata with three columns": ("small.sim.ota_loop/spec/ota_loop/tt/ota_loop_ac.txt",
+                                     lambda text: "\n".join(" ".join(line.split()[:3])
+                                                            for line in text.splitlines())),
+    "empty dc wrdata": ("small.sim.ota_loop/spec/ota_loop/slow/ota_loop_dc.txt", lambda text: ""),
+    "dc wrdata with nan": ("small.sim.ota_loop/spec/ota_loop/fast/ota_loop_dc.txt",
+                           lambda text: text.replace(text.split()[3], "nan", 1)),
+}
+
+
+@pytest.mark.parametrize("name", list(GARBLED))
+def test_garbled_input_is_refused(runs, capsys, name):
+    relative, garble = GARBLED[name]
+    print(f"{relative}, {name}: exit 2, the file named, nothing written")
+    path = runs["report"].parents[1] / relative
+    path.write_text(garble(path.read_text()))
+    status, text = write_datasheet(runs)
+    message = capsys.readouterr().err
+    assert status == 2 and text is None, message
+    assert str(path) in message
+
+
+def test_stale_report_is_refused(runs, tmp_path, capsys):
+    print("report whose input changed since its run: exit 2, the input named")
+    source = tmp_path / "bench.sp"
+    source.write_text("changed\n")
+    report = json.loads(runs["report"].read_text())
+    report["inputs"] = {str(source): "0" * 64}
+    runs["report"].write_text(json.dumps(report))
+    status, text = write_datasheet(runs)
+    assert status == 2 and text is None
+    assert f"input {source} changed since the run" in capsys.readouterr().err
+
+
+def test_command_exits_2_on_a_missing_report(runs):
+    print("python -m manhattan.datasheet with no report: exit 2 from the command line")
+    runs["report"].unlink()
+    run = subprocess.run([sys.executable, "-m", "manhattan.datasheet", "--report", str(runs["report"]),
+                          "--sim", str(runs["spec"]), "--out", str(runs["out"])],
+                         cwd=ROOT, capture_output=True, text=True, timeout=120,
+                         env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert run.returncode == 2, run.stdout + run.stderr
+    assert f"{runs['report']} is missing" in run.stderr
+    assert not runs["out"].exists()
+
+
+def test_plots_write_small_pngs(runs, tmp_path):
+    print("python -m manhattan.datasheet.plots on the small run: two PNG files under 80 kB")
+    out = tmp_path / "pictures"
+    assert plots.main(["--sim", str(runs["spec"]), "--out", str(out)]) == 0
+    for name in (plots.BODE, plots.TRANSFER):
+        data = (out / name).read_bytes()
+        print(f"{name}: {len(data)} bytes")
+        assert data.startswith(PNG) and len(data) < PNG_LIMIT
+
+
+def test_plots_refuse_a_missing_corner(runs, tmp_path, capsys):
+    print("plots without the fast folder: exit 2, the folder named, no picture")
+    shutil.rmtree(runs["spec"] / "ota_loop" / "fast")
+    out = tmp_path / "pictures"
+    assert plots.main(["--sim", str(runs["spec"]), "--out", str(out)]) == 2
+    assert str(runs["spec"] / "ota_loop" / "fast") in capsys.readouterr().err
+    assert not list(out.glob("*.png"))
+
+
+def test_unity_crossing_is_interpolated_in_log_frequency():
+    print("20 dB at 1 Hz falling to -20 dB at 100 Hz crosses 0 dB at 10 Hz; a loop under 0 dB has none")
+    assert plots.unity_crossing([1.0, 100.0], [20.0, -20.0]) == pytest.approx(10.0)
+    assert plots.unity_crossing([1.0, 100.0], [-1.0, -20.0]) is None
+
+
+def test_revision_says_when_the_tree_differs(tmp_path):
+    print("a fresh repository: clean, dirty after an edit, clean again when the edit is an output")
+    repository = tmp_path / "repository"
+    repository.mkdir()
+    (repository / "source.txt").write_text("one\n")
+    (repository / "datasheet.rst").write_text("one\n")
+    identity = {"GIT_AUTHOR_NAME": "datasheet test", "GIT_AUTHOR_EMAIL": "test@localhost",
+                "GIT_COMMITTER_NAME": "datasheet test", "GIT_COMMITTER_EMAIL": "test@localhost"}
+    for command in (["init", "-q"], ["add", "."], ["commit", "-q", "-m", "start"]):
+        subprocess.run(["git", "-C", str(repository), *command], check=True, capture_output=True,
+                       env=dict(os.environ, **identity))
+    commit = subprocess.run(["git", "-C", str(repository), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    output = repository / "datasheet.rst"
+    assert plots.revision(repository, [output]) == f"commit {commit}"
+
+    # Edit an output, then a source
+    output.write_text("two\n")
+    assert plots.revision(repository, [output]) == f"commit {commit}"
+    (repository / "source.txt").write_text("two\n")
+    assert plots.revision(repository, [output]) == f"commit {commit} with uncommitted changes"
+
+
+def test_revision_outside_a_repository_is_refused(tmp_path):
+    print("a folder outside git: the commit cannot be named, so it is refused")
+    with pytest.raises(DatasheetError, match="git rev-parse"):
+        plots.revision(tmp_path)

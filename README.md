@@ -63,7 +63,14 @@ and at twelve crossings.
 ```
 signoff sim signoff/ctia.toml ota_loop --schematic   # the three corners, after make layouts
 make crossings                                       # the crossings in signoff/crossings.toml, outside CI
+make characterise                                    # the crossings again, with Bode and transfer plots in doc/pictures
+make datasheet                                       # make signoff and make characterise, then doc/datasheet.rst
 ```
+
+`doc/datasheet.rst` gives the OTA's ports, the worst value of each OTA row
+and the figures at every corner and crossing, with the plots. It names the
+signoff version, the verdict and the commit that it was written at, and it
+is never edited by hand.
 
 ## Technology grid
 
