@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .. import cells
 from ..views.symbol import DIRECTIONS
-from .plots import CORNERS, BENCH, DatasheetError, draw, revision, run_name
+from .plots import CORNERS, BENCH, DatasheetError, draw, finish, revision, run_name
 
 GENERATOR = "python -m manhattan.datasheet"
 OTA_PREFIX = "ota_"
@@ -409,15 +409,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     pictures = args.pictures or Path(args.out).parent / "pictures"
 
-    # Refuse a missing or garbled input with exit 2
-    try:
-        paths = write(args.report, args.sim, args.out, pictures)
-    except DatasheetError as error:
-        print(f"datasheet: {error}", file=sys.stderr)
-        return 2
-    for path in paths:
-        print(f"wrote {path} ({path.stat().st_size} bytes)")
-    return 0
+    return finish("datasheet", lambda: write(args.report, args.sim, args.out, pictures))
 
 
 if __name__ == "__main__":

@@ -206,6 +206,18 @@ def draw(spec, pictures, root="."):
     return draw_bode(curves, paths[0], note), draw_transfer(curves, paths[1], note)
 
 
+def finish(label, action):
+    """Run one writing step and list what it wrote, or exit 2 on a missing or garbled input."""
+    try:
+        paths = action()
+    except DatasheetError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"wrote {path} ({path.stat().st_size} bytes)")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m manhattan.datasheet.plots",
                                      description="Draw the ota_loop plots of a signoff sim run.")
@@ -213,15 +225,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/pictures", help="picture folder")
     args = parser.parse_args(argv)
 
-    # Refuse a missing or garbled run with exit 2
-    try:
-        paths = draw(args.sim, args.out)
-    except DatasheetError as error:
-        print(f"datasheet plots: {error}", file=sys.stderr)
-        return 2
-    for path in paths:
-        print(f"wrote {path} ({path.stat().st_size} bytes)")
-    return 0
+    return finish("datasheet plots", lambda: draw(args.sim, args.out))
 
 
 if __name__ == "__main__":
