@@ -85,11 +85,10 @@ Symbols
 -------
 
 The xschem symbols ``views/symbols/ota_folded_cascode.sym`` and
-``views/symbols/ota_bias.sym``
-are written from the circuit descriptions by ``make views``
-(``python -m manhattan.views``), and signoff's ``rebuilt`` check holds the
-committed copies equal to a fresh write. To place them, add ``views/symbols`` to
-XSCHEM_LIBRARY_PATH and include ``build/netlist/ota_folded_cascode.spice``
+``views/symbols/ota_bias.sym`` are written from the circuit descriptions by
+``make views`` (``python -m manhattan.views``), and signoff's ``rebuilt``
+check holds the committed copies equal to a fresh write. To place them, add
+``views/symbols`` to XSCHEM_LIBRARY_PATH and include ``build/netlist/ota_folded_cascode.spice``
 and ``build/netlist/ota_bias.spice`` in your testbench, because the symbols
 carry no circuit of their own. xschem lists each instance's nets in the
 order and with the directions of the port tables above.
@@ -167,7 +166,7 @@ Results on the schematic
 
 The figures below were printed by
 ``signoff sim signoff/ctia.toml ota_loop --schematic`` at commit 0cd39bc.
-Every row of the specification holds at every corner. The rows stay on the
+Every OTA row holds at every corner. The rows stay on the
 pending list, because signoff judges them on the extracted layout, which
 does not exist yet.
 
@@ -418,7 +417,7 @@ cascodes to 0.13 um in the committed sizes, rebuilds with ``make layouts``
 and must fail spec:ota_gain. The sizing itself refuses that length (entry
 ``cascode_l_min_sizing``, see the Sizing chapter), so this patch changes the
 sizes that the netlist reads. In the fault check of the clean-clone CI run
-at commit f23bc70, the loop gain fell to 32.6 to 34.5 dB at the three
+at commit 5af5791, the loop gain fell to 32.6 to 34.5 dB at the three
 corners.
 
 What is not done
