@@ -8,6 +8,7 @@ JOBS ?= $(shell nproc)
 CORNERS = tt slow fast slow_cap_bcs
 MOS = $(foreach corner,$(CORNERS),$(foreach kind,nmos pmos,$(BUILD)/tables/$(corner)_$(kind)))
 TABLES = $(MOS:=.txt) $(MOS:=_flicker.txt) $(CORNERS:%=$(BUILD)/tables/%_cmim.txt)
+PELGROM = $(BUILD)/tables/tt_pelgrom.txt
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
 .PHONY: all tables sizing update-sizing layouts views check-layout test pytest signoff sweep crossings characterise datasheet pictures clean
@@ -19,13 +20,17 @@ all: layouts sizing views
 
 # Run the ngspice sweeps in parallel, one thread each
 tables:
-	$(MAKE) -j$(JOBS) $(TABLES)
+	$(MAKE) -j$(JOBS) $(TABLES) $(PELGROM)
 
 $(BUILD)/tables/%.txt $(BUILD)/tables/%_flicker.txt: manhattan/sizing/tables.py signoff/ctia.limits.toml
 	name=$*; $(PYTHON) -m manhattan.sizing.tables --corner $${name%_*} --device $${name##*_} --out $(BUILD)/tables
 
 $(BUILD)/tables/%_cmim.txt: manhattan/sizing/tables.py signoff/ctia.limits.toml
 	$(PYTHON) -m manhattan.sizing.tables --corner $* --device cmim --out $(BUILD)/tables
+
+# Fit the Pelgrom coefficients at tt only, from the kit's mismatch section
+$(PELGROM): manhattan/sizing/mismatch.py manhattan/sizing/tables.py signoff/ctia.limits.toml
+	$(PYTHON) -m manhattan.sizing.mismatch --corner tt --out $(BUILD)/tables
 
 # Size from the tables into build/, where signoff compares them with sizing/
 sizing: tables
