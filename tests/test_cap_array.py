@@ -8,11 +8,17 @@ import pytest
 
 from manhattan import cells
 from manhattan.export import write_gds
-from manhattan.netlist import Capacitor
+from manhattan.netlist import Capacitor, circuits
 from manhattan.primitives import cap_array as array
 from manhattan.sizing.lookup import read_cmim
 
 NAMES = ["cap_array_ctia", "cap_array_small"]
+
+# The listed cells, and one array of 8 columns in 2 rows to show the repeated pattern
+PARAMS = {name: cells.CELLS[name][1] for name in NAMES}
+PARAMS["cap_array_8x2"] = {"w": 2680, "l": 2680, "columns": 8, "rows": 2, "dummy": 1260}
+DRAWN = list(PARAMS)
+PLATES = {"t1": "b1", "t2": "b2"}
 TABLE = Path("tests/cases/tables/tt_cmim.txt")
 
 
@@ -68,13 +74,15 @@ def trace(kit, path):
         assert None not in ends, f"TopVia1 at {centre} lands on nothing"
         parent[root(("top", ends[0]))] = root(("bottom", ends[1]))
 
-    # Name each joined piece from its labels
+    # Name each joined piece from its labels, and refuse a piece with two names
     names = {}
     for kind, shapes, metal in (("top", tops, "TopMetal1"), ("bottom", bottoms, "Metal5")):
         for text, point in layer_labels(kit, layout, top, metal):
             index = find(shapes, point)
             assert index is not None, f"label {text} lies off {metal}"
-            names[root((kind, index))] = text
+            piece = root((kind, index))
+            assert names.get(piece, text) == text, f"{names[piece]} and {text} are joined"
+            names[piece] = text
 
     # Take each plate's top net through its cuts and its bottom net from the Metal5 under it
     units = []
@@ -88,27 +96,44 @@ def trace(kit, path):
         assert len(top_nets) == 1, f"MIM at {mim.bbox()} reaches {top_nets}"
         box = mim.bbox()
         units.append({"box": (box.left, box.bottom, box.right, box.top), "top": top_nets.pop(),
-                      "bottom": bottom})
+                      "bottom": bottom, "sheet": find(bottoms, box.center())})
     return units
 
 
+def outline(path):
+    """Lower left and upper right corners of a GDS top cell, in nm."""
+    layout = db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().bbox()
+    return box.left, box.bottom, box.right, box.top
+
+
 @pytest.fixture(scope="module")
-def drawn(kit, tmp_path_factory):
-    """The traced units of both cells, from GDS written here."""
+def written(kit, tmp_path_factory):
+    """GDS of the listed cells and the 8 column array, written here."""
     out = tmp_path_factory.mktemp("cap")
-    found = {}
-    for name in NAMES:
-        design, library = cells.layout(kit, name)
-        found[name] = trace(kit, write_gds(design, out / f"{name}.gds", kit, library))
-    return found
+    paths = {}
+    for name, params in PARAMS.items():
+        design, library = array.cap_array(kit, params, name)
+        paths[name] = write_gds(design, out / f"{name}.gds", kit, library)
+    return paths
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.fixture(scope="module")
+def drawn(kit, written):
+    """The traced units of each written array."""
+    return {name: trace(kit, path) for name, path in written.items()}
+
+
+@pytest.mark.parametrize("name", DRAWN)
 def test_capacitors_match(drawn, name):
-    print(f"{name}: t1 and t2 have as many units, as much area and the same centroid, bottoms on bot")
+    print(f"{name}: t1 and t2 have as many units, as much area and the same centroid, "
+          "each on its own bottom plate")
     units = drawn[name]
-    for net in ("t1", "t2"):
-        assert all(u["bottom"] == "bot" for u in units if u["top"] == net)
+    for net, plate in PLATES.items():
+        bottoms = {u["bottom"] for u in units if u["top"] == net}
+        print(f"  {net} units stand on {sorted(bottoms, key=str)}")
+        assert bottoms == {plate}
     groups = {net: [u["box"] for u in units if u["top"] == net] for net in ("t1", "t2")}
     assert len(groups["t1"]) == len(groups["t2"]) > 0
     areas = {net: sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes) for net, boxes in groups.items()}
@@ -133,7 +158,7 @@ def neighbours(unit, units):
     return found
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_edge_units_are_dummies(drawn, name):
     print(f"{name}: every unit on the array's edge has both plates on vss")
     units = drawn[name]
@@ -143,7 +168,7 @@ def test_edge_units_are_dummies(drawn, name):
     assert all(u in edge for u in units if u["top"] == "vss")
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_dummies_close_a_ring(drawn, name):
     print(f"{name}: dummies fill the four corners and flank every active row and column")
     units = drawn[name]
@@ -164,9 +189,9 @@ def test_dummies_close_a_ring(drawn, name):
         assert any(b[3] == y1 and (b[0], b[2]) == (ux0, ux1) for b in dummies)
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_mim_count(drawn, name):
-    params = cells.CELLS[name][1]
+    params = PARAMS[name]
     columns, rows = params["columns"], params["rows"]
     expected = columns * rows + 2 * (columns + rows) + 4
     print(f"{name}: the GDS holds {columns} x {rows} active units and a ring, {expected} MIM plates")
@@ -175,13 +200,53 @@ def test_mim_count(drawn, name):
     assert sum(u["top"] != "vss" for u in units) == columns * rows
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", DRAWN)
 def test_schematic_lists_the_drawn_units(drawn, name):
-    print(f"{name}: the schematic lists every drawn unit with its plates and size")
+    print(f"{name}: the schematic lists every drawn unit with its plates and size, ports t1 t2 b1 b2 vss")
     drawn_units = sorted((u["top"], u["bottom"], u["box"][2] - u["box"][0], u["box"][3] - u["box"][1])
                          for u in drawn[name])
-    listed = sorted((d.nets["plus"], d.nets["minus"], d.w, d.l) for d in cells.schematic(name).devices)
+    circuit = circuits.cap_array(name, PARAMS[name])
+    listed = sorted((d.nets["plus"], d.nets["minus"], d.w, d.l) for d in circuit.devices)
     assert drawn_units == listed
+    assert circuit.ports == ["t1", "t2", "b1", "b2", "vss"]
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_bottom_plates_apart(drawn, name):
+    print(f"{name}: no Metal5 joins b1 and b2, and each stands on its own sheets")
+    units = drawn[name]
+    sheets = {plate: {u["sheet"] for u in units if u["bottom"] == plate} for plate in PLATES.values()}
+    print(f"  Metal5 polygons under b1 units {sorted(sheets['b1'])}, under b2 units {sorted(sheets['b2'])}")
+    assert None not in sheets["b1"] | sheets["b2"]
+    assert len(sheets["b1"]) == len(sheets["b2"]) == 1
+    assert not sheets["b1"] & sheets["b2"]
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_columns_and_outline(drawn, written, name):
+    params = PARAMS[name]
+    w, l, columns, rows, dummy = (params[key] for key in ("w", "l", "columns", "rows", "dummy"))
+    runs = columns // 2 + 1
+    width = (2 * (array.OUTER + dummy + array.SHEET_GAP) + columns * w
+             + (runs - 1) * array.SHEET_GAP + (columns - runs) * array.MIM_SPACE)
+    height = 2 * (array.OUTER + dummy + array.END_GAP) + rows * l + (rows - 1) * array.MIM_SPACE
+    print(f"{name}: columns of one capacitor MIM.b apart, of two a sheet gap apart, "
+          f"outline {width / 1000:.2f} x {height / 1000:.2f} um")
+    assert outline(written[name]) == (0, 0, width, height)
+
+    # Measure the space from each active column to the next
+    active = [u for u in drawn[name] if u["top"] != "vss"]
+    lefts = sorted({u["box"][0] for u in active})
+    nets = [next(u["top"] for u in active if u["box"][0] == x) for x in lefts]
+    assert nets == [array.column_net(c) for c in range(columns)]
+    for c in range(1, columns):
+        space = lefts[c] - lefts[c - 1] - w
+        assert space == (array.MIM_SPACE if nets[c] == nets[c - 1] else array.SHEET_GAP), c
+
+
+def test_ctia_outline(written):
+    print("cap_array_ctia: the outline is 31.72 x 28.96 um, as the README and the user guide give it")
+    assert outline(written["cap_array_ctia"]) == (0, 0, 31720, 28960)
 
 
 def test_capacitance_against_sizing(drawn):
@@ -201,8 +266,8 @@ def test_capacitance_against_sizing(drawn):
 
 def test_capacitor_line():
     print("a capacitor writes its top plate first, its size in um and m=1, and needs both plates")
-    unit = Capacitor("C1_1", "cap_cmim", {"plus": "t1", "minus": "bot"}, 4630, 3530)
-    assert unit.line() == "XC1_1 t1 bot cap_cmim w=4.63u l=3.53u m=1"
+    unit = Capacitor("C1_1", "cap_cmim", {"plus": "t1", "minus": "b1"}, 4630, 3530)
+    assert unit.line() == "XC1_1 t1 b1 cap_cmim w=4.63u l=3.53u m=1"
     with pytest.raises(ValueError, match="no minus net"):
         Capacitor("C1_2", "cap_cmim", {"plus": "t1"}, 4630, 3530).line()
 
@@ -213,6 +278,7 @@ GOOD = {"w": 4630, "l": 3530, "columns": 4, "rows": 4, "dummy": 1260}
 @pytest.mark.parametrize("change", [
     {"w": array.LEAST_W}, {"l": array.LEAST_W}, {"l": array.LEAST_L, "rows": 1},
     {"dummy": array.LEAST_DUMMY}, {"columns": 8},
+    {"w": 14100, "l": 4000, "rows": 6}, {"w": 14110, "l": 26780, "rows": 1},
 ])
 def test_least_parameters_pass(change):
     print(f"cap_array takes {change}, at its limit, with a cut in every unit")
@@ -234,7 +300,8 @@ def test_least_parameters_pass(change):
     ({"dummy": array.LEAST_DUMMY - 10}, "least unit"),
     ({"w": 4635}, "grid"),
     ({"l": "3530"}, "grid"),
-    ({"columns": 8, "rows": 8, "w": 4000, "l": 4000}, "slits"),
+    ({"w": 14110, "l": 4000, "rows": 6}, "slits"),
+    ({"w": 14110, "l": 26790, "rows": 1}, "slits"),
 ])
 def test_bad_parameters_fail(change, word):
     print(f"cap_array refuses {change}")

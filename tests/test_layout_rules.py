@@ -654,7 +654,7 @@ def test_a_built_array_missing_a_dummy_fails(built, kit, tmp_path, name, corner)
 
 
 def short_t1(edit):
-    """Join the Metal5 island under the t1 bridge to the bottom plate beside it."""
+    """Join the Metal5 island under the t1 bridge to the b1 plate around it."""
     solid = [p for p in edit.region("Metal5").each() if not p.holes()]
     plate = max(solid, key=lambda p: p.area())
     island = max((p.bbox() for p in solid if p != plate), key=lambda box: box.bottom)
@@ -663,19 +663,18 @@ def short_t1(edit):
 
 @pytest.mark.parametrize("name", generated("cap_array"))
 def test_a_shorted_capacitor_fails(built, kit, tmp_path, name):
-    print(f"{name}: t1 joined to bot in Metal5 turns C1's units into inner dummies, "
-          "and both capacitors no longer match the schematic")
+    print(f"{name}: t1 joined to b1 in Metal5 turns C1's units into inner dummies, "
+          "C1 no longer matches the schematic and C2 still does")
     gds, netlist = cell_files(built, name)
     code, text = judge(edited(gds, tmp_path / f"{name}.gds", short_t1, kit), netlist)
     assert code == 1
     assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: cap_array_edge, capacitors"
     (edge,) = lines(text, "cap_array_edge", "FAIL")
     assert "is a dummy inside the array" in edge
-    failed = lines(text, "capacitors", "FAIL")
-    for item in ("t1/bot", "t2/bot"):
-        (line,) = [line for line in failed if f"capacitor {item}:" in line]
-        assert "no active MIM unit" in line
-    assert any("not a capacitor of the schematic" in line for line in failed)
+    (line,) = lines(text, "capacitors", "FAIL")
+    assert "capacitor t1/b1:" in line and "no active MIM unit" in line
+    (passed,) = lines(text, "capacitors", "pass")
+    assert "capacitor t2/b2:" in passed
 
 
 @pytest.mark.parametrize("name", generated("cap_array"))

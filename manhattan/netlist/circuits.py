@@ -96,25 +96,25 @@ def cascode_mirror(name, params):
 
 
 def cap_array(name, params):
-    """Two matched MIM capacitors, t1 and t2 to bot, in columns A B B A with a ring of dummies on vss."""
+    """Two matched MIM capacitors, t1 to b1 and t2 to b2, in columns A B B A with a ring of dummies on vss."""
     w, l, columns, rows, dummy = (params[key] for key in ("w", "l", "columns", "rows", "dummy"))
     devices = []
 
-    # List the active units column by column
+    # List the active units column by column, each capacitor on its own bottom plate
     counts = {"t1": 0, "t2": 0}
     for column in range(columns):
         plate = "t1" if column % 4 in (0, 3) else "t2"
         for _ in range(rows):
             counts[plate] += 1
             devices.append(Capacitor(f"C{plate[1]}_{counts[plate]}", "cap_cmim",
-                                     {"plus": plate, "minus": "bot"}, w, l))
+                                     {"plus": plate, "minus": f"b{plate[1]}"}, w, l))
 
     # List the dummies: two sides, two ends and four corners
     sizes = [(dummy, l)] * (2 * rows) + [(w, dummy)] * (2 * columns) + [(dummy, dummy)] * 4
     for number, (dummy_w, dummy_l) in enumerate(sizes, start=1):
         devices.append(Capacitor(f"CD_{number}", "cap_cmim", {"plus": "vss", "minus": "vss"},
                                  dummy_w, dummy_l))
-    return Circuit(name, ["t1", "t2", "bot", "vss"], devices)
+    return Circuit(name, ["t1", "t2", "b1", "b2", "vss"], devices)
 
 
 def embed(circuit, prefix, nets):

@@ -33,14 +33,24 @@ VIA_TO_MIM = BOTTOM_ENCLOSURE
 # Hold a dummy strap's inner edge inside its MIM, so that no strap edge lies on a MIM edge
 INSET = 60
 
-# Dummy and active MIM lie on separate Metal5 sheets at the sides
-SIDE_GAP = 2 * BOTTOM_ENCLOSURE + WIDE_SPACE
+# MIM on separate Metal5 sheets lie this far apart: the dummies beside the
+# active block, and neighbouring columns of different capacitors
+SHEET_GAP = 2 * BOTTOM_ENCLOSURE + WIDE_SPACE
 
 # A bridge runs between the active units and each end row of dummies
-END_GAP = max(SIDE_GAP, TOP_TO_MIM + TOP_WIDTH + TOP_SPACE - INSET)
+END_GAP = max(SHEET_GAP, TOP_TO_MIM + TOP_WIDTH + TOP_SPACE - INSET)
 
-# The bottom plate runs this far beyond the end units, under the bridges
+# A bottom plate runs this far beyond the end units, under its own bridge
 BOTTOM_REACH = END_GAP - BOTTOM_ENCLOSURE - WIDE_SPACE
+
+# A bottom plate's bar starts this far beyond the end units, clear of the other plate's sheets
+BAR_CLEAR = BOTTOM_ENCLOSURE + WIDE_SPACE
+
+# A notch in a bottom plate reaches this far either side of its island's middle
+NOTCH = TOP_WIDTH // 2 + WIDE_SPACE
+
+# An island's two TopVia1 need this much bridge either side of its middle (TV1.d)
+LANDING = VIA_SPACE // 2 + CUT + TOP_ENCLOSURE
 
 # A strap stops this far inside the end row where it passes the other net's bridge
 STRAP_STOP = TOP_SPACE - TOP_TO_MIM
@@ -60,7 +70,15 @@ LEAST_DUMMY = CUT_ENCLOSURE + CUT + TOP_ENCLOSURE + INSET
 # The least sizes exceed MIM.a, and the least corner dummy MIM.f, so check() holds both
 assert min(LEAST_W, LEAST_L, LEAST_DUMMY) >= MIM_WIDTH and LEAST_DUMMY ** 2 >= MIM_AREA
 
+# A bar over the other plate's columns, and the sheet beside a notch in an end column
+# of the least width, where the island moves inward under the bridge, keep the Metal5 width
+assert BOTTOM_REACH - BAR_CLEAR >= rule("Mn.a")
+assert LEAST_W // 2 + BOTTOM_ENCLOSURE - NOTCH - (LANDING - TOP_WIDTH // 2) >= rule("Mn.a")
+
 NETS = ("t1", "t2")
+
+# Bottom plate of each top plate
+BOTTOMS = {"t1": "b1", "t2": "b2"}
 
 
 def check(params):
@@ -89,11 +107,11 @@ def check(params):
         if value < low:
             raise ValueError(f"cap_array {name} = {value} nm is below the least unit of {low} nm")
 
-    # Check the Metal5 slit rule on the bottom plate
-    width = p["columns"] * (p["w"] + MIM_SPACE) - MIM_SPACE + 2 * BOTTOM_ENCLOSURE
-    height = p["rows"] * (p["l"] + MIM_SPACE) - MIM_SPACE + 2 * BOTTOM_REACH
+    # Check the Metal5 slit rule on the widest sheet, under a run of two columns and its bar
+    width = 2 * p["w"] + MIM_SPACE + 2 * BOTTOM_ENCLOSURE
+    height = p["rows"] * (p["l"] + MIM_SPACE) - MIM_SPACE + BOTTOM_ENCLOSURE + BOTTOM_REACH
     if min(width, height) > SLIT_WIDTH:
-        raise ValueError(f"the bottom plate of {width} x {height} nm would need Metal5 slits")
+        raise ValueError(f"a bottom plate sheet of {width} x {height} nm would need Metal5 slits")
     return p
 
 
@@ -155,23 +173,40 @@ def corner(low, high, outward):
     return cut, (strap[1] - TOP_WIDTH, strap[1])
 
 
+def outside(shape, hole):
+    """Boxes that cover a box less a hole in it."""
+    x0, y0, x1, y1 = shape
+    h0, k0, h1, k1 = hole
+    if h0 >= x1 or h1 <= x0 or k0 >= y1 or k1 <= y0:
+        return [shape]
+    pieces = [(x0, y0, min(x1, h0), y1), (max(x0, h1), y0, x1, y1),
+              (max(x0, h0), y0, min(x1, h1), min(y1, k0)), (max(x0, h0), max(y0, k1), min(x1, h1), y1)]
+    return [piece for piece in pieces if piece[0] < piece[2] and piece[1] < piece[3]]
+
+
 def plan(params):
     """Every shape of the array in nm, with the origin at the outline's lower left."""
     p = check(params)
     w, l, columns, rows, dummy = p["w"], p["l"], p["columns"], p["rows"], p["dummy"]
-    pitch_x, pitch_y = w + MIM_SPACE, l + MIM_SPACE
+    pitch_y = l + MIM_SPACE
+
+    # Space the columns by MIM.b within a run of one net and by a sheet gap between runs
+    offsets = [0]
+    for c in range(1, columns):
+        space = MIM_SPACE if column_net(c) == column_net(c - 1) else SHEET_GAP
+        offsets.append(offsets[-1] + w + space)
 
     # Place the active block inside the dummy ring
-    margin_x = OUTER + dummy + SIDE_GAP
+    margin_x = OUTER + dummy + SHEET_GAP
     margin_y = OUTER + dummy + END_GAP
     ax0, ay0 = margin_x, margin_y
-    ax1, ay1 = ax0 + columns * pitch_x - MIM_SPACE, ay0 + rows * pitch_y - MIM_SPACE
+    ax1, ay1 = ax0 + offsets[-1] + w, ay0 + rows * pitch_y - MIM_SPACE
     width, height = ax1 + margin_x, ay1 + margin_y
     found = {"params": p, "size": (width, height), "active": (ax0, ay0, ax1, ay1),
              "units": [], "cuts": [], "vias": [], "top": [], "bottom": [], "pins": {}}
 
     # Strap each run of columns: one column in its middle, two across their gap
-    x_left = [ax0 + c * pitch_x for c in range(columns)]
+    x_left = [ax0 + offset for offset in offsets]
     straps = []
     for net, first, last in column_groups(columns):
         if first == last:
@@ -182,7 +217,7 @@ def plan(params):
         straps.append((net, first, last, x0, x1))
 
     # Join t1 in a bridge above the active units and t2 in one below, both across every
-    # strap, so that each plate has as much TopMetal1 over the bottom plate
+    # strap, so that each plate has as much TopMetal1 over its own bottom plate
     x0, x1 = straps[0][3], straps[-1][4]
     bridges = {NETS[0]: (x0, ay1 + TOP_TO_MIM, x1, ay1 + TOP_TO_MIM + TOP_WIDTH),
                NETS[1]: (x0, ay0 - TOP_TO_MIM - TOP_WIDTH, x1, ay0 - TOP_TO_MIM)}
@@ -207,7 +242,7 @@ def plan(params):
                 found["cuts"] += [(x, y, x + CUT, y + CUT) for x in xs for y in ys]
 
     # Ring the active block with dummies: sides on the rows, ends on the columns, four corners
-    left, right = ax0 - SIDE_GAP - dummy, ax1 + SIDE_GAP
+    left, right = ax0 - SHEET_GAP - dummy, ax1 + SHEET_GAP
     bottom, top = ay0 - END_GAP - dummy, ay1 + END_GAP
     xs = [(left, left + dummy)] + [(x, x + w) for x in x_left] + [(right, right + dummy)]
     ys = [(bottom, bottom + dummy)] + [(ay0 + r * pitch_y, ay0 + r * pitch_y + l) for r in range(rows)]
@@ -240,31 +275,44 @@ def plan(params):
                                                      (0, hole[1], hole[0], hole[3]),
                                                      (hole[2], hole[1], width, hole[3]))]
 
-    # Draw the bottom plate under the units and under both bridges
+    # Give each bottom plate a sheet under every run of its columns, reaching under its
+    # own bridge, and a bar there that joins the sheets clear of the other plate's sheets
     reach = BOTTOM_REACH
-    x0, x1 = ax0 - BOTTOM_ENCLOSURE, ax1 + BOTTOM_ENCLOSURE
-    middle = (ax0 + ax1) // 2
-    notch = (middle - TOP_WIDTH // 2 - WIDE_SPACE, middle + TOP_WIDTH // 2 + WIDE_SPACE)
-    found["bottom"].append(("bot", (x0, ay0 - BOTTOM_ENCLOSURE, x1, ay1 + BOTTOM_ENCLOSURE)))
-    for y0, y1 in ((ay1 + BOTTOM_ENCLOSURE, ay1 + reach), (ay0 - reach, ay0 - BOTTOM_ENCLOSURE)):
-        found["bottom"] += [("bot", (x0, y0, notch[0], y1)), ("bot", (notch[1], y0, x1, y1))]
+    spans = {NETS[0]: (ay0 - BOTTOM_ENCLOSURE, ay1 + reach), NETS[1]: (ay0 - reach, ay1 + BOTTOM_ENCLOSURE)}
+    bars = {NETS[0]: (ay1 + BAR_CLEAR, ay1 + reach), NETS[1]: (ay0 - reach, ay0 - BAR_CLEAR)}
+    notches = {NETS[0]: (ay1 + BOTTOM_ENCLOSURE, ay1 + reach), NETS[1]: (ay0 - reach, ay0 - BOTTOM_ENCLOSURE)}
+    runs = column_groups(columns)
+    strips = {}
+    for net in NETS:
+        own = [(x_left[first], x_left[last] + w) for name, first, last in runs if name == net]
 
-    # Land each bridge on a Metal5 island in the notch, for the block's vias from below
-    clear = BOTTOM_ENCLOSURE + WIDE_SPACE
-    islands = {NETS[0]: (ay1 + clear, ay1 + reach, bridges[NETS[0]][3] - TOP_ENCLOSURE - CUT),
-               NETS[1]: (ay0 - reach, ay0 - clear, bridges[NETS[1]][1] + TOP_ENCLOSURE)}
-    for net, (y0, y1, via_y) in islands.items():
-        found["bottom"].append((net, (middle - TOP_WIDTH // 2, y0, middle + TOP_WIDTH // 2, y1)))
-        for x in (middle - VIA_SPACE // 2 - CUT, middle + VIA_SPACE // 2):
+        # Notch the plate for the bridge's island over its run nearest the middle, the left of
+        # two. Over an end column the island moves inward until the bridge holds its vias.
+        x0, x1 = min(own, key=lambda run: (abs(run[0] + run[1] - ax0 - ax1), run[0]))
+        centre = min(max((x0 + x1) // 2, bridges[net][0] + LANDING), bridges[net][2] - LANDING)
+        notch = (centre - NOTCH, notches[net][0], centre + NOTCH, notches[net][1])
+        sheets = [(a - BOTTOM_ENCLOSURE, spans[net][0], b + BOTTOM_ENCLOSURE, spans[net][1]) for a, b in own]
+        bar = (ax0 - BOTTOM_ENCLOSURE, bars[net][0], ax1 + BOTTOM_ENCLOSURE, bars[net][1])
+        for shape in sheets + [bar]:
+            found["bottom"] += [(BOTTOMS[net], piece) for piece in outside(shape, notch)]
+
+        # Land the bridge on a Metal5 island in the notch, for the block's vias from below
+        found["bottom"].append((net, (centre - TOP_WIDTH // 2, bars[net][0], centre + TOP_WIDTH // 2,
+                                      bars[net][1])))
+        if net == NETS[0]:
+            via_y = bridges[net][3] - TOP_ENCLOSURE - CUT
+        else:
+            via_y = bridges[net][1] + TOP_ENCLOSURE
+        for x in (centre - VIA_SPACE // 2 - CUT, centre + VIA_SPACE // 2):
             found["vias"].append((x, via_y, x + CUT, via_y + CUT))
 
-    # Label the bridges, a strip of the bottom plate and the ring's left side
-    found["pins"] = {
-        NETS[0]: ("TopMetal1", bridges[NETS[0]]),
-        NETS[1]: ("TopMetal1", bridges[NETS[1]]),
-        "bot": ("Metal5", (x0, ay0 - BOTTOM_ENCLOSURE, x1, ay0)),
-        "vss": ("Metal5", (0, 0, hole[0], height)),
-    }
+        # Label the bottom plate on the longer piece of its bar beside the notch
+        strips[net] = max(outside(bar, notch), key=lambda piece: piece[2] - piece[0])
+
+    # Label the bridges, a strip of each bottom plate and the ring's left side
+    found["pins"] = {net: ("TopMetal1", bridges[net]) for net in NETS}
+    found["pins"].update({BOTTOMS[net]: ("Metal5", strips[net]) for net in NETS})
+    found["pins"]["vss"] = ("Metal5", (0, 0, hole[0], height))
     return found
 
 
@@ -272,23 +320,31 @@ def cap_array(tech, params, name="cap_array"):
     """Two matched cap_cmim capacitors in common centroid inside a ring of dummy units.
 
     The active units stand in columns assigned A B B A (repeated), so the
-    centroids of t1 (A) and t2 (B) coincide. An end column has a TopMetal1
-    strap down its middle, and two neighbouring columns of one net share a
-    strap across their gap. The t1 straps join in a bridge above the array and
-    the t2 straps in a bridge below it. Both bridges span every strap, so that
-    each top plate has as much TopMetal1 over the bottom plate. The top plates
-    (TopMetal1, PLUS) go to the selection switches, and every active unit
-    shares one Metal5 bottom plate, the port bot, which also runs under both
-    bridges. Each bridge lands on a Metal5 island in a notch of the bottom
-    plate, where a block reaches it from below.
+    centroids of C1 (t1 over b1, the A columns) and C2 (t2 over b2, the B
+    columns) coincide. An end column has a TopMetal1 strap down its middle,
+    and two neighbouring columns of one net share a strap across their gap.
+    The t1 straps join in a bridge above the array and the t2 straps in a
+    bridge below it. Both bridges span every strap, so that each top plate has
+    as much TopMetal1 over the bottom plates. The top plates (TopMetal1, PLUS)
+    go to the selection switches.
+
+    Each capacitor has its own Metal5 bottom plate. A run of one net's columns
+    stands on one sheet, and sheets of different nets are a sheet gap apart
+    (MIM.c on both sides and the wide Metal5 space M5.f) instead of MIM.b.
+    The b1 sheets reach up under the t1 bridge and join in a bar there, and
+    the b2 sheets join in a bar under the t2 bridge. Each bar spans the active
+    block one wide Metal5 space clear of the other plate's sheets. Each bridge
+    lands on a Metal5 island in a notch of its own plate, over that plate's
+    run nearest the middle, where a block reaches it from below.
 
     No TopMetal1 crosses MIM of another net. What the floating plates still see
     is the sidewall of the other net's nearest straps and bridge ends, the dummy
-    straps beside the end columns and the bridges, and the notch under each
-    bridge.
+    straps beside the end columns and the bridges, the ends of the other
+    plate's sheets along the inner edge of each bridge, and the notch under
+    each bridge.
 
     The dummies have both plates on vss and their own Metal5 ring, one wide
-    Metal5 space (M5.f) from the bottom plate. Each dummy's TopMetal1 strap
+    Metal5 space (M5.f) from the bottom plates. Each dummy's TopMetal1 strap
     runs outward from its cut to a TopVia1 on that ring.
     """
     found = plan(params)
