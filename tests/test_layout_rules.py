@@ -479,10 +479,17 @@ def test_pair_centroids(built, kit, tmp_path, name, gate, shift, verdict):
 # Capacitor arrays, drawn here
 
 def draw_array(path, kit, columns="ABBA", rows=2, nets=None, skip=(), shifts=None, supply="vss",
-               name="caps"):
-    """A MIM array: a ring of dummies on supply around rows of active units in the given columns."""
+               name="caps", plates=None, moved=None):
+    """A MIM array: a ring of dummies on supply around rows of active units in the given columns.
+
+    Without plates every active unit stands on one Metal5 plate, bot. With plates
+    ({letter: bottom net}) each active unit has its own Metal5, joined through
+    Via4 to a Metal4 comb of its bottom net. moved ({(column, row): bottom net},
+    places counted from the ring's corner as in skip) puts single units on another comb.
+    """
     nets = nets or {"A": "t1", "B": "t2", "C": "t3"}
     shifts = shifts or {}
+    moved = moved or {}
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -495,6 +502,7 @@ def draw_array(path, kit, columns="ABBA", rows=2, nets=None, skip=(), shifts=Non
 
     nx, ny = len(columns) + 2, rows + 2
     inner = db.Box()
+    combs = []
     for i in range(nx):
         for j in range(ny):
             if (i, j) in skip:
@@ -514,20 +522,50 @@ def draw_array(path, kit, columns="ABBA", rows=2, nets=None, skip=(), shifts=Non
                 inner += unit
                 put("TopMetal1", unit)
                 label("TopMetal1", nets[letter], unit.center())
-    put("Metal5", inner.enlarged(200, 200))
-    label("Metal5", "bot", inner.p1 - db.Vector(100, 100))
+                if plates:
+                    put("Metal5", unit.enlarged(200, 200))
+                    combs.append((moved.get((i, j), plates[letter]), x, y))
+    if plates:
+        draw_combs(put, label, inner, combs, sorted(set(plates.values())))
+    else:
+        put("Metal5", inner.enlarged(200, 200))
+        label("Metal5", "bot", inner.p1 - db.Vector(100, 100))
     layout.write(str(path))
 
     # Write the matching schematic
     tops = sorted({nets[letter] for letter in columns})
+    bottoms = {letter: (plates or {}).get(letter, "bot") for letter in columns}
     netlist = path.with_suffix(".spice")
     used = sorted((letter, top) for letter, top in nets.items() if letter in columns)
-    devices = [f"XC{i} {top} bot cap_cmim w=2u l=2u m={columns.count(letter) * rows}"
+    devices = [f"XC{i} {top} {bottoms[letter]} cap_cmim w=2u l=2u m={columns.count(letter) * rows}"
                for i, (letter, top) in enumerate(used)]
-    netlist.write_text("\n".join([f"* {name}", f".subckt {name} {' '.join(tops)} bot {supply}",
+    ports = tops + sorted(set(bottoms.values())) + [supply]
+    netlist.write_text("\n".join([f"* {name}", f".subckt {name} {' '.join(ports)}",
                                   *devices, f"XCD {supply} {supply} cap_cmim w=2u l=2u m=1",
                                   f".ends {name}", ""]))
     return path, netlist
+
+
+def draw_combs(put, label, inner, units, bottoms):
+    """Join each active unit's Metal5 through Via4 to the Metal4 comb of its bottom net.
+
+    Comb k has a bar along each row at its own height in the units and a spine
+    outside the active block, on the left for the first net and on the right
+    for the second, so that no bar of one comb reaches the other's spine.
+    """
+    rows = sorted({y for _, _, y in units})
+    spines = {bottoms[0]: inner.left - 350, bottoms[-1]: inner.right + 250}
+    for k, bottom in enumerate(bottoms):
+        spine = spines[bottom]
+        low, high = min(spine, inner.left), max(spine + 100, inner.right)
+        heights = [y + 300 + 1200 * k for y in rows]
+        put("Metal4", db.Box(spine, heights[0], spine + 100, heights[-1] + 200))
+        for height in heights:
+            put("Metal4", db.Box(low, height, high, height + 200))
+        label("Metal4", bottom, db.Point(spine + 50, heights[0] + 100))
+    for bottom, x, y in units:
+        height = y + 300 + 1200 * bottoms.index(bottom)
+        put("Via4", db.Box(x + 900, height + 5, x + 1090, height + 195))
 
 
 def test_a_drawn_array_passes(kit, tmp_path):
@@ -600,6 +638,88 @@ def test_capacitors_match_the_schematic(kit, tmp_path, old, new, item, words):
     assert text.splitlines()[-1] == "LAYOUT RULES FAIL caps: capacitors"
     (line,) = [line for line in lines(text, "capacitors", "FAIL") if f"capacitor {item}:" in line]
     assert words in line
+
+
+# Two capacitors on their own bottom plates
+
+PLATES = {"A": "b1", "B": "b2"}
+
+
+def test_a_two_plate_array_passes(kit, tmp_path):
+    print("a drawn ABBA array with t1 over b1 and t2 over b2 passes, each capacitor on its own plate")
+    code, text = judge(*draw_array(tmp_path / "caps.gds", kit, plates=PLATES))
+    assert code == 0
+    passed = lines(text, "capacitors", "pass")
+    assert len(passed) == 2
+    assert "capacitor t1/b1: 4 units" in passed[0] and "capacitor t2/b2: 4 units" in passed[1]
+    assert "t1/b1 and t2/b2 lie 0.0 nm apart" in lines(text, "centroids", "pass")[0]
+
+
+@pytest.mark.parametrize("place", [(1, 1), (4, 2)])
+def test_a_unit_on_the_other_plate_fails(kit, tmp_path, place):
+    print(f"a drawn two-plate ABBA array with the t1 unit at column {place[0]}, row {place[1]} "
+          "on b2's plate fails capacitors for t1/b1 and t1/b2")
+    code, text = judge(*draw_array(tmp_path / "caps.gds", kit, plates=PLATES, moved={place: "b2"}))
+    assert code == 1
+    failed = lines(text, "capacitors", "FAIL")
+    (short,) = [line for line in failed if "capacitor t1/b1:" in line]
+    assert "3 units of 12.0000 um2 in all against the schematic's 4 of 16.0000 um2" in short
+    (extra,) = [line for line in failed if "capacitor t1/b2:" in line]
+    assert "1 active MIM unit with the top plate on t1 and the bottom plate on b2" in extra
+    assert "capacitor t2/b2:" in lines(text, "capacitors", "pass")[0]
+
+
+@pytest.mark.parametrize("top, bottom, count", [("t1", "b1", 5), ("t2", "b2", 5),
+                                                ("t1", "b1", 3), ("t2", "b2", 3)])
+def test_a_plate_count_off_by_one_fails(kit, tmp_path, top, bottom, count):
+    other = {"t1": "t2/b2", "t2": "t1/b1"}[top]
+    print(f"a drawn two-plate ABBA array against a schematic with {count} units of {top}/{bottom} "
+          f"fails that capacitor alone, and {other} passes")
+    gds, netlist = draw_array(tmp_path / "caps.gds", kit, plates=PLATES)
+    text = netlist.read_text()
+    old = f" {top} {bottom} cap_cmim w=2u l=2u m=4"
+    assert old in text
+    netlist.write_text(text.replace(old, f" {top} {bottom} cap_cmim w=2u l=2u m={count}"))
+    code, text = judge(gds, netlist)
+    assert code == 1
+    assert text.splitlines()[-1] == "LAYOUT RULES FAIL caps: capacitors"
+    (line,) = lines(text, "capacitors", "FAIL")
+    assert f"capacitor {top}/{bottom}: 4 units of 16.0000 um2 in all" in line
+    assert f"against the schematic's {count} of {4 * count:.4f} um2" in line
+    (passed,) = lines(text, "capacitors", "pass")
+    assert f"capacitor {other}:" in passed
+
+
+@pytest.mark.parametrize("missing, top", [("b2", "t2"), ("b1", "t1")])
+def test_a_missing_bottom_label_fails(kit, tmp_path, missing, top):
+    print(f"a drawn two-plate ABBA array without its {missing} label fails capacitor {top}/{missing}")
+    gds, netlist = draw_array(tmp_path / "caps.gds", kit, plates=PLATES)
+    copy = edited(gds, tmp_path / "unlabelled.gds", lambda edit: edit.drop_label(missing), kit)
+    code, text = judge(copy, netlist)
+    assert code == 1
+    failed = lines(text, "capacitors", "FAIL")
+    (line,) = [line for line in failed if f"capacitor {top}/{missing}:" in line]
+    assert "no active MIM unit" in line
+    (extra,) = [line for line in failed if f"capacitor {top}/net " in line]
+    assert "not a capacitor of the schematic" in extra
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (" t2 b2 cap_cmim w=2u", " t2 b2 cap_cmim w=2x", "unparsed value"),
+    (" t1 b1 cap_cmim", " t1 cap_cmim", "takes 2 nets, not 1"),
+    ("b2 cap_cmim w=2u l=2u m=4", "b2 cap_cmim w=2u l=2u m=4.5", "whole number"),
+    (".ends caps", "", "has no .ends"),
+])
+def test_a_garbled_two_plate_netlist_exits_2(kit, tmp_path, old, new, words):
+    print(f"a drawn two-plate ABBA array against its netlist with {old!r} made {new!r} exits 2 "
+          f"and says '{words}'")
+    gds, netlist = draw_array(tmp_path / "caps.gds", kit, plates=PLATES)
+    text = netlist.read_text()
+    assert old in text
+    netlist.write_text(text.replace(old, new))
+    code, text = judge(gds, netlist)
+    assert code == 2
+    assert text.splitlines()[-1].startswith("LAYOUT RULES ERROR") and words in text
 
 
 @pytest.mark.parametrize("shifts, verdict", [
@@ -675,6 +795,45 @@ def test_a_shorted_capacitor_fails(built, kit, tmp_path, name):
     assert "capacitor t1/b1:" in line and "no active MIM unit" in line
     (passed,) = lines(text, "capacitors", "pass")
     assert "capacitor t2/b2:" in passed
+
+
+def join_plates(gds, kit):
+    """An edit that fills the Metal5 gap between the first t1 unit and the t2 unit right of it."""
+    layout = Extraction(gds, kit)
+    first = min((u.box for u in layout.units if u.top.name == "t1"), key=lambda box: (box.left, box.bottom))
+    beside = min((u.box for u in layout.units if u.top.name == "t2" and u.box.bottom == first.bottom),
+                 key=lambda box: box.left)
+    return lambda edit: edit.add("Metal5", db.Box(first.right, first.bottom, beside.left, first.top))
+
+
+@pytest.mark.parametrize("name", generated("cap_array"))
+def test_joined_bottom_plates_fail(built, kit, tmp_path, name):
+    print(f"{name}: b1 joined to b2 in Metal5 fails both capacitors, whose bottom plate is now b1,b2")
+    gds, netlist = cell_files(built, name)
+    code, text = judge(edited(gds, tmp_path / f"{name}.gds", join_plates(gds, kit), kit), netlist)
+    assert code == 1
+    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: capacitors"
+    failed = lines(text, "capacitors", "FAIL")
+    for item in ("t1/b1", "t2/b2"):
+        (line,) = [line for line in failed if f"capacitor {item}:" in line]
+        assert "no active MIM unit" in line
+    for top in ("t1", "t2"):
+        (line,) = [line for line in failed if f"capacitor {top}/b1,b2:" in line]
+        assert "not a capacitor of the schematic" in line
+
+
+@pytest.mark.parametrize("name", generated("cap_array"))
+def test_a_built_array_without_its_b2_label_fails(built, kit, tmp_path, name):
+    print(f"{name}: the b2 label removed fails capacitor t2/b2, and t1/b1 still passes")
+    gds, netlist = cell_files(built, name)
+    code, text = judge(edited(gds, tmp_path / f"{name}.gds", lambda edit: edit.drop_label("b2"), kit),
+                       netlist)
+    assert code == 1
+    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: capacitors"
+    (line,) = [line for line in lines(text, "capacitors", "FAIL") if "capacitor t2/b2:" in line]
+    assert "no active MIM unit" in line
+    (passed,) = lines(text, "capacitors", "pass")
+    assert "capacitor t1/b1:" in passed
 
 
 @pytest.mark.parametrize("name", generated("cap_array"))
