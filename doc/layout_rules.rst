@@ -64,7 +64,7 @@ and on up through every via to TopMetal2. A MIM top plate connects to
 TopMetal1 through the Vmim or TopVia1 cuts over it, and the Metal5 under it
 is the bottom plate. Net names come only from labels in the top cell on the
 label datatype of a metal, which is where the GDS writer puts the ports. A
-net that carries two labels is named by both, joined by a comma (``bot,t1``),
+net that carries two labels is named by both, joined by a comma (``b1,t1``),
 and matches no net of the schematic.
 
 A gate is GatPoly over Activ. Its type is nmos outside NWell and pSD, and

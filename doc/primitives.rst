@@ -204,33 +204,46 @@ cap_array
 ---------
 
 ``cap_array(tech, params, name)`` draws two matched cap_cmim capacitors, C1
-from ``t1`` to ``bot`` and C2 from ``t2`` to ``bot``, in common centroid
-inside a full ring of dummy units. The active units stand in columns assigned
-A B B A, so the centroids of C1 (A) and C2 (B) coincide exactly. Every unit
-on the edge of the array is a dummy with both plates on ``vss``.
+from ``t1`` to ``b1`` and C2 from ``t2`` to ``b2``, in common centroid
+inside a full ring of dummy units. The active units stand in columns
+assigned A B B A, repeated for 8 or more columns, so the centroids of C1 (A)
+and C2 (B) coincide exactly. Every unit on the edge of the array is a dummy
+with both plates on ``vss``.
 
 The top plates are the MIM layer, reached through Vmim cuts from TopMetal1.
 An end column has a 1.64 um TopMetal1 strap down its middle, and two
 neighbouring columns of one capacitor share one strap across their gap. The
 C1 straps join in a bridge above the active units and the C2 straps in a
 bridge below them. Both bridges span every strap, so that each top plate has
-as much TopMetal1 over the bottom plate. No TopMetal1 crosses the MIM of
-another net. All active units share one Metal5 bottom plate, which also runs
-under both bridges and shields them from the wiring below.
+as much TopMetal1 over the bottom plates. No TopMetal1 crosses the MIM of
+another net.
 
-Connect the selection switches to ``t1`` and ``t2`` and the driven node to
-``bot``, because the top plate is the one that floats. Each bridge comes down
-through two TopVia1 cuts to a Metal5 island in a notch of the bottom plate,
-at the middle of the array. You reach ``t1`` and ``t2`` there with Via4 from
-below. You reach ``bot`` with Via4 anywhere on the bottom plate outside the
-MIM, and ``vss`` anywhere on the dummies' Metal5 ring.
+Each capacitor has its own Metal5 bottom plate, because the CTIA drives C1's
+bottom plate from node A and C2's from node B. A run of neighbouring columns
+of one capacitor stands on one Metal5 sheet. Columns of one capacitor keep
+the MIM space of 0.6 um (MIM.b). Where the capacitor changes, the MIM are
+1.8 um apart, because each sheet encloses its MIM by 0.6 um (MIM.c) and
+needs 0.6 um of space to the next sheet (M5.f). The ``b1`` sheets reach up
+under the t1 bridge and join in a Metal5 bar there, and the ``b2`` sheets
+join in a bar under the t2 bridge. Each bar spans the active block and stays
+0.6 um clear of the other capacitor's sheets, so each bridge lies over its
+own bottom plate for the most part.
 
-The dummies have their own Metal5 ring, because Metal5 encloses each MIM by
-0.6 um (MIM.c) and a sheet wider than 10 um needs 0.6 um of space to its
-neighbour (M5.f). The active and dummy MIM are therefore 1.8 um apart at the
-sides. At the ends they are 3.82 um apart, because the bridges run between
-them. Each dummy has one cut, and its TopMetal1 runs outward to a TopVia1 on
-the ring's Metal5. Dummies can be narrower than the active units.
+Connect the selection switches to ``t1`` and ``t2`` and the driven nodes to
+``b1`` and ``b2``, because the top plate is the one that floats. Each bridge
+comes down through two TopVia1 cuts to a Metal5 island in a notch of its own
+bottom plate. The island lies over that plate's run of columns nearest the
+middle of the array. Where that run is an end column, as for ``t1`` in four
+columns, the island moves inward until the bridge encloses both cuts. You
+reach ``t1`` and ``t2`` there with Via4 from below. You reach ``b1`` and
+``b2`` with Via4 anywhere on their sheets and bars outside the MIM, and
+``vss`` anywhere on the dummies' Metal5 ring.
+
+The dummies have their own Metal5 ring, 0.6 um from the bottom plates, so the
+active and dummy MIM are also 1.8 um apart at the sides. At the ends they
+are 3.82 um apart, because the bridges run between them. Each dummy has one
+cut, and its TopMetal1 runs outward to a TopVia1 on the ring's Metal5.
+Dummies can be narrower than the active units.
 
 .. list-table:: Parameters (sizes in nm, on the 10 nm grid)
    :header-rows: 1
@@ -241,7 +254,8 @@ the ring's Metal5. Dummies can be narrower than the active units.
    * - w
      - active unit width
      - 2680, so that the dummy straps of neighbouring columns keep the
-       TopMetal1 space
+       TopMetal1 space and the sheet beside an island's notch keeps the
+       Metal5 width
    * - l
      - active unit length
      - 2240 in one row, 2680 in more rows
@@ -255,8 +269,9 @@ the ring's Metal5. Dummies can be narrower than the active units.
      - width of the dummy ring's units across the ring
      - 1260
 
-The generator refuses a bottom plate wider than 30 um in both directions,
-because Metal5 would then need slits (Slt.c).
+The generator refuses an array whose widest Metal5 sheet, under a run of two
+columns and up to its bar, is wider than 30 um in both directions, because
+Metal5 would then need slits (Slt.c).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -270,9 +285,12 @@ because Metal5 would then need slits (Slt.c).
    * - t2
      - TopMetal1
      - top plate of C2 (the lower bridge)
-   * - bot
+   * - b1
      - Metal5
-     - bottom plate of both capacitors
+     - bottom plate of C1 (the A columns and the upper bar)
+   * - b2
+     - Metal5
+     - bottom plate of C2 (the B columns and the lower bar)
    * - vss
      - Metal5
      - both plates of every dummy
@@ -280,9 +298,9 @@ because Metal5 would then need slits (Slt.c).
 Two cells are listed. ``cap_array_ctia`` takes its unit and counts from the
 ``[capacitor]`` table of ``sizing/ctia.toml``. ``cap_array_small`` is one row
 of the least unit. The figures below come from
-``signoff run signoff/ctia.toml`` (signoff 1.6c) after ``make layouts``, in
-which both cells passed drc, lvs and pex. The plate capacitances are read
-from the extracted netlist of that run.
+``signoff run signoff/ctia.toml --only drc,lvs,pex -j 3 -v`` (signoff 1.6c)
+after ``make layouts``, in which both cells passed drc, lvs and pex. The
+plate capacitances are read from the extracted netlist of that run.
 
 .. list-table:: Measured arrays
    :header-rows: 1
@@ -296,19 +314,19 @@ from the extracted netlist of that run.
    * - cap_array_ctia
      - 4 x 4, 8 for each capacitor
      - 4.63 x 3.53
-     - 29.32 x 28.96
-     - 849.11
-     - 31.66
+     - 31.72 x 28.96
+     - 918.61
+     - 38.46
    * - cap_array_small
      - 4 x 1, 2 for each capacitor
      - 2.68 x 2.24
-     - 21.52 x 15.28
-     - 328.83
-     - 16.26
+     - 23.92 x 15.28
+     - 365.50
+     - 19.81
 
 Each capacitor of ``cap_array_ctia`` is 201.35 fF at tt from its area and
-edge, as the sizing expects. In the extracted netlist C(t1 to bot) is
-204.7 fF and C(t2 to bot) 204.5 fF, so the wiring adds 0.19 fF more to C1
+edge, as the sizing expects. In the extracted netlist C(t1 to b1) is
+204.50 fF and C(t2 to b2) 204.46 fF, so the wiring adds 0.05 fF more to C1
 than to C2. Note that the wiring also couples each floating plate to other
 nets, which the CTIA's held charge feels.
 
@@ -316,37 +334,49 @@ nets, which the CTIA's held charge feels.
    :header-rows: 1
 
    * - Plate
-     - to bot
+     - to its own bottom plate
      - to the other plate
+     - to the other bottom plate
      - to vss
      - to the substrate
    * - t1
-     - 3.39
-     - 1.28
-     - 1.69
-     - 1.84
+     - 3.15
+     - 1.15
+     - 0.53
+     - 1.75
+     - 2.04
    * - t2
-     - 3.20
-     - 1.28
-     - 0.97
-     - 1.23
+     - 3.11
+     - 1.15
+     - 0.33
+     - 1.03
+     - 1.43
 
 Most of the coupling between the plates is the sidewall between the straps of
-neighbouring A and B columns. Plate t1 sees more of vss, because its end
-columns face the dummies at the sides. Magic counts TopMetal1 over a MIM as
-facing the substrate, although the plate's own MIM lies under it, so the
-substrate column is higher than the layout gives.
+neighbouring A and B columns. The inner edge of each bridge lies over the
+ends of the other capacitor's sheets, which gives the coupling to the other
+bottom plate. The t1 bridge passes the whole two-column B run and the t2
+bridge only part of the two end A columns, so t1 sees more of b2 than t2
+sees of b1. Plate t1 sees more of vss, because its end columns face
+the dummies at the sides. Magic counts TopMetal1 over a MIM as facing the
+substrate, although the plate's own MIM lies under it, so the substrate
+column is higher than the layout gives. The bridges also cross the gaps
+between the sheets, where no Metal5 lies under them. The two bottom plates
+couple to each other by 4.88 fF, which loads nodes A and B but not the
+floating plates.
 
-The outline is narrower and taller than the 30.78 x 24.18 um that
-``sizing/ctia.toml`` gives. That figure gives the dummies the size and the
-spacing of the active units. Here the dummies are 1.26 um across, the sides
-leave 1.8 um for the separate Metal5, and the ends leave 3.82 um for the
-bridges.
+The outline differs from the 30.78 x 24.18 um that ``sizing/ctia.toml``
+gives. That figure gives the dummies the size and the spacing of the active
+units. Here the dummies are 1.26 um across, the sides and the two changes of
+capacitor leave 1.8 um for separate Metal5, and the ends leave 3.82 um for
+the bridges.
 
 .. figure:: pictures/cap_array_ctia.png
    :width: 60%
 
    cap_array_ctia: 4 x 4 active units in A B B A columns inside the ring of
-   narrower dummy units, with the t1 bridge above and the t2 bridge below.
+   narrower dummy units. The b1 sheets under the A columns join in the bar
+   under the t1 bridge above, and the b2 sheets under the B columns in the
+   bar under the t2 bridge below.
 
 The pictures are made by ``make pictures`` with ``doc/render_layouts.py``.
