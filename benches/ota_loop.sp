@@ -25,10 +25,11 @@ cloadl lout 0 0.5p
 .control
 set num_threads=1
 
-* Read the OTA's supply current
+* Read the OTA's supply current and its offset in unity feedback
 op
 let idd_ua = -i(vota) * 1e6
-print idd_ua
+let offset_mv = (v(out) - v(inp)) * 1e3
+print idd_ua offset_mv
 
 * Inject a voltage, then a current
 * Middlebrook's general feedback theorem gives the loop gain from the two runs:
@@ -49,7 +50,11 @@ let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let pm = 180 + 180 / pi * cph(t)
 let pm = pm - 360 * (pm[0] gt 270)
 let negative = (pm[0] gt 90) * (pm[0] lt 270)
-let tdb = db(t) * negative - abs(db(t)) * (1 - negative)
+
+* Floor the magnitude at 1e-9
+* A loop latched at a rail by its offset can have no gain at all, and db(0) is an error.
+let tmag = mag(t) + 1e-9
+let tdb = db(tmag) * negative - abs(db(tmag)) * (1 - negative)
 let fmhz = real(frequency) / 1e6
 meas ac gain_db find tdb at=1
 meas ac ugbw_mhz find fmhz when tdb=0

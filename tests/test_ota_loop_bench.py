@@ -17,13 +17,14 @@ VREF = 0.57
 SHARED = {"half": 0.15, "ro": 60e6, "ri": 60e6, "cin": 50e-15}
 CASES = {
     "low_edge_lower": {"gain": 2000, "slope_low": 200, "slope_high": 500, "f2": 20e6,
-                       "idd": 1.5e-6},
+                       "idd": 1.5e-6, "offset": 3e-3},
     "high_edge_lower": {"gain": 1000, "slope_low": 500, "slope_high": 200, "f2": 8e6,
-                        "idd": 3e-6},
+                        "idd": 3e-6, "offset": -2e-3},
 }
-DEAD = {"gain": 0.2, "slope_low": 0.2, "slope_high": 0.2, "f2": 20e6, "idd": 1.5e-6, "half": 0.001}
+DEAD = {"gain": 0.2, "slope_low": 0.2, "slope_high": 0.2, "f2": 20e6, "idd": 1.5e-6, "half": 0.001,
+        "offset": 0.0}
 MAY_FAIL = {"ugbw_mhz", "pm_deg"}
-LOOP = ["gain_db", "ugbw_mhz", "pm_deg", "idd_ua"]
+LOOP = ["gain_db", "ugbw_mhz", "pm_deg", "idd_ua", "offset_mv"]
 EDGES = ["slope_low", "slope_high", "gain_low_edge_db", "gain_high_edge_db", "gain_edge_db"]
 
 
@@ -74,8 +75,11 @@ def hand(settings):
     crossing = math.sqrt(square) if square > 0 else math.nan
     phase = math.degrees(math.atan(crossing / pole) + math.atan(crossing / f2))
     magnitude = dc / abs(complex(1, 1 / pole) * complex(1, 1 / f2))
+
+    # Solve the output's DC shift, with ri loading the output in the loop
+    shift = settings["gain"] * settings["offset"] / (1 + settings["gain"] + ro / ri)
     return {"gain_db": 20 * math.log10(magnitude), "ugbw_mhz": crossing / 1e6,
-            "pm_deg": 180 - phase, "idd_ua": settings["idd"] * 1e6}
+            "pm_deg": 180 - phase, "idd_ua": settings["idd"] * 1e6, "offset_mv": shift * 1e3}
 
 
 def edges(settings):
@@ -115,10 +119,10 @@ def unbiased(tmp_path_factory):
 def test_standin_crosses_both_edges_inside_the_sweep(name):
     settings = values(name)
     middle = settings["half"] / settings["gain"]
-    low = VREF + middle + (VREF - settings["half"] - 0.26) / settings["slope_low"]
-    high = VREF - middle - (0.88 - VREF - settings["half"]) / settings["slope_high"]
+    low = VREF + middle + (VREF - settings["half"] - 0.26) / settings["slope_low"] + settings["offset"]
+    high = VREF - middle - (0.88 - VREF - settings["half"]) / settings["slope_high"] + settings["offset"]
     print(f"{name}: out crosses 0.26 V at inn = {low:.5f} V and 0.88 V at {high:.5f} V")
-    assert 0.54 < high < VREF < low < 0.60
+    assert 0.54 < high < low < 0.60
     assert settings["half"] < VREF - 0.26
 
 
@@ -130,6 +134,7 @@ def test_loop_figures_match_hand_values(live):
     assert found["ugbw_mhz"] == pytest.approx(expected["ugbw_mhz"], rel=0.03)
     assert found["pm_deg"] == pytest.approx(expected["pm_deg"], abs=2)
     assert found["idd_ua"] == pytest.approx(expected["idd_ua"], rel=0.01)
+    assert found["offset_mv"] == pytest.approx(expected["offset_mv"], rel=0.01)
 
 
 def test_edge_gains_match_hand_values(live):
@@ -175,11 +180,15 @@ def test_dead_loop_prints_failing_edge_gains(dead):
 
 def test_inverted_loop_fails_gain_margin_and_edges(inverted):
     _, log = inverted
-    found = benchrun.figures(log, ["gain_db", "idd_ua"] + EDGES[2:])
+    found = benchrun.figures(log, ["gain_db", "idd_ua", "offset_mv"] + EDGES[2:])
     failed = failed_measures(log)
     print(f"inputs swapped: gain_db {found['gain_db']:.2f}, pm_deg {found.get('pm_deg', 'absent')}, "
-          f"edge gains {[found[key] for key in EDGES[2:]]} dB, failed measures {sorted(failed)}")
+          f"offset_mv {found['offset_mv']:.1f}, edge gains {[found[key] for key in EDGES[2:]]} dB, "
+          f"failed measures {sorted(failed)}")
     assert found["gain_db"] < 0
+
+    # Expect the 3 mV offset to latch the loop at a rail, far past the offset row
+    assert abs(found["offset_mv"]) > 100
     assert found.get("pm_deg", 0) < 60
     for key in EDGES[2:]:
         assert found[key] == pytest.approx(-60)

@@ -10,15 +10,15 @@ rcp vcp vdd 1meg
 
 * Model the OTA with two poles and a piecewise-linear DC transfer
 .subckt standin_ota inp inn out vdd vss gain=2000 half=0.15 slope_low=200 slope_high=500
-+ ro=60meg ri=60meg cin=50f f2=20meg idd=1.5u
++ ro=60meg ri=60meg cin=50f f2=20meg idd=1.5u offset=0
 
 * Draw the supply current
 isupply vdd vss {idd}
 
 * Shape the DC transfer
-* The output is 0.57 V at zero input, has slope gain within 0.57 +/- half V, slope_low
-* below and slope_high above, and rests at 0.05 V and 1.15 V.
-btransfer core vss v=pwl(v(inp,inn), -100, 0.05, {-half/gain-(0.52-half)/slope_low}, 0.05,
+* The output is 0.57 V where the input cancels the offset, has slope gain within
+* 0.57 +/- half V, slope_low below and slope_high above, and rests at 0.05 V and 1.15 V.
+btransfer core vss v=pwl(v(inp,inn)+{offset}, -100, 0.05, {-half/gain-(0.52-half)/slope_low}, 0.05,
 + {-half/gain}, {0.57-half}, {half/gain}, {0.57+half},
 + {half/gain+(0.58-half)/slope_high}, 1.15, 100, 1.15)
 
