@@ -36,7 +36,7 @@ $(PELGROM): manhattan/sizing/mismatch.py manhattan/sizing/tables.py signoff/ctia
 sizing: tables
 	$(MAKE) $(SIZING)
 
-$(SIZING) &: $(TABLES) $(wildcard manhattan/sizing/*.py)
+$(SIZING) &: $(TABLES) $(PELGROM) $(wildcard manhattan/sizing/*.py)
 	$(PYTHON) -m manhattan.sizing --tables $(BUILD)/tables --out $(BUILD)/sizing
 
 # Copy a sizing that passed its checks over the committed files

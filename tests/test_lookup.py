@@ -145,7 +145,7 @@ def test_bad_table_fails(tmp_path, edit, message):
 
 def test_edited_copy_unchanged_reads(tmp_path):
     print("an unedited copy of the nmos table reads, so the edits alone cause the failures")
-    assert MosTable(edited_copy(tmp_path, "tt_nmos.txt", lambda lines: None)).axes[0] == [1, 2, 4]
+    assert MosTable(edited_copy(tmp_path, "tt_nmos.txt", lambda lines: None)).axes[0] == [1, 2, 3, 4, 6]
 
 
 @pytest.mark.parametrize("vds, word", [(1.201, "1.2010"), (0.049, "0.0490")])

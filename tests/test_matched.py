@@ -130,7 +130,7 @@ def test_ota_cells_take_the_committed_sizes():
 
     assert cells.CELLS["ota_pair"][1] == {"type": "nmos", **nm("pair")}
     mirror = cells.CELLS["ota_mirror"][1]
-    assert mirror["mirror"] == nm("mirror") == {"w": 570, "l": 4000, "nf": 1}
+    assert mirror["mirror"] == nm("mirror") == {"w": 840, "l": 6000, "nf": 1}
     assert mirror["cascode"] == nm("nmos_cascode")
 
 

@@ -26,6 +26,14 @@ lfb fb out 1G
 cac inn 0 1
 cload out 0 0.5p"""
 
+# Load the output at vref with a second OTA's inverting input
+# In the bench the output drives the OTA's own inverting input, whose gate takes about a tenth
+# of the 0.5 pF load. The range ends leave it out, because the bench's open copy drives no gate
+# and this one's gate leaks about 0.1 nA at 0.88 V, which takes 1.8 dB off the high edge.
+REPLICA = """vreplica vddr 0 {vdd}
+vheld held 0 0.57
+xreplica held out held vbn vbp vcn vcp vddr 0 ota_folded_cascode"""
+
 LOOP = """ac dec 20 1 1g
 let a = v(out) / v(inp)
 let adb = db(a)
@@ -44,9 +52,16 @@ let sink = @n.xdut.xmt.nsg13_lv_nmos[ids] + @n.xdut.xnm1.nsg13_lv_nmos[ids] + @n
 let supply = -i(vota)
 print fold sink supply"""
 
-SHORT = """ac dec 10 1k 10k
+SHORT = """op
+let ctotal = 0.5e-12 + @n.xdut.xpmb.nsg13_lv_nmos[cgg]
+let cin = @n.xdut.xpmb.nsg13_lv_nmos[cgg]
+print cin
+ac dec 50 1k 100meg
 let gm = abs(i(vsense) / v(inp))
 let gm_1k = gm[0]
+let hz = real(frequency)
+let ratio = gm / (2 * pi * hz * op1.ctotal)
+meas ac crossing find hz when ratio=1
 print gm_1k"""
 
 NOISE = """noise v(out) vin dec 10 1k 1meg
@@ -72,11 +87,11 @@ def bench(netlists, tt, tmp_path_factory):
     return benchrun.run(benchrun.compose(BENCH, tt, netlists), tmp_path_factory.mktemp("bench"), names)
 
 
-def open_loop(netlists, tt, control, shift=0.0):
+def open_loop(netlists, tt, control, shift=0.0, replica=False):
     """The inductor-closed OTA deck at tt with one control block."""
     return "\n".join(["open-loop OTA, loop closed at DC by a 1 GH inductor", benchrun.header(tt, netlists),
-                      CIRCUIT.replace("SHIFT", f"{shift}"), ".control", "set num_threads=1", control,
-                      ".endc", ".end"])
+                      CIRCUIT.replace("SHIFT", f"{shift}"), *[REPLICA] * replica, ".control",
+                      "set num_threads=1", control, ".endc", ".end"])
 
 
 @pytest.fixture(scope="module")
@@ -84,7 +99,7 @@ def loop(netlists, tt, tmp_path_factory):
     """Open-loop gain, crossing and margin at vref and at both range ends."""
     found = {}
     for name, shift in (("mid", 0.0), ("low", 0.31), ("high", -0.31)):
-        text = open_loop(netlists, tt, LOOP, shift)
+        text = open_loop(netlists, tt, LOOP, shift, replica=name == "mid")
         found[name] = benchrun.run(text, tmp_path_factory.mktemp(name), ["gain", "ugbw", "margin", "vout"])
     return found
 
@@ -127,11 +142,13 @@ def test_supply_current_against_the_branch_currents(bench, netlists, tt, tmp_pat
     assert bench["idd_ua"] == pytest.approx(sink, rel=0.01)
 
 
-def test_unity_gain_frequency_against_the_pair_gm(bench):
+def test_unity_gain_frequency_against_the_sizing(bench):
     sized = tomllib.loads(SIZING.read_text())["corner"]["tt"]
-    hand = sized["gm1_us"] * 1e-6 / (2 * math.pi * 0.5e-12) / 1e6
-    print(f"unity-gain frequency: bench {bench['ugbw_mhz']:.3f} MHz, gm1/(2 pi 0.5 pF) {hand:.3f} MHz")
-    assert bench["ugbw_mhz"] == pytest.approx(hand, rel=0.2)
+    first = sized["gm1_us"] * 1e-6 / (2 * math.pi * 0.5e-12) / 1e6
+    print(f"unity-gain frequency: bench {bench['ugbw_mhz']:.3f} MHz, sizing {sized['ugbw_mhz']:.3f} MHz "
+          f"with the input gate's {sized['cin_ff']:.1f} fF and the mirror pole at "
+          f"{sized['mirror_pole_mhz']:.2f} MHz, gm1/(2 pi 0.5 pF) alone {first:.3f} MHz")
+    assert bench["ugbw_mhz"] == pytest.approx(sized["ugbw_mhz"], rel=0.2)
 
 
 def test_input_noise_against_the_pair_gm(netlists, tt, tmp_path):
@@ -147,9 +164,10 @@ def test_input_noise_against_the_pair_gm(netlists, tt, tmp_path):
 
 
 def test_unity_gain_frequency_against_the_short_circuit_gm(bench, netlists, tt, tmp_path):
-    text = open_loop(netlists, tt, SHORT).replace("cload out 0 0.5p", "vsense out held 0\ncheld held 0 1")
-    gm = benchrun.run(text, tmp_path / "short", ["gm_1k"])["gm_1k"]
-    hand = gm / (2 * math.pi * 0.5e-12) / 1e6
-    print(f"unity-gain frequency: bench {bench['ugbw_mhz']:.3f} MHz, short-circuit Gm {gm * 1e6:.3f} uS "
-          f"over 2 pi 0.5 pF gives {hand:.3f} MHz")
+    text = open_loop(netlists, tt, SHORT).replace("cload out 0 0.5p", "vsense out short 0\ncshort short 0 1")
+    found = benchrun.run(text, tmp_path / "short", ["gm_1k", "cin", "crossing"])
+    hand = found["crossing"] / 1e6
+    print(f"unity-gain frequency: bench {bench['ugbw_mhz']:.3f} MHz, short-circuit Gm ({found['gm_1k'] * 1e6:.3f} uS "
+          f"at 1 kHz) over 2 pi f (0.5 pF + the input gate's {found['cin'] * 1e15:.1f} fF) crosses 1 at "
+          f"{hand:.3f} MHz")
     assert bench["ugbw_mhz"] == pytest.approx(hand, rel=0.05)

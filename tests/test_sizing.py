@@ -10,6 +10,7 @@ import pytest
 from manhattan.sizing import checks, ctia, ota
 from manhattan.sizing.__main__ import MODELS, main, rounded
 from manhattan.sizing.lookup import FlickerTable, MosTable, read_cmim
+from manhattan.sizing.mismatch import Pelgrom, read_pelgrom
 from manhattan.sizing.tables import TableError, run_ngspice
 
 ROOT = Path(__file__).parents[1]
@@ -164,9 +165,14 @@ def test_limits_without_row_fail(tmp_path, name):
 @pytest.mark.parametrize("name", UNCOPIED)
 def test_group_size_follows_table(tables, committed, name):
     entry = committed["ota_folded_cascode"][name]
-    print(f"{name}: the tt table gives the committed {entry['nf']} x {entry['w_um']}/{entry['l_um']} um")
-    size = ota.size_group(tables, ota.GROUPS[name])
+    area = committed["offset"].get(f"{name}_area_um2", 0.0)
+    print(f"{name}: the tt table and a least area of {area} um2 give the committed "
+          f"{entry['nf']} x {entry['w_um']}/{entry['l_um']} um")
+    size = ota.size_group(tables, ota.GROUPS[name], area)
     assert (MODELS[size.kind], size.w, size.nf, size.l) == (entry["model"], entry["w_um"], entry["nf"], entry["l_um"])
+
+    # Check that the offset area only ever widens a group beyond its gm/ID width
+    assert ota.size_group(tables, ota.GROUPS[name]).total <= size.total + 1e-9
 
 
 @pytest.mark.parametrize("name", COPIED)
@@ -352,6 +358,7 @@ def test_table_of_another_corner_fails(tmp_path, capsys):
     print("the command fails on a tables folder whose slow table holds the tt corner")
     folder = tmp_path / "tables"
     folder.mkdir()
+    (folder / "tt_pelgrom.txt").write_text((CASES / "tt_pelgrom.txt").read_text())
     for corner in ("tt", "slow", "fast", "slow_cap_bcs"):
         for kind in ("nmos", "pmos", "nmos_flicker", "pmos_flicker", "cmim"):
             text = (CASES / f"tt_{kind}.txt").read_text()
@@ -367,3 +374,147 @@ def test_current_off_the_vds_grid_fails(tables, sizes, vds):
     print(f"a drain current read at VDS = {vds} V, off the table grid, fails instead of clamping")
     with pytest.raises(TableError, match="VDS"):
         ota.current(tables["pmos"], sizes["fold"], 0.4, vds)
+
+
+# σ(Vos) of the pair, the folding sources and the mirror
+
+def committed_pelgrom(committed):
+    """The Pelgrom coefficients that the committed sizing used."""
+    values = committed["offset"]
+    return {kind: Pelgrom(kind, values[f"{kind}_a_vt_mv_um"], values[f"{kind}_a_beta_pct_um"])
+            for kind in MODELS}
+
+
+@pytest.mark.parametrize("sigma, count", [(1501.0, 1), (1499.0, 0), (1500.0, 0)])
+def test_offset_budget(sigma, count):
+    print(f"a σ(Vos) of {sigma} uV against the 1.5 mV budget gives {count} misses")
+    misses = checks.offset(sigma, ota.OFFSET_LIMIT * 1e6)
+    assert len(misses) == count
+    assert all("1.501 mV" in miss for miss in misses)
+
+
+def test_offset_of_unknown_sigma_misses():
+    print("a σ(Vos) that is not a number misses the budget")
+    assert len(checks.offset(float("nan"), 1500.0)) == 1
+
+
+def test_offset_by_hand():
+    print("σ(Vos) of a made-up operating point against the formula worked by hand")
+    gm1 = 10e-6
+    point = {"gm1": gm1, "pair": {"gm": 10e-6, "gm_id": 25.0}, "fold": {"gm": 12e-6, "gm_id": 20.0},
+             "mirror": {"gm": 4e-6, "gm_id": 15.0}}
+    sizes = {"pair": ota.Size("nmos", 2.0, 2.0, 4), "fold": ota.Size("pmos", 1.5, 3.0, 7),
+             "mirror": ota.Size("nmos", 1.5, 8.0, 1)}
+    pelgrom = {"nmos": Pelgrom("nmos", 4.0, 0.6), "pmos": Pelgrom("pmos", 2.0, 0.5)}
+
+    # Work each part out with both devices of its group
+    hand = {}
+    for name, a_vt, a_beta in (("pair", 4e-3, 0.6e-2), ("fold", 2e-3, 0.5e-2), ("mirror", 4e-3, 0.6e-2)):
+        gm, current, root = point[name]["gm"], point[name]["gm"] / point[name]["gm_id"], \
+            math.sqrt(sizes[name].total * sizes[name].l)
+        hand[name] = math.sqrt(2 * ((gm * a_vt / root) ** 2 + (current * a_beta / root) ** 2)) / gm1
+    sigma, parts = ota.offset(point, sizes, pelgrom)
+    print("parts " + ", ".join(f"{name} {parts[name] * 1e3:.4f} mV by code, {hand[name] * 1e3:.4f} by hand"
+                               for name in hand))
+    assert parts == pytest.approx(hand, rel=1e-12)
+    assert sigma == pytest.approx(math.sqrt(sum(v * v for v in hand.values())), rel=1e-12)
+
+    # Check the pair alone: sqrt(2) A_VT / sqrt(W L) in the weak-inversion limit of its β term
+    assert parts["pair"] > math.sqrt(2) * 4e-3 / 4
+
+
+@pytest.mark.parametrize("order", [("pair", "fold"), ("fold", "pair")], ids=["pair first", "fold first"])
+def test_spread_follows_the_larger_part(order):
+    print(f"parts of 2 and 1 mV at 3 um2 each, {order[0]} listed first, spread to 18 and 9 um2")
+    parts = {"pair": 2e-3, "fold": 1e-3}
+    areas = ota.spread({name: parts[name] for name in order}, {name: 3.0 for name in order},
+                       {name: 1.0 for name in order}, 1e-3)
+    assert areas == pytest.approx({"pair": 18.0, "fold": 9.0}, rel=1e-12)
+
+    # Check that the new areas bring the root sum of squares to the target
+    total = sum(parts[name] ** 2 * 3.0 / areas[name] for name in parts)
+    assert math.sqrt(total) == pytest.approx(1e-3, rel=1e-12)
+
+
+def test_spread_counts_a_group_it_does_not_grow():
+    print("a 0.6 mV mirror part leaves the pair and the folding sources 0.8 mV of a 1 mV target")
+    parts = {"pair": 2e-3, "fold": 1e-3, "mirror": 0.6e-3}
+    areas = ota.spread(parts, {"pair": 3.0, "fold": 3.0, "mirror": 5.0}, {"pair": 1.0, "fold": 1.0}, 1e-3)
+    assert set(areas) == {"pair", "fold"}
+    assert areas == pytest.approx({"pair": 28.125, "fold": 14.0625}, rel=1e-12)
+
+
+def test_spread_keeps_a_floor():
+    print("a group whose share falls under its floor stays there, and the others share the rest")
+    parts, areas = {"pair": 2e-3, "fold": 0.4e-3}, {"pair": 3.0, "fold": 100.0}
+    found = ota.spread(parts, areas, {"pair": 1.0, "fold": 100.0}, 1e-3)
+    assert found["fold"] == 100.0
+    assert found["pair"] == pytest.approx(12.0 / 0.84, rel=1e-12)
+    assert math.sqrt(parts["pair"] ** 2 * 3.0 / found["pair"] + parts["fold"] ** 2) == pytest.approx(1e-3)
+
+
+def test_spread_past_a_fixed_part_fails():
+    print("a mirror part over the target alone leaves no room, which fails the spread")
+    with pytest.raises(TableError, match="no gate area of pair brings σ"):
+        ota.spread({"pair": 1e-3, "mirror": 1.2e-3}, {"pair": 3.0, "mirror": 5.0}, {"pair": 1.0}, 1e-3)
+
+
+def test_committed_offset_from_tables(tables, sizes, committed):
+    print("σ(Vos) and its parts at tt from the small tables equal the committed ones")
+    values = committed["offset"]
+    point = ota.operating_point(tables, sizes, 1.2, ota.VREF)
+    sigma, parts = ota.offset(point, sizes, committed_pelgrom(committed))
+    print(f"σ(Vos) {sigma * 1e6:.2f} uV against the committed {values['sigma_uv']} uV")
+
+    # Allow the rounding of the committed sizes and coefficients
+    assert sigma * 1e6 == pytest.approx(values["sigma_uv"], abs=0.5)
+    assert {name: part * 1e6 for name, part in parts.items()} == \
+        pytest.approx({name: values[f"{name}_uv"] for name in ota.OFFSET_GROUPS}, abs=0.5)
+    assert values["sigma_uv"] <= values["limit_uv"] == ota.OFFSET_LIMIT * 1e6
+
+
+def test_committed_coefficients_are_the_fitted_ones(committed):
+    print("the committed coefficients are those of a fit on 200 samples a size, near the small set's")
+    small = read_pelgrom(CASES / "tt_pelgrom.txt", "tt")
+    for kind, coefficients in committed_pelgrom(committed).items():
+        assert coefficients.a_vt_mv_um == pytest.approx(small[kind].a_vt_mv_um, rel=0.10)
+
+
+def test_search_reaches_the_target(tables):
+    print("the area search on the small tables at tt alone reaches the aim within its rounds")
+    pelgrom = read_pelgrom(CASES / "tt_pelgrom.txt", "tt")
+    sizes = ota.size_for_offset({"tt": (tables, 1.2)}, pelgrom)
+    sigma, _ = ota.offset(ota.operating_point(tables, sizes, 1.2, ota.VREF), sizes, pelgrom)
+    assert sigma <= ota.OFFSET_TARGET
+
+    # Check that more mismatched folding sources leave less room, so that the pair grows
+    worse = dict(pelgrom, pmos=Pelgrom("pmos", 1.4 * pelgrom["pmos"].a_vt_mv_um, pelgrom["pmos"].a_beta_pct_um))
+    larger = ota.size_for_offset({"tt": (tables, 1.2)}, worse)
+    print(f"pair gate area {ota.gate_area(sizes['pair']):.1f} um2, with 1.4 times the PMOS A_VT "
+          f"{ota.gate_area(larger['pair']):.1f} um2")
+    assert ota.gate_area(larger["pair"]) > 1.2 * ota.gate_area(sizes["pair"])
+
+
+def test_search_that_cannot_reach_fails(tables):
+    print("an aim of 0.05 mV, which no gate area on the tables reaches, fails the search")
+    pelgrom = read_pelgrom(CASES / "tt_pelgrom.txt", "tt")
+    with pytest.raises(TableError):
+        ota.size_for_offset({"tt": (tables, 1.2)}, pelgrom, target=0.05e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_command_with_bad_pelgrom_fails(tmp_path, capsys, damage):
+    print(f"the command on a tables folder with a {damage} tt_pelgrom.txt exits 2")
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for corner in ("tt", "slow", "fast", "slow_cap_bcs"):
+        for kind in ("nmos", "pmos", "nmos_flicker", "pmos_flicker", "cmim"):
+            text = (CASES / f"tt_{kind}.txt").read_text()
+            (folder / f"{corner}_{kind}.txt").write_text(text.replace("corner tt ", f"corner {corner} "))
+    if damage == "garbled":
+        text = (CASES / "tt_pelgrom.txt").read_text()
+        (folder / "tt_pelgrom.txt").write_text(text.replace("nmos 0.5 0.5 100", "nmos 0.5 O.5 100"))
+    code = main(["--tables", str(folder), "--limits", str(LIMITS), "--out", str(tmp_path / "out")])
+    assert code == 2
+    assert ("is missing" if damage == "missing" else "not a number") in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

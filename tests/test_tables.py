@@ -196,7 +196,7 @@ def test_flicker_output_reads():
 
 
 @pytest.mark.parametrize("text, message", [
-    (noise_lines(len(tables.FLICKER_VGS) * len(tables.L_UM) - 1), "printed 155 of 156"),
+    (noise_lines(len(tables.FLICKER_VGS) * len(tables.L_UM) - 1), "printed 168 of 169"),
     (noise_lines(len(tables.FLICKER_VGS) * len(tables.L_UM), "0"), "positive"),
     (noise_lines(1, "1.5e-O6"), "garbled"),
 ], ids=["one missing", "zero density", "garbled"])

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import checks, ctia, ota
 from .lookup import FlickerTable, MosTable, read_cmim
+from .mismatch import read_pelgrom
 from .tables import CROSSINGS, TableError, corners
 
 GENERATOR = "python -m manhattan.sizing"
@@ -14,7 +15,7 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # Round each written figure, so that a rebuild writes the same text
 DECIMALS = {"db": 2, "deg": 1, "mhz": 3, "mv": 1, "uv": 1, "nv": 1, "ff": 2, "na": 3, "us": 3,
-            "ua": 3, "beta": 4, "gm_id1": 2}
+            "ua": 3, "beta": 4, "gm_id1": 2, "um2": 2, "mv_um": 3, "pct_um": 3}
 
 ROLES = {
     "pair": "input pair, each side",
@@ -60,7 +61,20 @@ def device_values(name, size, current=None, gm_id=None):
     return values
 
 
-def ota_text(sizes, figures, corner_list):
+def offset_values(sizes, point, pelgrom):
+    """σ(Vos), each offset group's part and gate area, and the coefficients behind them."""
+    sigma, parts = ota.offset(point, sizes, pelgrom)
+    values = {"sigma_uv": sigma * 1e6, "limit_uv": ota.OFFSET_LIMIT * 1e6,
+              "target_uv": ota.OFFSET_TARGET * 1e6}
+    values.update({f"{name}_uv": part * 1e6 for name, part in parts.items()})
+    values.update({f"{name}_area_um2": ota.gate_area(sizes[name]) for name in parts})
+    for kind, coefficients in sorted(pelgrom.items()):
+        values[f"{kind}_a_vt_mv_um"] = coefficients.a_vt_mv_um
+        values[f"{kind}_a_beta_pct_um"] = coefficients.a_beta_pct_um
+    return {key: rounded(key, value) for key, value in values.items()}
+
+
+def ota_text(sizes, figures, corner_list, offset):
     parts = [HEADER, table_text("nominal", {
         name: rounded(name, current * 1e6) for name, current in (
             ("i_ref_ua", ota.I_REF), ("i_1_ua", ota.I_1), ("i_b_ua", ota.I_B), ("i_f_ua", ota.I_F),
@@ -76,6 +90,7 @@ def ota_text(sizes, figures, corner_list):
         values = {"vdd": corner_list[name]["vdd"], "temp": corner_list[name]["temp"]}
         values.update({k: rounded(k, v) for k, v in figures[name].items() if k in OTA_FIGURES})
         parts.append(table_text(f"corner.{name}", values))
+    parts.append(table_text("offset", {"corner": ota.OFFSET_CORNER, **offset}))
     return "\n\n".join(parts) + "\n"
 
 
@@ -105,7 +120,7 @@ CTIA_FIGURES = ("c_ff", "full_scale_na", "beta", "crossover_mhz", "edge_error_mv
 
 
 def load(folder, corner_list):
-    """The MOS tables and cap_cmim densities of every corner."""
+    """The MOS tables and cap_cmim densities of every corner, and the Pelgrom coefficients."""
     folder = Path(folder)
     mos, cmim = {}, {}
     for name, corner in corner_list.items():
@@ -117,20 +132,22 @@ def load(folder, corner_list):
                 raise TableError(f"{table.path} holds corner {table.corner}, not {name}")
         mos[name] = (tables, corner["vdd"])
         cmim[name] = read_cmim(folder / f"{name}_cmim.txt", name)
-    return mos, cmim
+    pelgrom = read_pelgrom(folder / f"{ota.OFFSET_CORNER}_pelgrom.txt", ota.OFFSET_CORNER)
+    return mos, cmim, pelgrom
 
 
 def size(folder, limits):
     """Sizes, figures at every corner and the misses of the checks."""
     corner_list = corners(limits)
     rows = checks.spec_rows(limits)
-    mos, cmim = load(folder, corner_list)
+    mos, cmim, pelgrom = load(folder, corner_list)
 
     # Size at the typical corner and search over the corners
     # The crossings are left out of the search, because each shares a corner's MOS tables.
     searched = {name: mos[name] for name in corner_list if name not in CROSSINGS}
-    print(f"sizing the OTA at tt and searching the cascode-bias diodes over {len(searched)} corners")
-    sizes = ota.size_ota(searched)
+    print(f"sizing the OTA at tt for σ(Vos) and searching the cascode-bias diodes over "
+          f"{len(searched)} corners")
+    sizes = ota.size_for_offset(searched, pelgrom, ota.OFFSET_CORNER)
     units = ctia.units_per_capacitor(*cmim["tt"])
     figures = {}
     for name, corner in corner_list.items():
@@ -138,7 +155,12 @@ def size(folder, limits):
         values = ota.evaluate(tables, sizes, vdd, corner["temp"])
         values.update(ctia.evaluate(*cmim[name], units, values, corner["temp"]))
         figures[name] = values
-    return sizes, units, figures, corner_list, checks.all_misses(figures, rows)
+
+    # Judge σ(Vos) at the corner of the Pelgrom coefficients
+    tables, vdd = mos[ota.OFFSET_CORNER]
+    offset = offset_values(sizes, ota.operating_point(tables, sizes, vdd, ota.VREF), pelgrom)
+    misses = checks.all_misses(figures, rows) + checks.offset(offset["sigma_uv"], offset["limit_uv"])
+    return sizes, units, figures, corner_list, offset, misses
 
 
 def main(argv=None):
@@ -148,7 +170,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/sizing")
     args = parser.parse_args(argv)
     try:
-        sizes, units, figures, corner_list, misses = size(args.tables, args.limits)
+        sizes, units, figures, corner_list, offset, misses = size(args.tables, args.limits)
     except (TableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -156,7 +178,7 @@ def main(argv=None):
     # Write both files, then report every corner
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "ota_folded_cascode.toml").write_text(ota_text(sizes, figures, corner_list))
+    (out / "ota_folded_cascode.toml").write_text(ota_text(sizes, figures, corner_list, offset))
     (out / "ctia.toml").write_text(ctia_text(units, figures, corner_list))
     print(f"wrote {out / 'ota_folded_cascode.toml'} and {out / 'ctia.toml'}")
     print(f"{'corner':<14}{'gain':>8}{'edge':>8}{'ugbw':>8}{'pm':>7}{'noise':>9}{'dr':>8}")
@@ -167,6 +189,9 @@ def main(argv=None):
     for key, what in (("gain_edge_db", "edge gain"), ("dr_db", "dynamic range")):
         corner, value = checks.worst(figures, key)
         print(f"lowest {what}: {value:.2f} dB at {corner}")
+    parts = ", ".join(f"{name} {offset[f'{name}_uv'] / 1e3:.3f} mV on {offset[f'{name}_area_um2']:.1f} um2"
+                      for name in ota.OFFSET_GROUPS)
+    print(f"σ(Vos) at {ota.OFFSET_CORNER}: {offset['sigma_uv'] / 1e3:.3f} mV ({parts})")
     for miss in misses:
         print(f"miss: {miss}", file=sys.stderr)
     if misses:

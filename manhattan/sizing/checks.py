@@ -65,6 +65,13 @@ def edge_error_limit(rows):
     return rows["ctia_inl"]["max"] / 100 * 2 * SWING / 2 * 1e3
 
 
+def offset(sigma_uv, limit_uv):
+    """Misses of σ(Vos) against its budget."""
+    if not sigma_uv <= limit_uv:
+        return [f"σ(Vos) is {sigma_uv / 1e3:.3f} mV, over the {limit_uv / 1e3:.3f} mV budget"]
+    return []
+
+
 def all_misses(figures, rows):
     """Every check of the sizing at every corner."""
     misses = edge_gain(figures)

@@ -52,14 +52,36 @@ class Group:
 
 
 # Pick gm/ID and L for each device group of the OTA
+# The folding sources and the mirror are long, so that they reach the gate area of the offset
+# budget at a low gm.
 GROUPS = {
     "pair": Group("nmos", I_1, 22.0, 2.0, vds=0.6, vsb=0.3, even=True),
     "tail": Group("nmos", I_TAIL, 12.0, 2.0, vds=0.3),
-    "fold": Group("pmos", I_F, 22.0, 1.0, vds=0.15),
+    "fold": Group("pmos", I_F, 22.0, 3.0, vds=0.15),
     "pmos_cascode": Group("pmos", I_B, 24.0, 1.0, vds=0.3, vsb=0.13, even=True),
     "nmos_cascode": Group("nmos", I_B, 24.0, 2.0, vds=0.3, vsb=0.13, even=True),
-    "mirror": Group("nmos", I_B, 16.0, 4.0, vds=0.15),
+    "mirror": Group("nmos", I_B, 16.0, 6.0, vds=0.15),
 }
+
+# Hold σ(Vos) at tt to its budget, and aim the area search lower
+# A 30-sample σ scatters by about 13 %, and the stretch row takes 3σ about the mean.
+OFFSET_LIMIT = 1.5e-3
+OFFSET_TARGET = 1.3e-3
+OFFSET_CLOSE = 0.03
+OFFSET_GROUPS = ("pair", "fold", "mirror")
+OFFSET_CORNER = "tt"
+OFFSET_ROUNDS = 8
+
+# Grow only the pair and the folding sources for the offset
+# The mirror's gate capacitance sets the mirror pole, a few MHz above the unity-gain frequency.
+# Grown with the others at L = 8 um, the mirror left ota_loop 63 degrees of phase margin at
+# the fast corner, against 70 degrees at its gm/ID size at L = 6 um.
+OFFSET_GROWN = ("pair", "fold")
+
+# Grow an area at most fourfold a round
+# The first round reads the other groups' parts at the small pair's gm, which overstates
+# them, and one step to its full share took the pair's source past the tables' VSB.
+OFFSET_STEP = 4.0
 
 # Copy each bias device from a group with equal fingers
 # The reference is drawn from diode_vbp, and PMOS copies feed the NMOS diodes. A copy sits at a
@@ -105,12 +127,13 @@ def fingers(kind, width, l, even):
     return Size(kind, w, l, nf)
 
 
-def size_group(tables, group):
-    """Width of a group from ID/W at its gm/ID target at the typical corner."""
+def size_group(tables, group, area=0.0):
+    """Width of a group from ID/W at its gm/ID target at the typical corner, or wider to reach
+    a gate area in um2."""
     table = tables[group.kind]
     vgs = table.vgs_for("gm_id", group.gm_id, group.l, group.vds, group.vsb)
     width = group.current / table("id_w", group.l, vgs, group.vds, group.vsb)
-    return fingers(group.kind, width, group.l, group.even)
+    return fingers(group.kind, max(width, area / group.l), group.l, group.even)
 
 
 def read(table, size, current, vds, vsb=0.0):
@@ -268,10 +291,12 @@ def least_edge_gain(tables_by_corner, sizes):
     return min(point["gain_db"] for _, _, point in points), None
 
 
-def size_ota(tables_by_corner, typical="tt"):
-    """Sizes of the OTA groups at the typical corner and of its bias devices."""
+def size_ota(tables_by_corner, typical="tt", areas=None):
+    """Sizes of the OTA groups at the typical corner and of its bias devices, with the least
+    gate area of some groups in um2."""
     tables = tables_by_corner[typical][0]
-    sizes = {name: size_group(tables, group) for name, group in GROUPS.items()}
+    areas = areas or {}
+    sizes = {name: size_group(tables, group, areas.get(name, 0.0)) for name, group in GROUPS.items()}
 
     # Give each copied group a finger count that every copy divides, then copy its fingers
     for copied in dict.fromkeys(group for group, _ in MIRRORED.values()):
@@ -320,15 +345,108 @@ def size_ota(tables_by_corner, typical="tt"):
     return sizes
 
 
-def poles(point):
-    """Unity-gain frequency into the load and the two inner poles, in Hz.
+def gate_area(size):
+    """Gate area of one device in um2."""
+    return size.total * size.l
 
-    Each inner node counts the gate capacitance on it and leaves out the drain junctions.
+
+def offset(point, sizes, pelgrom):
+    """σ(Vos) in V and the part of each offset group, both devices of each counted.
+
+    A device's VTH mismatch moves its drain current by gm ΔVTH and its current-factor mismatch
+    by ID Δβ/β, and the pair's gm refers both to the input. The cascodes are left out, because
+    the resistance under each one divides their mismatch by their intrinsic gain, and the tail
+    moves both sides alike.
+    """
+    parts = {}
+    for name in OFFSET_GROUPS:
+        device, size = point[name], sizes[name]
+        coefficients = pelgrom[size.kind]
+        threshold = device["gm"] * coefficients.sigma_vt(size.total, size.l)
+        factor = device["gm"] / device["gm_id"] * coefficients.sigma_beta(size.total, size.l)
+        parts[name] = math.sqrt(2 * (threshold ** 2 + factor ** 2)) / point["gm1"]
+    return math.sqrt(sum(part ** 2 for part in parts.values())), parts
+
+
+def spread(parts, areas, floors, target):
+    """Gate areas (um2) of the grown groups that bring σ(Vos) to the target with the least
+    total area.
+
+    parts holds every group's part at its present area, and floors the least area of each group
+    that may change. A part falls as the root of its area, so the least total area gives each
+    grown group an area in proportion to its part times the root of its present area. A group
+    whose share falls under its floor stays there, and the others share what is left.
+    """
+    weights = {name: parts[name] * math.sqrt(areas[name]) for name in floors}
+    fixed = sum(part ** 2 for name, part in parts.items() if name not in floors)
+    kept = set()
+    while True:
+        free = [name for name in floors if name not in kept]
+        room = target ** 2 - fixed - sum(weights[name] ** 2 / floors[name] for name in kept)
+        if not free or room <= 0:
+            raise TableError(f"no gate area of {', '.join(floors)} brings σ(Vos) to "
+                             f"{target * 1e3:.2f} mV")
+        total = sum(weights[name] for name in free)
+        found = {name: weights[name] * total / room for name in free}
+        small = [name for name in free if found[name] < floors[name]]
+        if not small:
+            return dict(found, **{name: floors[name] for name in kept})
+        kept.update(small)
+
+
+def size_for_offset(tables_by_corner, pelgrom, typical="tt", target=OFFSET_TARGET):
+    """Sizes whose σ(Vos) at the typical corner lies just under the target.
+
+    Each round sizes the OTA with the areas of the last one, because every group's gm, and so
+    its part, moves with the areas. The search ends within OFFSET_CLOSE under the target, or
+    at the groups' gm/ID sizes where those already meet it.
+    """
+    tables, vdd = tables_by_corner[typical]
+    floors = {name: gate_area(size_group(tables, GROUPS[name])) for name in OFFSET_GROWN}
+    areas, found = {}, None
+    for _ in range(OFFSET_ROUNDS):
+        sizes = size_ota(tables_by_corner, typical, areas)
+        sigma, parts = offset(operating_point(tables, sizes, vdd, VREF), sizes, pelgrom)
+        print(f"σ(Vos) {sigma * 1e3:.3f} mV at gate areas "
+              + ", ".join(f"{name} {gate_area(sizes[name]):.1f}" for name in OFFSET_GROUPS) + " um2")
+        if sigma <= target:
+            found = sizes
+            if sigma >= target * (1 - OFFSET_CLOSE) or not areas:
+                return sizes
+        present = {name: gate_area(sizes[name]) for name in OFFSET_GROUPS}
+        areas = {name: min(area, OFFSET_STEP * present[name])
+                 for name, area in spread(parts, present, floors, target).items()}
+    if found is None:
+        raise TableError(f"σ(Vos) stays at {sigma * 1e3:.3f} mV after {OFFSET_ROUNDS} rounds, over "
+                         f"the {target * 1e3:.2f} mV aim")
+    return found
+
+
+def poles(point):
+    """Unity-gain frequency in unity feedback and the two inner poles, in Hz.
+
+    Each inner node counts the gate capacitance on it and leaves out the drain junctions. The
+    output drives the load and the inverting input's gate, and the mirror side of the signal
+    current falls away above the mirror pole, so the crossing is solved with both.
     """
     upper_cascode, mirror = point["pmos_cascode"], point["mirror"]
-    unity = point["gm1"] / (2 * math.pi * C_LOAD)
     fold = (upper_cascode["gm"] + upper_cascode["gmb"]) / (2 * math.pi * upper_cascode["cgg"])
     mirror_pole = mirror["gm"] / (2 * math.pi * 2 * mirror["cgg"])
+    load = C_LOAD + point["cin"]
+
+    # Bisect |Gm(f)| = 2 pi f C on a log scale, since the doublet only lowers Gm
+    def excess(f):
+        gm = point["gm1"] * abs(complex(1, f / (2 * mirror_pole)) / complex(1, f / mirror_pole))
+        return gm - 2 * math.pi * f * load
+
+    low, high = 1.0, point["gm1"] / (2 * math.pi * load)
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    unity = math.sqrt(low * high)
     margin = (90 - math.degrees(math.atan(unity / fold)) - math.degrees(math.atan(unity / mirror_pole))
               + math.degrees(math.atan(unity / (2 * mirror_pole))))
     return unity, fold, mirror_pole, margin

@@ -19,11 +19,15 @@ QUANTITIES = ("id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "vth")
 COLUMNS = ("l_um", "vsb", "vds", "vgs") + QUANTITIES
 
 # Set the grid of the full tables, lengths in um and voltages as magnitudes in V
-L_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0)
+L_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 6.0)
 VGS = tuple(round(0.01 * k, 2) for k in range(121))
 VDS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2)
 VSB = (0.0, 0.4)
-W_UM = 1.0
+
+# Draw the sweeps at a finger width in the middle of the OTA's fingers
+# ID/W of sg13_lv_nmos at L = 2 um in weak inversion rises by about 13 % from 1 to 1.8 um
+# fingers, and the pair and the long groups now use fingers of 1.5 to 1.8 um.
+W_UM = 1.5
 
 # Read the flicker density at 10 Hz over VGS, at VDS = 0.3 V and VSB = 0
 FLICKER_VGS = tuple(round(0.1 + 0.05 * k, 2) for k in range(13))
@@ -32,7 +36,7 @@ FLICKER_HZ = 10.0
 FLICKER_COLUMNS = ("l_um", "vgs", "flicker_v2um2")
 
 # Reduce the grid for the small tables of the unit tests
-SMALL_L_UM = (1.0, 2.0, 4.0)
+SMALL_L_UM = (1.0, 2.0, 3.0, 4.0, 6.0)
 SMALL_VGS_TOP = 0.7
 
 # Solve the area and edge terms from two cap_cmim plates
