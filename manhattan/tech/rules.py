@@ -25,6 +25,7 @@ RULES = {
     "Mn.c": 5,       # Metal(n) enclosure of Via(n-1)
     "Mn.c1": 50,     # Metal(n) end cap enclosure of Via(n-1)
     "Mn.d": 144000,  # Metal2 to Metal5 area in nm2
+    "Mn.e": 240,     # Metal2 to Metal5 space beside a line wider than 0.39 um over a 1 um run
     "V1.a": 190,     # Via1 size
     "V1.b": 220,     # Via1 space
     "V1.c": 10,      # Metal1 enclosure of Via1
