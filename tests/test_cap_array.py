@@ -245,8 +245,8 @@ def test_columns_and_outline(drawn, written, name):
 
 
 def test_ctia_outline(written):
-    print("cap_array_ctia: the outline is 31.72 x 28.96 um, as the README and the user guide give it")
-    assert outline(written["cap_array_ctia"]) == (0, 0, 31720, 28960)
+    print("cap_array_ctia: the outline is 31.72 x 30.16 um, as the README and the user guide give it")
+    assert outline(written["cap_array_ctia"]) == (0, 0, 31720, 30160)
 
 
 def test_capacitance_against_sizing(drawn):
@@ -278,7 +278,7 @@ GOOD = {"w": 4630, "l": 3530, "columns": 4, "rows": 4, "dummy": 1260}
 @pytest.mark.parametrize("change", [
     {"w": array.LEAST_W}, {"l": array.LEAST_W}, {"l": array.LEAST_L, "rows": 1},
     {"dummy": array.LEAST_DUMMY}, {"columns": 8},
-    {"w": 14100, "l": 4000, "rows": 6}, {"w": 14110, "l": 26780, "rows": 1},
+    {"w": 14100, "l": 4000, "rows": 6}, {"w": 14110, "l": 26180, "rows": 1},
 ])
 def test_least_parameters_pass(change):
     print(f"cap_array takes {change}, at its limit, with a cut in every unit")
@@ -301,7 +301,7 @@ def test_least_parameters_pass(change):
     ({"w": 4635}, "grid"),
     ({"l": "3530"}, "grid"),
     ({"w": 14110, "l": 4000, "rows": 6}, "slits"),
-    ({"w": 14110, "l": 26790, "rows": 1}, "slits"),
+    ({"w": 14110, "l": 26190, "rows": 1}, "slits"),
 ])
 def test_bad_parameters_fail(change, word):
     print(f"cap_array refuses {change}")

@@ -775,9 +775,8 @@ def test_a_built_array_missing_a_dummy_fails(built, kit, tmp_path, name, corner)
 
 def short_t1(edit):
     """Join the Metal5 island under the t1 bridge to the b1 plate around it."""
-    solid = [p for p in edit.region("Metal5").each() if not p.holes()]
-    plate = max(solid, key=lambda p: p.area())
-    island = max((p.bbox() for p in solid if p != plate), key=lambda box: box.bottom)
+    pieces = sorted((p.bbox() for p in edit.region("Metal5").each()), key=lambda box: box.area())
+    island = max(pieces[:2], key=lambda box: box.bottom)
     edit.add("Metal5", island.enlarged(700, 0))
 
 

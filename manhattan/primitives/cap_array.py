@@ -13,6 +13,7 @@ from ..tech.rules import rule
 CUT = 420             # Vmim and TopVia1 size (TV1.a)
 CUT_SPACE = 840       # Vmim space, as the kit's own cap_cmim is drawn
 VIA_SPACE = 420       # TopVia1 space (TV1.b)
+VIA_ENCLOSURE = 100   # Metal5 enclosure of TopVia1 (TV1.c)
 CUT_ENCLOSURE = 360   # MIM enclosure of a cut (MIM.d)
 TOP_ENCLOSURE = 420   # TopMetal1 enclosure of a cut (TV1.d)
 TOP_TO_MIM = 600      # TopMetal1 space to MIM (MIM.e)
@@ -25,6 +26,7 @@ MIM_SPACE = rule("MIM.b")
 BOTTOM_ENCLOSURE = rule("MIM.c")
 TOP_WIDTH = rule("TM1.a")
 TOP_SPACE = rule("TM1.b")
+RIM = rule("Mn.a")
 
 # Keep each dummy's TopVia1 clear of its MIM by MIM.c. The KLayout deck sets no
 # such space, but Magic's rules keep TopVia1 well away from a MIM's cuts.
@@ -37,23 +39,29 @@ INSET = 60
 # active block, and neighbouring columns of different capacitors
 SHEET_GAP = 2 * BOTTOM_ENCLOSURE + WIDE_SPACE
 
-# A bridge runs between the active units and each end row of dummies
-END_GAP = max(SHEET_GAP, TOP_TO_MIM + TOP_WIDTH + TOP_SPACE - INSET)
+# Offsets outward from the end units on each bridge's side. The bridge lies on its bar,
+# which starts clear of the other plate's sheets and ends clear of the dummies' ring.
+BAR_START = BOTTOM_ENCLOSURE + WIDE_SPACE
+BRIDGE_START = BAR_START
+BRIDGE_END = BRIDGE_START + TOP_WIDTH
+END_GAP = BRIDGE_END + TOP_SPACE - INSET
+BAR_END = END_GAP - BOTTOM_ENCLOSURE - WIDE_SPACE
 
-# A bottom plate runs this far beyond the end units, under its own bridge
-BOTTOM_REACH = END_GAP - BOTTOM_ENCLOSURE - WIDE_SPACE
+# Set the island's TopVia1 pair in the bridge's outer part, and its hole a rim inside the bar
+VIA_END = BRIDGE_END - TOP_ENCLOSURE
+VIA_START = VIA_END - CUT
+ISLAND_START = VIA_START - VIA_ENCLOSURE
+ISLAND_END = VIA_END + VIA_ENCLOSURE
+HOLE_START = BAR_START + RIM
+HOLE_END = BAR_END - RIM
 
-# A bottom plate's bar starts this far beyond the end units, clear of the other plate's sheets
-BAR_CLEAR = BOTTOM_ENCLOSURE + WIDE_SPACE
+# Space the island from the bar by what the hole leaves it, all round
+ISLAND_SPACE = min(ISLAND_START - HOLE_START, HOLE_END - ISLAND_END)
+HOLE_HALF = TOP_WIDTH // 2 + ISLAND_SPACE
 
-# A notch in a bottom plate reaches this far either side of its island's middle
-NOTCH = TOP_WIDTH // 2 + WIDE_SPACE
-
-# An island's two TopVia1 need this much bridge either side of its middle (TV1.d)
-LANDING = VIA_SPACE // 2 + CUT + TOP_ENCLOSURE
-
-# A strap stops this far inside the end row where it passes the other net's bridge
+# A strap stops this far inside the end row on the other net's side, clear of its bridge
 STRAP_STOP = TOP_SPACE - TOP_TO_MIM
+assert STRAP_STOP + BRIDGE_START >= TOP_SPACE
 
 # A strap over two columns of one net reaches this far into each
 REACH = CUT_ENCLOSURE + CUT + TOP_ENCLOSURE
@@ -70,10 +78,10 @@ LEAST_DUMMY = CUT_ENCLOSURE + CUT + TOP_ENCLOSURE + INSET
 # The least sizes exceed MIM.a, and the least corner dummy MIM.f, so check() holds both
 assert min(LEAST_W, LEAST_L, LEAST_DUMMY) >= MIM_WIDTH and LEAST_DUMMY ** 2 >= MIM_AREA
 
-# A bar over the other plate's columns, and the sheet beside a notch in an end column
-# of the least width, where the island moves inward under the bridge, keep the Metal5 width
-assert BOTTOM_REACH - BAR_CLEAR >= rule("Mn.a")
-assert LEAST_W // 2 + BOTTOM_ENCLOSURE - NOTCH - (LANDING - TOP_WIDTH // 2) >= rule("Mn.a")
+# The bridge encloses the island's TopVia1 pair, the island holds it by TV1.c, and the
+# island keeps Mn.e from the bar. Mn.f does not apply, as no run beside it reaches 10 um.
+assert VIA_START - BRIDGE_START >= TOP_ENCLOSURE
+assert TOP_WIDTH >= 2 * CUT + VIA_SPACE + 2 * VIA_ENCLOSURE and ISLAND_SPACE >= rule("Mn.e")
 
 NETS = ("t1", "t2")
 
@@ -109,7 +117,7 @@ def check(params):
 
     # Check the Metal5 slit rule on the widest sheet, under a run of two columns and its bar
     width = 2 * p["w"] + MIM_SPACE + 2 * BOTTOM_ENCLOSURE
-    height = p["rows"] * (p["l"] + MIM_SPACE) - MIM_SPACE + BOTTOM_ENCLOSURE + BOTTOM_REACH
+    height = p["rows"] * (p["l"] + MIM_SPACE) - MIM_SPACE + BOTTOM_ENCLOSURE + BAR_END
     if min(width, height) > SLIT_WIDTH:
         raise ValueError(f"a bottom plate sheet of {width} x {height} nm would need Metal5 slits")
     return p
@@ -216,11 +224,17 @@ def plan(params):
             x0, x1 = x_left[first] + w - REACH, x_left[last] + REACH
         straps.append((net, first, last, x0, x1))
 
+    def outward(net, start, end):
+        """A y span from offset start to end beyond the end units on the net's own side."""
+        return (ay1 + start, ay1 + end) if net == NETS[0] else (ay0 - end, ay0 - start)
+
     # Join t1 in a bridge above the active units and t2 in one below, both across every
     # strap, so that each plate has as much TopMetal1 over its own bottom plate
     x0, x1 = straps[0][3], straps[-1][4]
-    bridges = {NETS[0]: (x0, ay1 + TOP_TO_MIM, x1, ay1 + TOP_TO_MIM + TOP_WIDTH),
-               NETS[1]: (x0, ay0 - TOP_TO_MIM - TOP_WIDTH, x1, ay0 - TOP_TO_MIM)}
+    bridges = {}
+    for net in NETS:
+        y0, y1 = outward(net, BRIDGE_START, BRIDGE_END)
+        bridges[net] = (x0, y0, x1, y1)
     found["top"] += list(bridges.values())
 
     # Run each strap from its own bridge to short of the other one, and cut its units
@@ -263,6 +277,14 @@ def plan(params):
             else:
                 cut_y, via_y, strap_y = across(uy0, uy1, end)
                 cut_x, strap_x = along(ux0, ux1)
+
+                # Cut the end dummies of the end columns at their outer ends, clear of the bridges
+                if i == 1:
+                    cut_x = (ux0 + INSET + TOP_ENCLOSURE, ux0 + INSET + TOP_ENCLOSURE + CUT)
+                    strap_x = (ux0 + INSET, ux0 + INSET + TOP_WIDTH)
+                elif i == len(xs) - 2:
+                    cut_x = (ux1 - INSET - TOP_ENCLOSURE - CUT, ux1 - INSET - TOP_ENCLOSURE)
+                    strap_x = (ux1 - INSET - TOP_WIDTH, ux1 - INSET)
                 via_x = cut_x
             found["cuts"].append((cut_x[0], cut_y[0], cut_x[1], cut_y[1]))
             found["vias"].append((via_x[0], via_y[0], via_x[1], via_y[1]))
@@ -277,37 +299,37 @@ def plan(params):
 
     # Give each bottom plate a sheet under every run of its columns, reaching under its
     # own bridge, and a bar there that joins the sheets clear of the other plate's sheets
-    reach = BOTTOM_REACH
-    spans = {NETS[0]: (ay0 - BOTTOM_ENCLOSURE, ay1 + reach), NETS[1]: (ay0 - reach, ay1 + BOTTOM_ENCLOSURE)}
-    bars = {NETS[0]: (ay1 + BAR_CLEAR, ay1 + reach), NETS[1]: (ay0 - reach, ay0 - BAR_CLEAR)}
-    notches = {NETS[0]: (ay1 + BOTTOM_ENCLOSURE, ay1 + reach), NETS[1]: (ay0 - reach, ay0 - BOTTOM_ENCLOSURE)}
     runs = column_groups(columns)
+    centre = (ax0 + ax1) // 2
+    centre -= centre % 5
     strips = {}
     for net in NETS:
         own = [(x_left[first], x_left[last] + w) for name, first, last in runs if name == net]
-
-        # Notch the plate for the bridge's island over its run nearest the middle, the left of
-        # two. Over an end column the island moves inward until the bridge holds its vias.
-        x0, x1 = min(own, key=lambda run: (abs(run[0] + run[1] - ax0 - ax1), run[0]))
-        centre = min(max((x0 + x1) // 2, bridges[net][0] + LANDING), bridges[net][2] - LANDING)
-        notch = (centre - NOTCH, notches[net][0], centre + NOTCH, notches[net][1])
-        sheets = [(a - BOTTOM_ENCLOSURE, spans[net][0], b + BOTTOM_ENCLOSURE, spans[net][1]) for a, b in own]
-        bar = (ax0 - BOTTOM_ENCLOSURE, bars[net][0], ax1 + BOTTOM_ENCLOSURE, bars[net][1])
-        for shape in sheets + [bar]:
-            found["bottom"] += [(BOTTOMS[net], piece) for piece in outside(shape, notch)]
-
-        # Land the bridge on a Metal5 island in the notch, for the block's vias from below
-        found["bottom"].append((net, (centre - TOP_WIDTH // 2, bars[net][0], centre + TOP_WIDTH // 2,
-                                      bars[net][1])))
+        bar_y = outward(net, BAR_START, BAR_END)
         if net == NETS[0]:
-            via_y = bridges[net][3] - TOP_ENCLOSURE - CUT
+            span = (ay0 - BOTTOM_ENCLOSURE, bar_y[1])
         else:
-            via_y = bridges[net][1] + TOP_ENCLOSURE
-        for x in (centre - VIA_SPACE // 2 - CUT, centre + VIA_SPACE // 2):
-            found["vias"].append((x, via_y, x + CUT, via_y + CUT))
+            span = (bar_y[0], ay1 + BOTTOM_ENCLOSURE)
+        sheets = [(a - BOTTOM_ENCLOSURE, span[0], b + BOTTOM_ENCLOSURE, span[1]) for a, b in own]
+        bar = (ax0 - BOTTOM_ENCLOSURE, bar_y[0], ax1 + BOTTOM_ENCLOSURE, bar_y[1])
 
-        # Label the bottom plate on the longer piece of its bar beside the notch
-        strips[net] = max(outside(bar, notch), key=lambda piece: piece[2] - piece[0])
+        # Open a hole in the bar at the middle of the array, rimmed on both sides
+        opening_y = outward(net, HOLE_START, HOLE_END)
+        opening = (centre - HOLE_HALF, opening_y[0], centre + HOLE_HALF, opening_y[1])
+        for shape in sheets + [bar]:
+            found["bottom"] += [(BOTTOMS[net], piece) for piece in outside(shape, opening)]
+
+        # Land the bridge on a Metal5 island in the hole, for the block's vias from below.
+        # The island faces only its own bottom plate, not the ring on vss.
+        island_y = outward(net, ISLAND_START, ISLAND_END)
+        found["bottom"].append((net, (centre - TOP_WIDTH // 2, island_y[0], centre + TOP_WIDTH // 2,
+                                      island_y[1])))
+        via_y = outward(net, VIA_START, VIA_END)
+        for x in (centre - VIA_SPACE // 2 - CUT, centre + VIA_SPACE // 2):
+            found["vias"].append((x, via_y[0], x + CUT, via_y[1]))
+
+        # Label the bottom plate on the longer piece of its bar beside the hole
+        strips[net] = max(outside(bar, opening), key=lambda piece: piece[2] - piece[0])
 
     # Label the bridges, a strip of each bottom plate and the ring's left side
     found["pins"] = {net: ("TopMetal1", bridges[net]) for net in NETS}
@@ -331,17 +353,18 @@ def cap_array(tech, params, name="cap_array"):
     Each capacitor has its own Metal5 bottom plate. A run of one net's columns
     stands on one sheet, and sheets of different nets are a sheet gap apart
     (MIM.c on both sides and the wide Metal5 space M5.f) instead of MIM.b.
-    The b1 sheets reach up under the t1 bridge and join in a bar there, and
-    the b2 sheets join in a bar under the t2 bridge. Each bar spans the active
-    block one wide Metal5 space clear of the other plate's sheets. Each bridge
-    lands on a Metal5 island in a notch of its own plate, over that plate's
-    run nearest the middle, where a block reaches it from below.
+    The b1 sheets reach up past the active block and join in a bar there, and
+    the b2 sheets join in a bar below it. Each bar starts one wide Metal5 space
+    clear of the other plate's sheets, and its bridge lies wholly over it, so
+    that no bridge passes over the other plate's sheets. Each bridge lands on
+    a Metal5 island in a hole at the middle of its bar, where a block reaches
+    it from below. The bar closes round the island, so the island faces no vss.
 
     No TopMetal1 crosses MIM of another net. What the floating plates still see
     is the sidewall of the other net's nearest straps and bridge ends, the dummy
-    straps beside the end columns and the bridges, the ends of the other
-    plate's sheets along the inner edge of each bridge, and the notch under
-    each bridge.
+    straps beside the end columns and beyond the bridges, and the other plate's
+    sheets beside the straps. The end dummies over the end columns have their
+    straps at their outer ends, where they face little of a bridge.
 
     The dummies have both plates on vss and their own Metal5 ring, one wide
     Metal5 space (M5.f) from the bottom plates. Each dummy's TopMetal1 strap
