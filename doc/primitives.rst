@@ -224,26 +224,29 @@ of one capacitor stands on one Metal5 sheet. Columns of one capacitor keep
 the MIM space of 0.6 um (MIM.b). Where the capacitor changes, the MIM are
 1.8 um apart, because each sheet encloses its MIM by 0.6 um (MIM.c) and
 needs 0.6 um of space to the next sheet (M5.f). The ``b1`` sheets reach up
-under the t1 bridge and join in a Metal5 bar there, and the ``b2`` sheets
-join in a bar under the t2 bridge. Each bar spans the active block and stays
-0.6 um clear of the other capacitor's sheets, so each bridge lies over its
-own bottom plate for the most part.
+past the active units and join in a Metal5 bar there, and the ``b2`` sheets
+join in a bar below the active units. Each bar spans the active block and
+starts 0.6 um clear of the other capacitor's sheets, 1.2 um beyond the end
+units. Each bridge starts at the inner edge of its own bar and lies wholly
+over it, so no bridge passes over the other capacitor's sheets.
 
 Connect the selection switches to ``t1`` and ``t2`` and the driven nodes to
 ``b1`` and ``b2``, because the top plate is the one that floats. Each bridge
-comes down through two TopVia1 cuts to a Metal5 island in a notch of its own
-bottom plate. The island lies over that plate's run of columns nearest the
-middle of the array. Where that run is an end column, as for ``t1`` in four
-columns, the island moves inward until the bridge encloses both cuts. You
-reach ``t1`` and ``t2`` there with Via4 from below. You reach ``b1`` and
+comes down through two TopVia1 cuts to a Metal5 island in a hole at the
+middle of its own bar. The bar surrounds the island 0.5 um away, so the
+island faces its own bottom plate and no ``vss``. Both islands lie on the
+vertical centre line of the array, one above it and one below. You reach
+``t1`` and ``t2`` there with Via4 from below. You reach ``b1`` and
 ``b2`` with Via4 anywhere on their sheets and bars outside the MIM, and
 ``vss`` anywhere on the dummies' Metal5 ring.
 
 The dummies have their own Metal5 ring, 0.6 um from the bottom plates, so the
 active and dummy MIM are also 1.8 um apart at the sides. At the ends they
-are 3.82 um apart, because the bridges run between them. Each dummy has one
-cut, and its TopMetal1 runs outward to a TopVia1 on the ring's Metal5.
-Dummies can be narrower than the active units.
+are 4.42 um apart, because the bars and the bridges run between them. Each
+dummy has one cut, and its TopMetal1 runs outward to a TopVia1 on the ring's
+Metal5. The end dummies over the end columns have their cut and strap at
+their outer end, where the strap faces little of a bridge. Dummies can be
+narrower than the active units.
 
 .. list-table:: Parameters (sizes in nm, on the 10 nm grid)
    :header-rows: 1
@@ -254,8 +257,7 @@ Dummies can be narrower than the active units.
    * - w
      - active unit width
      - 2680, so that the dummy straps of neighbouring columns keep the
-       TopMetal1 space and the sheet beside an island's notch keeps the
-       Metal5 width
+       TopMetal1 space
    * - l
      - active unit length
      - 2240 in one row, 2680 in more rows
@@ -314,19 +316,19 @@ plate capacitances are read from the extracted netlist of that run.
    * - cap_array_ctia
      - 4 x 4, 8 for each capacitor
      - 4.63 x 3.53
-     - 31.72 x 28.96
-     - 918.61
-     - 38.46
+     - 31.72 x 30.16
+     - 956.68
+     - 39.68
    * - cap_array_small
      - 4 x 1, 2 for each capacitor
      - 2.68 x 2.24
-     - 23.92 x 15.28
-     - 365.50
-     - 19.81
+     - 23.92 x 16.48
+     - 394.20
+     - 20.87
 
 Each capacitor of ``cap_array_ctia`` is 201.35 fF at tt from its area and
 edge, as the sizing expects. In the extracted netlist C(t1 to b1) is
-204.50 fF and C(t2 to b2) 204.46 fF, so the wiring adds 0.05 fF more to C1
+205.04 fF and C(t2 to b2) 204.99 fF, so the wiring adds 0.05 fF more to C1
 than to C2. Note that the wiring also couples each floating plate to other
 nets, which the CTIA's held charge feels.
 
@@ -339,37 +341,65 @@ nets, which the CTIA's held charge feels.
      - to the other bottom plate
      - to vss
      - to the substrate
+     - to other nets in all
    * - t1
-     - 3.15
-     - 1.15
-     - 0.53
-     - 1.75
-     - 2.04
-   * - t2
-     - 3.11
-     - 1.15
-     - 0.33
+     - 3.69
      - 1.03
-     - 1.43
+     - 0.32
+     - 1.38
+     - 2.11
+     - 4.85
+   * - t2
+     - 3.64
+     - 1.03
+     - 0.18
+     - 0.65
+     - 1.47
+     - 3.34
+
+The figures of the next three paragraphs that the table does not hold come
+from variants of the array. A copy of the generator outside the library drew
+them, and each passed the same drc and lvs before its extraction, except the
+two with straps removed, which only pex judged.
 
 Most of the coupling between the plates is the sidewall between the straps of
-neighbouring A and B columns. The inner edge of each bridge lies over the
-ends of the other capacitor's sheets, which gives the coupling to the other
-bottom plate. The t1 bridge passes the whole two-column B run and the t2
-bridge only part of the two end A columns, so t1 sees more of b2 than t2
-sees of b1. Plate t1 sees more of vss, because its end columns face
-the dummies at the sides. Magic counts TopMetal1 over a MIM as facing the
-substrate, although the plate's own MIM lies under it, so the substrate
-column is higher than the layout gives. The bridges also cross the gaps
-between the sheets, where no Metal5 lies under them. The two bottom plates
-couple to each other by 4.88 fF, which loads nodes A and B but not the
-floating plates.
+neighbouring A and B columns. What each plate sees of the other bottom plate
+comes from its bridge and its straps. The inner edge of each bridge lies
+0.6 um beyond the ends of the other capacitor's sheets, which an extraction
+without straps puts at 0.21 fF for ``t1`` and 0.14 fF for ``t2``. The t1
+bridge passes the whole B run and the t2 bridge only part of the end
+columns. The rest is fringe from the straps across the sheet gaps. The t1
+straps lie 2.7 um from the ``b2`` sheets and the t2 strap 4.6 um from the
+``b1`` sheets.
+
+The totals differ by 1.51 fF, and the difference comes from the end columns,
+which carry ``t1``. Their straps face the TopMetal1 straps of the side
+dummies 3.4 um away, which gives ``t1`` 0.56 fF to ``vss`` that ``t2`` does
+not have. An extraction with those dummy straps removed showed this. Magic
+also counts each long edge of a strap as facing the substrate, although the
+plate's own MIM and bottom plate lie under it. The two t1 straps have four
+such edges and the shared t2 strap two, so the substrate column of ``t1`` is
+about 0.6 fF higher. Both plates are still above the budget that the plan
+leaves for the floating plate beside the switch.
+
+Before the bridges were moved onto their bars, the same run gave 5.47 fF
+from ``t1`` and 3.95 fF from ``t2`` to other nets, in 31.72 x 28.96 um.
+Moving the end dummies 0.58 um further out, to the 5 um at which the
+layout-rule script still counts them in the array's ring, would lower each
+plate's coupling to ``vss`` by 0.18 fF. The drawing keeps them as close to
+the end rows as the bars allow. The spare width under 32 um (0.28 um), spent
+on the side gaps, lowers the coupling of ``t1`` to ``vss`` by 0.04 fF. One
+strap for each B column lowers the difference to 1.24 fF, but only by adding
+coupling from ``t2`` to ``t1`` and to ``b1``, so both totals rise.
+
+The two bottom plates couple to each other by 4.88 fF, which loads nodes A
+and B but not the floating plates.
 
 The outline differs from the 30.78 x 24.18 um that ``sizing/ctia.toml``
 gives. That figure gives the dummies the size and the spacing of the active
 units. Here the dummies are 1.26 um across, the sides and the two changes of
-capacitor leave 1.8 um for separate Metal5, and the ends leave 3.82 um for
-the bridges.
+capacitor leave 1.8 um for separate Metal5, and the ends leave 4.42 um for
+the bars and the bridges.
 
 .. figure:: pictures/cap_array_ctia.png
    :width: 60%
@@ -377,6 +407,7 @@ the bridges.
    cap_array_ctia: 4 x 4 active units in A B B A columns inside the ring of
    narrower dummy units. The b1 sheets under the A columns join in the bar
    under the t1 bridge above, and the b2 sheets under the B columns in the
-   bar under the t2 bridge below.
+   bar under the t2 bridge below. Each bridge lands on its island in a hole
+   at the middle of its bar.
 
 The pictures are made by ``make pictures`` with ``doc/render_layouts.py``.

@@ -23,7 +23,7 @@ is `signoff/ctia.limits.toml`.
 | diff_pair_pmos | sg13_lv_pmos pair, 4 x 1 um / 0.5 um a side in ABBAABBA order, in an n-well ring |
 | ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.57 um / 4 um and cascodes 2 x 0.66 um / 2 um |
 | cascode_mirror_pmos | PMOS cascode mirror with diode-connected input side, mirror 2 x 1 um / 1 um and cascodes 1 um / 0.5 um |
-| cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, each on its own bottom plate, 4 x 4 units of 4.63 x 3.53 um in A B B A columns inside a ring of dummy units, 31.72 x 28.96 um |
+| cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, each on its own bottom plate, 4 x 4 units of 4.63 x 3.53 um in A B B A columns inside a ring of dummy units, 31.72 x 30.16 um |
 | cap_array_small | two capacitors of 2 units of 2.68 x 2.24 um each in one row, each on its own bottom plate, with its dummy ring |
 | ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror (schematic only) |
 | ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp (schematic only) |
