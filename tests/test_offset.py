@@ -52,12 +52,26 @@ def sized():
     return tomllib.loads(SIZING.read_text())["offset"]
 
 
+@pytest.fixture(scope="module")
+def offsets(tmp_path_factory):
+    """The offsets of every copy with each group's mismatch alone, and with all three."""
+    groups = dict(GROUPS, all=sum(GROUPS.values(), ()))
+    return {name: monte_carlo(tmp_path_factory.mktemp(name), keep) for name, keep in groups.items()}
+
+
 @pytest.mark.parametrize("group", ["all", *GROUPS])
-def test_offset_against_monte_carlo(sized, tmp_path, group):
-    keep = sum(GROUPS.values(), ()) if group == "all" else GROUPS[group]
-    values = monte_carlo(tmp_path, keep)
+def test_offset_against_monte_carlo(sized, offsets, group):
+    values = offsets[group]
     sigma = statistics.stdev(values)
     expected = sized["sigma_uv" if group == "all" else f"{group}_uv"] / 1e3
     print(f"{group}: {COPIES} copies at seed {SEED}, σ {sigma:.3f} mV, mean {statistics.mean(values):+.3f} mV, "
           f"against the sizing's {expected:.3f} mV")
     assert sigma == pytest.approx(expected, rel=0.3)
+
+
+def test_offset_within_the_row(offsets):
+    mean, sigma = statistics.mean(offsets["all"]), statistics.stdev(offsets["all"])
+    ends = (mean - 3 * sigma, mean + 3 * sigma)
+    print(f"{COPIES} copies at seed {SEED}: mean ± 3σ from {ends[0]:+.3f} to {ends[1]:+.3f} mV, "
+          f"against the ota_offset row's ± 4.5 mV")
+    assert -4.5 <= ends[0] and ends[1] <= 4.5
