@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .lookup import read_header
-from .tables import DEVICES, TableError, corners, run_ngspice
+from .tables import DEVICES, TableError, run_at_corner, run_ngspice
 
 GENERATOR = "python -m manhattan.sizing.mismatch"
 SIZE_COLUMNS = ("kind", "w_um", "l_um", "samples", "sigma_vt_mv", "sigma_beta_pct", "sigma_edge_pct")
@@ -277,16 +277,7 @@ def main(argv=None):
     parser.add_argument("--small", action="store_true",
                         help=f"draw {SMALL_SAMPLES} instances of {len(SMALL_SIZES)} sizes")
     args = parser.parse_args(argv)
-    try:
-        found = corners(args.limits)
-        if args.corner not in found:
-            parser.error(f"unknown corner {args.corner}; known: {', '.join(found)}")
-        path = build(found[args.corner], args.out, args.small)
-    except TableError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    print(f"wrote {path}")
-    return 0
+    return run_at_corner(parser, args, lambda corner: build(corner, args.out, args.small))
 
 
 if __name__ == "__main__":

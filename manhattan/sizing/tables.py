@@ -295,11 +295,16 @@ def main(argv=None):
     parser.add_argument("--small", action="store_true",
                         help=f"keep L of {', '.join(map(str, SMALL_L_UM))} um and VGS up to {SMALL_VGS_TOP} V")
     args = parser.parse_args(argv)
+    return run_at_corner(parser, args, lambda corner: build(corner, args.device, args.out, args.small))
+
+
+def run_at_corner(parser, args, write):
+    """Write one table at the corner that args names, and give the command's exit code."""
     try:
         found = corners(args.limits)
         if args.corner not in found:
             parser.error(f"unknown corner {args.corner}; known: {', '.join(found)}")
-        path = build(found[args.corner], args.device, args.out, args.small)
+        path = write(found[args.corner])
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
