@@ -6,8 +6,10 @@ its folded-cascode OTA and the benches that judge them, before any circuit
 was sized or drawn. It worked concrete cases in ordinary operation, at limits
 and mode changes, and against the noise, headroom and area budgets.
 
-This page lists the twelve findings of that review and the five cases of a
-second review, with the fix for each and the test or run that must show it.
+This page lists the twelve findings of that review, the seven cases of a
+second review and the four findings of a third review, with the fix for each
+and the test or run that must show it. The third review's findings keep that
+review's numbers, 20 to 23.
 Each fix of the design review is part of the plan. The figures in the failing
 cases come from the reviews themselves. The sizing figures named in rows 5,
 6 and 7 are estimates from the gm/ID tables (``make sizing``, see the sizing
@@ -24,7 +26,9 @@ the gm/ID tables, the edge-gain check, the noise budget and the lengths of
 finding 6. The matched-primitives part has added diff_pair, cascode_mirror,
 cap_array and the layout-rule script. The OTA part has added the schematics
 of ota_folded_cascode and ota_bias, the ota_loop bench and the OTA's crossing
-study. Rows 5 and 6 are met on the schematic, and their extracted runs come
+study. The mirrored-array and offset part has given cap_array one bottom
+plate per capacitor and the sizing an offset budget, with the ota_offset row.
+Rows 5 and 6 are met on the schematic, and their extracted runs come
 with the OTA layout. Each other row names
 the later part that brings the rest, and it stays on the pending list until
 that test runs in CI.
@@ -48,6 +52,11 @@ that test runs in CI.
      - ota_folded_cascode, ota_bias, the ota_loop bench (gain_edge_db, with
        ugbw_mhz and pm_deg in may_fail), and the crossing study (sf and fs,
        ss at −40 °C, ff at 85 °C). This part has landed with schematics.
+   * - the mirrored-array and offset part
+     - cap_array with a bottom plate for each capacitor, the Pelgrom fit of
+       both device types, the sizing's σ(Vos) budget of 1.5 mV at tt, and
+       ota_loop's offset_mv with the stretch row ota_offset. This part has
+       landed.
    * - the OTA layout part
      - the layouts of ota_folded_cascode and ota_bias, the extracted ota_loop
        runs, and the tail-via fault
@@ -125,9 +134,9 @@ benches are those of the plan, section Verification.
        50 dB at the slow corner and at the ss/cap_bcs crossing. The two-stage
        Miller OTA is the fallback, and the range is never changed.
      - The edge-gain check of the sizing holds at every corner, with
-       54.7 dB at the slow corner and at the ss/cap_bcs crossing
+       57.4 dB at the slow corner and at the ss/cap_bcs crossing
        (``make sizing``). On the schematic, ota_loop gives a gain_edge_db of
-       53.07 dB at the slow corner and at ss/cap_bcs, and at least that at
+       55.68 dB at the slow corner and at ss/cap_bcs, and at least that at
        every crossing (OTA chapter). The project's row ota_edge_gain holds it
        to 50 dB. The extracted run comes with the OTA layout. Pending.
    * - 6
@@ -140,11 +149,11 @@ benches are those of the plan, section Verification.
        branches carry half the input device current (I_1 = 0.4 uA,
        I_b = 0.2 uA, I_f = 0.6 uA). The mirror pole counts in the phase
        margin.
-     - The sizing sets an NMOS cascode of 2 um and a mirror of 4 um and
-       estimates 61.5 dB at the slow corner (``make sizing``). Its current
+     - The sizing sets an NMOS cascode of 2 um and a mirror of 6 um and
+       estimates 64.6 dB at the slow corner (``make sizing``). Its current
        split is I_1 = 0.375 uA and I_f = 7/3 of the 250 nA reference, which
-       leaves 0.15 to 0.18 uA in each output branch (user guide, Sizing).
-       ota_loop gives 61.82 dB at the slow corner on the schematic (OTA
+       leaves 0.16 to 0.18 uA in each output branch (user guide, Sizing).
+       ota_loop gives 64.78 dB at the slow corner on the schematic (OTA
        chapter). The extracted run comes with the OTA layout. Pending.
    * - 7
      - Noise budget with the input pair alone
@@ -159,7 +168,7 @@ benches are those of the plan, section Verification.
        the .noise run.
      - The sizing's noise budget counts the input devices, folding sources
        and mirror devices with their flicker noise from 1 kHz, and estimates
-       63.8 dB at the slow corner and 63.2 dB at the ss/cap_bcs crossing
+       64.8 dB at the slow corner and 64.1 dB at the ss/cap_bcs crossing
        (``make sizing``). ctia_noise, from the CTIA part. Pending.
    * - 8
      - Reset kT/C missing from the noise transient
@@ -216,7 +225,9 @@ benches are those of the plan, section Verification.
        gives about 200 fF per capacitor inside 32 um. The 24 um goal is
        dropped.
      - cap_array_ctia holds 201 fF per capacitor from area and edge at tt in
-       a 29.32 × 28.96 um outline, and passes the layout-rule script. The
+       a 31.72 × 30.16 um outline, and passes the layout-rule script. Each
+       capacitor has its own Metal5 bottom plate (finding 20), and the two
+       plates' sheets lie 1.8 um apart. The
        dummy ring has its own Metal5 (vss), 1.8 um from the active units,
        because Metal5 encloses each MIM by 0.6 um. ctia_width and
        ctia_height, from the CTIA part. Pending.
@@ -231,19 +242,20 @@ benches are those of the plan, section Verification.
        benches. The residual is compared with the numpy model run with a
        known OTA offset (vref shifted by 5 mV).
      - ctia_residual and its residual test, from the CTIA part. Pending.
-       The extraction of cap_array_ctia puts 4.8 fF from t1 to t2, vss and
-       the substrate, and 3.5 fF from t2, which is more than the budget
+       The extraction of cap_array_ctia puts 4.84 fF from t1 to t2, b2, vss
+       and the substrate, and 3.33 fF from t2, which is more than the budget
        leaves beside the switch.
 
 Cases of the second review
 --------------------------
 
-The second review found five more cases by reading the plan. None of them
-was simulated, in that review or in this project. Every case concerns a part
-that is not built yet, so each row gives the rule that the later part must
-follow. The second review gave no severity. The rows below rate a case high
-when it misses a limit or lets a row pass on a failing circuit, as for the
-findings above, and medium otherwise. Note that cases 1 and 3 change the
+The second review found five more cases by reading the plan, and one more
+reader of the revised plan found cases 6 and 7. None of them was simulated,
+in that review or in this project. Every case concerns a part that is not
+built yet, so each row gives the rule that the later part must follow. The
+severities of cases 1 to 4, 6 and 7 are the review's. Case 5 is rated high
+here, against the review's medium, because it lets a row pass on a failing
+circuit. Note that cases 1 and 3 change the
 frame schedule, so the schedule module, its numpy model and test_schedule
 must carry them.
 
@@ -326,3 +338,107 @@ must carry them.
        in the largest deviation.
      - ctia_transfer and the INL post-script test on synthetic data with a
        known bow, from the CTIA part. Pending.
+   * - 6
+     - One calibration pair for gain and offset
+     - With +5 mV of output offset, a +FS pair sets full scale so that +1 FS
+       lands at vref + 0.300 V and −1 FS at vref − 0.290 V. A transfer bowed
+       at the bottom with 0.55 % INL over vref ± 0.3 V then read 0.42 % in a
+       numpy model of the bench.
+     - medium
+     - not built yet
+     - Calibrate with a +FS and a −FS pair and solve for gain and offset. Set
+       the end differences so that their outputs land at vref ± 0.3 V,
+       measured once and adjusted once, and hold each end within 2 mV.
+     - ctia_transfer and the INL post-script tests, from the CTIA part.
+       Pending.
+   * - 7
+     - Calibration without a guard
+     - With C1 shorted, one parity reads about 0.5 mV, the calibrated full
+       scale becomes about 3.6 uA and drives the photodiode node about 36 V
+       down in readout. The deck may not converge, which signoff counts as a
+       crash.
+     - low
+     - not built yet
+     - When the calibrated gain is more than 25 % off T/(2C), the bench keeps
+       the nominal current and the post script prints the deviation from the
+       ideal line with the reason.
+     - The cap_shorted fault and ctia_transfer, from the CTIA part. Pending.
+
+Findings of the third review
+----------------------------
+
+The third review ran the sized OTA and bias cell, the drawn switch cells and
+the capacitor array through the frame schedule in short ngspice transients,
+and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
+20 and 21 share one cause.
+
+.. list-table:: Findings of the third review
+   :header-rows: 1
+   :widths: 4 13 28 8 8 22 17
+
+   * - No.
+     - Name
+     - Failing case
+     - Severity
+     - State
+     - Fix
+     - Test or run
+   * - 20
+     - Stored value depends on the frame parity
+     - With one bottom plate shared by both capacitors, the parasitic and
+       injected charge scaled the stored value differently in odd and even
+       frames. Equal 1 FS currents read +11.6 mV in odd frames and −8.5 mV
+       in even frames at tt, and one line through both parities left 1.55 to
+       1.63 % INL against the 0.5 % row.
+     - high
+     - array built
+     - The capacitors are mirrored: C1's bottom plate on A with sw5 from its
+       top plate to B, C2's bottom plate on B with sw6 from its top plate to
+       A. cap_array has a bottom plate for each capacitor (ports t1, t2, b1,
+       b2 and vss).
+     - cap_array_ctia passes drc, lvs and pex with b1 and b2 in
+       ``signoff run signoff/ctia.toml``, and the layout-rule script counts
+       each capacitor's units on its own bottom plate. C(t1 to b1) is
+       205.04 fF and C(t2 to b2) 204.99 fF in the extraction. Only
+       ctia_transfer and ctia_residual in both parities, from the CTIA part,
+       show the fix. Pending.
+   * - 21
+     - Held plate below ground leaks through the short NMOS
+     - The shared bottom plate drove C2's held plate to 10 to 26 mV. At ff,
+       85 °C and 1.14 V the off cmos_switch_sel leaked 1.07 nA at 0 V and
+       2.4 nA at −30 mV, and the 1 FS residual read +23.1 mV in odd frames
+       against the 10 mV row.
+     - medium
+     - not built yet
+     - The mirrored capacitors of finding 20 keep both held plates between
+       about 0.55 and 1.18 V, toward VDD. The selection switches keep their
+       1 um PMOS and minimum-length NMOS.
+     - The 1 FS case of ctia_residual at ff, 85 °C and 1.14 V in the crossing
+       study, from the CTIA part. Pending.
+   * - 22
+     - OTA offset fills the residual budget
+     - The reset leaves ``in`` and ``out`` at vref + Vos, so the offset
+       reaches the output unchanged. 30 samples of the first sizing gave
+       σ(Vos) = 3.27 mV, which with −4.4 mV of systematic error at 1 FS puts
+       the residual at −14.7 mV against the 10 mV row.
+     - medium
+     - met on the schematic
+     - The sizing holds σ(Vos) at tt to at most 1.5 mV from the pair, the
+       folding sources and the mirror, with Pelgrom coefficients fitted to
+       the kit's mismatch models. ota_loop prints offset_mv, and the stretch
+       row ota_offset holds 30 samples to 4.5 mV at 3σ about the mean.
+     - The sizing gives 1.291 mV (``make sizing``). 60 OTA copies in one
+       ngspice run give 1.015 mV (``tests/test_offset.py``). The ota_offset
+       row reads −3.40 to +2.79 mV over 30 samples on the schematic
+       (``signoff sim signoff/ctia.toml ota_loop --schematic`` at commit
+       a6673ef). The extracted run comes with the OTA layout and
+       ctia_residual with the CTIA part. Pending.
+   * - 23
+     - test_schedule's tolerance fails a correct circuit
+     - 2 % of full scale is 6 mV. A correct circuit differs from
+       V = I·t/C at −FS by 6.9 mV with mirrored capacitors.
+     - low
+     - not built yet
+     - test_schedule compares within 12 mV, 2 % of the 0.6 V range. A
+       swapped direction or select still differs by 300 to 600 mV.
+     - test_schedule, from the CTIA part. Pending.

@@ -3,10 +3,12 @@ Sizing
 
 The sizing turns the specification into device sizes with the gm/ID method.
 ngspice sweeps sg13_lv_nmos and sg13_lv_pmos through the kit's models at
-every corner of the specification and at the ss/cap_bcs crossing.
+every corner of the specification and at the ss/cap_bcs crossing, and draws
+mismatch samples of both at tt for their Pelgrom coefficients.
 The sizing code reads those tables, picks the widths of the OTA, its bias
-cell and the CTIA capacitors, and then estimates at every corner the figures
-that the later benches will measure. It stops with an error when an estimate
+cell and the CTIA capacitors, grows the OTA's input pair and folding sources
+until its input offset meets its budget, and then estimates at every corner
+the figures that the later benches will measure. It stops with an error when an estimate
 misses a check. Sizes are never edited by hand. A change of sizes is a change
 of the code in ``manhattan/sizing``, followed by a rerun.
 
@@ -15,7 +17,7 @@ Running it
 
 .. code-block:: sh
 
-   make tables          # ngspice sweeps into build/tables, one thread each, in parallel
+   make tables          # ngspice sweeps and the Pelgrom fit into build/tables, one thread each, in parallel
    make sizing          # sizes and figures into build/sizing
    make update-sizing   # copies a sizing that passed into sizing/, to be committed
 
@@ -23,13 +25,13 @@ Running it
 ``build/sizing/ctia.toml``. When a check misses, it prints the figures and the
 misses and deletes both files. signoff's ``rebuilt`` check holds the committed
 copies in ``sizing/`` equal to them, so you must run ``make update-sizing``
-and commit both files after any change to the sizing code. The tables take
-about 5 s on 8 cores and the sizing about 30 s.
+and commit both files after any change to the sizing code. The sweeps take
+about 5 s on 8 cores, the Pelgrom fit about 50 s and the sizing about 30 s.
 
 Lookup tables
 -------------
 
-Each table holds one device type at one corner, for a device 1 um wide with
+Each table holds one device type at one corner, for a device 1.5 um wide with
 one finger. The columns are ID/W, gm/ID, gds/ID, gmb/ID, cgg/W and VTH.
 Voltages are magnitudes, so a PMOS table reads like an NMOS one.
 
@@ -39,7 +41,7 @@ Voltages are magnitudes, so a PMOS table reads like an NMOS one.
    * - Axis
      - Values
    * - L
-     - 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.5, 2, 2.5, 3 and 4 um
+     - 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.5, 2, 2.5, 3, 4 and 6 um
    * - VGS
      - 0 to 1.2 V in 10 mV steps
    * - VDS
@@ -53,8 +55,15 @@ ends sit between 0.7 and 1.0 V. sg13_lv_nmos carries about 30 % more current
 at 0.8 V than at 0.3 V, and a grid that stopped at 0.6 V hid that from the
 bias currents. Values between grid points are interpolated linearly in VSB,
 VDS and VGS, with ID/W on a log scale. A length must lie on the grid. The
-input pair's source sits near 0.29 V, which is why the second VSB value is
-0.4 V.
+input pair's source sits between 0.36 and 0.38 V, close under the second VSB
+value of 0.4 V. A pair much larger than the present one would push its source
+past the grid, and the sizing then fails instead of extrapolating.
+
+The finger width of 1.5 um lies in the middle of the OTA's fingers. The
+kit's ID/W depends on the finger width. For sg13_lv_nmos at L = 2 um in weak
+inversion it is 13 % higher at 1.8 um than at 1 um, and 3 % higher at
+0.45 um. A table drawn at 1 um put the current of the input pair, with its
+1.87 um fingers, 13 % under an ngspice operating point at the same voltages.
 
 Each device type also has a flicker table from .noise runs of one device per
 length, at VDS = 0.3 V and VGS from 0.1 to 0.7 V in 50 mV steps. It holds the
@@ -66,7 +75,7 @@ Its MOS tables equal those of the slow corner, and its capacitors are those
 of cap_bcs at 85 °C.
 
 ``tests/cases/tables`` holds small typical-corner tables for the unit tests
-(L of 1, 2 and 4 um, VGS up to 0.7 V), written by the same command with
+(L of 1, 2, 3, 4 and 6 um, VGS up to 0.7 V), written by the same command with
 ``--small``. A test rebuilds them and compares them with the committed
 copies.
 
@@ -77,8 +86,9 @@ The OTA is a folded cascode with an NMOS input pair, PMOS folding sources and
 cascodes, and a wide-swing NMOS cascode mirror. The design picks a gm/ID at
 the typical corner and a length for each group. The width follows from ID/W
 at that gm/ID, on the 10 nm grid, in fingers of at most 2 um and at least
-0.3 um (the MOS template's contact). The input pair has an even finger count
-for its common-centroid row.
+0.3 um (the MOS template's contact). The offset budget (see Offset below)
+then widens the input pair beyond that width. The input pair has an even
+finger count for its common-centroid row.
 
 .. list-table:: OTA devices (sizing/ota_folded_cascode.toml)
    :header-rows: 1
@@ -92,8 +102,8 @@ for its common-centroid row.
    * - pair
      - sg13_lv_nmos
      - 0.375 uA each
-     - 22
-     - 2 × 0.75 um
+     - 22 (31 as drawn)
+     - 8 × 1.87 um
      - 2 um
    * - tail
      - sg13_lv_nmos
@@ -105,13 +115,13 @@ for its common-centroid row.
      - sg13_lv_pmos
      - 0.583 uA each
      - 22
-     - 7 × 0.62 um
-     - 1 um
+     - 7 × 1.8 um
+     - 3 um
    * - casp
      - sg13_lv_pmos
      - 0.208 uA each
      - 24
-     - 2 × 1.14 um
+     - 2 × 1.18 um
      - 1 um
    * - casn
      - sg13_lv_nmos
@@ -123,8 +133,8 @@ for its common-centroid row.
      - sg13_lv_nmos
      - 0.208 uA each
      - 16
-     - 1 × 0.57 um
-     - 4 um
+     - 1 × 0.84 um
+     - 6 um
 
 The tail and each folding source carry 3 and 7/3 times the 250 nA
 reference. Every bias copy uses the finger width of the device it copies, so
@@ -146,8 +156,11 @@ of equal fingers.
 
 The NMOS devices limit the gain. At the slow corner sg13_lv_nmos has a gds/ID
 near 0.7 /V even at L = 2 to 4 um, while sg13_lv_pmos at 1 um is below
-0.1 /V. The NMOS cascode and mirror are therefore 2 um and 4 um long, and all
-cascodes run deep in weak inversion (gm/ID of 24).
+0.1 /V. The NMOS cascode and mirror are therefore 2 um and 6 um long, and all
+cascodes run deep in weak inversion (gm/ID of 24). The folding sources and
+the mirror are long (3 um and 6 um) so that they reach the gate area of the
+offset budget at a low gm. A 6 um mirror at its gm/ID width has 5 um² of
+gate, which keeps its pole near 8 MHz at tt.
 
 The bias cell
 -------------
@@ -169,13 +182,13 @@ devices do not.
    * - bp
      - reference diode, gives vbp (3 fingers of a folding source)
      - 0.25 uA
-     - 3 × 0.62 um
-     - 1 um
+     - 3 × 1.8 um
+     - 3 um
    * - source_bn
      - PMOS source at vbp that feeds bn
      - 0.25 uA
-     - 3 × 0.62 um
-     - 1 um
+     - 3 × 1.8 um
+     - 3 um
    * - bn
      - NMOS diode, gives vbn (1 finger of the tail)
      - 0.25 uA
@@ -189,13 +202,13 @@ devices do not.
    * - cp
      - PMOS cascode-bias diode, gives vcp
      - 0.25 uA
-     - 1 × 1.35 um
+     - 1 × 1.4 um
      - 4 um
    * - source_cn
      - PMOS source at vbp that feeds cn
      - 0.5 uA
-     - 6 × 0.62 um
-     - 1 um
+     - 6 × 1.8 um
+     - 3 um
    * - cn
      - NMOS cascode-bias diode, gives vcn
      - 0.5 uA
@@ -215,12 +228,110 @@ over a diode at the reference alone.
 The bias cell draws about 1.1 uA from vdd besides the reference. It is
 shared by a row of pixels and is not part of the OTA's supply current.
 
+Offset
+------
+
+The OTA's input offset reaches the CTIA's output unchanged, because the reset
+leaves ``in`` and ``out`` at vref + Vos. The sizing therefore holds σ(Vos) at
+tt to at most 1.5 mV, and it aims at 1.3 mV, because a 30-sample σ scatters
+by about 13 % and the ota_offset row takes the mean as well as 3σ.
+
+**Pelgrom coefficients.** ``python -m manhattan.sizing.mismatch`` (run by
+``make tables``) draws 200 instances of each of ten sizes, W·L from 0.25 to
+40 um², of each device type in the kit's ``mos_tt_mismatch`` section, with a
+fixed seed for each type. Every instance gets its own draw of the kit's
+delvto, factuo, W and L. The fit reads VTH from each instance's operating
+point near threshold at |VDS| = 0.6 V, and the current factor from its drain
+current at |VGS| = 1.2 V and |VDS| = 0.05 V with the VTH part removed through
+its own gm/ID. It fits σ = A/√(W·L) through the origin and writes
+``build/tables/tt_pelgrom.txt``. A small set drawn with ``--small`` is
+committed in ``tests/cases/tables``.
+
+.. list-table:: Pelgrom coefficients at tt (make tables, one device)
+   :header-rows: 1
+
+   * - Type
+     - A_VT
+     - A_β
+     - Kit's delvto_mm and factuo_mm
+   * - sg13_lv_nmos
+     - 3.954 mV·um
+     - 0.632 %·um
+     - 3.9 mV and 0.5 %
+   * - sg13_lv_pmos
+     - 2.141 mV·um
+     - 0.499 %·um
+     - 2.2 mV and 0.33 %
+
+A_β lies above the kit's factuo_mm, because the absolute spreads of W and L
+(4 nm and 2 nm) add a part that does not scale with area. They make up
+about half of the current factor's variance at the fitted sizes. A fit
+through the origin is led by the small sizes, so it understates σ(β) of a
+device wider than about 5 um. The current factor adds little to σ(Vos) in
+weak inversion, where ID/gm is about 35 mV.
+
+**Model.** Each device of the pair, the folding sources and the mirror moves
+its drain current by gm·ΔVTH and by ID·Δβ/β. The pair's gm refers both to
+the input, and both devices of each group count, so each group's part is
+√2·√((gm·σVT)² + (ID·σβ)²)/gm1. The cascodes are left out, because the
+resistance under each divides their mismatch by their intrinsic gain, and
+the tail moves both sides alike.
+
+**Search.** The sizing first sizes every group from its gm/ID target. It
+then grows the pair and the folding sources, in rounds, to the least total
+gate area that brings the parts to the aim. Each grown group gets an area in
+proportion to its part times the root of its present area. A group whose
+share falls under its gm/ID size keeps that size. Each round sizes the OTA
+anew, because the pair's gm, and so every part, rises with its area. An area
+grows at most fourfold a round, and the search ends within 3 % under the aim.
+The mirror is not grown, because its gate capacitance sets the mirror pole
+near the unity-gain frequency. Grown with the others at L = 8 um it left
+ota_loop 63.1° of phase margin at the fast corner, against 69.9° now.
+
+.. list-table:: σ(Vos) at tt and the gate area of each side (sizing/ota_folded_cascode.toml, section offset)
+   :header-rows: 1
+
+   * - Group
+     - Part of σ(Vos)
+     - Gate area
+     - Gate area before the offset budget
+   * - pair
+     - 1.024 mV
+     - 29.92 um²
+     - 3.00 um² (2 × 0.75 um / 2 um)
+   * - folding sources
+     - 0.506 mV
+     - 37.80 um²
+     - 4.34 um² (7 × 0.62 um / 1 um)
+   * - mirror
+     - 0.602 mV
+     - 5.04 um²
+     - 2.28 um² (1 × 0.57 um / 4 um)
+   * - total
+     - 1.291 mV
+     - 72.76 um² a side
+     - 9.62 um² a side
+
+The pair is the only group that the search widened. The folding sources at
+3 um reach 37.8 um² at their gm/ID width, more than their share needs, so
+the pair takes the rest of the aim. The pair's gm/ID rose from 22 to 31 at
+tt, which raised gm1 from 8.4 to 12.0 uS and lowered the other two parts.
+The gate area of the three groups grew by 63 um² a side, and the pair's
+input capacitance from 11 to 49 fF. The ota_pair cell is 56.04 um long in
+one row now (Primitives chapter).
+
+Before this budget, 300 samples of ota_loop (``signoff sim signoff/ctia.toml
+ota_loop --schematic --samples 300 --corner tt``, on the sizes of commit
+01ca44c with the bench's offset print added) gave σ(Vos) = 3.88 mV.
+
 Capacitors
 ----------
 
 Each integration capacitor is 8 cap_cmim units of 4.63 × 3.53 um. The units
 are spaced by 0.6 um in a 6 × 6 array whose outer ring is dummies, so the
-array is 30.78 × 24.18 um. The unit count is the 200 fF target rounded to an
+array would be 30.78 × 24.18 um with the dummies as large as the units. The
+drawn cap_array_ctia is 31.72 × 30.16 um, because its dummies and the two
+capacitors' bottom plates need wider gaps (Primitives chapter). The unit count is the 200 fF target rounded to an
 even count at the typical corner, and the sizing fails if it does not fill
 the array's 16 inner units.
 
@@ -238,42 +349,42 @@ ota_loop, ctia_transfer and ctia_noise benches measure the real figures.
      - DC gain
      - Gain at vref − 0.3 V
      - Gain at vref + 0.3 V
-     - Unity gain into 0.5 pF
+     - Unity gain in unity feedback into 0.5 pF
      - Phase margin
      - Supply current
      - Input noise, white and at 1 kHz
    * - tt
-     - 65.1 dB
-     - 62.0 dB
-     - 63.6 dB
-     - 2.68 MHz
-     - 83.9°
-     - 1.10 uA
-     - 99.5 and 836 nV/√Hz
+     - 67.6 dB
+     - 64.5 dB
+     - 66.0 dB
+     - 3.29 MHz
+     - 77.0°
+     - 1.12 uA
+     - 70.6 and 231 nV/√Hz
    * - slow
-     - 61.5 dB
-     - 55.0 dB
-     - 54.7 dB
-     - 2.20 MHz
-     - 84.4°
-     - 1.10 uA
-     - 121.9 and 1002 nV/√Hz
+     - 64.6 dB
+     - 58.4 dB
+     - 57.5 dB
+     - 2.75 MHz
+     - 77.4°
+     - 1.12 uA
+     - 84.6 and 271 nV/√Hz
    * - fast
-     - 69.4 dB
-     - 67.0 dB
-     - 68.5 dB
-     - 3.48 MHz
-     - 82.9°
-     - 1.09 uA
-     - 76.3 and 656 nV/√Hz
+     - 70.9 dB
+     - 68.3 dB
+     - 70.3 dB
+     - 4.15 MHz
+     - 75.9°
+     - 1.11 uA
+     - 55.0 and 186 nV/√Hz
    * - slow_cap_bcs
-     - 61.5 dB
-     - 55.0 dB
-     - 54.7 dB
-     - 2.20 MHz
-     - 84.4°
-     - 1.10 uA
-     - 121.9 and 1002 nV/√Hz
+     - 64.6 dB
+     - 58.4 dB
+     - 57.5 dB
+     - 2.75 MHz
+     - 77.4°
+     - 1.12 uA
+     - 84.6 and 271 nV/√Hz
 
 .. list-table:: CTIA estimates (sizing/ctia.toml)
    :header-rows: 1
@@ -286,37 +397,39 @@ ota_loop, ctia_transfer and ctia_noise benches measure the real figures.
      - Noise (kT/C terms, OTA white, OTA flicker, total)
      - Dynamic range
    * - tt
-     - 201.4 fF
+     - 201.3 fF
      - 6.04 nA
-     - 0.645
-     - 0.4 mV
-     - 249, 238, 110, 361 uV
-     - 64.4 dB
+     - 0.575
+     - 0.3 mV
+     - 248, 211, 33, 328 uV
+     - 65.3 dB
    * - slow
      - 221.0 fF
      - 6.63 nA
-     - 0.666
-     - 0.8 mV
-     - 259, 259, 126, 387 uV
-     - 63.8 dB
+     - 0.598
+     - 0.7 mV
+     - 259, 226, 37, 346 uV
+     - 64.8 dB
    * - fast
      - 181.7 fF
      - 5.45 nA
-     - 0.619
+     - 0.546
      - 0.2 mV
-     - 231, 212, 91, 327 uV
-     - 65.3 dB
+     - 230, 191, 29, 301 uV
+     - 66.0 dB
    * - slow_cap_bcs
      - 181.8 fF
      - 5.45 nA
-     - 0.621
-     - 0.9 mV
-     - 286, 269, 135, 415 uV
-     - 63.2 dB
+     - 0.550
+     - 0.7 mV
+     - 286, 237, 40, 373 uV
+     - 64.1 dB
 
-The lowest edge gain is 54.7 dB, at the slow corner and at the ss/cap_bcs
-crossing, which share their MOS tables. The lowest dynamic range is 63.2 dB,
-at the crossing, where the smaller capacitor raises kT/C.
+The lowest edge gain is 57.5 dB, at the slow corner and at the ss/cap_bcs
+crossing, which share their MOS tables. The lowest dynamic range is 64.1 dB,
+at the crossing, where the smaller capacitor raises kT/C. The larger input
+pair lowers the feedback factor from about 0.64 to 0.57 at tt, but its
+higher gm and larger gate area lower the OTA's white and flicker noise more.
 
 How the estimates are made
 --------------------------
@@ -330,10 +443,16 @@ over the folding source and the input device's drain, the lower half the
 NMOS cascode over the mirror device. Each resistance uses gm, gmb and gds at
 the device's own VDS and VSB.
 
-The unity-gain frequency is gm/(2π·0.5 pF). The phase margin counts the
-folding node (cascode gm + gmb over its gate capacitance) and the mirror
-(mirror gm over twice its gate capacitance, with the zero at twice the
-pole).
+The unity-gain frequency is that of unity feedback, where the output drives
+the 0.5 pF load and the gate of the inverting input. It is solved from
+|Gm(f)| = 2πf·(0.5 pF + C_in), where C_in is the input device's gate
+capacitance and Gm(f) = gm1·(1 + jf/2f_m)/(1 + jf/f_m) carries the mirror's
+doublet, because the mirror side of the signal current falls away above the
+mirror pole f_m. The phase margin counts the folding node (cascode gm + gmb
+over its gate capacitance) and the mirror (mirror gm over twice its gate
+capacitance, with the zero at twice the pole), at that frequency. The
+simpler gm1/(2π·0.5 pF) read 35 % over ota_loop once the pair's gate
+reached 49 fF and the mirror pole came down to 8 MHz.
 
 The white noise follows the weak-inversion budget of the architecture
 (section Signal range and budgets). The input devices, the folding sources
@@ -350,10 +469,9 @@ and the flicker part from 1 kHz up, as in the architecture's .noise run.
 Three kT/C terms at the corner's temperature and capacitance are added. The
 dynamic range is 20·log10(0.6 V / total).
 
-The architecture's design value for the output noise is 400 uV. The
-ss/cap_bcs crossing exceeds it with 415 uV, mainly because of the flicker
-noise that the architecture's budget leaves out. The ctia_dynamic_range row
-of 60 dB still holds there with 3.2 dB to spare.
+The architecture's design value for the output noise is 400 uV. Every
+corner and the ss/cap_bcs crossing stay under it, the crossing with 373 uV.
+The ctia_dynamic_range row of 60 dB holds there with 4.1 dB to spare.
 
 .. list-table:: Checks that stop the sizing
    :header-rows: 1
@@ -370,6 +488,8 @@ of 60 dB still holds there with 3.2 dB to spare.
      - half the error that the ctia_inl row allows over 0.6 V (1.5 mV)
    * - VDS of the mirror's input cascode
      - at least 4 U_T, so that the wide-swing mirror copies its current
+   * - σ(Vos) at tt
+     - at most 1.5 mV, the OTA's offset budget
    * - bias
      - each cascode's foot lies between 0 and 0.4 V, each cascode keeps at
        least 50 mV of VDS, and the folding sources carry more than the input
@@ -382,13 +502,15 @@ What the estimates leave out
   tables hold cgg only.
 - The OTA noise frozen on the photodiode capacitance at each switch opening
   is not in the budget. ctia_noise measures it.
-- The table's ID/W is that of a 1 um finger. At 0.3 um, sg13_lv_nmos
-  carries 13 % more per width at tt and 41 % more at ff and −40 °C (L = 2 um,
-  VGS = VDS = 0.3 V). That moves a narrow device's VGS at its current by a few mV. The
-  copy ratios are not affected, because they are counts of equal fingers.
-  The tail, its copies and the mirror have 0.3 to 0.57 um fingers.
-- Mismatch is not estimated. The ctia_residual row and its 30 samples judge
-  it.
+- The table's ID/W is that of a 1.5 um finger, and the kit's ID/W moves
+  with the finger width (see Lookup tables). That moves a device's VGS at
+  its current by a few mV. The copy ratios are not affected, because they
+  are counts of equal fingers. The OTA's fingers run from 0.3 um (the tail)
+  to 1.87 um (the pair).
+- Mismatch is estimated for the OTA's offset at tt only. Its effect on the
+  gain, the phase margin and the edge gain is not estimated. 30 samples of
+  ota_loop at tt put the phase margin between 63.7° and 76.2° (OTA
+  chapter).
 - The switches are not sized here. Their source reaches 0.87 V above their
   body, beyond the tables' 0.4 V of VSB, so the CTIA part sizes them with its
   own runs.
@@ -422,15 +544,68 @@ Checks against a second calculation
    * - white noise, kT/C and dynamic range at tt
      - the same formulas by hand in the test
      - tests/test_sizing.py
-   * - every typical-corner figure
+   * - every typical-corner figure, σ(Vos) and its parts
      - a fresh evaluation from the committed small tables
      - tests/test_sizing.py
+   * - A_VT of both device types
+     - a hand reading of the ΔVTH spread of 100 pairs at W = L = 2 um, and the
+       kit's delvto_mm, within 20 %
+     - tests/test_mismatch.py
+   * - the spread of gate areas
+     - the least-area shares worked by hand, for two groups in both orders,
+       with a group held at its floor and with a group that is not grown
+     - tests/test_sizing.py
+   * - σ(Vos) and each group's part at tt
+     - 60 OTA copies in unity feedback at tt in one ngspice run of the kit's
+       mismatch section, with all three groups or one group drawing
+       mismatch, within 30 %, and the copies' mean ± 3σ within the
+       ota_offset row's 4.5 mV
+     - tests/test_offset.py
 
-A run of ``pytest -s tests/test_ota_estimate.py`` at commit e3f3a2c, on the
-schematics with their end dummies, printed agreement within 0.31 dB in gain,
-1.7 % in current and 4.5 mV in the
-feet at all three corners, and within 2 % at 1 kHz and 8 % at 1 MHz for the
-noise.
+Runs at commit a6673ef printed the figures below. The sizing's estimates lie
+above both Monte Carlo runs, by 27 % against the 60 copies and by 25 % against
+the 30 samples of the ota_offset row, mostly through the pair, whose part
+was not broken down further.
+
+.. list-table:: Second calculations at commit a6673ef
+   :header-rows: 1
+
+   * - Figure
+     - Sizing
+     - Second calculation
+     - Run
+   * - ID and gm of the input device at its tt voltages
+     - 0.391 uA, 12.01 uS
+     - 0.415 uA, 12.76 uS
+     - ``pytest -s tests/test_sizing.py``
+   * - A_VT, sg13_lv_nmos and sg13_lv_pmos
+     - 4.062 and 2.034 mV·um (small set)
+     - 3.949 and 2.231 mV·um from 100 pairs, kit 3.9 and 2.2 mV·um
+     - ``pytest -s tests/test_mismatch.py``
+   * - σ(Vos) at tt
+     - 1.291 mV
+     - 1.015 mV over 60 copies, mean −0.03 mV
+     - ``pytest -s tests/test_offset.py``
+   * - parts of the pair, the folding sources and the mirror
+     - 1.024, 0.506 and 0.602 mV
+     - 0.871, 0.489 and 0.634 mV over 60 copies
+     - ``pytest -s tests/test_offset.py``
+   * - σ(Vos) at tt
+     - 1.291 mV
+     - 1.03 mV over 30 samples, ota_offset from −3.40 to +2.79 mV
+     - ``signoff sim signoff/ctia.toml ota_loop --schematic``
+   * - gains at vref and at the range ends, tt, slow and fast
+     - 64.6 to 70.9 dB
+     - within 0.63 dB
+     - ``pytest -s tests/test_ota_estimate.py``
+   * - feet at tt, slow and fast
+     - 92.6 to 161.3 mV
+     - within 4.0 mV
+     - ``pytest -s tests/test_ota_estimate.py``
+   * - input noise at tt, 1 kHz and 1 MHz
+     - 231.4 and 70.9 nV/√Hz
+     - 231.3 and 78.7 nV/√Hz
+     - ``pytest -s tests/test_ota_estimate.py``
 
 Planted fault
 -------------
