@@ -152,9 +152,12 @@ even).
    * - vss or vdd
      - substrate ring (NMOS) or n-well ring (PMOS), and the dummy gates
 
-``ota_pair`` is the input pair of the OTA at the committed sizes (2 x 0.75 um
-/ 2 um a side), 21.48 x 4.14 um with its ring. ``diff_pair_pmos`` (4 x 1 um
-/ 0.5 um a side) is 12.3 x 4.98 um.
+``ota_pair`` is the input pair of the OTA at the committed sizes (8 x 1.87 um
+/ 2 um a side). Its one row holds 16 fingers in ABBA order with a dummy at
+each end, and the cell is 56.04 x 5.40 um with its ring. Note that this is
+longer than the 30 um that the plan leaves the whole OTA under the capacitor
+array, so the OTA's layout must fold the pair into two rows.
+``diff_pair_pmos`` (4 x 1 um / 0.5 um a side) is 12.3 x 4.98 um.
 
 cascode_mirror
 --------------
@@ -188,11 +191,31 @@ the mirror needs no bias.
      - guard ring, mirror sources and dummy gates
 
 ``ota_mirror`` is the OTA's wide-swing NMOS mirror at the committed sizes
-(mirror 0.57 um / 4 um, cascodes 2 x 0.66 um / 2 um), 30.12 x 6.24 um with
-its ring. The two cascode segments (14.4 um each) set the width, and the
-mirror row with its 4 um gates is 24 um wide. ``cascode_mirror_pmos`` is a PMOS
-mirror without the wide-swing option (mirror 2 x 1 um / 1 um, cascodes
-1 um / 0.5 um), 15.18 x 6.66 um.
+(mirror 0.84 um / 6 um, cascodes 2 x 0.66 um / 2 um), 34.92 x 6.66 um with
+its ring. The mirror row with its 6 um gates (33.6 um) sets the width, and
+the two cascode segments above it are 14.4 um each. ``cascode_mirror_pmos``
+is a PMOS mirror without the wide-swing option (mirror 2 x 1 um / 1 um,
+cascodes 1 um / 0.5 um), 15.18 x 6.66 um.
+
+Both OTA cells passed drc, lvs and pex in
+``signoff run signoff/ctia.toml`` (signoff 1.6c) at commit a6673ef, after
+``make layouts``.
+
+.. list-table:: Measured OTA cells
+   :header-rows: 1
+
+   * - Cell
+     - LVS
+     - area_um2
+     - wiring_fF
+   * - ota_pair
+     - 4 devices and 6 ports match
+     - 302.62
+     - 55.31
+   * - ota_mirror
+     - 10 devices and 4 ports match
+     - 232.57
+     - 19.88
 
 .. figure:: pictures/ota_mirror.png
    :width: 90%

@@ -19,9 +19,9 @@ is `signoff/ctia.limits.toml`.
 | cmos_switch_sel | the same with a 1 um long PMOS, as the capacitor selection switches need |
 | nmos_ringed | sg13_lv_nmos 2 x 1 um / 0.13 um with a shorted dummy finger at each end, in a substrate ring |
 | pmos_ringed | sg13_lv_pmos 2 x 1 um / 0.13 um with end dummies, in an n-well ring |
-| ota_pair | the OTA's input pair, sg13_lv_nmos 2 x 0.75 um / 2 um a side in ABBA order with end dummies, in a substrate ring |
+| ota_pair | the OTA's input pair, sg13_lv_nmos 8 x 1.87 um / 2 um a side in one ABBA row of 16 fingers with end dummies, in a substrate ring, 56.04 x 5.40 um |
 | diff_pair_pmos | sg13_lv_pmos pair, 4 x 1 um / 0.5 um a side in ABBAABBA order, in an n-well ring |
-| ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.57 um / 4 um and cascodes 2 x 0.66 um / 2 um |
+| ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.84 um / 6 um and cascodes 2 x 0.66 um / 2 um, 34.92 x 6.66 um |
 | cascode_mirror_pmos | PMOS cascode mirror with diode-connected input side, mirror 2 x 1 um / 1 um and cascodes 1 um / 0.5 um |
 | cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, each on its own bottom plate, 4 x 4 units of 4.63 x 3.53 um in A B B A columns inside a ring of dummy units, 31.72 x 30.16 um |
 | cap_array_small | two capacitors of 2 units of 2.68 x 2.24 um each in one row, each on its own bottom plate, with its dummy ring |
@@ -42,26 +42,33 @@ Everything the plan holds beyond these cells is listed in `signoff/pending`.
 
 The OTA, its bias cell and the CTIA capacitors are sized by the gm/ID method
 from ngspice lookup tables of the kit's devices at every corner of the
-specification. `make sizing` builds the tables into `build/tables` and writes
-the sizes and the estimated figures at each corner into `build/sizing`, and
-`make update-sizing` copies them into `sizing/` for a commit. The user
+specification. The OTA's input pair and folding sources are then grown until
+σ(Vos) at tt, from Pelgrom coefficients that the project fits to the kit's
+mismatch models, meets its 1.5 mV budget. `make sizing` builds the tables and
+the Pelgrom fit into `build/tables` and writes the sizes and the estimated
+figures at each corner into `build/sizing`, and `make update-sizing` copies
+them into `sizing/` for a commit. The user
 guide's Sizing chapter gives the chosen sizes, the figures and the checks.
 
 | file | holds |
 |---|---|
-| sizing/ota_folded_cascode.toml | OTA and bias device sizes, and per corner the gain, edge gains, unity-gain frequency, phase margin and input noise estimates |
+| sizing/ota_folded_cascode.toml | OTA and bias device sizes, per corner the gain, edge gains, unity-gain frequency, phase margin and input noise estimates, and σ(Vos) at tt with each group's part and gate area |
 | sizing/ctia.toml | capacitor units, and per corner the capacitance, full-scale current, noise budget and dynamic range |
 
 ## Benches
 
 `benches/ota_loop.sp` holds the OTA in unity feedback into 0.5 pF and
 measures its loop gain with a Tian probe, its unity-gain frequency, phase
-margin and supply current, and its open-loop gain at vref ± 0.31 V. The
-user guide's OTA chapter gives the figures on the schematic at every corner
-and at twelve crossings.
+margin and supply current, and its open-loop gain at vref ± 0.31 V. It also
+prints offset_mv, the output's offset from vref in unity feedback. The
+stretch row ota_offset in `signoff/ctia.toml` compares its mean ± 3σ over
+30 mismatch samples at tt with ± 4.5 mV. Like every stretch row it is
+printed and gates nothing in signoff, so `tests/test_offset.py` holds 60
+OTA copies in one ngspice run to the same bound. The user guide's OTA chapter gives the figures
+on the schematic at every corner, over the samples and at twelve crossings.
 
 ```
-signoff sim signoff/ctia.toml ota_loop --schematic   # the three corners, after make layouts
+signoff sim signoff/ctia.toml ota_loop --schematic   # the three corners and the 30 samples at tt, after make layouts
 make crossings                                       # the crossings in signoff/crossings.toml, outside CI
 make characterise                                    # the crossings again, with Bode and transfer plots in doc/pictures
 make datasheet                                       # make signoff and make characterise, then doc/datasheet.rst
