@@ -617,3 +617,9 @@ cascodes. A short NMOS cascode needs more VGS than a 4 um diode can give, so
 its foot falls below zero. A second entry, ``cascode_l_min_gain``, puts the
 same lengths into the committed sizes and must fail spec:ota_gain (see the
 OTA chapter).
+
+``tests/faults/offset_area_unspent.patch`` empties the list of groups that
+the offset search may grow, so the pair keeps its gm/ID size. ``make sizing``
+must then fail and print that no gate area brings σ(Vos) to the aim. In
+``signoff run signoff/ctia.toml`` at commit dbdb695 it exited with 2 and
+printed that message.
