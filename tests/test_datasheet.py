@@ -299,3 +299,48 @@ def test_revision_outside_a_repository_is_refused(tmp_path):
     print("a folder outside git: the commit cannot be named, so it is refused")
     with pytest.raises(DatasheetError, match="git rev-parse"):
         plots.revision(tmp_path)
+
+
+# Rows over mismatch samples
+
+OFFSET_ROW = "| OTA offset | at least -4.5, at most 4.5 | {worst} | mV | tt, 3sigma of 30 samples | {least} | {greatest} | met on the schematic (stretch) |"
+SAMPLES = "tt, 3sigma of 30 samples"
+
+
+def add_offset(runs, ends, repeats=2):
+    """Give the report and the sim run a stretch row over 30 samples with its two ends."""
+    least, greatest = min(ends), max(ends)
+    worst_end = min(ends, key=lambda value: min(value + 4.5, 4.5 - value))
+    table = runs["report"].parent / "spec" / "table.md"
+    table.write_text(table.read_text() + OFFSET_ROW.format(worst=worst_end, least=least, greatest=greatest) + "\n")
+    for path in (runs["report"].parent / "spec" / "values.csv", runs["spec"] / "values.csv"):
+        lines = [f'ota_offset,"{SAMPLES}",{ends[k % 2]},mV,schematic' for k in range(repeats)]
+        path.write_text(path.read_text() + "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("ends, expected", [((-3.4, 2.8), "-3.400"), ((2.8, -3.4), "-3.400"),
+                                            ((-2.0, 4.0), "4.000"), ((4.0, -2.0), "4.000")],
+                         ids=["low end nearer, low first", "low end nearer, high first",
+                              "high end nearer, low first", "high end nearer, high first"])
+def test_stretch_row_over_samples_shows_the_end_nearer_its_limit(runs, ends, expected):
+    print(f"ota_offset ends {ends}: the OTA rows show {expected} mV, and the mismatch table both ends")
+    add_offset(runs, ends)
+    status, text = write_datasheet(runs)
+    assert status == 0
+    row = table_row(text, "ota_offset")
+    assert row[1] == "at least -4.5, at most 4.5 mV"
+    assert row[2] == f"{expected} mV" and row[3] == SAMPLES
+    assert row[4] == "met on the schematic (stretch)"
+
+    # Keep the samples out of the corner tables
+    assert "ota_offset (mV)" not in text
+    low, high = sorted(ends)
+    assert table_row(text.split("Mismatch")[1], "ota_offset") == [SAMPLES, f"{low:#.4g} to {high:#.4g} mV"]
+
+
+def test_third_value_over_samples_is_refused(runs, capsys):
+    print("three values of one row over 30 samples: exit 2, values.csv named")
+    add_offset(runs, (-3.4, 2.8), repeats=3)
+    status, text = write_datasheet(runs)
+    assert status == 2 and text is None
+    assert "repeats ota_offset" in capsys.readouterr().err

@@ -6,6 +6,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import sys
 import textwrap
 from pathlib import Path
@@ -19,6 +20,11 @@ OTA_PREFIX = "ota_"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RUN_TITLE = "* run at "
+
+# Match where signoff puts a row over mismatch samples, whose mean ± 3σ it gives as two values
+STATISTIC = re.compile(r"\S+, (3sigma|sigma|sigma/mean|mean) of \d+ samples")
+ENDS = {"3sigma": 2}
+STRETCH = "(stretch)"
 
 # Describe each port of the two cells
 FUNCTIONS = {
@@ -102,7 +108,7 @@ def read_values(path):
             raise DatasheetError(f"{path} is garbled: columns {reader.fieldnames}, "
                                  f"not {VALUE_COLUMNS}")
         rows = {}
-        seen = set()
+        seen = []
         for line, record in enumerate(reader, start=2):
             try:
                 value = float(record["value"])
@@ -111,9 +117,11 @@ def read_values(path):
             if not math.isfinite(value) or not all(record[key] for key in VALUE_COLUMNS):
                 raise DatasheetError(f"{path}:{line} is garbled: {record}")
             key = (record["row"], record["where"], record["netlist"])
-            if key in seen:
+            statistic = STATISTIC.fullmatch(record["where"])
+            allowed = ENDS.get(statistic.group(1), 1) if statistic else 1
+            if seen.count(key) >= allowed:
                 raise DatasheetError(f"{path}:{line} repeats {', '.join(key)}")
-            seen.add(key)
+            seen.append(key)
             rows.setdefault(record["row"], []).append(
                 (record["where"], value, record["unit"], record["netlist"]))
     if not rows:
@@ -196,6 +204,10 @@ def spec_rows(report, report_path, table, table_path, values, values_path):
     if not names:
         raise DatasheetError(f"{report_path} judges no OTA row ({OTA_PREFIX}*)")
 
+    # Add the measured stretch rows, which signoff prints but does not judge
+    names += [name for name, entry in joined.items() if name.startswith(OTA_PREFIX)
+              and name not in names and entry["Status"].endswith(STRETCH)]
+
     rows = []
     for name in names:
         if name not in joined:
@@ -206,7 +218,7 @@ def spec_rows(report, report_path, table, table_path, values, values_path):
         if not schematic:
             raise DatasheetError(f"{values_path} holds no schematic value for {name}")
         where, value = worst(schematic, low, high)
-        item = report["items"][name]
+        item = report["items"].get(name, {"status": "stretch"})
         rows.append({"name": name, "about": entry["Row"], "limit": f"{entry['Limit']} {entry['Unit']}",
                      "worst": value, "unit": entry["Unit"], "where": where, "result": entry["Status"],
                      "status": item.get("status"), "pending": item.get("pending")})
@@ -232,6 +244,14 @@ def read_sim(spec):
         if len({record[2] for record in records}) != 1:
             raise DatasheetError(f"{spec / 'values.csv'} gives {row} in more than one unit")
 
+    # Keep the statistics over mismatch samples apart from the corners
+    statistics = {row: [record for record in records if STATISTIC.fullmatch(record[0])]
+                  for row, records in values.items()}
+    statistics = {row: records for row, records in statistics.items() if records}
+    values = {row: [record for record in records if not STATISTIC.fullmatch(record[0])]
+              for row, records in values.items()}
+    values = {row: records for row, records in values.items() if records}
+
     # List the corners in file order, the specification's three first
     corners = []
     for records in values.values():
@@ -253,7 +273,8 @@ def read_sim(spec):
     table = {row: {record[0]: record[1] for record in records} for row, records in values.items()}
     units = {row: records[0][2] for row, records in values.items()}
     return {"name": name, "values": table, "units": units, "conditions": conditions,
-            "corners": list(CORNERS) + [c for c in corners if c not in CORNERS]}
+            "corners": list(CORNERS) + [c for c in corners if c not in CORNERS],
+            "statistics": statistics}
 
 
 def list_table(title, header, rows):
@@ -338,7 +359,7 @@ def document(report, rows, sim, pictures, source, command):
             if row["pending"] not in reasons:
                 reasons.append(row["pending"])
             state += f", pending ({reasons.index(row['pending']) + 1})"
-        elif row["status"] != "pass":
+        elif row["status"] not in ("pass", "stretch"):
             state += f", signoff status {row['status']}"
         body.append([row["name"], row["about"], row["limit"], f"{shown(row['worst'])} {row['unit']}",
                      row["where"], state])
@@ -362,6 +383,16 @@ def document(report, rows, sim, pictures, source, command):
         lines += corner_table("ota_loop at the crossings, on the schematic", sim, crossings)
     else:
         lines += paragraph(f"The run of {sim['name']} holds no crossings, only {words(main)}.")
+
+    # Give the rows over mismatch samples
+    if sim["statistics"]:
+        lines += heading("Mismatch", "-")
+        lines += paragraph("These rows are judged over mismatch samples at the typical corner, in "
+                           "the same run. A range is the mean ± 3σ of the samples.")
+        body = [[row, records[0][0], " to ".join(shown(value) for value in sorted(r[1] for r in records))
+                 + f" {records[0][2]}"] for row, records in sim["statistics"].items()]
+        lines += list_table("ota_loop over mismatch samples, on the schematic",
+                            ["Row", "Samples", "Value"], body)
 
     # Show both plots with the run that drew them
     drawn = f"Drawn at {source} from ``{run}``."
