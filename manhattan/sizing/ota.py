@@ -80,7 +80,8 @@ OFFSET_GROWN = ("pair", "fold")
 
 # Grow an area at most fourfold a round
 # The first round reads the other groups' parts at the small pair's gm, which overstates
-# them, and one step to its full share took the pair's source past the tables' VSB.
+# them. One step to the pair's full share then found no cascode-bias diodes that bias the
+# cascodes on the tables' VDS grid.
 OFFSET_STEP = 4.0
 
 # Copy each bias device from a group with equal fingers
