@@ -7,6 +7,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
+from .blocks import ota_bias, ota_folded_cascode
 from .netlist import circuits
 from .primitives.cap_array import MIM_SPACE, cap_array
 from .primitives.cascode_mirror import cascode_mirror
@@ -120,7 +121,8 @@ def mos_in_ring(tech, params, name):
 
 
 LAYOUTS = {"cmos_switch": cmos_switch, "mos_in_ring": mos_in_ring, "diff_pair": diff_pair,
-           "cascode_mirror": cascode_mirror, "cap_array": cap_array}
+           "cascode_mirror": cascode_mirror, "cap_array": cap_array,
+           "ota_folded_cascode": ota_folded_cascode, "ota_bias": ota_bias}
 SCHEMATICS = {"cmos_switch": circuits.cmos_switch, "mos_in_ring": circuits.mos_in_ring,
               "diff_pair": circuits.diff_pair, "cascode_mirror": circuits.cascode_mirror,
               "cap_array": circuits.cap_array, "ota_folded_cascode": circuits.ota_folded_cascode,

@@ -30,13 +30,10 @@ def test_every_port_is_labelled_on_metal(built, name):
     assert (built / "netlist" / f"{name}.spice").read_text().startswith(f"* {name}")
 
 
-@pytest.mark.parametrize("name", ["ota_folded_cascode", "ota_bias"])
-def test_schematic_only_cells_have_no_gds(built, name, kit):
-    print(f"{name}: the build writes its schematic and no GDS, and asking for its layout fails")
-    assert (built / "netlist" / f"{name}.spice").read_text().startswith(f"* {name}")
-    assert not (built / "gds" / f"{name}.gds").exists()
-    with pytest.raises(ValueError, match="schematic only"):
-        cells.layout(kit, name)
+def test_every_listed_cell_has_a_layout(built):
+    print("every listed cell, the OTA and its bias cell included, has a GDS")
+    assert all(cells.has_layout(name) for name in cells.CELLS)
+    assert {path.stem for path in (built / "gds").glob("*.gds")} == set(cells.CELLS)
 
 
 @pytest.mark.parametrize("around, pair", [("nmos", (14, 0)), ("pmos", (31, 0))])

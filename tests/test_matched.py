@@ -81,10 +81,29 @@ def test_end_dummies_sit_on_the_end_columns_with_gates_on_the_body():
 @pytest.mark.parametrize("nf", [2, 4, 6])
 def test_pair_centroids_coincide(nf):
     print(f"{nf} fingers a side: the mean x of A's gates equals B's")
-    geo = row.geometry(diff_pair.row_params({"type": "nmos", "w": 500, "l": 500, "nf": nf}))
+    geo = row.geometry(diff_pair.row_params({"type": "nmos", "w": 500, "l": 500, "nf": nf})[0])
     xs = {letter: [g["x"] for g in geo["gates"] if g["letter"] == letter] for letter in "AB"}
     assert len(xs["A"]) == len(xs["B"]) == nf
     assert sum(xs["A"]) == sum(xs["B"])
+
+
+@pytest.mark.parametrize("nf", [2, 4, 6, 8])
+def test_two_row_pair_centroids_coincide(nf):
+    print(f"{nf} fingers a side in ABBA over BAAB: A and B have equal gate counts and x sums in each row's pair")
+    rows = [row.geometry(params) for params in
+            diff_pair.row_params({"type": "nmos", "w": 500, "l": 500, "nf": nf, "rows": 2})]
+    xs = {letter: [[g["x"] for g in geo["gates"] if g["letter"] == letter] for geo in rows]
+          for letter in "AB"}
+    assert [len(found) for found in xs["A"]] == [len(found) for found in xs["B"]] == [nf // 2] * 2
+    assert sum(map(sum, xs["A"])) == sum(map(sum, xs["B"]))
+    assert [geo["columns"][0]["net"] for geo in rows] == ["d1", "d2"]
+
+
+@pytest.mark.parametrize("rows", [0, 3, 1.0])
+def test_pair_takes_one_or_two_rows(rows):
+    print(f"a pair in {rows!r} rows fails")
+    with pytest.raises(ValueError, match="row"):
+        diff_pair.patterns(4, rows)
 
 
 @pytest.mark.parametrize("nf, word", [(1, "at least 2"), (3, "even"), (0, "at least 2"),

@@ -124,11 +124,13 @@ def test_smallest_mos_parameters_pass():
 
 
 def test_finger_pitch_by_hand():
-    print("finger pitch: l + 2 Cnt.f + Cnt.a rounded up to two x pitches")
+    print("finger pitch: l + 2 Cnt.f + Cnt.a rounded up to 20 nm, and at least two x pitches")
     assert mos.finger_pitch(130) == 960
     assert mos.finger_pitch(580) == 960
-    assert mos.finger_pitch(590) == 1920
-    assert mos.finger_pitch(2000) == 2880
+    assert mos.finger_pitch(590) == 980
+    assert mos.finger_pitch(2000) == 2380
+    assert mos.finger_pitch(3000) == 3380
+    assert mos.finger_pitch(6010) == 6400
 
 
 def test_pdk_root_is_set_for_the_suite():

@@ -30,10 +30,12 @@ def test_pins_lie_on_tracks(kit, kind, w, l, nf, dummies, short):
     assert len(rows) == len(instance.pins)
     assert ("D" in instance.pins) is not short
 
-    # Contact columns and gates sit on vertical tracks
+    # Contact columns and gates sit on the size grid, the outer columns a track in from the outline
     geo = mos.geometry(params)
-    assert all(col["x"] % grid.X_PITCH == 0 for col in geo["columns"])
-    assert all(gate["x"] % grid.X_PITCH == 0 for gate in geo["gates"])
+    xs = [col["x"] for col in geo["columns"]] + [gate["x"] for gate in geo["gates"]]
+    assert all(x % grid.SIZE_GRID == 0 for x in xs)
+    assert geo["columns"][0]["x"] == grid.X_PITCH
+    assert width - geo["columns"][-1]["x"] in range(grid.X_PITCH, 2 * grid.X_PITCH)
 
 
 def test_dummy_ends_follow_the_finger_count():

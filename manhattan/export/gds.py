@@ -92,12 +92,16 @@ class Writer:
                 self.add(cell, element)
 
     def label(self, cell, design):
-        """Draw each pin on its layer's pin purpose and name it with a text."""
+        """Draw each pin on its layer's pin purpose and name it with a text.
+
+        A pin given on the label purpose names an inner net and gets the text only.
+        """
         for pin in design.pins.values():
             name = pin.netname or pin.name
-            layer = pin.layer[0]
+            layer, purpose = pin.layer[0], pin.layer[1]
             box = db.Box(*(int(v) for v in np.asarray(pin.xy).flatten()))
-            cell.shapes(self.layer((layer, "pin"))).insert(box)
+            if purpose != "label":
+                cell.shapes(self.layer((layer, "pin"))).insert(box)
             cell.shapes(self.layer((layer, "label"))).insert(db.Text(name, db.Trans(box.center())))
 
 

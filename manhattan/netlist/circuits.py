@@ -51,7 +51,8 @@ def end_dummies(kind, w, l, nets, prefix):
 
 
 def diff_pair(name, params):
-    """Pair from d1 and d2 to s, ABBA in one row with an off dummy at each end."""
+    """Pair from d1 and d2 to s, ABBA in one row or ABBA over BAAB in two, with an off dummy at
+    each row end."""
     kind, w, l, nf = params["type"], params["w"], params["l"], params["nf"]
     body = BODY[kind]
     devices = [
@@ -59,8 +60,10 @@ def diff_pair(name, params):
         Device("MB", MODELS[kind], {"d": "d2", "g": "g2", "s": "s", "b": body}, w * nf, l, nf),
     ]
 
-    # Both row ends are A's drain columns
+    # Both ends of the ABBA row are A's drain columns, and of the BAAB row B's
     devices += end_dummies(kind, w, l, ("d1", "d1"), "MD")
+    if params.get("rows", 1) == 2:
+        devices += end_dummies(kind, w, l, ("d2", "d2"), "MDB")
     return Circuit(name, ["d1", "d2", "g1", "g2", "s", body], devices)
 
 
@@ -138,23 +141,48 @@ def mos(name, size, d, g, s):
                   size["w"] * size["nf"], size["l"], size["nf"])
 
 
+def last_column(nf, first_drain, other_drain, letters):
+    """The net after the last finger of a row of two devices with a shared source, walked from
+    the first device's drain."""
+    if nf % 2:
+        return None
+    return {"A": first_drain, "B": other_drain}[letters[-1]]
+
+
 def ota_folded_cascode(name, params):
     """Folded-cascode OTA: NMOS pair, PMOS folding sources and cascodes, wide-swing NMOS mirror.
 
     inp drives the side that folds into the mirror's diode (y1), and inn the output side, so
-    out rises with inp. The pair and the mirror are the diff_pair and cascode_mirror
-    descriptions, end dummies included.
+    out rises with inp. The pair (ABBA over BAAB) and the mirror are the diff_pair and
+    cascode_mirror descriptions. Every other row of the layout has an off dummy at each end,
+    both sides on the column beside it.
     """
-    pair = diff_pair("pair", {**params["pair"], "type": "nmos"})
+    pair = diff_pair("pair", {**params["pair"], "type": "nmos", "rows": 2})
     mirror = cascode_mirror("mirror", {"type": "nmos", "wide_swing": True,
                                        "mirror": params["mirror"], "cascode": params["nmos_cascode"]})
-    devices = [mos("MT", params["tail"], "tail", "vbn", "vss")]
+    tail, fold, cascode = params["tail"], params["fold"], params["pmos_cascode"]
+
+    # List the tail, its row ending on vss after an odd finger count
+    devices = [mos("MT", tail, "tail", "vbn", "vss")]
+    devices += end_dummies("nmos", tail["w"], tail["l"],
+                           ("tail", "vss" if tail["nf"] % 2 else "tail"), "MTD")
     devices += embed(pair, "P", {"d1": "x1", "d2": "x2", "g1": "inp", "g2": "inn", "s": "tail",
                                  "vss": "vss"})
-    devices += [mos("MF1", params["fold"], "x1", "vbp", "vdd"),
-                mos("MF2", params["fold"], "x2", "vbp", "vdd"),
-                mos("MC1", params["pmos_cascode"], "y1", "vcp", "x1"),
-                mos("MC2", params["pmos_cascode"], "out", "vcp", "x2")]
+
+    # List the folding sources in two rows, ABBA... from x1 over BAAB... from x2
+    devices += [mos("MF1", fold, "x1", "vbp", "vdd"), mos("MF2", fold, "x2", "vbp", "vdd")]
+    first = ("ABBA" * fold["nf"])[:fold["nf"]]
+    second = first.translate(str.maketrans("AB", "BA"))
+    for row, (start, other, letters) in enumerate((("x1", "x2", first), ("x2", "x1", second))):
+        end = last_column(fold["nf"], start, other, letters) or "vdd"
+        devices += end_dummies("pmos", fold["w"], fold["l"], (start, end), f"MFD{row}")
+
+    # List the PMOS cascodes, each in its own row from its drain
+    devices += [mos("MC1", cascode, "y1", "vcp", "x1"), mos("MC2", cascode, "out", "vcp", "x2")]
+    for side, drain, source in (("1", "y1", "x1"), ("2", "out", "x2")):
+        end = source if cascode["nf"] % 2 else drain
+        devices += end_dummies("pmos", cascode["w"], cascode["l"], (drain, end), f"MCD{side}")
+
     devices += embed(mirror, "N", {"in": "y1", "out": "out", "vc": "vcn", "vss": "vss"})
     return Circuit(name, ["inp", "inn", "out", "vbn", "vbp", "vcn", "vcp", "vdd", "vss"], devices)
 
@@ -173,4 +201,15 @@ def ota_bias(name, params):
                mos("MDC", params["diode_vcn"], "vcn", "vcn", "vss"),
                mos("MKP", params["sink_vcp"], "vcp", "vbn", "vss"),
                mos("MDK", params["diode_vcp"], "vcp", "vcp", "vdd")]
+
+    # List the off dummies at the row ends of the layout
+    # The PMOS copies share two rows, vbp P vdd C vcn C vdd N vbn N vdd C vcn and
+    # vcn C vdd P vbp P vdd C vcn C vdd N vbn. The NMOS diode and sink share vbn A vss B vcp.
+    rows = [("pmos", params["diode_vbp"], ("vbp", "vcn"), "MDX"),
+            ("pmos", params["diode_vbp"], ("vcn", "vbn"), "MDY"),
+            ("pmos", params["diode_vcp"], ("vcp", "vdd"), "MDKD"),
+            ("nmos", params["diode_vbn"], ("vbn", "vcp"), "MDND"),
+            ("nmos", params["diode_vcn"], ("vcn", "vss"), "MDCD")]
+    for kind, size, ends, prefix in rows:
+        devices += end_dummies(kind, size["w"], size["l"], ends, prefix)
     return Circuit(name, ["vbn", "vbp", "vcn", "vcp", "vdd", "vss"], devices)

@@ -2,7 +2,7 @@
 
 from ..netlist.circuits import BODY
 from ..tech.mos import check_count
-from .ringed import enclose, label, new_design, place, tie_to_ring
+from .ringed import connect, enclose, label, new_design, place, tie_to_ring
 from .tracks import rail
 
 PORTS = ("d1", "d2", "g1", "g2", "s")
@@ -16,26 +16,50 @@ def pattern(nf):
     return "ABBA" * (nf // 2)
 
 
+def patterns(nf, rows):
+    """ABBA in one row, or ABBA over BAAB in two rows of nf fingers each."""
+    check_count("pair", "row count", rows, 1)
+    if rows == 1:
+        return [pattern(nf)]
+    if rows != 2:
+        raise ValueError(f"a pair is drawn in one or two rows, not {rows!r}")
+    first = pattern(nf)[:nf]
+    return [first, first.translate(str.maketrans("AB", "BA"))]
+
+
 def row_params(params):
-    """Row template parameters of a pair: A from d1 to s under g1, B from d2 to s under g2."""
-    return {"type": params["type"], "w": params["w"], "l": params["l"], "pattern": pattern(params["nf"]),
-            "devices": {"A": {"d": "d1", "g": "g1", "s": "s"}, "B": {"d": "d2", "g": "g2", "s": "s"}},
-            "body": BODY[params["type"]], "dummies": 1}
+    """Row template parameters of a pair, one set a row: A from d1 to s under g1, B from d2 to s
+    under g2."""
+    devices = {"A": {"d": "d1", "g": "g1", "s": "s"}, "B": {"d": "d2", "g": "g2", "s": "s"}}
+    return [{"type": params["type"], "w": params["w"], "l": params["l"], "pattern": letters,
+             "devices": devices, "body": BODY[params["type"]], "dummies": 1}
+            for letters in patterns(params["nf"], params.get("rows", 1))]
 
 
 def diff_pair(tech, params, name="diff_pair"):
-    """An NMOS or PMOS pair in one ABBA row with a dummy finger at each end, in its guard ring.
+    """An NMOS or PMOS pair in one ABBA row, or in ABBA and BAAB rows, with a dummy finger at each
+    row end, in its guard ring.
 
-    params holds type, w (per finger, nm), l (nm) and nf (fingers per side,
-    even). The ports are d1, d2, g1, g2, s and the body net.
+    params holds type, w (per finger, nm), l (nm), nf (fingers per side, even)
+    and rows (1 or 2, default 1). The ports are d1, d2, g1, g2, s and the body net.
     """
     design = new_design(name)
-    row = place(design, tech, row_params(params), 0, 0, "row")
-    ring, inner = enclose(design, tech, params["type"], row.size, name)
+    rows, y = [], 0
+    for k, row in enumerate(row_params(params)):
+        rows.append(place(design, tech, row, 0, y, f"row{k}"))
+        y += rows[-1].size[1]
+    width = max(row.size[0] for row in rows)
+    ring, inner = enclose(design, tech, params["type"], (width, y), name)
 
-    # Tie the dummy gates to the ring and label the ports
+    # Tie the dummy gates to the ring and join the rows on Metal3
     body = BODY[params["type"]]
-    tie_to_ring(design, inner, [rail(row, body)])
+    tie_to_ring(design, inner, [rail(row, body) for row in rows])
+    used = set()
+    if len(rows) > 1:
+        for port in ("d1", "d2", "g1", "g2", "s"):
+            connect(design, tech, [rail(row, port) for row in rows], used)
+
+    # Label the ports
     for port in PORTS:
-        label(design, row, port)
+        label(design, rows[0], port)
     return design, {ring.cellname: ring}

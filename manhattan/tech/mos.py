@@ -20,14 +20,37 @@ GATE_M1 = (GATE_PAD, 310)
 RAIL_MIN = 720
 
 
+# Keep the outer diffusion columns one track in from the outline
+END_MARGIN = X_PITCH
+
+# Space the fingers at least two tracks apart
+# A diode's gate via and its drain via share a rail, and V1.b keeps them half a pitch apart.
+PITCH_MIN = 2 * X_PITCH
+
+
 def finger_pitch(length):
     """Distance between source and drain contact columns for a gate length, in nm."""
     need = length + 2 * rule("Cnt.f") + rule("Cnt.a")
-    return 2 * X_PITCH * math.ceil(need / (2 * X_PITCH))
+    return max(PITCH_MIN, snap_up(need, 2 * SIZE_GRID))
 
 
-# Activ starts half a track above the lowest rail, which leaves the gate end cap inside
-Y_ACTIVE = Y_PITCH + Y_PITCH // 2
+def column_x(pitch, column):
+    """x of a diffusion column, counted from the left."""
+    return END_MARGIN + column * pitch
+
+
+def gate_x(pitch, gate):
+    """x of a gate finger, counted from the left."""
+    return END_MARGIN + pitch // 2 + gate * pitch
+
+
+def outline_width(pitch, count):
+    """Width of a row of count fingers, rounded up to the placement grid."""
+    return snap_up(2 * END_MARGIN + count * pitch, X_PITCH)
+
+
+# Start Activ on the lowest rail's track, with the gate end cap inside the outline
+Y_ACTIVE = Y_PITCH
 
 
 def check_sizes(what, kind, w, l):
@@ -65,7 +88,7 @@ def gate_track(w):
 
 def active_box(pitch, count, w):
     """Activ of count fingers, 150 nm past the outer contact columns."""
-    return pitch // 2 - 150, Y_ACTIVE, pitch // 2 + count * pitch + 150, Y_ACTIVE + w
+    return column_x(pitch, 0) - 150, Y_ACTIVE, column_x(pitch, count) + 150, Y_ACTIVE + w
 
 
 def geometry(params):
@@ -86,7 +109,7 @@ def geometry(params):
     for g in range(count):
         real = first <= g < last
         tie = None if real else (nets[first] if g < first else nets[last])
-        gates.append({"x": (g + 1) * pitch, "tie": tie})
+        gates.append({"x": gate_x(pitch, g), "tie": tie})
 
     # Put the S rail on the lowest track and the gate pads above Activ
     y_rail = {"S": Y_PITCH, "D": 2 * Y_PITCH}
@@ -95,12 +118,12 @@ def geometry(params):
     return {
         "params": p,
         "pitch": pitch,
-        "columns": [{"x": pitch // 2 + c * pitch, "net": nets[c]} for c in range(count + 1)],
+        "columns": [{"x": column_x(pitch, c), "net": nets[c]} for c in range(count + 1)],
         "gates": gates,
         "y_rail": y_rail,
         "y_gate": y_gate,
         "active": active_box(pitch, count, p["w"]),
-        "size": ((count + 1) * pitch, y_gate + Y_PITCH),
+        "size": (outline_width(pitch, count), y_gate + Y_PITCH),
     }
 
 

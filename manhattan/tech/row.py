@@ -5,8 +5,9 @@ import zlib
 from laygo2.object.template import UserDefinedTemplate
 
 from .grid import Y_PITCH, box
-from .mos import (active_box, check_count, check_sizes, column_shapes, contact_rows, finger_pitch,
-                  gate_shapes, gate_track, generator, outline, rail_shapes, rail_span)
+from .mos import (active_box, check_count, check_sizes, column_shapes, column_x, contact_rows,
+                  finger_pitch, gate_shapes, gate_track, gate_x, generator, outline, outline_width,
+                  rail_shapes, rail_span)
 from .rules import rule
 
 TERMINALS = ("d", "g", "s")
@@ -76,14 +77,17 @@ def geometry(params):
         raise ValueError(f"the high rails {high} must hold the gate nets {sorted(missing)} "
                          f"and no low net")
 
-    # Place the gate pads above Activ and above every low rail, then the high rails
+    # Place the gate pads above Activ and above every low rail
     y_gate = max(gate_track(checked["w"]), (len(low) + 1) * Y_PITCH)
+
+    # Run the high rails over Activ on the tracks left free, then on the pad track and above
     for k, net in enumerate(high):
-        y_rail[net] = y_gate + k * Y_PITCH
+        y_rail[net] = (len(low) + 1 + k) * Y_PITCH
+    top = max([y_gate, *y_rail.values()])
 
     # Letter each finger, with dummy gates on the body
     letters = [None] * dummies + list(letters) + [None] * dummies
-    gates = [{"x": (g + 1) * pitch, "letter": letter,
+    gates = [{"x": gate_x(pitch, g), "letter": letter,
               "net": checked["body"] if letter is None else checked["devices"][letter]["g"]}
              for g, letter in enumerate(letters)]
 
@@ -91,12 +95,12 @@ def geometry(params):
     return {
         "params": checked,
         "pitch": pitch,
-        "columns": [{"x": pitch // 2 + c * pitch, "net": net} for c, net in enumerate(nets)],
+        "columns": [{"x": column_x(pitch, c), "net": net} for c, net in enumerate(nets)],
         "gates": gates,
         "y_rail": y_rail,
         "y_gate": y_gate,
         "active": active_box(pitch, count, checked["w"]),
-        "size": ((count + 1) * pitch, y_gate + max(1, len(high)) * Y_PITCH),
+        "size": (outline_width(pitch, count), top + Y_PITCH),
     }
 
 

@@ -1,0 +1,93 @@
+"""OTA and bias cell generators"""
+
+import copy
+from collections import Counter
+
+import pytest
+
+from manhattan import cells
+from manhattan.blocks import ota
+from manhattan.tech import row
+
+
+# Name the mirror sub-cell's nets as the OTA's schematic does
+SUBCELL_NETS = {"ota_folded_cascode_mirror": {"in": "y1", "z1": "mirror_z1", "z2": "mirror_z2"}}
+
+
+def layout_ends(design, nets=None):
+    """(first net, last net) of every row placed in a design, with its type and size."""
+    nets = nets or {}
+    ends = []
+    for instance in design.virtual_instances.values():
+        params = instance.params
+        if params and "pattern" in params:
+            walked = row.walk(params["pattern"], params["devices"])
+            ends.append((params["type"], params["w"], params["l"],
+                         nets.get(walked[0], walked[0]), nets.get(walked[-1], walked[-1])))
+    return ends
+
+
+def schematic_ends(circuit):
+    """The same from the off dummies of a circuit: both sides on one net, the gate on the body."""
+    found = [(d.model.split("_")[-1], d.w, d.l, d.nets["d"]) for d in circuit.devices
+             if d.nets["d"] == d.nets["s"] and d.nets["g"] == d.nets["b"]]
+    return Counter(found)
+
+
+@pytest.mark.parametrize("nf", range(1, 10))
+def test_split_gives_each_side_its_fingers(nf):
+    print(f"{nf} fingers a side over two rows: A and B each hold {nf}")
+    first, second = ota.split(nf)
+    assert len(first) == len(second) == nf
+    assert (first + second).count("A") == (first + second).count("B") == nf
+
+
+@pytest.mark.parametrize("name", ["ota_folded_cascode", "ota_bias"])
+def test_schematic_dummies_sit_where_the_rows_end(kit, name):
+    print(f"{name}: each row end of the layout has an off dummy of its size on that net in the schematic")
+    design, library = cells.layout(kit, name)
+    ends = layout_ends(design)
+    for sub in library.values():
+        ends += layout_ends(sub, SUBCELL_NETS.get(sub.name))
+    wanted = Counter()
+    for kind, w, l, first, last in ends:
+        wanted[(kind, w, l, first)] += 1
+        wanted[(kind, w, l, last)] += 1
+    assert schematic_ends(cells.schematic(name)) == wanted
+
+
+def bias_sizes():
+    return copy.deepcopy(cells.CELLS["ota_bias"][1])
+
+
+@pytest.mark.parametrize("group, nf", [("diode_vbp", 4), ("source_vcn", 5), ("source_vbn", 2)])
+def test_bias_rows_refuse_other_counts(group, nf):
+    print(f"{group} with {nf} fingers no longer fills the bias rows, which must fail")
+    sizes = bias_sizes()
+    sizes[group]["nf"] = nf
+    with pytest.raises(ValueError, match="fingers"):
+        ota.bias_rows(sizes)
+
+
+def test_bias_rows_refuse_other_fingers():
+    print("a source_vbn 10 nm wider a finger than diode_vbp cannot share its rows")
+    sizes = bias_sizes()
+    sizes["source_vbn"]["w"] += 10
+    with pytest.raises(ValueError, match="other fingers"):
+        ota.bias_rows(sizes)
+
+
+def test_bias_cell_refuses_unequal_nmos_pair(kit):
+    print("a sink_vcp of two fingers cannot share the diode_vbn row")
+    sizes = bias_sizes()
+    sizes["sink_vcp"]["nf"] = 2
+    with pytest.raises(ValueError, match="single fingers"):
+        ota.ota_bias(kit, sizes)
+
+
+def test_pair_wider_than_the_mirror_fails(kit):
+    print("a pair of twelve fingers a side is wider than the mirror whose ring it shares")
+    sizes = copy.deepcopy(cells.CELLS["ota_folded_cascode"][1])
+    sizes["pair"]["nf"] = 12
+    with pytest.raises(ValueError, match="wider than the mirror"):
+        ota.ota_folded_cascode(kit, sizes)
