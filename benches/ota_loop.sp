@@ -25,11 +25,13 @@ cloadl lout 0 0.5p
 .control
 set num_threads=1
 
-* Read the OTA's supply current and its offset in unity feedback
+* Read both supply currents and the offset in unity feedback
+* The 250 nA reference flows from vbias through the reference diode, so idd_bias_ua includes it.
 op
 let idd_ua = -i(vota) * 1e6
+let idd_bias_ua = -i(vbias) * 1e6
 let offset_mv = (v(out) - v(inp)) * 1e3
-print idd_ua offset_mv
+print idd_ua idd_bias_ua offset_mv
 
 * Inject a voltage, then a current
 * Middlebrook's general feedback theorem gives the loop gain from the two runs:

@@ -52,6 +52,13 @@ let sink = @n.xdut.xmt.nsg13_lv_nmos[ids] + @n.xdut.xnm1.nsg13_lv_nmos[ids] + @n
 let supply = -i(vota)
 print fold sink supply"""
 
+# Read the bias cell's PMOS currents, the only ones fed from vdd
+BIAS = """op
+let reference = abs(@n.xbias.xmdp.nsg13_lv_pmos[ids])
+let copies = abs(@n.xbias.xmsn.nsg13_lv_pmos[ids]) + abs(@n.xbias.xmsc.nsg13_lv_pmos[ids])
+let copies = copies + abs(@n.xbias.xmdk.nsg13_lv_pmos[ids])
+print reference copies"""
+
 SHORT = """op
 let ctotal = 0.5e-12 + @n.xdut.xpmb.nsg13_lv_nmos[cgg]
 let cin = @n.xdut.xpmb.nsg13_lv_nmos[cgg]
@@ -82,8 +89,8 @@ def tt():
 @pytest.fixture(scope="module")
 def bench(netlists, tt, tmp_path_factory):
     """The bench's figures at tt."""
-    names = ["gain_db", "ugbw_mhz", "pm_deg", "idd_ua", "gain_low_edge_db", "gain_high_edge_db",
-             "gain_edge_db"]
+    names = ["gain_db", "ugbw_mhz", "pm_deg", "idd_ua", "idd_bias_ua", "gain_low_edge_db",
+             "gain_high_edge_db", "gain_edge_db"]
     return benchrun.run(benchrun.compose(BENCH, tt, netlists), tmp_path_factory.mktemp("bench"), names)
 
 
@@ -140,6 +147,17 @@ def test_supply_current_against_the_branch_currents(bench, netlists, tt, tmp_pat
           f"tail and mirror {sink:.4f} uA")
     assert bench["idd_ua"] == pytest.approx(fold, rel=0.01)
     assert bench["idd_ua"] == pytest.approx(sink, rel=0.01)
+
+
+def test_bias_current_against_the_branch_currents(bench, netlists, tt, tmp_path):
+    groups = tomllib.loads(SIZING.read_text())["ota_bias"].values()
+    sized = sum(group["id_ua"] for group in groups if group["model"] == "sg13_lv_pmos")
+    found = benchrun.run(open_loop(netlists, tt, BIAS), tmp_path / "op", ["reference", "copies"])
+    branches = (found["reference"] + found["copies"]) * 1e6
+    print(f"idd_bias: bench {bench['idd_bias_ua']:.4f} uA, reference diode {found['reference'] * 1e6:.4f} uA "
+          f"and its copies {found['copies'] * 1e6:.4f} uA, sum {branches:.4f} uA, sizing {sized:.4f} uA")
+    assert bench["idd_bias_ua"] == pytest.approx(branches, rel=0.01)
+    assert bench["idd_bias_ua"] == pytest.approx(sized, rel=0.2)
 
 
 def test_unity_gain_frequency_against_the_sizing(bench):

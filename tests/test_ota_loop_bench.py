@@ -12,19 +12,21 @@ BENCH = benchrun.ROOT / "benches" / "ota_loop.sp"
 STANDIN = benchrun.ROOT / "tests" / "cases" / "ota_standin.spice"
 LOAD = 0.5e-12
 VREF = 0.57
+REFERENCE = 250e-9
 
 # Set the stand-in's shared values, then each case's own
+# idd_bias is what the bias cell draws besides its reference.
 SHARED = {"half": 0.15, "ro": 60e6, "ri": 60e6, "cin": 50e-15}
 CASES = {
     "low_edge_lower": {"gain": 2000, "slope_low": 200, "slope_high": 500, "f2": 20e6,
-                       "idd": 1.5e-6, "offset": 3e-3},
+                       "idd": 1.5e-6, "idd_bias": 0.75e-6, "offset": 3e-3},
     "high_edge_lower": {"gain": 1000, "slope_low": 500, "slope_high": 200, "f2": 8e6,
-                        "idd": 3e-6, "offset": -2e-3},
+                        "idd": 3e-6, "idd_bias": 2e-6, "offset": -2e-3},
 }
-DEAD = {"gain": 0.2, "slope_low": 0.2, "slope_high": 0.2, "f2": 20e6, "idd": 1.5e-6, "half": 0.001,
-        "offset": 0.0}
+DEAD = {"gain": 0.2, "slope_low": 0.2, "slope_high": 0.2, "f2": 20e6, "idd": 1.5e-6,
+        "idd_bias": 0.75e-6, "half": 0.001, "offset": 0.0}
 MAY_FAIL = {"ugbw_mhz", "pm_deg"}
-LOOP = ["gain_db", "ugbw_mhz", "pm_deg", "idd_ua", "offset_mv"]
+LOOP = ["gain_db", "ugbw_mhz", "pm_deg", "idd_ua", "idd_bias_ua", "offset_mv"]
 EDGES = ["slope_low", "slope_high", "gain_low_edge_db", "gain_high_edge_db", "gain_edge_db"]
 
 
@@ -34,10 +36,12 @@ def values(name):
 
 def netlist(folder, settings, bias=True, swapped=False):
     """Cells of the names the bench expects, built on the stand-ins."""
+    settings = dict(settings)
+    draw = settings.pop("idd_bias")
     lines = []
     if bias:
         lines += [".subckt ota_bias vbn vbp vcn vcp vdd vss",
-                  "xstandin vbn vbp vcn vcp vdd vss standin_bias", ".ends"]
+                  f"xstandin vbn vbp vcn vcp vdd vss standin_bias idd={draw:g}", ".ends"]
     listed = " ".join(f"{key}={value:g}" for key, value in settings.items())
     inputs = "inn inp" if swapped else "inp inn"
     lines += [".subckt ota_folded_cascode inp inn out vbn vbp vcn vcp vdd vss",
@@ -79,7 +83,8 @@ def hand(settings):
     # Solve the output's DC shift, with ri loading the output in the loop
     shift = settings["gain"] * settings["offset"] / (1 + settings["gain"] + ro / ri)
     return {"gain_db": 20 * math.log10(magnitude), "ugbw_mhz": crossing / 1e6,
-            "pm_deg": 180 - phase, "idd_ua": settings["idd"] * 1e6, "offset_mv": shift * 1e3}
+            "pm_deg": 180 - phase, "idd_ua": settings["idd"] * 1e6,
+            "idd_bias_ua": (settings["idd_bias"] + REFERENCE) * 1e6, "offset_mv": shift * 1e3}
 
 
 def edges(settings):
@@ -98,6 +103,14 @@ def live(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(request.param)
     return request.param, benchrun.run(deck(folder, values(request.param)), folder / "run",
                                        LOOP + EDGES)
+
+
+@pytest.fixture(scope="module")
+def redrawn(tmp_path_factory):
+    """The first case with a bias cell that draws 3 uA besides its reference."""
+    settings = dict(values("low_edge_lower"), idd_bias=3e-6)
+    folder = tmp_path_factory.mktemp("redrawn")
+    return settings, benchrun.run(deck(folder, settings), folder / "run", ["idd_ua", "idd_bias_ua"])
 
 
 @pytest.fixture(scope="module")
@@ -134,7 +147,18 @@ def test_loop_figures_match_hand_values(live):
     assert found["ugbw_mhz"] == pytest.approx(expected["ugbw_mhz"], rel=0.03)
     assert found["pm_deg"] == pytest.approx(expected["pm_deg"], abs=2)
     assert found["idd_ua"] == pytest.approx(expected["idd_ua"], rel=0.01)
+    assert found["idd_bias_ua"] == pytest.approx(expected["idd_bias_ua"], rel=0.01)
     assert found["offset_mv"] == pytest.approx(expected["offset_mv"], rel=0.01)
+
+
+def test_bias_current_follows_the_bias_cell(redrawn):
+    settings, found = redrawn
+    expected = hand(settings)
+    names = ["idd_bias_ua", "idd_ua"]
+    print(f"bias cell drawing {settings['idd_bias'] * 1e6:g} uA besides the reference: "
+          f"{compared(found, expected, names)}")
+    assert found["idd_bias_ua"] == pytest.approx(expected["idd_bias_ua"], rel=0.01)
+    assert found["idd_ua"] == pytest.approx(expected["idd_ua"], rel=0.01)
 
 
 def test_edge_gains_match_hand_values(live):
@@ -149,12 +173,14 @@ def test_edge_gains_match_hand_values(live):
 
 def test_dead_loop_prints_gain_and_current_but_no_crossing(dead):
     raised, log = dead
-    found = benchrun.figures(log, ["gain_db", "idd_ua"])
+    found = benchrun.figures(log, ["gain_db", "idd_ua", "idd_bias_ua"])
     expected = hand(values("dead_loop"))
     print(f"dead loop: gain_db {found['gain_db']:.3f} against {expected['gain_db']:.3f}, "
-          f"idd_ua {found['idd_ua']:.4g}, ugbw_mhz and pm_deg absent, harness raised {raised}")
+          f"idd_ua {found['idd_ua']:.4g}, idd_bias_ua {found['idd_bias_ua']:.4g}, "
+          f"ugbw_mhz and pm_deg absent, harness raised {raised}")
     assert found["gain_db"] == pytest.approx(expected["gain_db"], abs=0.2)
     assert found["idd_ua"] == pytest.approx(expected["idd_ua"], rel=0.01)
+    assert found["idd_bias_ua"] == pytest.approx(expected["idd_bias_ua"], rel=0.01)
     assert "ugbw_mhz" not in found and "pm_deg" not in found
     assert "meas ac ugbw_mhz find fmhz when tdb=0 failed!" in log
     assert "meas ac pm_deg find pm when tdb=0 failed!" in log

@@ -1,7 +1,9 @@
 * Behavioural stand-ins for the ota_loop bench
 
 * Hold the bias nodes and give the 250 nA reference a path
-.subckt standin_bias vbn vbp vcn vcp vdd vss
+* The cell draws the reference through rbp and idd besides it.
+.subckt standin_bias vbn vbp vcn vcp vdd vss idd=0.5u
+isupply vdd vss {idd}
 rbp vbp vdd 1meg
 rbn vbn vss 1meg
 rcn vcn vss 1meg
