@@ -11,12 +11,12 @@ TABLES = $(MOS:=.txt) $(MOS:=_flicker.txt) $(CORNERS:%=$(BUILD)/tables/%_cmim.tx
 PELGROM = $(BUILD)/tables/tt_pelgrom.txt
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
-.PHONY: all tables sizing update-sizing layouts views check-layout test pytest signoff sweep crossings characterise datasheet pictures clean
+.PHONY: all tables sizing update-sizing layouts views lef check-layout test pytest signoff sweep crossings characterise datasheet pictures clean
 
 # Delete a target whose recipe failed, so that a failed sizing never looks up to date
 .DELETE_ON_ERROR:
 
-all: layouts sizing views
+all: layouts sizing views lef
 
 # Run the ngspice sweeps in parallel, one thread each
 tables:
@@ -50,6 +50,17 @@ layouts:
 # Write the xschem symbols from the circuit descriptions
 views:
 	$(PYTHON) -m manhattan.views --out $(BUILD)/views/symbols
+
+# Write the LEF abstract of each listed cell with Magic from its built GDS. The folder is
+# emptied first, because signoff's rebuilt check holds its whole set of files to views/lef.
+LEF_CELLS = ota_pair ota_mirror
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+lef: layouts
+	rm -rf $(BUILD)/views/lef
+	for cell in $(LEF_CELLS); do \
+	  GDS=$(BUILD)/gds/$$cell.gds LEF=$(BUILD)/views/lef/$$cell.lef \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) manhattan/views/lef.tcl </dev/null || exit 1; \
+	done
 
 # Hold every built GDS to the layout rules against its schematic netlist
 check-layout: layouts
