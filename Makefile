@@ -53,12 +53,13 @@ views:
 
 # Write the LEF abstract of each listed cell with Magic from its built GDS. The folder is
 # emptied first, because signoff's rebuilt check holds its whole set of files to views/lef.
-LEF_CELLS = ota_pair ota_mirror
+LEF_CELLS = ota_folded_cascode ota_bias
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 lef: layouts
 	rm -rf $(BUILD)/views/lef
 	for cell in $(LEF_CELLS); do \
 	  GDS=$(BUILD)/gds/$$cell.gds LEF=$(BUILD)/views/lef/$$cell.lef \
+	  PORTS="$$(sed -n 's/^\.subckt [^ ]* //p' $(BUILD)/netlist/$$cell.spice)" \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) manhattan/views/lef.tcl </dev/null || exit 1; \
 	done
 
@@ -78,7 +79,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means the pending rows
-signoff: layouts sizing views
+signoff: layouts sizing views lef
 	signoff run signoff/ctia.toml -v
 
 # Sweep the matched primitives over sizes through drc and lvs, outside CI

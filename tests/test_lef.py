@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "manhattan" / "views" / "lef.tcl"
 GRID = 0.005
 
-# Give the ring's pSD edge by hand: 0.03 um outside its Metal1 at (-0.63, -0.57) and (5.43, 3.09)
-RINGED_BOX = (-0.66, -0.60, 5.46, 3.12)
+# Give the ring's pSD edge by hand: 0.03 um outside its Metal1 at (-0.63, -0.57) and (5.43, 2.67)
+RINGED_BOX = (-0.66, -0.60, 5.46, 2.70)
 
 
 @pytest.fixture(scope="module")
@@ -29,9 +29,16 @@ def magicrc():
     return path
 
 
-def write_lef(magicrc, gds, lef, cwd):
+def ports(netlist):
+    """The ports of a schematic netlist's subcircuit, as make lef reads them."""
+    return re.search(r"^\.subckt \S+ (.*)$", Path(netlist).read_text(), re.M).group(1)
+
+
+def write_lef(magicrc, gds, lef, cwd, names=None):
     """Run the script in batch Magic, as make lef does."""
-    env = dict(os.environ, GDS=str(gds), LEF=str(lef))
+    if names is None:
+        names = ports(Path(cwd) / "netlist" / f"{Path(gds).stem}.spice")
+    env = dict(os.environ, GDS=str(gds), LEF=str(lef), PORTS=names)
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT)]
     return subprocess.run(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, timeout=120)
@@ -93,7 +100,7 @@ def test_second_run_is_byte_equal(ringed, magicrc):
 
 def test_missing_gds_fails(tmp_path, magicrc):
     print("a GDS that is not there: non-zero exit and no LEF")
-    run = write_lef(magicrc, tmp_path / "gds" / "nothing.gds", tmp_path / "nothing.lef", tmp_path)
+    run = write_lef(magicrc, tmp_path / "gds" / "nothing.gds", tmp_path / "nothing.lef", tmp_path, "a")
     assert run.returncode != 0
     assert "there is no" in run.stderr
     assert not (tmp_path / "nothing.lef").exists()
@@ -104,7 +111,7 @@ def test_cut_off_gds_fails(ringed, tmp_path, magicrc):
     whole = (ringed / "gds" / "nmos_ringed.gds").read_bytes()
     gds = tmp_path / "nmos_ringed.gds"
     gds.write_bytes(whole[:len(whole) // 2 + 1])
-    run = write_lef(magicrc, gds, tmp_path / "nmos_ringed.lef", tmp_path)
+    run = write_lef(magicrc, gds, tmp_path / "nmos_ringed.lef", tmp_path, "d g s vss")
     assert run.returncode != 0
     assert "cut off" in run.stderr
     assert not (tmp_path / "nmos_ringed.lef").exists()
@@ -134,7 +141,7 @@ def test_turned_and_arrayed_references(tmp_path, magicrc):
 
     # Take the left and bottom edges from the turned child, the right and top ones from the array's far copy
     assert (drawn.left, drawn.bottom, drawn.right, drawn.top) == pytest.approx((-3.0, -0.2, 4.4, 1.7))
-    run = write_lef(magicrc, tmp_path / "placed.gds", tmp_path / "placed.lef", tmp_path)
+    run = write_lef(magicrc, tmp_path / "placed.gds", tmp_path / "placed.lef", tmp_path, "a")
     assert run.returncode == 0, run.stderr
     name, size, origin, pins = macro((tmp_path / "placed.lef").read_text())
     assert name == "placed" and list(pins) == ["a"]
@@ -150,7 +157,7 @@ def test_off_grid_box_is_rounded_outward(tmp_path, magicrc):
     top.shapes(layout.layer(8, 0)).insert(db.Box(-1, 0, 5003, 502))
     top.shapes(layout.layer(8, 25)).insert(db.Text("a", db.Trans(250, 250)))
     layout.write(str(tmp_path / "off_grid.gds"))
-    run = write_lef(magicrc, tmp_path / "off_grid.gds", tmp_path / "off_grid.lef", tmp_path)
+    run = write_lef(magicrc, tmp_path / "off_grid.gds", tmp_path / "off_grid.lef", tmp_path, "a")
     assert run.returncode == 0, run.stderr
     _, size, origin, _ = macro((tmp_path / "off_grid.lef").read_text())
     assert origin == pytest.approx((0.005, 0.0), abs=1e-6)
@@ -158,6 +165,32 @@ def test_off_grid_box_is_rounded_outward(tmp_path, magicrc):
 
 
 REFUSED = {"path": "PATH", "turned_45": "no right angle", "unlabelled": "no label"}
+
+
+@pytest.fixture(scope="module")
+def ota(tmp_path_factory, magicrc):
+    out = tmp_path_factory.mktemp("ota")
+    assert build.main(["ota_folded_cascode", "--out", str(out)]) == 0
+    return out
+
+
+def test_inner_net_labels_are_no_pins(ota, magicrc):
+    print("ota_folded_cascode: the labels of x1, x2, tail and y1 name nets, and only the ports are PINs")
+    run = write_lef(magicrc, Path("gds/ota_folded_cascode.gds"), Path("ota.lef"), ota)
+    assert run.returncode == 0, run.stderr
+    _, _, _, pins = macro((ota / "ota.lef").read_text())
+    assert sorted(pins) == sorted(ports(ota / "netlist" / "ota_folded_cascode.spice").split())
+    assert pins["vdd"] == "POWER" and pins["vss"] == "GROUND"
+
+
+@pytest.mark.parametrize("names, word", [("inp inn out nothere", "no label for its port nothere"),
+                                         ("", "no ports")])
+def test_ports_without_labels_fail(ota, magicrc, names, word):
+    print(f"ports {names!r}: the script refuses them, with a non-zero exit and no LEF")
+    run = write_lef(magicrc, Path("gds/ota_folded_cascode.gds"), Path("refused.lef"), ota, names)
+    assert run.returncode != 0
+    assert word in run.stderr
+    assert not (ota / "refused.lef").exists()
 
 
 @pytest.mark.parametrize("case", sorted(REFUSED))
@@ -170,7 +203,7 @@ def test_refused_layouts_fail(tmp_path, magicrc, case):
         placed_cells(gds, turn=db.ICplxTrans(1, 45, False, -3000, -200))
     else:
         placed_cells(gds, label="")
-    run = write_lef(magicrc, gds, tmp_path / f"{case}.lef", tmp_path)
+    run = write_lef(magicrc, gds, tmp_path / f"{case}.lef", tmp_path, "a")
     assert run.returncode != 0
     assert REFUSED[case] in run.stderr
     assert not (tmp_path / f"{case}.lef").exists()

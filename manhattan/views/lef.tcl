@@ -195,7 +195,7 @@ proc abstract::extent {name} {
 }
 
 # Write the abstract of the stream's top cell
-proc abstract::make {gds lef} {
+proc abstract::make {gds lef ports} {
     file delete -force $lef
     if {![file isfile $gds]} {
         error "there is no $gds"
@@ -230,7 +230,7 @@ proc abstract::make {gds lef} {
     property FIXED_BBOX [list [expr {int(floor($left / $grid))}] [expr {int(floor($bottom / $grid))}] \
                               [expr {int(ceil($right / $grid))}] [expr {int(ceil($top / $grid))}]]
 
-    # Make every top-level label a port
+    # Make every top-level label a port, then keep the schematic's ports only
     select area labels
     set names {}
     foreach label [lindex [what -list] 1] {
@@ -242,6 +242,25 @@ proc abstract::make {gds lef} {
     }
     select top cell
     port makeall
+
+    # Turn the labels of inner nets back into plain labels, and fail on a port with no label
+    if {[llength $ports] == 0} {
+        error "no ports are given for $cell"
+    }
+    foreach name $ports {
+        if {[lsearch -exact $names $name] < 0} {
+            error "$cell has no label for its port $name"
+        }
+    }
+    foreach name [lsort -unique $names] {
+        if {[lsearch -exact $ports $name] < 0} {
+            select clear
+            findlabel $name
+            select area labels
+            port remove
+        }
+    }
+    select top cell
 
     # Mark the supplies
     foreach name [lsort -unique $names] {
@@ -270,12 +289,12 @@ proc abstract::make {gds lef} {
 
 # Take the paths from the environment, because Magic passes a script no arguments
 if {[catch {
-    foreach key {GDS LEF} {
+    foreach key {GDS LEF PORTS} {
         if {![info exists ::env($key)]} {
             error "set $key in the environment"
         }
     }
-    abstract::make $::env(GDS) $::env(LEF)
+    abstract::make $::env(GDS) $::env(LEF) $::env(PORTS)
 } problem]} {
     puts stderr "lef.tcl: $problem"
     exit 1
