@@ -85,7 +85,7 @@ CELLS = {
                                         "p_w": 500, "p_l": 1000, "p_nf": 2}),
     "nmos_ringed": ("mos_in_ring", {"type": "nmos", "w": 1000, "l": 130, "nf": 2, "dummies": 1}),
     "pmos_ringed": ("mos_in_ring", {"type": "pmos", "w": 1000, "l": 130, "nf": 2, "dummies": 1}),
-    "ota_pair": ("diff_pair", sized("ota_folded_cascode", "pair")),
+    "ota_pair": ("diff_pair", {**sized("ota_folded_cascode", "pair"), "rows": 2}),
     "diff_pair_pmos": ("diff_pair", {"type": "pmos", "w": 1000, "l": 500, "nf": 4}),
     "ota_mirror": ("cascode_mirror", {"type": "nmos", "wide_swing": True,
                                       "mirror": ota("mirror"), "cascode": ota("nmos_cascode")}),

@@ -38,13 +38,13 @@ def test_mirrored_template_by_hand(kit, tmp_path):
     design.append(device)
     path = write_gds(design, tmp_path / "mirrored.gds", kit)
 
-    # Activ is (330, 630)-(1590, 1130) in the template, so 2100 - y after the mirror
+    # Activ is (330, 420)-(1590, 920) in the template, so 2100 - y after the mirror
     active, _ = region(path, (1, 0))
-    assert [p.bbox() for p in active.each()] == [db.Box(330, 970, 1590, 1470)]
+    assert [p.bbox() for p in active.each()] == [db.Box(330, 1180, 1590, 1680)]
 
-    # The gate runs from 180 nm below Activ to its 300 nm pad centred at y = 1680
+    # The gate runs from 180 nm below Activ to its 300 nm pad centred at y = 1260
     poly, _ = region(path, (5, 0))
-    assert poly.bbox() == db.Box(960 - 150, 2100 - 1830, 960 + 150, 2100 - 450)
+    assert poly.bbox() == db.Box(960 - 150, 2100 - 1410, 960 + 150, 2100 - 240)
 
 
 def test_routed_wire_and_pin_label(kit, tmp_path):

@@ -139,7 +139,7 @@ def test_mirror_with_a_missing_size_fails():
 
 
 def test_ota_cells_take_the_committed_sizes():
-    print("ota_pair and ota_mirror carry the sizes of sizing/ota_folded_cascode.toml")
+    print("ota_pair (in two rows, as in the OTA) and ota_mirror carry the sizes of sizing/ota_folded_cascode.toml")
     with (cells.SIZING / "ota_folded_cascode.toml").open("rb") as file:
         sizes = tomllib.load(file)["ota_folded_cascode"]
 
@@ -147,7 +147,7 @@ def test_ota_cells_take_the_committed_sizes():
         return {"w": round(sizes[group]["w_um"] * 1000), "l": round(sizes[group]["l_um"] * 1000),
                 "nf": sizes[group]["nf"]}
 
-    assert cells.CELLS["ota_pair"][1] == {"type": "nmos", **nm("pair")}
+    assert cells.CELLS["ota_pair"][1] == {"type": "nmos", **nm("pair"), "rows": 2}
     mirror = cells.CELLS["ota_mirror"][1]
     assert mirror["mirror"] == nm("mirror") == {"w": 840, "l": 6000, "nf": 1}
     assert mirror["cascode"] == nm("nmos_cascode")
