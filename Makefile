@@ -100,7 +100,7 @@ datasheet: characterise signoff
 	$(PYTHON) -m manhattan.datasheet --report build/signoff/ctia/report.json --sim build/signoff/ctia-crossings.sim.ota_loop/spec --out doc/datasheet.rst
 
 # Redraw the layout pictures of doc/primitives.rst
-PICTURES = cmos_switch_sel nmos_ringed ota_mirror cap_array_ctia
+PICTURES = cmos_switch_sel nmos_ringed ota_mirror cap_array_ctia ota_folded_cascode ota_bias ota_pair
 pictures: layouts
 	for cell in $(PICTURES); do \
 	  klayout -zz -r doc/render_layouts.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/pictures/$$cell.png; \
