@@ -94,7 +94,8 @@ CELLS = {
                                                "cascode": {"w": 1000, "l": 500, "nf": 1}}),
     "cap_array_ctia": ("cap_array", {**capacitor_array("ctia"), "dummy": 1260}),
     "cap_array_small": ("cap_array", {"w": 2680, "l": 2240, "columns": 4, "rows": 1, "dummy": 1260}),
-    "ota_folded_cascode": ("ota_folded_cascode", sized_groups("ota_folded_cascode", OTA_GROUPS)),
+    "ota_folded_cascode": ("ota_folded_cascode", {**sized_groups("ota_folded_cascode", OTA_GROUPS),
+                                                  "fold_rows": 3}),
     "ota_bias": ("ota_bias", sized_groups("ota_bias", BIAS_GROUPS)),
 }
 

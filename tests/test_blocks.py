@@ -6,6 +6,7 @@ from collections import Counter
 import pytest
 
 from manhattan import cells
+from manhattan.netlist import circuits
 from manhattan.blocks import ota
 from manhattan.tech import row
 
@@ -34,12 +35,32 @@ def schematic_ends(circuit):
     return Counter(found)
 
 
-@pytest.mark.parametrize("nf", range(1, 10))
-def test_split_gives_each_side_its_fingers(nf):
-    print(f"{nf} fingers a side over two rows: A and B each hold {nf}")
-    first, second = ota.split(nf)
-    assert len(first) == len(second) == nf
-    assert (first + second).count("A") == (first + second).count("B") == nf
+@pytest.mark.parametrize("nf, rows", [(nf, rows) for nf in range(1, 10) for rows in (1, 2, 3)
+                                      if rows <= 2 * nf])
+def test_shared_rows_give_each_side_its_fingers(nf, rows):
+    print(f"{nf} fingers a side over {rows} rows: A and B each hold {nf}, rows differ by one at most")
+    patterns = circuits.shared_rows(nf, rows)
+    assert len(patterns) == rows
+    assert "".join(patterns).count("A") == "".join(patterns).count("B") == nf
+    assert max(map(len, patterns)) - min(map(len, patterns)) <= 1
+    for letters in patterns:
+        assert row.walk(letters, {"A": {"d": "x1", "s": "vdd"}, "B": {"d": "x2", "s": "vdd"}})
+
+
+@pytest.mark.parametrize("nf, rows", [(7, 0), (2, 5), (7, 2.0)])
+def test_shared_rows_refuse_a_bad_row_count(nf, rows):
+    print(f"{nf} fingers a side in {rows!r} rows fails")
+    with pytest.raises(ValueError, match="rows"):
+        circuits.shared_rows(nf, rows)
+
+
+@pytest.mark.parametrize("letters, ends", [("ABBAA", ("x1", "vdd")), ("BAABBA", ("x2", "x1")),
+                                           ("ABBA", ("x1", "x1")), ("B", ("x2", "vdd"))])
+def test_row_ends_by_hand(letters, ends):
+    print(f"{letters}: the row starts on {ends[0]} and ends on {ends[1]}")
+    assert circuits.row_ends(letters, {"A": "x1", "B": "x2"}, "vdd") == ends
+    walked = row.walk(letters, {"A": {"d": "x1", "s": "vdd"}, "B": {"d": "x2", "s": "vdd"}})
+    assert (walked[0], walked[-1]) == ends
 
 
 @pytest.mark.parametrize("name", ["ota_folded_cascode", "ota_bias"])

@@ -3,7 +3,7 @@
 import numpy as np
 from laygo2.object.physical import Pin
 
-from ..netlist.circuits import BODY
+from ..netlist.circuits import BODY, shared_rows
 from ..primitives.cascode_mirror import cascode_mirror
 from ..primitives.diff_pair import row_params as pair_rows
 from ..primitives.guard_ring import guard_ring
@@ -17,12 +17,6 @@ RING_GAP = 2 * Y_PITCH
 
 # Rails of the side-by-side PMOS cascodes, each net on its own track
 CASCODE_LOW = (["y1", "x1"], ["out", "x2"])
-
-
-def split(nf):
-    """Two rows of nf fingers of devices A and B, ABBA over BAAB, so that each side has nf."""
-    first = ("ABBA" * nf)[:nf]
-    return first, first.translate(str.maketrans("AB", "BA"))
 
 
 def shared_source(size, drains, gate, source, letters, low=None, high=None):
@@ -167,7 +161,8 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
                                       "B": {"d": "x2", "g": "inn", "s": "tail"}})
                    for row in pair_rows({**pair, "type": "nmos", "rows": 2})]
     tail_params = single(tail, "tail", "vbn", "vss")
-    fold_params = [shared_source(fold, ("x1", "x2"), "vbp", "vdd", letters) for letters in split(fold["nf"])]
+    fold_params = [shared_source(fold, ("x1", "x2"), "vbp", "vdd", letters)
+                   for letters in shared_rows(fold["nf"], params["fold_rows"])]
     cascode_params = [single(pmos_cascode, drain, "vcp", source, low=low, high=["vcp", "vdd"])
                       for (drain, source), low in zip((("y1", "x1"), ("out", "x2")), CASCODE_LOW)]
     generate = tech.templates["row"].generate

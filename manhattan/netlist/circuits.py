@@ -141,12 +141,25 @@ def mos(name, size, d, g, s):
                   size["w"] * size["nf"], size["l"], size["nf"])
 
 
-def last_column(nf, first_drain, other_drain, letters):
-    """The net after the last finger of a row of two devices with a shared source, walked from
-    the first device's drain."""
-    if nf % 2:
-        return None
-    return {"A": first_drain, "B": other_drain}[letters[-1]]
+def shared_rows(nf, rows):
+    """Rows of two devices A and B with a shared source, nf fingers each, ABBA... and BAAB...
+    in turn, the rows as long as can be alike."""
+    if not isinstance(rows, int) or isinstance(rows, bool) or not 1 <= rows <= 2 * nf:
+        raise ValueError(f"{nf} fingers a side cannot be drawn in {rows!r} rows")
+    patterns = []
+    for k in range(rows):
+        letters = ("ABBA" * nf)[:2 * nf // rows + (k < 2 * nf % rows)]
+        patterns.append(letters.translate(str.maketrans("AB", "BA")) if k % 2 else letters)
+    counts = ["".join(patterns).count(letter) for letter in "AB"]
+    if counts != [nf, nf]:
+        raise ValueError(f"the rows {patterns} hold {counts[0]} and {counts[1]} fingers, not {nf} each")
+    return patterns
+
+
+def row_ends(letters, drains, source):
+    """The nets before the first and after the last finger of a row of devices with a shared
+    source, walked from the first device's drain."""
+    return drains[letters[0]], source if len(letters) % 2 else drains[letters[-1]]
 
 
 def ota_folded_cascode(name, params):
@@ -169,13 +182,11 @@ def ota_folded_cascode(name, params):
     devices += embed(pair, "P", {"d1": "x1", "d2": "x2", "g1": "inp", "g2": "inn", "s": "tail",
                                  "vss": "vss"})
 
-    # List the folding sources in two rows, ABBA... from x1 over BAAB... from x2
+    # List the folding sources in their rows, ABBA... from x1 and BAAB... from x2 in turn
     devices += [mos("MF1", fold, "x1", "vbp", "vdd"), mos("MF2", fold, "x2", "vbp", "vdd")]
-    first = ("ABBA" * fold["nf"])[:fold["nf"]]
-    second = first.translate(str.maketrans("AB", "BA"))
-    for row, (start, other, letters) in enumerate((("x1", "x2", first), ("x2", "x1", second))):
-        end = last_column(fold["nf"], start, other, letters) or "vdd"
-        devices += end_dummies("pmos", fold["w"], fold["l"], (start, end), f"MFD{row}")
+    for row, letters in enumerate(shared_rows(fold["nf"], params["fold_rows"])):
+        ends = row_ends(letters, {"A": "x1", "B": "x2"}, "vdd")
+        devices += end_dummies("pmos", fold["w"], fold["l"], ends, f"MFD{row}")
 
     # List the PMOS cascodes, each in its own row from its drain
     devices += [mos("MC1", cascode, "y1", "vcp", "x1"), mos("MC2", cascode, "out", "vcp", "x2")]
