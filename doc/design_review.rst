@@ -14,7 +14,7 @@ Each fix of the design review is part of the plan. The figures in the failing
 cases come from the reviews themselves. The sizing figures named in rows 5,
 6 and 7 are estimates from the gm/ID tables (``make sizing``, see the sizing
 guide). The ota_loop figures named in rows 5, 6 and 9 come from the
-OTA chapter's runs on the schematic.
+OTA chapter's runs after extraction.
 
 What exists now
 ---------------
@@ -28,8 +28,9 @@ cap_array and the layout-rule script. The OTA part has added the schematics
 of ota_folded_cascode and ota_bias, the ota_loop bench and the OTA's crossing
 study. The mirrored-array and offset part has given cap_array one bottom
 plate per capacitor and the sizing an offset budget, with the ota_offset row.
-Rows 5 and 6 are met on the schematic, and their extracted runs come
-with the OTA layout. Each other row names
+The OTA layout part has drawn ota_folded_cascode and ota_bias, and signoff
+now runs ota_loop on their extracted netlists, so rows 5 and 6 are met.
+Each other row names
 the later part that brings the rest, and it stays on the pending list until
 that test runs in CI.
 
@@ -59,7 +60,7 @@ that test runs in CI.
        landed.
    * - the OTA layout part
      - the layouts of ota_folded_cascode and ota_bias, the extracted ota_loop
-       runs, and the tail-via fault
+       runs, and the tail-via fault. This part has landed.
    * - the CTIA part
      - the ctia cell, the schedule module and its numpy model, test_schedule,
        the ctia_transfer, ctia_residual and ctia_noise benches, and the
@@ -135,10 +136,11 @@ benches are those of the plan, section Verification.
        Miller OTA is the fallback, and the range is never changed.
      - The edge-gain check of the sizing holds at every corner, with
        57.4 dB at the slow corner and at the ss/cap_bcs crossing
-       (``make sizing``). On the schematic, ota_loop gives a gain_edge_db of
-       55.68 dB at the slow corner and at ss/cap_bcs, and at least that at
-       every crossing (OTA chapter). The project's row ota_edge_gain holds it
-       to 50 dB. The extracted run comes with the OTA layout. Pending.
+       (``make sizing``). After extraction, ota_loop gives a gain_edge_db of
+       55.66 dB at the slow corner and at ss/cap_bcs, and at least that at
+       every crossing (OTA chapter, ``signoff run signoff/ctia.toml`` and
+       ``make crossings`` at commit 428453b). The project's row
+       ota_edge_gain holds it to 50 dB in CI. Met.
    * - 6
      - Cascode length at the slow corner
      - sg13_lv_nmos has a gds/ID of 0.95 /V at L = 0.5 um (ss, 85 °C,
@@ -153,8 +155,9 @@ benches are those of the plan, section Verification.
        estimates 64.6 dB at the slow corner (``make sizing``). Its current
        split is I_1 = 0.375 uA and I_f = 7/3 of the 250 nA reference, which
        leaves 0.16 to 0.18 uA in each output branch (user guide, Sizing).
-       ota_loop gives 64.78 dB at the slow corner on the schematic (OTA
-       chapter). The extracted run comes with the OTA layout. Pending.
+       ota_loop gives 64.74 dB at the slow corner after extraction (OTA
+       chapter, ``signoff run signoff/ctia.toml`` at commit 428453b), and
+       the ota_gain row holds it in CI. Met.
    * - 7
      - Noise budget with the input pair alone
      - The folding sources and the mirror multiply the pair's noise power by
@@ -197,9 +200,13 @@ benches are those of the plan, section Verification.
      - ugbw_mhz and pm_deg are in ota_loop's may_fail. A dead or inverted
        OTA prints failing gain_db and edge gains instead of voiding the run
        (``tests/test_ota_loop_bench.py`` on a stand-in, and edited copies of
-       the schematic in ``signoff sim``). The
-       tail-via fault comes with the OTA layout, and the post scripts, their
-       tests and the capacitor fault with the CTIA part. Pending.
+       the schematic in ``signoff sim``). The tail-via fault is planted
+       twice. With the layout's via left out, spec:ota_gain read −96.7 to
+       −73.7 dB at the three corners and lvs found the tail's drain apart
+       from the pair's source, and both runs printed every figure
+       (``signoff run signoff/ctia.toml`` at commit 428453b). The post
+       scripts, their tests and the capacitor fault come with the CTIA part.
+       Pending.
    * - 10
      - Floating-plate leakage at the fast, hot, low-supply crossing
      - With its fixed plate on ``out`` and full scale in two frames, a held
@@ -422,17 +429,18 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
        σ(Vos) = 3.27 mV, which with −4.4 mV of systematic error at 1 FS puts
        the residual at −14.7 mV against the 10 mV row.
      - medium
-     - met on the schematic
+     - met on the schematic, missed by 0.02 mV after extraction
      - The sizing holds σ(Vos) at tt to at most 1.5 mV from the pair, the
        folding sources and the mirror, with Pelgrom coefficients fitted to
        the kit's mismatch models. ota_loop prints offset_mv, and the stretch
        row ota_offset holds 30 samples to 4.5 mV at 3σ about the mean.
      - The sizing gives 1.291 mV (``make sizing``). 60 OTA copies in one
        ngspice run give 1.015 mV (``tests/test_offset.py``). The ota_offset
-       row reads −3.40 to +2.79 mV over 30 samples on the schematic
-       (``signoff sim signoff/ctia.toml ota_loop --schematic`` at commit
-       a6673ef). The extracted run comes with the OTA layout and
-       ctia_residual with the CTIA part. Pending.
+       row reads −3.67 to +3.86 mV over 30 samples on the schematic and
+       −4.52 to +3.63 mV after extraction, σ 1.36 mV, just past the
+       4.5 mV bound (``signoff sim`` and ``signoff run`` at commit
+       428453b, OTA chapter). ctia_residual comes with the CTIA part.
+       Pending.
    * - 23
      - test_schedule's tolerance fails a correct circuit
      - 2 % of full scale is 6 mV. A correct circuit differs from

@@ -5,9 +5,9 @@ ota_folded_cascode is the CTIA's amplifier. It is a single-ended folded
 cascode with an NMOS input pair, PMOS folding sources and cascodes, and a
 wide-swing NMOS cascode mirror that turns the folded current into one
 output. ota_bias makes its four bias voltages from one reference current.
-Both cells are schematics so far. Their layouts come with a later part, and
-until then signoff holds the schematics to the four OTA rows of the
-specification.
+Both cells are laid out from the library's rows, and signoff holds the OTA to
+the four OTA rows of the specification and the project's edge-gain row on
+their netlists extracted with R and C, at tt, slow and fast.
 
 The device sizes are those of ``sizing/ota_folded_cascode.toml``, which the
 netlist reads when the build writes it. The Sizing chapter lists them with
@@ -25,10 +25,14 @@ vcn. A rise of ``inp`` takes current away from the y1 side, so ``out``
 rises, and ``inn`` acts the other way.
 
 The input pair and the mirror are the diff_pair and cascode_mirror circuit
-descriptions with their end dummies, so the later layout can use those
-primitives as they are. The schematic therefore holds the pair's two
-dummies on x1, the mirror row's dummies on its inner nodes (mirror_z1 and
-mirror_z2), and the cascode rows' dummies on y1 and ``out``.
+descriptions with their end dummies, the pair in two rows. Every other row
+of the layout has an off dummy finger at each end too, and the schematic
+lists each of them on the net of the column beside it. It therefore holds
+the pair's dummies on x1 and x2, the tail's on ``tail`` and vss, the
+folding sources' on x1, x2 and vdd, the PMOS cascodes' on y1 and ``out``,
+the mirror row's on its inner nodes (mirror_z1 and mirror_z2), and the
+NMOS cascodes' on y1 and ``out``. A test builds both cells and compares the
+end nets of every row of the layout with these dummies.
 
 .. list-table:: ota_folded_cascode ports
    :header-rows: 1
@@ -81,6 +85,115 @@ vcp follow the cascodes over process and temperature.
      - inout
      - supplies, 1.2 V ± 5 % and ground
 
+Layout
+------
+
+``manhattan/blocks/ota.py`` draws both cells from the sizes of
+``sizing/ota_folded_cascode.toml``, the sizes that the schematic reads. The
+OTA places its groups in three rings, from the bottom up:
+
+.. list-table:: ota_folded_cascode from the bottom up
+   :header-rows: 1
+
+   * - Ring
+     - Rows
+   * - substrate ring of the mirror
+     - the cascode_mirror cell of the OTA's sizes: the mirror row (AB, 6 um
+       gates) under the two NMOS cascode rows
+   * - substrate ring of the pair, sharing its bottom strip with the mirror's
+     - the tail row (three fingers), then the pair in ABBAABBA over BAABBAAB
+       rows, 16 fingers a row
+   * - n-well ring
+     - the two PMOS cascode rows, each over its NMOS cascode, then the
+       folding sources in three rows (ABBAA, BAABB and ABBA, with x1 on A
+       and x2 on B)
+
+Every row has a dummy finger at each end. The folding sources take three
+rows because two rows of seven fingers and their dummies would be 31.68 um
+wide, past the 30 um that the OTA may take under the capacitor array. The
+pair's centroids coincide in both directions, and those of the folding
+sources differ by a seventh of a row pitch in height only.
+
+The nets are joined by Metal3 lines over Metal2 rails, and Metal4 and above
+stay free, because the CTIA puts its capacitor array in Metal5 and TopMetal1
+over the OTA. The ports are labelled on their Metal2 rails, and vdd and vss
+on the rings. x1, x2, ``tail`` and y1 carry a text label but no pin, so the
+layout rules can find the pair by its nets while the LEF abstract lists the
+ports only. The tail's drain joins the pair's common source by one Via2 on
+the tail row's rail, which is the via that the planted fault below leaves
+out.
+
+.. figure:: pictures/ota_folded_cascode.png
+   :width: 70%
+
+   ota_folded_cascode: the mirror at the bottom, the tail and the pair in the
+   middle, and the PMOS cascodes and the folding sources in the n-well ring.
+
+ota_bias has its own two rings. The NMOS diode of vbn and the sink of vcp
+share one row (vbn A vss B vcp), beside the long NMOS diode of vcn. Above
+them, in the n-well ring, stand the long PMOS diode of vcp and two rows of
+the PMOS copies at vbp (PCCNNC and CPPCCN, where P is the reference diode,
+N feeds vbn and C feeds vcn). The generator refuses sizes whose finger
+counts or finger sizes do not fill these rows.
+
+.. figure:: pictures/ota_bias.png
+   :width: 70%
+
+   ota_bias: the NMOS diodes in the substrate ring and the PMOS copies in the
+   n-well ring.
+
+.. list-table:: Outlines, from the bounding box with wells and implants
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Height
+     - Area
+     - Wiring capacitance
+   * - ota_folded_cascode
+     - 28.62 um
+     - 27.87 um
+     - 797.64 um²
+     - 127.72 fF
+   * - ota_bias
+     - 30.06 um
+     - 13.59 um
+     - 408.52 um²
+     - 56.47 fF
+
+The areas and the wiring capacitance are signoff's figures from
+``signoff run signoff/ctia.toml`` at commit 428453b, where both cells
+passed drc, lvs, pex and the LEF check, and the OTA passed ``make
+check-layout`` (three closed rings, a dummy at both ends of every matched
+row, and the pair's centroids 0.0 nm apart). The bias cell has no area
+budget.
+
+The stretch rows ota_width and ota_height of ``signoff/ctia.toml`` hold the
+OTA to at most 30 x 20 um, so that it fits under the capacitor array
+beside the six switches. ota_width is met at 28.62 um. ota_height is missed
+at 27.87 um. The heights of the three ring contents are 5.04 um for the
+mirror and its cascodes, 7.56 um for the tail and the pair, and 11.34 um for
+the PMOS cascodes and the folding sources, and the rings take 3.93 um. The
+folding sources set both the width and the height, because their bias
+copies fix their count at seven fingers a side and the offset budget fixes
+their area at 37.8 um² a side at a length of 3 um. With the tightened
+template (Primitives chapter) and the folding sources in two rows, the OTA
+was 33.42 x 24.93 um. The third row brought it to 28.62 x 27.87 um. A fold
+length of 2.5 um, tried in the sizing, found no cascode-bias diodes that
+bias the cascodes at every corner.
+
+LEF views
+---------
+
+``make lef`` writes ``build/views/lef/ota_folded_cascode.lef`` and
+``build/views/lef/ota_bias.lef`` with Magic's ``lef write`` from the built
+GDS (``manhattan/views/lef.tcl``), and the committed copies in ``views/lef``
+are held equal to a fresh write by signoff's ``rebuilt`` check. The script
+makes the ports of the schematic netlist the LEF pins, with vdd as power and
+vss as ground, and fails on a port without a label. It takes the outline
+from the GDS itself, because Magic's own box would add its generated wells.
+signoff's ``lef`` check judges both views against the layouts.
+
 Symbols
 -------
 
@@ -124,6 +237,9 @@ range. Each copy and the bias cell have their own supply source.
      - 180° plus the loop gain's phase at that frequency
    * - idd_ua
      - the OTA's own supply current at the operating point, bias cell apart
+   * - idd_bias_ua
+     - the bias cell's own supply current with its 250 nA reference, which
+       no row holds
    * - gain_low_edge_db, gain_high_edge_db
      - open-loop gain with the output at vref − 0.31 V and vref + 0.31 V
    * - gain_edge_db
@@ -145,12 +261,13 @@ prints its gain as a negative number of dB and counts its margin from 0.
 The bench also prints slope_low and slope_high, the two slopes as ratios,
 where the output crosses the range ends.
 
-To run the bench on the schematic at the three corners of the
-specification, use:
+To run the bench at the three corners of the specification, on the
+extracted netlists and then on the schematic, use:
 
 .. code-block:: sh
 
    make layouts
+   signoff sim signoff/ctia.toml ota_loop
    signoff sim signoff/ctia.toml ota_loop --schematic
 
 The bench's arithmetic is tested on a behavioural stand-in with a known
@@ -163,7 +280,9 @@ input offsets are +3 mV and −2 mV, and offset_mv must match the hand value
 gain·offset/(1 + gain + ro/ri) within 1 %, where ro is the stand-in's
 output resistance and ri the resistance between its inputs. In
 ``pytest -s tests/test_ota_loop_bench.py`` at commit a6673ef the two cases
-printed 2.997 mV and −1.996 mV. A dead stand-in with a gain of 0.2
+printed 2.997 mV and −1.996 mV. The stand-in bias cell draws a set current
+beside its 250 nA reference, unequal in the two cases and unequal to the
+stand-in OTA's, and idd_bias_ua must read that sum within 1 %. A dead stand-in with a gain of 0.2
 everywhere must print gain_db, idd_ua and edge gains of −60 dB, with no
 failed measure but ugbw_mhz and pm_deg. A stand-in with its inputs swapped
 latches at a rail. It must print a negative gain_db, an offset_mv beyond
@@ -173,17 +292,17 @@ the transistor-level schematic, an opened tail and swapped pair inputs
 printed gain_db of −98.1 dB and −77.4 dB at tt, with edge gains of −60 dB,
 in a ``signoff sim`` run on edited copies of the netlist.
 
-Results on the schematic
+Results after extraction
 ------------------------
 
-The figures below were printed by
-``signoff sim signoff/ctia.toml ota_loop --schematic`` at commit a6673ef.
-Every OTA row holds at every corner. The rows stay on the pending list,
-because signoff judges them on the extracted layout, which does not exist
-yet. The last column gives the tt figures of the same command at commit
-0cd39bc, before the sizing held the offset.
+The extracted figures below were printed by ``signoff run
+signoff/ctia.toml`` at commit 428453b, and the schematic figures by
+``signoff sim signoff/ctia.toml ota_loop --schematic`` at the same commit.
+Every OTA row holds at every corner after extraction. The OTA's lowest
+figures are the gain and the edge gain at slow and the phase margin at
+fast.
 
-.. list-table:: ota_loop on the schematic
+.. list-table:: ota_loop after extraction, with the schematic's figure and the difference
    :header-rows: 1
 
    * - Figure
@@ -191,65 +310,87 @@ yet. The last column gives the tt figures of the same command at commit
      - tt
      - slow
      - fast
-     - tt at 0cd39bc
    * - gain_db
      - at least 55 dB
-     - 67.65
-     - 64.78
-     - 71.44
-     - 65.15
+     - 67.65 (67.65, 0.00)
+     - 64.74 (64.74, 0.00)
+     - 71.45 (71.43, +0.02)
    * - ugbw_mhz
      - at least 1 MHz
-     - 2.835
-     - 2.305
-     - 3.726
-     - 2.301
+     - 2.662 (2.799, −4.9 %)
+     - 2.165 (2.276, −4.8 %)
+     - 3.485 (3.676, −5.2 %)
    * - pm_deg
      - at least 60°
-     - 72.06
-     - 73.24
-     - 69.93
-     - 82.8
+     - 66.86 (70.29, −3.4)
+     - 68.39 (71.55, −3.2)
+     - 64.30 (68.04, −3.7)
    * - idd_ua
      - at most 3 uA
-     - 1.122
-     - 1.123
-     - 1.117
-     - 1.104
+     - 1.1222 (1.1221)
+     - 1.1228 (1.1227)
+     - 1.1169 (1.1167)
+   * - idd_bias_ua
+     - none
+     - 1.3010 (1.3010)
+     - 1.2855 (1.2855)
+     - 1.3235 (1.3235)
    * - gain_low_edge_db
      - at least 50 dB (ota_edge_gain)
-     - 63.88
-     - 56.16
-     - 68.33
-     - 61.44
+     - 63.88 (63.88)
+     - 56.13 (56.14)
+     - 68.32 (68.31)
    * - gain_high_edge_db
      - at least 50 dB (ota_edge_gain)
-     - 65.58
-     - 55.68
-     - 70.73
-     - 63.34
+     - 65.58 (65.58)
+     - 55.66 (55.67)
+     - 70.73 (70.73)
    * - gain_edge_db
      - at least 50 dB (ota_edge_gain)
-     - 63.88
-     - 55.68
-     - 68.33
-     - 61.44
+     - 63.88 (63.88)
+     - 55.66 (55.67)
+     - 68.32 (68.31)
    * - offset_mv
      - none at the corners (ota_offset judges the samples)
-     - −0.139
-     - −0.186
-     - −0.093
-     - not printed
+     - −0.140 (−0.140)
+     - −0.187 (−0.187)
+     - −0.094 (−0.094)
 
-The offset figures in the table are without mismatch. The Offset section
-below gives the offset over mismatch samples.
+The wiring changes the gain and the edge gains by at most 0.02 dB, the
+supply current by at most 0.2 nA and the offset by less than 1 uV. It
+lowers the unity-gain frequency by about 5 % and the phase margin by 3.2 to
+3.7°, so the phase margin at fast keeps 4.3° over its row. The OTA's supply current is
+1.12 uA, and the shared bias cell draws 1.29 to 1.32 uA with its reference.
 
-Against commit 0cd39bc, the gain and the unity-gain frequency rose with the
-larger input pair. The phase margin fell from about 82° to 70 to 73°,
-because the mirror pole now lies a few MHz above the unity-gain frequency.
-The sizing estimates that pole at 7.96 MHz at tt, against 17.6 MHz before.
-The Offset section of the Sizing chapter explains why the mirror was not
-grown with the pair.
+.. list-table:: Wiring capacitance of the OTA's signal nets after extraction
+   :header-rows: 1
+
+   * - Net
+     - Capacitance
+     - Largest parts
+   * - x1
+     - 29.62 fF
+     - to vdd, ``tail`` and vbp (the folding rows and the pair's rails)
+   * - x2
+     - 21.66 fF
+     - the same nets
+   * - ``tail``
+     - 16.96 fF
+     - to x1 and x2
+   * - y1
+     - 8.94 fF
+     - to vss
+   * - ``out``
+     - 5.24 fF
+     - to x2, mirror_z2 and vss
+
+The capacitances were summed from the extracted netlist of that run by
+``python -m manhattan.datasheet.wiring build/signoff/ctia/netlists/ota_folded_cascode.spice out x1 x2 y1 tail``,
+which adds every capacitor between a net's pieces and another net. Its
+total, 127.72 fF, equals signoff's wiring figure of the cell. Against the
+0.5 pF load, 5.24 fF on ``out`` is 1 %. The fold nodes carry the largest
+share. x1 carries 8 fF more than x2, and neither that difference nor the
+share of each node in the lost phase margin was broken down.
 
 The edge gain is the budget that keeps the finite-gain error at the range
 ends under half the INL row. It has no row in the specification, so
@@ -257,11 +398,11 @@ ends under half the INL row. It has no row in the specification, so
 50 dB, which signoff judges like the others. The slope falls quickly near
 the range ends at the slow corner, where the high edge now binds. A DC
 sweep of the same schematics in ``tests/test_ota_estimate.py`` gives
-57.91 dB at vref − 0.30 V on the low side at slow, against 56.16 dB at
+57.89 dB at vref − 0.30 V on the low side at slow, against 56.14 dB at
 vref − 0.31 V. The sizing's estimate for the low side at vref − 0.30 V is
 58.37 dB. These figures were printed by
-``pytest -s tests/test_ota_estimate.py`` at commit a6673ef, where every
-gain lies within 0.63 dB of the sizing's estimate and every foot within
+``pytest -s tests/test_ota_estimate.py`` at commit 428453b, where every
+gain lies within 0.61 dB of the sizing's estimate and every foot within
 4.0 mV.
 
 Offset
@@ -276,28 +417,43 @@ The stretch row ota_offset of ``signoff/ctia.toml`` holds offset_mv over 30
 mismatch samples at tt to −4.5 to 4.5 mV, taken as the mean ± 3σ. A stretch
 row is printed by signoff and gates nothing, so ``tests/test_offset.py``
 holds 60 OTA copies in one ngspice run to the same bound in CI. The figures
-below come from
-the samples of the run of
-``signoff sim signoff/ctia.toml ota_loop --schematic`` at commit a6673ef.
+below come from the samples of ``signoff run signoff/ctia.toml`` (after
+extraction) and of ``signoff sim signoff/ctia.toml ota_loop --schematic``,
+both at commit 428453b.
 
 .. list-table:: ota_loop over 30 mismatch samples at tt
    :header-rows: 1
 
    * - Figure
-     - Result
+     - After extraction
+     - On the schematic
    * - offset_mv
-     - −2.28 to 2.26 mV, σ 1.03 mV
+     - −3.57 to 2.01 mV, mean −0.44 mV, σ 1.36 mV
+     - −2.72 to 2.49 mV, σ 1.26 mV
    * - offset_mv, mean ± 3σ (ota_offset)
-     - −3.40 to 2.79 mV, met
+     - −4.52 to 3.63 mV, missed by 0.02 mV
+     - −3.67 to 3.86 mV, met
    * - pm_deg
-     - 63.7 to 76.2°
+     - 61.6 to 72.5°
+     - 66.4 to 74.5°
    * - gain_db
-     - 58.4 to 79.2 dB
+     - 57.8 to 73.4 dB
+     - 59.0 to 73.1 dB
    * - gain_edge_db
-     - 55.1 to 72.1 dB
+     - 55.8 to 69.4 dB
+     - 56.4 to 73.1 dB
 
-No row judges the other figures over mismatch. The gain, phase margin and
-edge gain of every sample still lie above their rows' limits.
+The extracted netlist holds each finger as its own device, so each sample
+draws other mismatch than the schematic's, and the two runs are two samples
+of 30. Their σ lie 5 % above and 2 % below the sizing's 1.291 mV, within the
+13 % that a 30-sample σ scatters. The extracted run misses the stretch row
+through its mean of −0.44 mV, against −0.14 mV without mismatch, and
+the mean of 30 samples scatters by σ/√30, about 0.25 mV. The sizing aims
+σ(Vos) at 1.3 mV, which leaves the mean ± 3σ of a sample run with about
+0.6 mV of room, and this run used most of it. The row stays on the pending
+list with this figure. No row judges the other figures over mismatch. The
+gain, phase margin and edge gain of every sample lie above their rows'
+limits, the phase margin by 1.6° at the least.
 
 Checks against a second calculation
 -----------------------------------
@@ -315,8 +471,9 @@ above or below ``out``, which sets the output at a range end while the
 inputs stay at vref. These runs leave the second OTA out, because the
 bench's open copy drives no gate. In a trial with the second OTA in these
 runs, its gate leaked about 0.1 nA at 0.88 V and took 1.8 dB off the high
-edge. The values below were printed by
-``pytest -s tests/test_ota_loop.py`` at commit a6673ef.
+edge. These checks run on the schematic, because the extracted run is
+signoff's. The values below were printed by
+``pytest -s tests/test_ota_loop.py`` at commit 428453b.
 
 .. list-table:: ota_loop at tt against a second calculation
    :header-rows: 1
@@ -327,15 +484,15 @@ edge. The values below were printed by
      - Tolerance
    * - gain_db
      - 67.65 dB
-     - 67.65 dB, open-loop AC
+     - 67.64 dB, open-loop AC
      - 0.5 dB
    * - ugbw_mhz
-     - 2.835 MHz
-     - 2.828 MHz, open-loop AC
+     - 2.799 MHz
+     - 2.794 MHz, open-loop AC
      - 5 %
    * - pm_deg
-     - 72.06°
-     - 71.83°, open-loop AC
+     - 70.29°
+     - 70.05°, open-loop AC
      - 2°
    * - gain_low_edge_db
      - 63.88 dB
@@ -343,53 +500,60 @@ edge. The values below were printed by
      - 0.5 dB
    * - gain_high_edge_db
      - 65.58 dB
-     - 65.74 dB, open-loop AC with the output at 0.8797 V
+     - 65.73 dB, open-loop AC with the output at 0.8797 V
      - 0.5 dB
    * - idd_ua
      - 1.1221 uA
      - 1.1222 uA, the folding sources' currents, and 1.1222 uA, the tail's
        and the mirror's
      - 1 %
+   * - idd_bias_ua
+     - 1.3010 uA
+     - 1.3011 uA, the reference diode's 0.2500 uA and its three PMOS
+       copies' 1.0511 uA, and 1.25 uA from the sizing's currents
+     - 1 %, and 20 % against the sizing
    * - ugbw_mhz
-     - 2.835 MHz
+     - 2.799 MHz
      - 3.286 MHz, the sizing's estimate
      - 20 %
    * - ugbw_mhz
-     - 2.835 MHz
-     - 2.900 MHz, where the short-circuit Gm over 2πf·(0.5 pF + 47.5 fF)
+     - 2.799 MHz
+     - 2.879 MHz, where the short-circuit Gm over 2πf·(0.5 pF + 47.5 fF)
        crosses 1
      - 5 %
 
 The sizing solves the crossing with the inverting input's gate (49.0 fF) on
-the load and with the mirror's pole-zero doublet. Its estimate is 16 % above
+the load and with the mirror's pole-zero doublet. Its estimate is 17 % above
 the bench, and gm1/(2π·0.5 pF) alone would give 3.822 MHz. The
 short-circuit method holds ``out`` by 1 F and reads the OTA's
 transconductance Gm(f), which is 10.54 uS at 1 kHz. Divided by
 2πf·(0.5 pF + 47.5 fF), where 47.5 fF is the cgg of the input gate at the
-operating point, it crosses 1 within 2.3 % of the bench. The difference
-between Gm and the sizing's gm1 was not broken down.
+operating point, it crosses 1 within 2.9 % of the bench. The difference
+between Gm and the sizing's gm1 was not broken down. The bias cell's
+current lies 4 % over the sizing's sum, which the test does not break down.
 
 The same test runs .noise on the inductor-closed OTA and gives the
 input-referred density for the CTIA's noise work. At 1 MHz and tt it reads
-78.7 nV/√Hz. The hand value from the sizing's gm1 and I_1 at tt, with the
+78.8 nV/√Hz. The hand value from the sizing's gm1 and I_1 at tt, with the
 noise factor 1 + (I_f + I_b)/I_1 = 2.87 and the shot noise of weak
 inversion, is √(2·2q·I_1·2.87)/gm1 = 70.6 nV/√Hz. The test allows 15 %.
 The hand value leaves out flicker noise and the cascodes. With flicker
 noise, the sizing estimates 70.9 nV/√Hz at 1 MHz. At 1 kHz it estimates
 231.4 nV/√Hz, against 231.3 nV/√Hz from .noise
-(``pytest -s tests/test_ota_estimate.py`` at commit a6673ef). The remaining
+(``pytest -s tests/test_ota_estimate.py`` at commit 428453b). The remaining
 difference at 1 MHz was not broken down.
 
 Crossings
 ---------
 
-``make crossings`` runs ota_loop once on the schematic at twelve crossings
+``make crossings`` runs ota_loop once after extraction at twelve crossings
 of the specification's ranges (a supply of 1.2 V ± 5 % and an ambient of
 −40 to 85 °C) that the three corners leave out. The crossings are listed in
 ``signoff/crossings.toml``. The run is outside CI. The table was printed by
-``make crossings`` at commit a6673ef.
+``signoff sim signoff/crossings.toml ota_loop`` at commit 428453b, which is
+what ``make crossings`` runs.
 
-.. list-table:: ota_loop at the crossings, on the schematic
+.. list-table:: ota_loop at the crossings, after extraction
    :header-rows: 1
 
    * - Crossing
@@ -398,106 +562,121 @@ of the specification's ranges (a supply of 1.2 V ± 5 % and an ambient of
      - ugbw_mhz
      - pm_deg
      - idd_ua
+     - idd_bias_ua
      - gain_edge_db
    * - ss_cold
      - ss, 1.14 V, −40 °C
      - 65.97
-     - 3.368
-     - 72.3
+     - 3.161
+     - 67.7
      - 1.097
+     - 1.281
      - 62.72
    * - ff_hot_low
      - ff, 1.14 V, 85 °C
-     - 68.08
-     - 2.425
-     - 70.9
+     - 68.04
+     - 2.270
+     - 65.5
      - 1.137
-     - 56.89
+     - 1.310
+     - 56.79
    * - ss_cap_bcs
      - ss, cap bcs, 1.14 V, 85 °C
-     - 64.78
-     - 2.305
-     - 73.2
+     - 64.74
+     - 2.165
+     - 68.4
      - 1.123
-     - 55.68
+     - 1.286
+     - 55.66
    * - ff_cap_wcs
      - ff, cap wcs, 1.26 V, −40 °C
-     - 71.44
-     - 3.726
-     - 69.9
+     - 71.45
+     - 3.485
+     - 64.3
      - 1.117
-     - 68.33
+     - 1.324
+     - 68.32
    * - sf_cold_low
      - sf, 1.14 V, −40 °C
-     - 67.13
-     - 3.457
-     - 71.8
-     - 1.105
-     - 63.85
+     - 67.12
+     - 3.247
+     - 66.9
+     - 1.106
+     - 1.295
+     - 63.84
    * - sf_hot_low
      - sf, 1.14 V, 85 °C
-     - 65.71
-     - 2.348
-     - 72.8
-     - 1.129
-     - 56.15
+     - 65.66
+     - 2.204
+     - 67.8
+     - 1.130
+     - 1.297
+     - 56.13
    * - fs_cold_low
      - fs, 1.14 V, −40 °C
      - 69.14
-     - 3.566
-     - 70.8
+     - 3.346
+     - 65.4
      - 1.106
-     - 65.27
+     - 1.296
+     - 65.28
    * - fs_hot_low
      - fs, 1.14 V, 85 °C
-     - 67.24
-     - 2.393
-     - 71.6
-     - 1.130
-     - 56.46
+     - 67.21
+     - 2.239
+     - 66.3
+     - 1.131
+     - 1.298
+     - 56.44
    * - sf_cold_high
      - sf, 1.26 V, −40 °C
-     - 68.24
-     - 3.523
-     - 71.6
-     - 1.108
-     - 64.63
+     - 68.23
+     - 3.310
+     - 66.6
+     - 1.109
+     - 1.307
+     - 64.62
    * - sf_hot_high
      - sf, 1.26 V, 85 °C
-     - 66.68
-     - 2.393
-     - 72.6
+     - 66.62
+     - 2.244
+     - 67.5
      - 1.132
-     - 57.28
+     - 1.306
+     - 57.25
    * - fs_cold_high
      - fs, 1.26 V, −40 °C
      - 70.32
-     - 3.637
-     - 70.6
+     - 3.407
+     - 65.1
      - 1.109
+     - 1.309
      - 67.07
    * - fs_hot_high
      - fs, 1.26 V, 85 °C
-     - 68.26
-     - 2.438
-     - 71.4
-     - 1.132
-     - 59.10
+     - 68.23
+     - 2.282
+     - 65.9
+     - 1.133
+     - 1.308
+     - 59.06
 
 Every crossing meets the four OTA rows of the specification and the
-ota_edge_gain row, with an edge gain of 55.68 dB or more. The lowest gain
-and edge gain are at the slow corner itself, and the lowest phase margin
-(69.9°) is at the fast corner. The highest supply current is 1.137 uA, at
-ff_hot_low. The OTA holds no capacitor, so the capacitor corners change
-nothing, and ss_cap_bcs equals slow and ff_cap_wcs equals fast. ss_cold
-shows that the NMOS pair takes the 0.57 V common mode at −40 °C. The hot
-crossings are the lowest in edge gain after the slow corner. At 1.14 V the
-high edge binds, and at 1.26 V the low edge. No crossing needed a change of
-the sizing, so the two-stage Miller OTA, the fallback for an edge gain under
-50 dB, is not needed.
+ota_edge_gain row. The lowest edge gain is 55.66 dB, at the slow corner and
+at ss_cap_bcs, which equals slow because the OTA holds no capacitor. The
+hot crossings follow, from 56.13 dB at sf_hot_low. At 1.14 V the high edge
+binds, and at 1.26 V the low edge. The lowest gain (64.74 dB) and
+unity-gain frequency (2.165 MHz) are at slow too, the lowest phase margin
+(64.3°) at fast and ff_cap_wcs, and the highest supply current (1.137 uA)
+at ff_hot_low. ss_cold shows that the NMOS pair takes the 0.57 V common
+mode at −40 °C. No crossing needed a change of the sizing, so the two-stage
+Miller OTA, the fallback for an edge gain under 50 dB, is not needed. The
+schematic run of the same crossings at commit a6673ef, before the layout's
+dummies were added, gave edge gains within 0.1 dB of these and phase
+margins 4.6 to 5.6° higher.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 The [[fault]] entry ``cascode_l_min_gain`` plants
 ``tests/faults/cascode_l_min_sizes.patch``, which cuts the length of both
@@ -505,18 +684,28 @@ cascodes to 0.13 um in the committed sizes, rebuilds with ``make layouts``
 and must fail spec:ota_gain. The sizing itself refuses that length (entry
 ``cascode_l_min_sizing``, see the Sizing chapter), so this patch changes the
 sizes that the netlist reads. In the fault check of
-``signoff run signoff/ctia.toml`` at commit a6673ef, spec:ota_gain/schematic
-caught it. The loop gain fell to 34.3 to 37.1 dB at the three corners, with
-34.27 dB at fast.
+``signoff run signoff/ctia.toml`` at commit 428453b, spec:ota_gain caught it
+after extraction. The loop gain fell to 34.3 to 37.1 dB at the three
+corners, with 34.27 dB at fast.
+
+``tests/faults/tail_via_open.patch`` leaves out the Via2 between the tail's
+drain and the Metal3 line of the pair's common source in the OTA generator.
+The pair's source then floats, and the supply current cannot show it,
+because the folding sources set that current. Two entries plant it. In the
+same run, ``tail_via_open_gain`` was caught by spec:ota_gain, with a loop
+gain of −96.7 to −73.7 dB at the three corners, and ``tail_via_open_lvs``
+by lvs, which found the tail's drain and the pair's source as two nets of
+the layout against one of the schematic. Both runs printed every figure,
+so neither was a voided run.
 
 What is not done
 ----------------
 
-- The layouts of ota_folded_cascode and ota_bias, and so the extracted runs
-  that sign the four rows off. Note that ota_pair is 56.04 um long in one
-  row, more than the 30 um that the plan leaves the whole OTA under the
-  capacitor array, so the OTA layout must fold the pair into two rows.
+- The height budget. ota_height is missed at 27.87 um against 20 um, as the
+  Layout section explains, and the CTIA part must place the six switches
+  beside an OTA of this size or take a new sizing.
+- The ota_offset stretch row after extraction, missed by 0.02 mV in one
+  30-sample run (Offset section).
 - Rows over mismatch for every figure but the offset. The 30 samples of the
   ota_offset row print every figure, but only offset_mv is judged over
   them. The offset also reaches the CTIA through its residual row.
-- The tail-via fault, which needs the layout.

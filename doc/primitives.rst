@@ -34,10 +34,29 @@ values come from the SG13G2 Layout Rules and are kept in
      - every diffusion column on the S rail, for a compensation dummy
 
 The source and drain columns are one finger pitch apart. The pitch is
-l + 2 Cnt.f + Cnt.a rounded up to a multiple of 0.96 um, so both the
-columns and the gates sit on vertical tracks. ``S``, ``D`` and ``G`` are
-Metal2 rails on horizontal tracks. Each gate has a contacted poly pad above
-the active area.
+l + 2 Cnt.f + Cnt.a rounded up to 20 nm, and at least 0.96 um, so that a
+diode's gate via and drain via on one rail keep V1.b. A 3 um finger thus
+takes 3.38 um and a 6 um finger 6.40 um. The outer columns lie one vertical
+track (0.48 um) in from the outline, whatever the pitch, and the outline is
+rounded up to the placement grid. Activ starts on the lowest horizontal
+track. ``S``, ``D`` and ``G`` are Metal2 rails on horizontal tracks. Each
+gate has a contacted poly pad above the active area.
+
+Up to a length of 0.58 um the pitch is 0.96 um as before, so the
+switches and the ringed test devices keep their widths. Longer devices
+shrink. Until this change the pitch was rounded up to 0.96 um steps and the
+outer columns lay half a pitch in, which put every column on a track but
+left up to 3.4 um of empty diffusion margin at each end of a 6 um row.
+
+``python -m manhattan.tech.pcell_area`` draws one sg13_lv_pmos of the
+folding source's size (7 fingers of 1.8 um by 3 um) with the MOS template
+and with the kit's SG13_dev PCell, both with klayout.db, and compares the
+bounding boxes of their drawn shapes, NWell included. The template's box
+was 1.32 times the PCell's with the old pitch (27.80 x 2.82 um against
+24.58 x 2.42 um) and is 1.06 times with the new one (24.58 x 2.56 um).
+The placement outlines, which set how closely rows stack, went from
+30.72 x 3.36 um to 24.96 x 2.94 um. Both ratios were printed by the
+command at commits 0ac592e and 428453b.
 
 guard_ring
 ----------
@@ -100,9 +119,11 @@ diffusion column on the net that the fingers beside it share, so two devices
 can only stand side by side where they have a net in common. A pattern that
 needs a diffusion break fails with an error.
 
-Every diffusion net has its own Metal2 rail below the gate pads and every
-gate net its own rail above them. A gate on a diffusion net (a diode) is taken
-down to that net's rail. The dummy fingers have both diffusion sides on the
+Every net of the row has its own Metal2 rail. The diffusion nets take the
+lowest tracks, over the active area, and the gate nets the tracks above them,
+up to the gate pads' track and past it where the row has more nets than
+tracks. Gates run down in Metal1 to a rail under their pad. A gate on a
+diffusion net (a diode) is taken down to that net's rail. The dummy fingers have both diffusion sides on the
 end column's net and their gates on the body net. They are off, so they
 load the end column's net with only their overlap and junction capacitance.
 When you place two rows side by side, you can pass the same ``low`` and
@@ -125,18 +146,20 @@ rows and their rails can be joined.
    * - dummies
      - dummy fingers at each row end (default 1)
    * - low, high
-     - optional rail order below and above the gate pads
+     - optional rail order of the diffusion nets and of the gate nets
 
 diff_pair
 ---------
 
-``diff_pair(tech, params, name)`` draws an NMOS or PMOS pair in one row with
-the fingers in ABBA order (ABBAABBA for four fingers a side), one dummy
-finger at each row end and its own guard ring. The ABBA order puts the
-centroids of A and B at the same point, and the A and B fingers share the
-common source column between them. The
-parameters are ``type``, ``w`` (per finger), ``l`` and ``nf`` (fingers a side,
-even).
+``diff_pair(tech, params, name)`` draws an NMOS or PMOS pair with the
+fingers in ABBA order (ABBAABBA for four fingers a side), one dummy finger at
+each row end and its own guard ring. The ABBA order puts the centroids of A
+and B at the same point, and the A and B fingers share the common source
+column between them. With ``rows = 2`` the pair takes two rows of ``nf``
+fingers each, ABBA... over BAAB..., so each row holds half of each side and
+the centroids coincide in both directions. Metal3 lines join the two rows'
+rails. The parameters are ``type``, ``w`` (per finger), ``l``, ``nf``
+(fingers a side, even) and ``rows`` (1 or 2, default 1).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -153,11 +176,15 @@ even).
      - substrate ring (NMOS) or n-well ring (PMOS), and the dummy gates
 
 ``ota_pair`` is the input pair of the OTA at the committed sizes (8 x 1.87 um
-/ 2 um a side). Its one row holds 16 fingers in ABBA order with a dummy at
-each end, and the cell is 56.04 x 5.40 um with its ring. Note that this is
-longer than the 30 um that the plan leaves the whole OTA under the capacitor
-array, so the OTA's layout must fold the pair into two rows.
-``diff_pair_pmos`` (4 x 1 um / 0.5 um a side) is 12.3 x 4.98 um.
+/ 2 um a side), drawn in two rows as in the OTA. Each row holds 8 fingers
+with a dummy at each end, and the cell is 26.28 x 7.08 um with its ring.
+``diff_pair_pmos`` (4 x 1 um / 0.5 um a side) stays in one row.
+
+.. figure:: pictures/ota_pair.png
+   :width: 60%
+
+   ota_pair: the OTA's input pair in ABBAABBA over BAABBAAB rows, joined on
+   Metal3, in its substrate ring.
 
 cascode_mirror
 --------------
@@ -191,14 +218,14 @@ the mirror needs no bias.
      - guard ring, mirror sources and dummy gates
 
 ``ota_mirror`` is the OTA's wide-swing NMOS mirror at the committed sizes
-(mirror 0.84 um / 6 um, cascodes 2 x 0.66 um / 2 um), 34.92 x 6.66 um with
-its ring. The mirror row with its 6 um gates (33.6 um) sets the width, and
-the two cascode segments above it are 14.4 um each. ``cascode_mirror_pmos``
+(mirror 0.84 um / 6 um, cascodes 2 x 0.66 um / 2 um), 28.20 x 6.24 um with
+its ring. The mirror row with its 6 um gates (26.88 um) sets the width, and
+the two cascode segments above it are 10.56 um each. ``cascode_mirror_pmos``
 is a PMOS mirror without the wide-swing option (mirror 2 x 1 um / 1 um,
-cascodes 1 um / 0.5 um), 15.18 x 6.66 um.
+cascodes 1 um / 0.5 um), 11.34 x 6.24 um.
 
-Both OTA cells passed drc, lvs and pex in
-``signoff run signoff/ctia.toml`` (signoff 1.6c) at commit a6673ef, after
+Every primitive cell passed drc, lvs and pex in
+``signoff run signoff/ctia.toml`` (signoff 1.6c) at commit 428453b, after
 ``make layouts``.
 
 .. list-table:: Measured OTA cells

@@ -19,14 +19,14 @@ is `signoff/ctia.limits.toml`.
 | cmos_switch_sel | the same with a 1 um long PMOS, as the capacitor selection switches need |
 | nmos_ringed | sg13_lv_nmos 2 x 1 um / 0.13 um with a shorted dummy finger at each end, in a substrate ring |
 | pmos_ringed | sg13_lv_pmos 2 x 1 um / 0.13 um with end dummies, in an n-well ring |
-| ota_pair | the OTA's input pair, sg13_lv_nmos 8 x 1.87 um / 2 um a side in one ABBA row of 16 fingers with end dummies, in a substrate ring, 56.04 x 5.40 um |
+| ota_pair | the OTA's input pair, sg13_lv_nmos 8 x 1.87 um / 2 um a side in ABBAABBA over BAABBAAB rows with end dummies, in a substrate ring, 26.28 x 7.08 um |
 | diff_pair_pmos | sg13_lv_pmos pair, 4 x 1 um / 0.5 um a side in ABBAABBA order, in an n-well ring |
-| ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.84 um / 6 um and cascodes 2 x 0.66 um / 2 um, 34.92 x 6.66 um |
+| ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.84 um / 6 um and cascodes 2 x 0.66 um / 2 um, 28.20 x 6.24 um |
 | cascode_mirror_pmos | PMOS cascode mirror with diode-connected input side, mirror 2 x 1 um / 1 um and cascodes 1 um / 0.5 um |
 | cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, each on its own bottom plate, 4 x 4 units of 4.63 x 3.53 um in A B B A columns inside a ring of dummy units, 31.72 x 30.16 um |
 | cap_array_small | two capacitors of 2 units of 2.68 x 2.24 um each in one row, each on its own bottom plate, with its dummy ring |
-| ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror (schematic only) |
-| ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp (schematic only) |
+| ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror, 28.62 x 27.87 um |
+| ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp, 30.06 x 13.59 um |
 
 The pair ports are `d1`, `d2`, `g1`, `g2`, `s` and the body net, and the
 mirror ports are `in`, `out`, `vc` (wide-swing only) and the body net. The
@@ -35,8 +35,12 @@ of C1 and C2) and `vss` (the dummies). The switch ports are `a` (driven side), `
 is open), `en` (NMOS gate), `en_b` (PMOS gate), `vdd` and `vss`.
 The OTA ports are `inp`, `inn`, `out`, the four biases `vbn`, `vbp`, `vcn`
 and `vcp`, `vdd` and `vss`, and the bias cell has the four biases, `vdd` and
-`vss`. Both have xschem symbols in `views/symbols`, written by `make views`.
-Everything the plan holds beyond these cells is listed in `signoff/pending`.
+`vss`. Both have xschem symbols in `views/symbols`, written by `make views`,
+and LEF abstracts in `views/lef`, written by Magic's `lef write` from the
+built GDS (`make lef`). Their layouts are placed by `manhattan/blocks` from
+the rows of the primitives, and signoff simulates them with R and C from
+Magic. Everything the plan holds beyond these cells is listed in
+`signoff/pending`.
 
 ## Sizing
 
@@ -64,12 +68,15 @@ prints offset_mv, the output's offset from vref in unity feedback. The
 stretch row ota_offset in `signoff/ctia.toml` compares its mean ± 3σ over
 30 mismatch samples at tt with ± 4.5 mV. Like every stretch row it is
 printed and gates nothing in signoff, so `tests/test_offset.py` holds 60
-OTA copies in one ngspice run to the same bound. The user guide's OTA chapter gives the figures
+OTA copies in one ngspice run to the same bound. It prints idd_bias_ua, the
+bias cell's own supply current with its 250 nA reference, which no row
+holds. The user guide's OTA chapter gives the figures after extraction and
 on the schematic at every corner, over the samples and at twelve crossings.
 
 ```
-signoff sim signoff/ctia.toml ota_loop --schematic   # the three corners and the 30 samples at tt, after make layouts
-make crossings                                       # the crossings in signoff/crossings.toml, outside CI
+signoff sim signoff/ctia.toml ota_loop               # the three corners and the 30 samples at tt, extracted, after make layouts
+signoff sim signoff/ctia.toml ota_loop --schematic   # the same on the schematic netlists
+make crossings                                       # the crossings in signoff/crossings.toml, extracted, outside CI
 make characterise                                    # the crossings again, with Bode and transfer plots in doc/pictures
 make datasheet                                       # make signoff and make characterise, then doc/datasheet.rst
 ```
@@ -86,7 +93,7 @@ is never edited by hand.
 | database unit | 1 nm |
 | placement grid and vertical tracks (Metal1, Metal3) | 0.48 um |
 | horizontal tracks (Metal2, Metal4) | 0.42 um |
-| MOS finger pitch | l + 2 Cnt.f + Cnt.a, rounded up to 0.96 um steps |
+| MOS finger pitch | l + 2 Cnt.f + Cnt.a, rounded up to 20 nm, at least 0.96 um |
 
 Layer numbers are read from the kit under `$PDK_ROOT/ihp-sg13g2`, so the kit
 must be installed there. The MOS template takes `type`, `w` (per finger),
@@ -102,7 +109,7 @@ specification.
 
 ```
 pip install ".[test]"
-make          # writes build/gds/CELL.gds, build/netlist/CELL.spice, build/sizing and build/views
+make          # writes build/gds/CELL.gds, build/netlist/CELL.spice, build/sizing, build/views and build/views/lef
 make test     # runs pytest, make check-layout, then signoff run signoff/ctia.toml
 ```
 
