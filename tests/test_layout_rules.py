@@ -282,11 +282,12 @@ def test_a_device_without_ring_fails(built, kit, tmp_path):
 # Rule 2: row-end dummies
 
 def end_finger(edit, side):
-    """Cut the Activ of a diff pair's row from its left- or rightmost gate outward."""
-    gates = sorted((edit.region("Activ") & edit.region("GatPoly")).each(),
-                   key=lambda polygon: polygon.bbox().left)
-    (row,) = [polygon.bbox() for polygon in edit.region("Activ").each() if not polygon.holes()]
-    gate = gates[0 if side == "left" else -1].bbox()
+    """Cut the Activ of a diff pair's lowest row from its left- or rightmost gate outward."""
+    row = min((polygon.bbox() for polygon in edit.region("Activ").each() if not polygon.holes()),
+              key=lambda box: box.bottom)
+    gates = sorted((polygon.bbox() for polygon in (edit.region("Activ") & edit.region("GatPoly")).each()
+                    if row.contains(polygon.bbox().center())), key=lambda box: box.left)
+    gate = gates[0 if side == "left" else -1]
     if side == "left":
         edit.cut("Activ", db.Box(row.left - 10, row.bottom - 10, gate.right, row.top + 10))
     else:
@@ -347,6 +348,10 @@ def ratioed(edit, path, amount):
     edit.cut("Activ", db.Box(outline.left - 10, outline.bottom - 10, gate.right, outline.top + 10))
 
 
+# Narrowing one row of a two-row pair also moves that side's centroid
+RATIOED_FAILS = {"ota_pair": "row_end_dummies, centroids"}
+
+
 @pytest.mark.parametrize("name", generated("diff_pair") + generated("cascode_mirror"))
 def test_a_ratioed_row_without_an_end_dummy_fails(built, kit, tmp_path, name):
     print(f"{name}: one device of the lowest row drawn 100 nm narrower is still matched, "
@@ -355,7 +360,8 @@ def test_a_ratioed_row_without_an_end_dummy_fails(built, kit, tmp_path, name):
     copy = edited(gds, tmp_path / f"{name}.gds", lambda edit: ratioed(edit, gds, 50), kit)
     code, text = judge(copy, netlist)
     assert code == 1
-    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: row_end_dummies"
+    failed = RATIOED_FAILS.get(name, "row_end_dummies")
+    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: {failed}"
     (line,) = lines(text, "row_end_dummies", "FAIL")
     assert "end finger is not a dummy" in line
 
