@@ -87,9 +87,9 @@ sweep:
 	$(PYTHON) tests/sweep_primitives.py $(BUILD)/sweep
 	signoff run $(BUILD)/sweep/sweep.toml --only drc,lvs
 
-# Run ota_loop on the schematic at the crossings of the specification's ranges, outside CI
+# Run ota_loop on the extracted netlists at the crossings of the specification's ranges, outside CI
 crossings: layouts
-	signoff sim signoff/crossings.toml ota_loop --schematic
+	signoff sim signoff/crossings.toml ota_loop
 
 # Run ota_loop at the crossings and draw its plots, outside CI
 characterise: crossings
