@@ -11,28 +11,51 @@ import pytest
 
 from manhattan.datasheet import plots
 from manhattan.datasheet.__main__ import main, port_table, worst
-from manhattan.datasheet.plots import DatasheetError
+from manhattan.datasheet.plots import DatasheetError, one_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 PENDING = "the OTA has a schematic only, and its layout brings the extracted run."
 PNG = b"\x89PNG\r\n\x1a\n"
 PNG_LIMIT = 80_000
+SMALL = "tests/cases/datasheet/small.toml"
 
 
 @pytest.fixture
-def runs(tmp_path):
-    """A copy of the small report and sim run, with the paths of both."""
+def cases(tmp_path, monkeypatch):
+    """A copy of the cases, with the project's root as the working folder."""
+    monkeypatch.chdir(ROOT)
     shutil.copytree(CASES, tmp_path / "cases")
-    report = tmp_path / "cases" / "report" / "report.json"
-    spec = tmp_path / "cases" / "small.sim.ota_loop" / "spec"
-    return {"report": report, "spec": spec, "out": tmp_path / "doc" / "datasheet.rst"}
+    return tmp_path / "cases"
+
+
+@pytest.fixture
+def runs(cases):
+    """The small schematic report and sim run, with the paths of both."""
+    return {"report": cases / "report" / "report.json", "spec": cases / "small.sim.ota_loop" / "spec",
+            "out": cases.parent / "doc" / "datasheet.rst", "options": ["--config", SMALL, "--crossings", SMALL]}
+
+
+@pytest.fixture
+def layout_runs(cases):
+    """The report and crossings run after extraction, of the project's configurations."""
+    return {"report": cases / "layout" / "report.json", "spec": cases / "ctia-crossings.sim.ota_loop" / "spec",
+            "out": cases.parent / "doc" / "datasheet.rst", "options": []}
 
 
 def write_datasheet(runs):
     """Exit status of the writer, and the text it wrote or None."""
-    status = main(["--report", str(runs["report"]), "--sim", str(runs["spec"]), "--out", str(runs["out"])])
+    status = main(["--report", str(runs["report"]), "--sim", str(runs["spec"]), "--out", str(runs["out"]),
+                   *runs["options"]])
     return status, runs["out"].read_text() if runs["out"].is_file() else None
+
+
+def header_row(text, title):
+    """The header cells of the list-table with this title."""
+    lines = text.splitlines()
+    start = lines.index(f".. list-table:: {title}")
+    first = lines[start + 3][len("   * - "):]
+    return [first] + table_row("\n".join(lines[start:]), first)
 
 
 def table_row(text, name):
@@ -123,14 +146,16 @@ def test_datasheet_names_its_generator_and_run(runs):
     assert status == 0
     lines = text.splitlines()
     assert lines[0].startswith(".. Written by python -m manhattan.datasheet --report ")
+    assert lines[0].endswith(f" --config {SMALL} --crossings {SMALL}")
     assert "Do not edit it by hand." in lines[1] and lines[1].startswith("   ")
 
-    # Name signoff's version, verdict and configuration, and the commit
+    # Name both commands, signoff's version, verdict and configuration, and the commit
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
     flat = " ".join(text.split())
+    assert f"the full ``signoff run {SMALL}``" in flat
     assert "signoff 1.6c's report of the configuration small, whose verdict was OPEN" in flat
-    assert "``signoff sim small ota_loop --schematic``" in flat
+    assert f"``signoff sim {SMALL} ota_loop --schematic``, which simulated the schematic" in flat
     assert f"at commit {commit}" in flat
 
 
@@ -163,6 +188,8 @@ MISSING = {
     "values": "report/spec/values.csv",
     "sim values": "small.sim.ota_loop/spec/values.csv",
     "corner deck": "small.sim.ota_loop/spec/ota_loop/hot/run.sp",
+    "corner log": "small.sim.ota_loop/spec/ota_loop/hot/run.log",
+    "configuration": "small.toml",
     "ac wrdata": "small.sim.ota_loop/spec/ota_loop/slow/ota_loop_ac.txt",
     "dc wrdata": "small.sim.ota_loop/spec/ota_loop/fast/ota_loop_dc.txt",
 }
@@ -173,6 +200,8 @@ def test_missing_input_is_refused(runs, capsys, name):
     print(f"{MISSING[name]} deleted: exit 2, the file named, nothing written")
     path = runs["report"].parents[1] / MISSING[name]
     path.unlink()
+    if name == "configuration":
+        runs["options"] = ["--config", str(path), "--crossings", str(path)]
     status, text = write_datasheet(runs)
     assert status == 2 and text is None
     assert str(path) in capsys.readouterr().err
@@ -239,7 +268,7 @@ def test_command_exits_2_on_a_missing_report(runs):
     print("python -m manhattan.datasheet with no report: exit 2 from the command line")
     runs["report"].unlink()
     run = subprocess.run([sys.executable, "-m", "manhattan.datasheet", "--report", str(runs["report"]),
-                          "--sim", str(runs["spec"]), "--out", str(runs["out"])],
+                          "--sim", str(runs["spec"]), "--out", str(runs["out"]), *runs["options"]],
                          cwd=ROOT, capture_output=True, text=True, timeout=120,
                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
     assert run.returncode == 2, run.stdout + run.stderr
@@ -250,7 +279,7 @@ def test_command_exits_2_on_a_missing_report(runs):
 def test_plots_write_small_pngs(runs, tmp_path):
     print("python -m manhattan.datasheet.plots on the small run: two PNG files under 80 kB")
     out = tmp_path / "pictures"
-    assert plots.main(["--sim", str(runs["spec"]), "--out", str(out)]) == 0
+    assert plots.main(["--sim", str(runs["spec"]), "--out", str(out), "--config", SMALL]) == 0
     for name in (plots.BODE, plots.TRANSFER):
         data = (out / name).read_bytes()
         print(f"{name}: {len(data)} bytes")
@@ -261,7 +290,7 @@ def test_plots_refuse_a_missing_corner(runs, tmp_path, capsys):
     print("plots without the fast folder: exit 2, the folder named, no picture")
     shutil.rmtree(runs["spec"] / "ota_loop" / "fast")
     out = tmp_path / "pictures"
-    assert plots.main(["--sim", str(runs["spec"]), "--out", str(out)]) == 2
+    assert plots.main(["--sim", str(runs["spec"]), "--out", str(out), "--config", SMALL]) == 2
     assert str(runs["spec"] / "ota_loop" / "fast") in capsys.readouterr().err
     assert not list(out.glob("*.png"))
 
@@ -344,3 +373,233 @@ def test_third_value_over_samples_is_refused(runs, capsys):
     status, text = write_datasheet(runs)
     assert status == 2 and text is None
     assert "repeats ota_offset" in capsys.readouterr().err
+
+
+# Runs on the extracted netlists
+
+CONFIG = "signoff/ctia.toml"
+CROSSINGS = "signoff/crossings.toml"
+BIAS_HEADER = ["Corner", "Conditions", "ota_gain (dB)", "ota_ugbw (MHz)", "ota_phase_margin (deg)",
+               "ota_supply_current (uA)", "idd_bias_ua (uA)", "ota_edge_gain (dB)"]
+
+
+def refusal(capsys):
+    """The writer's message, held to one line."""
+    message = capsys.readouterr().err.strip()
+    assert len(message.splitlines()) == 1, message
+    return message
+
+
+def test_layout_runs_are_named_after_extraction(layout_runs):
+    print("layout report and crossings: every table and both commands say after extraction")
+    status, text = write_datasheet(layout_runs)
+    assert status == 0
+    assert header_row(text, "OTA rows")[3] == "Worst after extraction"
+    assert table_row(text, "ota_gain")[2:] == ["64.74 dB", "slow", "met"]
+    assert table_row(text, "ota_width")[2:] == ["33.42 um", "the bounding box of ota_folded_cascode",
+                                                "missed (stretch)"]
+    for title in ("ota_loop at the corners, after extraction", "ota_loop at the crossings, after extraction",
+                  "ota_loop over mismatch samples, after extraction"):
+        assert f".. list-table:: {title}" in text
+
+    # Name the full run and the sim without --schematic
+    flat = " ".join(text.split())
+    assert f"the full ``signoff run {CONFIG}``, signoff 1.6c's report of the configuration ctia" in flat
+    assert f"``signoff sim {CROSSINGS} ota_loop``, which simulated the extracted netlists" in flat
+    assert "schematic" not in flat
+    assert text.splitlines()[0].endswith("--out " + str(layout_runs["out"]))
+
+
+def test_schematic_runs_are_named_on_the_schematic(runs):
+    print("schematic report and sim: every table says on the schematic, and no bias column")
+    status, text = write_datasheet(runs)
+    assert status == 0
+    assert header_row(text, "OTA rows")[3] == "Worst on the schematic"
+    assert ".. list-table:: ota_loop at the corners, on the schematic" in text
+    assert ".. list-table:: ota_loop at the crossings, on the schematic" in text
+    assert "after extraction" not in text and "idd_bias_ua" not in text
+
+
+def test_report_and_sim_are_named_apart(layout_runs, runs):
+    print("layout report with a schematic sim: the rows after extraction, the corners on the schematic")
+    layout_runs.update(spec=runs["spec"], options=["--crossings", SMALL])
+    status, text = write_datasheet(layout_runs)
+    assert status == 0
+    assert header_row(text, "OTA rows")[3] == "Worst after extraction"
+    assert ".. list-table:: ota_loop at the corners, on the schematic" in text
+    assert f"``signoff sim {SMALL} ota_loop --schematic``" in " ".join(text.split())
+
+
+def test_bias_current_stands_beside_the_supply_current(layout_runs):
+    print("idd_bias_ua from each corner's log: a column after ota_supply_current in both corner tables")
+    status, text = write_datasheet(layout_runs)
+    assert status == 0
+    corners, crossings = text.split("Crossings\n---------")
+    assert header_row(corners, "ota_loop at the corners, after extraction") == BIAS_HEADER
+    assert header_row(crossings, "ota_loop at the crossings, after extraction") == BIAS_HEADER
+    assert table_row(corners, "tt")[4:6] == ["1.122", "1.301"]
+    assert table_row(crossings, "ff_hot_low")[4:6] == ["1.137", "1.310"]
+    assert "idd_bias_ua is the supply current of ota_bias, which includes its 250 nA reference." in (
+        " ".join(text.split()))
+
+
+def test_bias_current_without_a_supply_row_comes_last(layout_runs):
+    print("crossings run without ota_supply_current: idd_bias_ua is the last column, not dropped")
+    values = layout_runs["spec"] / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("ota_supply_current,")))
+    status, text = write_datasheet(layout_runs)
+    assert status == 0
+    header = header_row(text, "ota_loop at the corners, after extraction")
+    assert header[-2:] == ["ota_edge_gain (dB)", "idd_bias_ua (uA)"]
+    assert table_row(text.split("Crossings\n---------")[1], "ss_cold")[-1] == "1.281"
+
+
+@pytest.mark.parametrize("corner", ["ff_hot_low", "tt"])
+def test_bias_current_missing_at_one_corner_is_refused(layout_runs, capsys, corner):
+    print(f"idd_bias_ua left out of the log at {corner} only: exit 2, that log named")
+    log = layout_runs["spec"] / "ota_loop" / corner / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("idd_bias_ua")))
+    status, text = write_datasheet(layout_runs)
+    assert status == 2 and text is None
+    message = refusal(capsys)
+    assert f"{log} prints no idd_bias_ua, but the runs at " in message
+
+
+def set_netlists(path, kinds):
+    """Give the records of a values.csv these netlist kinds, by (row, where) or for all."""
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines[1:], start=1):
+        row, rest = line.split(",", 1)
+        where = rest.rsplit(",", 3)[0].strip('"')
+        kind = kinds.get((row, where), kinds.get(row, kinds.get("*")))
+        if kind:
+            lines[number] = line.rsplit(",", 1)[0] + "," + kind
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_rows_of_two_kinds_name_each_value(layout_runs):
+    print("ota_gain on the schematic, the other rows after extraction: each worst value names its kind")
+    set_netlists(layout_runs["report"].parent / "spec" / "values.csv", {"ota_gain": "schematic"})
+    status, text = write_datasheet(layout_runs)
+    assert status == 0
+    assert header_row(text, "OTA rows")[3] == "Worst"
+    assert table_row(text, "ota_gain")[2] == "64.74 dB on the schematic"
+    assert table_row(text, "ota_ugbw")[2] == "2.168 MHz after extraction"
+
+
+@pytest.mark.parametrize("kinds", [("layout", "schematic"), ("schematic", "layout")],
+                         ids=["layout at tt", "schematic at tt"])
+def test_row_of_both_kinds_is_refused(layout_runs, capsys, kinds):
+    print(f"ota_gain {kinds[0]} at tt and {kinds[1]} elsewhere: exit 2, the row and values.csv named")
+    values = layout_runs["report"].parent / "spec" / "values.csv"
+    set_netlists(values, {("ota_gain", "tt"): kinds[0], "ota_gain": kinds[1]})
+    status, text = write_datasheet(layout_runs)
+    assert status == 2 and text is None
+    assert refusal(capsys) == (f"datasheet: {values}: ota_gain mixes layout and schematic records, "
+                               "and must hold one netlist kind")
+
+
+def test_sim_of_both_kinds_is_refused(layout_runs, capsys):
+    print("crossings run with ff_hot_low on the schematic: exit 2, the sim's values.csv named")
+    values = layout_runs["spec"] / "values.csv"
+    set_netlists(values, {(row, "ff_hot_low"): "schematic" for row in
+                          ("ota_gain", "ota_ugbw", "ota_phase_margin", "ota_supply_current", "ota_edge_gain")})
+    status, text = write_datasheet(layout_runs)
+    assert status == 2 and text is None
+    assert refusal(capsys) == (f"datasheet: {values}: the run mixes layout and schematic records, "
+                               "and must hold one netlist kind")
+
+
+@pytest.mark.parametrize("where", ["report", "sim"])
+def test_unknown_netlist_kind_is_refused(layout_runs, capsys, where):
+    print(f"{where} values.csv with a record on netlist 'spice': exit 2 with a one-line reason")
+    values = (layout_runs["report"].parent / "spec" if where == "report" else layout_runs["spec"]) / "values.csv"
+    set_netlists(values, {("ota_ugbw", "slow"): "spice"})
+    status, text = write_datasheet(layout_runs)
+    assert status == 2 and text is None
+    message = refusal(capsys)
+    assert message.startswith(f"datasheet: {values}: ")
+    assert message.endswith("has netlist 'spice', which is neither layout nor schematic")
+
+
+def test_mixed_kinds_are_refused_in_either_order():
+    print("one_netlist: layout and schematic in either order give the same refusal")
+    for kinds in (["layout", "schematic"], ["schematic", "layout"]):
+        with pytest.raises(DatasheetError, match="the run mixes layout and schematic records"):
+            one_netlist(kinds, "the run", "values.csv")
+    assert one_netlist(["layout", "layout"], "the run", "values.csv") == "layout"
+
+
+LAYOUT_GARBLED = {
+    "bias current nan": ("ctia-crossings.sim.ota_loop/spec/ota_loop/slow/run.log",
+                         lambda text: text.replace("idd_bias_ua = 1.2855", "idd_bias_ua = nan #")),
+    "bias current a word": ("ctia-crossings.sim.ota_loop/spec/ota_loop/ss_cold/run.log",
+                            lambda text: text.replace("idd_bias_ua = 1.2805164210e+00", "idd_bias_ua = none")),
+    "bias current twice": ("ctia-crossings.sim.ota_loop/spec/ota_loop/fast/run.log",
+                           lambda text: text + "idd_bias_ua = 1.3\n"),
+    "report without not_run": ("layout/report.json",
+                               lambda text: json.dumps({k: v for k, v in json.loads(text).items()
+                                                        if k != "not_run"})),
+}
+
+
+@pytest.mark.parametrize("name", list(LAYOUT_GARBLED))
+def test_garbled_layout_input_is_refused(layout_runs, capsys, name):
+    relative, garble = LAYOUT_GARBLED[name]
+    print(f"{relative}, {name}: exit 2, the file named, nothing written")
+    path = layout_runs["report"].parents[1] / relative
+    path.write_text(garble(path.read_text()))
+    status, text = write_datasheet(layout_runs)
+    message = refusal(capsys)
+    assert status == 2 and text is None, message
+    assert str(path) in message
+
+
+@pytest.mark.parametrize("change", [{"not_run": ["drc", "lvs"], "verdict": "PARTIAL"}, {"early": True}],
+                         ids=["only some checks", "early"])
+def test_partial_report_is_refused(layout_runs, capsys, change):
+    print(f"report of a run with {change}: exit 2, since the datasheet names a full run")
+    report = json.loads(layout_runs["report"].read_text())
+    layout_runs["report"].write_text(json.dumps(dict(report, **change)))
+    status, text = write_datasheet(layout_runs)
+    assert status == 2 and text is None
+    assert f"{layout_runs['report']} is of a partial run that left out " in refusal(capsys)
+
+
+@pytest.mark.parametrize("option, name", [("--config", "ctia"), ("--crossings", "ctia-crossings")])
+def test_configuration_of_another_run_is_refused(runs, capsys, option, name):
+    print(f"small runs with {option} left at the project's: exit 2, both names given")
+    runs["options"] = ["--config", SMALL, "--crossings", SMALL]
+    runs["options"][runs["options"].index(option) + 1] = CONFIG if option == "--config" else CROSSINGS
+    status, text = write_datasheet(runs)
+    assert status == 2 and text is None
+    assert f"configures '{name}', but the run is of 'small'" in refusal(capsys)
+
+
+def test_garbled_configuration_is_refused(runs, tmp_path, capsys):
+    print("configuration that is no TOML: exit 2, the file named")
+    config = tmp_path / "small.toml"
+    config.write_text("name = \n")
+    runs["options"] = ["--config", str(config), "--crossings", SMALL]
+    status, text = write_datasheet(runs)
+    assert status == 2 and text is None
+    assert f"{config} is garbled" in refusal(capsys)
+
+
+def test_plots_name_the_run_of_a_layout_sim(layout_runs, tmp_path):
+    print("plots of the crossings run with the project's configuration: two PNG files")
+    out = tmp_path / "pictures"
+    assert plots.main(["--sim", str(layout_runs["spec"]), "--out", str(out)]) == 0
+    assert plots.sim_note(CROSSINGS, plots.sim_netlist(layout_runs["spec"])) == (
+        f"signoff sim {CROSSINGS} ota_loop (after extraction)")
+    assert all((out / name).read_bytes().startswith(PNG) for name in (plots.BODE, plots.TRANSFER))
+
+
+def test_plots_refuse_another_configuration(runs, tmp_path, capsys):
+    print("plots of the small run with the default crossings configuration: exit 2, no picture")
+    out = tmp_path / "pictures"
+    assert plots.main(["--sim", str(runs["spec"]), "--out", str(out)]) == 2
+    assert "configures 'ctia-crossings', but the run is of 'small'" in capsys.readouterr().err
+    assert not out.exists()

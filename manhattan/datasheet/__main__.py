@@ -13,18 +13,29 @@ from pathlib import Path
 
 from .. import cells
 from ..views.symbol import DIRECTIONS
-from .plots import CORNERS, BENCH, DatasheetError, draw, finish, revision, run_name
+from .plots import (BENCH, CORNERS, CROSSINGS, NETLISTS, DatasheetError, configuration, draw, finish,
+                    one_netlist, revision, run_name, sim_command, sim_note)
 
 GENERATOR = "python -m manhattan.datasheet"
+CONFIG = "signoff/ctia.toml"
 OTA_PREFIX = "ota_"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RUN_TITLE = "* run at "
 
+# Say which netlists a sim run simulated
+SIMULATED = {"layout": "which simulated the extracted netlists",
+             "schematic": "which simulated the schematic"}
+
 # Match where signoff puts a row over mismatch samples, whose mean ± 3σ it gives as two values
 STATISTIC = re.compile(r"\S+, (3sigma|sigma|sigma/mean|mean) of \d+ samples")
 ENDS = {"3sigma": 2}
 STRETCH = "(stretch)"
+
+# Show the bias cell's supply current, which no row holds, beside the OTA's own
+BIAS_FIGURE = "idd_bias_ua"
+BIAS_UNIT = "uA"
+SUPPLY_ROW = "ota_supply_current"
 
 # Describe each port of the two cells
 FUNCTIONS = {
@@ -77,6 +88,7 @@ def read_report(path):
         header = {key: report[key] for key in ("version", "name", "verdict")}
         items = report["checks"]["spec"]["items"]
         inputs = report.get("inputs", {})
+        not_run = report["not_run"]
         by_name = {item["name"]: item for item in items}
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path} is garbled or holds no spec check ({error!r})") from None
@@ -84,6 +96,14 @@ def read_report(path):
         raise DatasheetError(f"{path}: version, name and verdict must be words, not {header}")
     if not isinstance(inputs, dict):
         raise DatasheetError(f"{path}: inputs must be a table of paths and hashes")
+
+    # Take only a full run, because the datasheet names it as one
+    if not isinstance(not_run, list):
+        raise DatasheetError(f"{path}: not_run must be a list of checks, not {not_run!r}")
+    if not_run or report.get("early"):
+        left_out = ", ".join(not_run) if not_run else "all but the early checks"
+        raise DatasheetError(f"{path} is of a partial run that left out {left_out}, "
+                             f"so run signoff in full")
     return dict(header, items=by_name, inputs=inputs)
 
 
@@ -198,7 +218,12 @@ def join(table, values, path):
 
 
 def spec_rows(report, report_path, table, table_path, values, values_path):
-    """Name, meaning, limit, worst schematic value, corner and state of every OTA row."""
+    """Name, meaning, limit, worst value, netlist, corner and state of every OTA row."""
+    # Hold every row to one netlist kind before matching it to its table entry
+    # table.md gives one range and status over all of a row's records, so a row that mixes
+    # layout and schematic records cannot be shown as either.
+    netlists = {name: one_netlist([record[3] for record in records], name, values_path)
+                for name, records in values.items()}
     joined = join(table, values, table_path)
     names = [name for name in report["items"] if name.startswith(OTA_PREFIX) and "/" not in name]
     if not names:
@@ -214,14 +239,12 @@ def spec_rows(report, report_path, table, table_path, values, values_path):
             raise DatasheetError(f"{report_path} judges {name}, but {values_path} holds no value for it")
         entry = joined[name]
         low, high = parse_limit(entry["Limit"], f"{table_path}: row {name}")
-        schematic = [record for record in values[name] if record[3] == "schematic"]
-        if not schematic:
-            raise DatasheetError(f"{values_path} holds no schematic value for {name}")
-        where, value = worst(schematic, low, high)
+        where, value = worst(values[name], low, high)
         item = report["items"].get(name, {"status": "stretch"})
         rows.append({"name": name, "about": entry["Row"], "limit": f"{entry['Limit']} {entry['Unit']}",
-                     "worst": value, "unit": entry["Unit"], "where": where, "result": entry["Status"],
-                     "status": item.get("status"), "pending": item.get("pending")})
+                     "worst": value, "unit": entry["Unit"], "netlist": netlists[name], "where": where,
+                     "result": entry["Status"], "status": item.get("status"),
+                     "pending": item.get("pending")})
     return rows
 
 
@@ -235,11 +258,9 @@ def read_sim(spec):
         raise DatasheetError(f"{spec} is a run of {bench}, not of {BENCH}")
     values = read_values(spec / "values.csv")
 
-    # Hold every value to the schematic and each row to one unit
-    netlists = {record[3] for records in values.values() for record in records}
-    if netlists != {"schematic"}:
-        raise DatasheetError(f"{spec / 'values.csv'} holds netlists {sorted(netlists)}, "
-                             f"not only the schematic")
+    # Hold the whole run to one netlist kind and each row to one unit
+    netlist = one_netlist([record[3] for records in values.values() for record in records], "the run",
+                          spec / "values.csv")
     for row, records in values.items():
         if len({record[2] for record in records}) != 1:
             raise DatasheetError(f"{spec / 'values.csv'} gives {row} in more than one unit")
@@ -272,9 +293,53 @@ def read_sim(spec):
         conditions[corner] = title[len(RUN_TITLE):].strip()
     table = {row: {record[0]: record[1] for record in records} for row, records in values.items()}
     units = {row: records[0][2] for row, records in values.items()}
-    return {"name": name, "values": table, "units": units, "conditions": conditions,
+
+    # Place the bias cell's current beside the OTA's, where the bench printed it
+    bias = bias_currents(spec, corners)
+    if bias:
+        rows = list(table)
+        place = rows.index(SUPPLY_ROW) + 1 if SUPPLY_ROW in rows else len(rows)
+        rows.insert(place, BIAS_FIGURE)
+        table = {row: bias if row == BIAS_FIGURE else table[row] for row in rows}
+        units[BIAS_FIGURE] = BIAS_UNIT
+    return {"name": name, "netlist": netlist, "values": table, "units": units, "conditions": conditions,
             "corners": list(CORNERS) + [c for c in corners if c not in CORNERS],
             "statistics": statistics}
+
+
+def printed(log, figure):
+    """The value that a run's log prints for a figure, or None where it prints none."""
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing")
+    pattern = re.compile(rf"{re.escape(figure)}\s*=\s*(\S+)")
+    lines = [line.strip() for line in log.read_text().splitlines()]
+    found = [match.group(1) for match in map(pattern.fullmatch, lines) if match]
+    if len(found) > 1:
+        raise DatasheetError(f"{log} prints {figure} {len(found)} times")
+    if not found:
+        return None
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise DatasheetError(f"{log} is garbled: {figure} = {found[0]}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{log} is garbled: {figure} = {found[0]}")
+    return value
+
+
+def bias_currents(spec, corners):
+    """The bias cell's supply current at every corner, or none where no run printed it."""
+    currents = {corner: printed(spec / BENCH / corner / "run.log", BIAS_FIGURE) for corner in corners}
+    if all(value is None for value in currents.values()):
+        return {}
+
+    # Refuse a gap, which the table would show as a blank
+    for corner, value in currents.items():
+        if value is None:
+            others = [other for other in corners if currents[other] is not None]
+            raise DatasheetError(f"{spec / BENCH / corner / 'run.log'} prints no {BIAS_FIGURE}, "
+                                 f"but the runs at {words(others)} do")
+    return currents
 
 
 def list_table(title, header, rows):
@@ -317,7 +382,8 @@ def document(report, rows, sim, pictures, source, command):
     """The text of the datasheet."""
     main = list(CORNERS)
     crossings = [corner for corner in sim["corners"] if corner not in CORNERS]
-    run = f"signoff sim {sim['name']} {BENCH} --schematic"
+    run = sim_command(sim["config"], sim["netlist"])
+    on = NETLISTS[sim["netlist"]]
     lines = [f".. Written by {command}",
              "   from signoff's report and a signoff sim run. Do not edit it by hand.", ""]
     lines += heading("OTA datasheet", "=")
@@ -336,10 +402,11 @@ def document(report, rows, sim, pictures, source, command):
         "vref + 0.31 V.")
     lines += paragraph(
         f"This datasheet was written by ``{GENERATOR}`` at {source}. The specification rows come "
-        f"from signoff {report['version']}'s report of the configuration {report['name']}, whose "
-        f"verdict was {report['verdict']}. The corner and crossing tables and the plots come from "
-        f"``{run}``. Every value is rounded to four significant digits for display, and the "
-        "values.csv files of both runs hold them as signoff printed them.")
+        f"from the full ``signoff run {report['config']}``, signoff {report['version']}'s report of "
+        f"the configuration {report['name']}, whose verdict was {report['verdict']}. The corner and "
+        f"crossing tables and the plots come from ``{run}``, {SIMULATED[sim['netlist']]}. Every value "
+        "is rounded to four significant digits for display, and the values.csv files of both runs "
+        "hold them as signoff printed them.")
 
     # List the ports
     lines += heading("Ports", "-")
@@ -349,8 +416,11 @@ def document(report, rows, sim, pictures, source, command):
 
     # List the specification rows with their state in signoff
     lines += heading("Specification rows", "-")
+    kinds = {row["netlist"] for row in rows}
+    shared = NETLISTS[kinds.pop()] if len(kinds) == 1 else None
     lines += paragraph("Each row must hold at every corner. The worst value is the one nearest its "
-                       "limit over the report's corners on the schematic.")
+                       "limit over the report's corners, "
+                       + (f"{shared}." if shared else "after extraction or on the schematic as each value says."))
     reasons = []
     body = []
     for row in rows:
@@ -361,10 +431,10 @@ def document(report, rows, sim, pictures, source, command):
             state += f", pending ({reasons.index(row['pending']) + 1})"
         elif row["status"] not in ("pass", "stretch"):
             state += f", signoff status {row['status']}"
-        body.append([row["name"], row["about"], row["limit"], f"{shown(row['worst'])} {row['unit']}",
-                     row["where"], state])
-    lines += list_table("OTA rows", ["Row", "Meaning", "Limit", "Worst on the schematic", "Corner",
-                                     "Status"], body)
+        value = f"{shown(row['worst'])} {row['unit']}" + ("" if shared else f" {NETLISTS[row['netlist']]}")
+        body.append([row["name"], row["about"], row["limit"], value, row["where"], state])
+    lines += list_table("OTA rows", ["Row", "Meaning", "Limit", f"Worst {shared}" if shared else "Worst",
+                                     "Corner", "Status"], body)
     if reasons:
         lines += paragraph("A pending row is open in signoff, and its number gives the reason that "
                            "the report holds for it:")
@@ -374,13 +444,16 @@ def document(report, rows, sim, pictures, source, command):
     lines += heading("Corners", "-")
     lines += paragraph(f"These are the ota_loop figures at the specification's corners, from "
                        f"``{run}``. The conditions are those that signoff gave each run.")
-    lines += corner_table("ota_loop at the corners, on the schematic", sim, main)
+    if BIAS_FIGURE in sim["values"]:
+        lines += paragraph(f"{BIAS_FIGURE} is the supply current of ota_bias, which includes its "
+                           "250 nA reference. No specification row holds it.")
+    lines += corner_table(f"ota_loop at the corners, {on}", sim, main)
     lines += heading("Crossings", "-")
     if crossings:
         lines += paragraph("The crossings combine the ends of the supply and temperature ranges "
                            "with process and capacitor corners that the three corners leave out. "
                            "They come from the same run.")
-        lines += corner_table("ota_loop at the crossings, on the schematic", sim, crossings)
+        lines += corner_table(f"ota_loop at the crossings, {on}", sim, crossings)
     else:
         lines += paragraph(f"The run of {sim['name']} holds no crossings, only {words(main)}.")
 
@@ -391,8 +464,7 @@ def document(report, rows, sim, pictures, source, command):
                            "the same run. A range is the mean ± 3σ of the samples.")
         body = [[row, records[0][0], " to ".join(shown(value) for value in sorted(r[1] for r in records))
                  + f" {records[0][2]}"] for row, records in sim["statistics"].items()]
-        lines += list_table("ota_loop over mismatch samples, on the schematic",
-                            ["Row", "Samples", "Value"], body)
+        lines += list_table(f"ota_loop over mismatch samples, {on}", ["Row", "Samples", "Value"], body)
 
     # Show both plots with the run that drew them
     drawn = f"Drawn at {source} from ``{run}``."
@@ -406,24 +478,28 @@ def document(report, rows, sim, pictures, source, command):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def write(report_path, spec, out, pictures, root="."):
+def write(report_path, spec, out, pictures, config=CONFIG, crossings=CROSSINGS, root="."):
     """Read both runs, draw the plots and write the datasheet."""
     report_path, spec, out, pictures = (Path(p) for p in (report_path, spec, out, pictures))
     report = read_report(report_path)
+    report["config"] = configuration(config, report["name"], root)
     check_inputs(report, report_path, root)
     table_path = report_path.parent / "spec" / "table.md"
     values_path = report_path.parent / "spec" / "values.csv"
     rows = spec_rows(report, report_path, read_table(table_path), table_path, read_values(values_path),
                      values_path)
     sim = read_sim(spec)
+    sim["config"] = configuration(crossings, sim["name"], root)
 
     # Draw the plots, then name the commit with the outputs left out
-    bode, transfer = draw(spec, pictures, root)
+    bode, transfer = draw(spec, pictures, sim_note(sim["config"], sim["netlist"]), root)
     source = revision(root, (out, bode, transfer))
     relative = {key: Path(os.path.relpath(path, out.parent)).as_posix()
                 for key, path in (("bode", bode), ("transfer", transfer))}
     command = (f"{GENERATOR} --report {report_path.as_posix()} --sim {spec.as_posix()} "
                f"--out {out.as_posix()}")
+    if (config, crossings) != (CONFIG, CROSSINGS):
+        command += f" --config {report['config']} --crossings {sim['config']}"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(document(report, rows, sim, relative, source, command))
     return out, bode, transfer
@@ -437,10 +513,13 @@ def main(argv=None):
                         help="spec folder of an ota_loop sim run")
     parser.add_argument("--out", default="doc/datasheet.rst", help="datasheet to write")
     parser.add_argument("--pictures", help="picture folder (default: pictures beside --out)")
+    parser.add_argument("--config", default=CONFIG, help="configuration of the full signoff run")
+    parser.add_argument("--crossings", default=CROSSINGS, help="configuration of the sim run")
     args = parser.parse_args(argv)
     pictures = args.pictures or Path(args.out).parent / "pictures"
 
-    return finish("datasheet", lambda: write(args.report, args.sim, args.out, pictures))
+    return finish("datasheet", lambda: write(args.report, args.sim, args.out, pictures, args.config,
+                                             args.crossings))
 
 
 if __name__ == "__main__":

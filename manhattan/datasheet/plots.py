@@ -1,9 +1,11 @@
 """ota_loop plots"""
 
 import argparse
+import csv
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +21,10 @@ BODE = "ota_loop_bode.png"
 TRANSFER = "ota_loop_transfer.png"
 SIZE_IN = (6.4, 5.6)
 DPI = 90
+CROSSINGS = "signoff/crossings.toml"
+
+# Name each netlist kind that signoff writes in a values.csv
+NETLISTS = {"layout": "after extraction", "schematic": "on the schematic"}
 
 
 class DatasheetError(Exception):
@@ -108,6 +114,58 @@ def run_name(spec):
     return name, bench
 
 
+def one_netlist(kinds, what, path):
+    """The one netlist kind of a row or a run, known to the datasheet."""
+    kinds = sorted(set(kinds))
+    unknown = [kind for kind in kinds if kind not in NETLISTS]
+    if not kinds:
+        raise DatasheetError(f"{path}: {what} holds no records")
+    if unknown:
+        raise DatasheetError(f"{path}: {what} has netlist {unknown[0]!r}, which is neither "
+                             f"{' nor '.join(NETLISTS)}")
+    if len(kinds) != 1:
+        raise DatasheetError(f"{path}: {what} mixes {' and '.join(kinds)} records, "
+                             f"and must hold one netlist kind")
+    return kinds[0]
+
+
+def sim_netlist(spec):
+    """The netlist kind of every record of a sim run's values.csv."""
+    path = Path(spec) / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    with path.open(newline="") as file:
+        reader = csv.DictReader(file)
+        if "netlist" not in (reader.fieldnames or []):
+            raise DatasheetError(f"{path} is garbled: no netlist column in {reader.fieldnames}")
+        kinds = [record["netlist"] for record in reader]
+    return one_netlist(kinds, "the run", path)
+
+
+def configuration(config, name, root="."):
+    """The path of the configuration that signoff ran as name, held to its name."""
+    path = Path(root) / config
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        named = tomllib.loads(path.read_text()).get("name", path.stem)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path} is garbled ({error})") from None
+    if named != name:
+        raise DatasheetError(f"{path} configures {named!r}, but the run is of {name!r}")
+    return Path(config).as_posix()
+
+
+def sim_command(config, netlist):
+    """The signoff sim command line of an ota_loop run on this netlist kind."""
+    return f"signoff sim {config} {BENCH}" + " --schematic" * (netlist == "schematic")
+
+
+def sim_note(config, netlist):
+    """The sim command with the netlists it ran on, for a picture's footer."""
+    return f"{sim_command(config, netlist)} ({NETLISTS[netlist]})"
+
+
 def footer(figure, text):
     figure.text(0.01, 0.005, text, fontsize=6, color="0.4", ha="left", va="bottom")
 
@@ -191,7 +249,7 @@ def draw_transfer(curves, path, note):
     return Path(path)
 
 
-def draw(spec, pictures, root="."):
+def draw(spec, pictures, run, root="."):
     """Both plots of a sim run's tt, slow and fast corners, named after the run."""
     name, bench = run_name(spec)
     if bench != BENCH:
@@ -201,7 +259,7 @@ def draw(spec, pictures, root="."):
     # Name the run in each picture
     pictures = Path(pictures)
     paths = (pictures / BODE, pictures / TRANSFER)
-    note = f"Drawn at {revision(root, paths)} from signoff sim {name} {BENCH} --schematic"
+    note = f"Drawn at {revision(root, paths)} from {run}"
     pictures.mkdir(parents=True, exist_ok=True)
     return draw_bode(curves, paths[0], note), draw_transfer(curves, paths[1], note)
 
@@ -223,9 +281,14 @@ def main(argv=None):
                                      description="Draw the ota_loop plots of a signoff sim run.")
     parser.add_argument("--sim", required=True, help="spec folder of an ota_loop sim run")
     parser.add_argument("--out", default="doc/pictures", help="picture folder")
+    parser.add_argument("--config", default=CROSSINGS, help="configuration that the sim run was of")
     args = parser.parse_args(argv)
 
-    return finish("datasheet plots", lambda: draw(args.sim, args.out))
+    def action():
+        config = configuration(args.config, run_name(args.sim)[0])
+        return draw(args.sim, args.out, sim_note(config, sim_netlist(args.sim)))
+
+    return finish("datasheet plots", action)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,2 @@
+* run at ss, 1.14 V, 85 C, res wcs, cap wcs, hbt wcs
+.end
