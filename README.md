@@ -81,7 +81,7 @@ make characterise                                    # the crossings again, with
 make datasheet                                       # make signoff and make characterise, then doc/datasheet.rst
 ```
 
-`doc/datasheet.rst` gives the OTA's ports, the worst value of each OTA row
+`doc/datasheet.rst` gives the OTA's ports, the worst value of each OTA row after extraction
 and the figures at every corner and crossing, with the plots. It names the
 signoff version, the verdict and the commit that it was written at, and it
 is never edited by hand.
