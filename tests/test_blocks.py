@@ -35,23 +35,24 @@ def schematic_ends(circuit):
     return Counter(found)
 
 
-@pytest.mark.parametrize("nf, rows", [(nf, rows) for nf in range(1, 10) for rows in (1, 2, 3)
-                                      if rows <= 2 * nf])
-def test_shared_rows_give_each_side_its_fingers(nf, rows):
-    print(f"{nf} fingers a side over {rows} rows: A and B each hold {nf}, rows differ by one at most")
-    patterns = circuits.shared_rows(nf, rows)
-    assert len(patterns) == rows
+@pytest.mark.parametrize("nf, lengths", [(nf, (2 * nf,)) for nf in range(1, 10)]
+                         + [(7, (7, 7)), (7, (5, 5, 4)), (7, (6, 6, 2)), (8, (8, 8)), (3, (2, 2, 2))])
+def test_shared_rows_give_each_side_its_fingers(nf, lengths):
+    print(f"{nf} fingers a side in rows of {lengths}: A and B each hold {nf}, each row walks")
+    patterns = circuits.shared_rows(nf, lengths)
+    assert [len(letters) for letters in patterns] == list(lengths)
     assert "".join(patterns).count("A") == "".join(patterns).count("B") == nf
-    assert max(map(len, patterns)) - min(map(len, patterns)) <= 1
     for letters in patterns:
         assert row.walk(letters, {"A": {"d": "x1", "s": "vdd"}, "B": {"d": "x2", "s": "vdd"}})
 
 
-@pytest.mark.parametrize("nf, rows", [(7, 0), (2, 5), (7, 2.0)])
-def test_shared_rows_refuse_a_bad_row_count(nf, rows):
-    print(f"{nf} fingers a side in {rows!r} rows fails")
-    with pytest.raises(ValueError, match="rows"):
-        circuits.shared_rows(nf, rows)
+@pytest.mark.parametrize("nf, lengths, word", [(7, (7, 6), "rows of"), (7, (), "rows of"),
+                                               (7, 3, "rows of"), (7, (7, 7.0), "rows of"),
+                                               (7, (1, 1, 1, 11), "hold 8 and 6")])
+def test_shared_rows_refuse_bad_rows(nf, lengths, word):
+    print(f"{nf} fingers a side in rows of {lengths!r} fails")
+    with pytest.raises(ValueError, match=word):
+        circuits.shared_rows(nf, lengths)
 
 
 @pytest.mark.parametrize("letters, ends", [("ABBAA", ("x1", "vdd")), ("BAABBA", ("x2", "x1")),

@@ -171,7 +171,11 @@ def test_an_empty_layout_fails(built, kit, tmp_path, name, rules):
 # Rule 1: guard rings
 
 def slot(edit, name, ring, outward):
-    """Cut a 0.1 um slot across the right strip of a ring, reaching outward nm either side."""
+    """Cut a 0.1 um slot across the right strip of a ring, reaching outward nm either side.
+
+    An NWell slot must reach past the 0.24 um that the well encloses the strip by, and stay
+    short of the gates half a track inside the ring.
+    """
     middle = ring.center().y
     edit.cut(name, db.Box(ring.right - 300 - outward, middle - 50, ring.right + outward, middle + 50))
 
@@ -181,7 +185,7 @@ def slot(edit, name, ring, outward):
     ("nmos_ringed", "pSD", 100, "open in its implant"),
     ("nmos_ringed", "Metal1", 0, "open in Metal1"),
     ("pmos_ringed", "Activ", 0, "open in Activ"),
-    ("pmos_ringed", "NWell", 1000, "open in its implant"),
+    ("pmos_ringed", "NWell", 500, "open in its implant"),
     ("pmos_ringed", "Metal1", 0, "open in Metal1"),
 ])
 def test_a_ring_gap_fails(built, kit, tmp_path, name, layer, outward, words):

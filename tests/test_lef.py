@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "manhattan" / "views" / "lef.tcl"
 GRID = 0.005
 
-# Give the ring's pSD edge by hand: 0.03 um outside its Metal1 at (-0.63, -0.57) and (5.43, 2.67)
-RINGED_BOX = (-0.66, -0.60, 5.46, 2.70)
+# Give the ring's pSD edge by hand: 0.03 um outside its Metal1 at (-0.39, -0.36) and (5.19, 2.46)
+RINGED_BOX = (-0.42, -0.39, 5.22, 2.49)
 
 
 @pytest.fixture(scope="module")

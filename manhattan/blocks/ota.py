@@ -6,7 +6,7 @@ from laygo2.object.physical import Pin
 from ..netlist.circuits import BODY, shared_rows
 from ..primitives.cascode_mirror import cascode_mirror
 from ..primitives.diff_pair import row_params as pair_rows
-from ..primitives.guard_ring import guard_ring
+from ..primitives.guard_ring import RING_Y, guard_ring
 from ..primitives.ringed import bridge, new_design, place, tie_to_ring
 from ..primitives.tracks import join, rail
 from ..tech.grid import EXTENSION, X_PITCH, Y_PITCH, snap_up
@@ -161,9 +161,9 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
                                       "B": {"d": "x2", "g": "inn", "s": "tail"}})
                    for row in pair_rows({**pair, "type": "nmos", "rows": 2})]
     tail_params = single(tail, "tail", "vbn", "vss")
-    fold_params = [shared_source(fold, ("x1", "x2"), "vbp", "vdd", letters)
+    fold_params = [shared_source(fold, ("x1", "x2"), "vbp", "vdd", letters, low=["x1", "x2", "vdd"])
                    for letters in shared_rows(fold["nf"], params["fold_rows"])]
-    cascode_params = [single(pmos_cascode, drain, "vcp", source, low=low, high=["vcp", "vdd"])
+    cascode_params = [single(pmos_cascode, drain, "vcp", source, low=low, high=["vdd", "vcp"])
                       for (drain, source), low in zip((("y1", "x1"), ("out", "x2")), CASCODE_LOW)]
     generate = tech.templates["row"].generate
     sizes = {key: [generate(params=p).size for p in value] for key, value in
@@ -173,8 +173,6 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
     # Set the width of the widest region, and centre the others under it
     width = max(mirror_width, max(w for w, _ in sizes["pair"]), sizes["tail"][0][0],
                 max(w for w, _ in sizes["fold"]))
-    pair_height = sum(h for _, h in sizes["pair"]) + sizes["tail"][0][1]
-    pmos_height = sum(h for _, h in sizes["fold"]) + sizes["cascode"][0][1]
 
     def centred(w):
         return snap_up((width - w) // 2, X_PITCH) if w < width else 0
@@ -190,7 +188,7 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
         raise ValueError(f"{name}: the pair's rows ({pair_width} nm) are wider than the mirror's "
                          f"({mirror_width} nm), whose ring they share")
     pair_x, pair_y = mirror_x + snap_up((mirror_width - pair_width) // 2 - X_PITCH // 2, X_PITCH), \
-        mirror_height + 2 * Y_PITCH
+        mirror_height + 2 * RING_Y
     y = pair_y
     tail_row = block.row(tail_params, pair_x + (pair_width - sizes["tail"][0][0]) // X_PITCH // 2 * X_PITCH,
                          y, "tail_row")
@@ -202,15 +200,20 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
     pair_box = (mirror_x, pair_y, mirror_x + mirror_width, y)
     block.ring("nmos", pair_box, "pair_ring")
 
-    # Place the PMOS cascodes over the mirror's cascodes, then the folding sources, in one n-well ring
-    pmos_y = y + Y_PITCH + RING_GAP + Y_PITCH
-    cascode_x = [mirror_x + int(mirror.virtual_instances[side].xy[0])
-                 for side in ("cascode_in", "cascode_out")]
-    cascode_row = [block.row(p, x, pmos_y, f"pmos_cascode_row{k}")
-                   for k, (p, x) in enumerate(zip(cascode_params, cascode_x))]
-    y = pmos_y + cascode_row[0].size[1]
-    fold_row = []
-    for k, row_params in enumerate(fold_params):
+    # Place the PMOS cascodes at the left of the n-well ring and the last folding row beside them
+    # The cascodes' vdd lies on the folding row's vdd track, so that one tie reaches all three.
+    pmos_y = y + RING_Y + RING_GAP + RING_Y
+    cascode_row = [block.row(cascode_params[0], 0, pmos_y, "pmos_cascode_row0")]
+    cascode_row.append(block.row(cascode_params[1], cascode_row[0].size[0], pmos_y, "pmos_cascode_row1"))
+    short_width = sizes["fold"][-1][0]
+    if cascode_row[1].size[0] * 2 > width - short_width:
+        raise ValueError(f"{name}: the PMOS cascodes do not fit beside the last folding row "
+                         f"({short_width} nm of {width} nm)")
+    fold_row = [block.row(fold_params[-1], width - short_width, pmos_y, "fold_row_last")]
+    y = pmos_y + max(row.size[1] for row in cascode_row + fold_row)
+
+    # Place the other folding rows above them
+    for k, row_params in enumerate(fold_params[:-1]):
         fold_row.append(block.row(row_params, centred(sizes["fold"][k][0]), y, f"fold_row{k}"))
         y += fold_row[-1].size[1]
     pmos_box = (0, pmos_y, width, y)
@@ -219,17 +222,18 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
     # Tie the bodies and the dummy gates to the rings
     for net in ("vcp", "vdd"):
         bridge(block.design, cascode_row[0], cascode_row[1], net)
-    tie_to_ring(block.design, pmos_box, [rail(row, "vdd") for row in fold_row + cascode_row[:1]])
+    tie_to_ring(block.design, pmos_box, [rail(row, "vdd") for row in fold_row])
     tie_to_ring(block.design, pair_box, [rail(row, "vss") for row in pair_row + [tail_row]])
 
     # Join the tail to the pair's common source
     block.route([within(row, "tail") for row in pair_row] + [within(tail_row, "tail")])
 
-    # Join the pair's gates and drains, the drains up to the folding nodes
+    # Join the pair's gates and drains, the drains up to the folding nodes through each cascode
     for net in ("inp", "inn"):
         block.route([within(row, net) for row in pair_row])
     for net, cascode in (("x1", cascode_row[0]), ("x2", cascode_row[1])):
-        block.route([within(row, net) for row in pair_row + fold_row] + [within(cascode, net)])
+        block.route([within(row, net) for row in pair_row + fold_row[1:]] + [within(cascode, net)])
+        block.route([within(row, net) for row in fold_row])
     block.route([within(row, "vbp") for row in fold_row])
 
     # Take the cascodes' drains down to the mirror's input and output
@@ -241,7 +245,7 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
     block.label("inn", rail(pair_row[0], "inn"))
     block.label("out", rail(cascode_row[1], "out"))
     block.label("vbn", rail(tail_row, "vbn"))
-    block.label("vbp", rail(fold_row[0], "vbp"))
+    block.label("vbp", rail(fold_row[-1], "vbp"))
     block.label("vcp", rail(cascode_row[0], "vcp"))
     block.label("vcn", fixed(pin_rail(mirror, "vc"), (mirror_x, 0))[:3])
     for net in ("x1", "x2", "tail"):
@@ -293,7 +297,7 @@ def ota_bias(tech, params, name="ota_bias"):
     block.ring("nmos", nmos_box, "nmos_ring")
 
     # Place the vcp diode, then the two rows of PMOS copies, in an n-well ring
-    y = nmos_box[3] + Y_PITCH + RING_GAP + Y_PITCH
+    y = nmos_box[3] + RING_Y + RING_GAP + RING_Y
     vcp_row = block.row(single(params["diode_vcp"], "vcp", "vcp", "vdd"), 0, y, "vcp_row")
     top = y + vcp_row.size[1]
     copy_rows = []

@@ -141,14 +141,16 @@ def mos(name, size, d, g, s):
                   size["w"] * size["nf"], size["l"], size["nf"])
 
 
-def shared_rows(nf, rows):
+def shared_rows(nf, lengths):
     """Rows of two devices A and B with a shared source, nf fingers each, ABBA... and BAAB...
-    in turn, the rows as long as can be alike."""
-    if not isinstance(rows, int) or isinstance(rows, bool) or not 1 <= rows <= 2 * nf:
-        raise ValueError(f"{nf} fingers a side cannot be drawn in {rows!r} rows")
+    in turn, with the given finger counts a row."""
+    if (not isinstance(lengths, (list, tuple)) or not lengths
+            or any(not isinstance(n, int) or isinstance(n, bool) or n < 1 for n in lengths)
+            or sum(lengths) != 2 * nf):
+        raise ValueError(f"{nf} fingers a side cannot be drawn in rows of {lengths!r} fingers")
     patterns = []
-    for k in range(rows):
-        letters = ("ABBA" * nf)[:2 * nf // rows + (k < 2 * nf % rows)]
+    for k, length in enumerate(lengths):
+        letters = ("ABBA" * nf)[:length]
         patterns.append(letters.translate(str.maketrans("AB", "BA")) if k % 2 else letters)
     counts = ["".join(patterns).count(letter) for letter in "AB"]
     if counts != [nf, nf]:

@@ -5,7 +5,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from ..tech.grid import SIZE_GRID, X_PITCH, Y_PITCH, snap_up
-from .guard_ring import guard_ring
+from .guard_ring import RING_Y, guard_ring
 from .tracks import join, rail
 
 # Vertical tracks of the four signal nets, in x pitches
@@ -66,7 +66,7 @@ def cmos_switch(tech, params, name="cmos_switch"):
     n_ring = guard_ring(tech, n_box, "nmos", "vss", name=f"{name}_ring_n")
 
     # Place the PMOS pair in an n-well ring above it
-    y = n_box[3] + Y_PITCH + RING_GAP + Y_PITCH
+    y = n_box[3] + RING_Y + RING_GAP + RING_Y
     p_main, p_dummy, p_box = add_pair(design, tech, "pmos", p["p_w"], p["p_l"], p["p_nf"], y)
     p_ring = guard_ring(tech, p_box, "pmos", "vdd", name=f"{name}_ring_p")
 

@@ -14,10 +14,15 @@ KINDS = {"nmos": "ptap", "pmos": "ntap"}
 CORNER_INSET = rule("Cnt.b") + rule("Cnt.a") // 2 - STRIP // 2
 
 
+# Run the ring's centre lines half a track outside the box
+RING_X = X_PITCH // 2
+RING_Y = Y_PITCH // 2
+
+
 def ring_lines(inner):
-    """Centre lines (left, bottom, right, top) of a ring one track outside a box."""
+    """Centre lines (left, bottom, right, top) of a ring half a track outside a box."""
     x0, y0, x1, y1 = inner
-    return x0 - X_PITCH, y0 - Y_PITCH, x1 + X_PITCH, y1 + Y_PITCH
+    return x0 - RING_X, y0 - RING_Y, x1 + RING_X, y1 + RING_Y
 
 
 def outline(inner):
