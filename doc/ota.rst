@@ -104,15 +104,18 @@ OTA places its groups in three rings, from the bottom up:
      - the tail row (three fingers), then the pair in ABBAABBA over BAABBAAB
        rows, 16 fingers a row
    * - n-well ring
-     - the two PMOS cascode rows, each over its NMOS cascode, then the
-       folding sources in three rows (ABBAA, BAABB and ABBA, with x1 on A
-       and x2 on B)
+     - the two PMOS cascode rows at the left, each over its NMOS cascode,
+       with the last folding row (AB) beside them, then two folding rows
+       (ABBAAB over BAABBA), with x1 on A and x2 on B
 
-Every row has a dummy finger at each end. The folding sources take three
-rows because two rows of seven fingers and their dummies would be 31.68 um
-wide, past the 30 um that the OTA may take under the capacitor array. The
-pair's centroids coincide in both directions, and those of the folding
-sources differ by a seventh of a row pitch in height only.
+Every row has a dummy finger at each end. The folding sources take rows of
+6, 6 and 2 fingers, because two rows of seven fingers and their dummies
+would be 31.68 um wide, past the 30 um that the OTA may take under the
+capacitor array. The short row shares its band with the PMOS cascodes, and
+the cascodes' vdd rail lies on its vdd track, so one tie to the ring reaches
+all three. The pair's centroids coincide in both directions. Those of the
+folding sources differ by a seventh of a finger pitch (0.48 um) across the
+rows, because the short row holds A left of B.
 
 The nets are joined by Metal3 lines over Metal2 rails, and Metal4 and above
 stay free, because the CTIA puts its capacitor array in Metal5 and TopMetal1

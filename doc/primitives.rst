@@ -62,9 +62,13 @@ guard_ring
 ----------
 
 ``guard_ring(tech, inner, around, net)`` draws a closed, contacted tap ring
-one track outside the box ``inner``. Around NMOS devices it is a substrate
+half a track outside the box ``inner``. Around NMOS devices it is a substrate
 (p+) ring, and around PMOS devices an n-well (n+) ring whose n-well covers
 the whole inside. The ring is strapped in Metal1 and carries the body net.
+Its centre lines lie 0.24 um to the sides of the box and 0.21 um above and
+below it, so a row's Activ stays at least 0.42 um from the ring's Activ and
+its gate ends at least 0.30 um. The ring lay one track outside until the
+OTA's layout, and the half track saved the OTA 1.26 um of height.
 
 .. figure:: pictures/nmos_ringed.png
    :width: 50%
@@ -177,7 +181,7 @@ rails. The parameters are ``type``, ``w`` (per finger), ``l``, ``nf``
 
 ``ota_pair`` is the input pair of the OTA at the committed sizes (8 x 1.87 um
 / 2 um a side), drawn in two rows as in the OTA. Each row holds 8 fingers
-with a dummy at each end, and the cell is 26.28 x 7.08 um with its ring.
+with a dummy at each end, and the cell is 25.80 x 6.66 um with its ring.
 ``diff_pair_pmos`` (4 x 1 um / 0.5 um a side) stays in one row.
 
 .. figure:: pictures/ota_pair.png
@@ -218,14 +222,14 @@ the mirror needs no bias.
      - guard ring, mirror sources and dummy gates
 
 ``ota_mirror`` is the OTA's wide-swing NMOS mirror at the committed sizes
-(mirror 0.84 um / 6 um, cascodes 2 x 0.66 um / 2 um), 28.20 x 6.24 um with
+(mirror 0.84 um / 6 um, cascodes 2 x 0.66 um / 2 um), 27.72 x 5.82 um with
 its ring. The mirror row with its 6 um gates (26.88 um) sets the width, and
 the two cascode segments above it are 10.56 um each. ``cascode_mirror_pmos``
 is a PMOS mirror without the wide-swing option (mirror 2 x 1 um / 1 um,
-cascodes 1 um / 0.5 um), 11.34 x 6.24 um.
+cascodes 1 um / 0.5 um), 10.86 x 5.82 um.
 
 Every primitive cell passed drc, lvs and pex in
-``signoff run signoff/ctia.toml`` (signoff 1.6c) at commit 428453b, after
+``signoff run signoff/ctia.toml`` (signoff 1.6c) at commit dabe523, after
 ``make layouts``.
 
 .. list-table:: Measured OTA cells

@@ -95,7 +95,7 @@ CELLS = {
     "cap_array_ctia": ("cap_array", {**capacitor_array("ctia"), "dummy": 1260}),
     "cap_array_small": ("cap_array", {"w": 2680, "l": 2240, "columns": 4, "rows": 1, "dummy": 1260}),
     "ota_folded_cascode": ("ota_folded_cascode", {**sized_groups("ota_folded_cascode", OTA_GROUPS),
-                                                  "fold_rows": (6, 6, 2)}),
+                                                  "fold_rows": ("AABBAA", "BBAABB", "AB")}),
     "ota_bias": ("ota_bias", sized_groups("ota_bias", BIAS_GROUPS)),
 }
 

@@ -35,28 +35,30 @@ def schematic_ends(circuit):
     return Counter(found)
 
 
-@pytest.mark.parametrize("nf, lengths", [(nf, (2 * nf,)) for nf in range(1, 10)]
-                         + [(7, (7, 7)), (7, (5, 5, 4)), (7, (6, 6, 2)), (8, (8, 8)), (3, (2, 2, 2))])
-def test_shared_rows_give_each_side_its_fingers(nf, lengths):
-    print(f"{nf} fingers a side in rows of {lengths}: A and B each hold {nf}, each row walks")
-    patterns = circuits.shared_rows(nf, lengths)
-    assert [len(letters) for letters in patterns] == list(lengths)
-    assert "".join(patterns).count("A") == "".join(patterns).count("B") == nf
+@pytest.mark.parametrize("nf, patterns", [(7, ("AABBAA", "BBAABB", "AB")), (7, ("ABBAABB", "BAABBAA")),
+                                          (2, ("ABBA",)), (3, ("AABB", "AB"))])
+def test_shared_rows_pass_rows_that_walk(nf, patterns):
+    print(f"{nf} fingers a side in {patterns}: A and B each hold {nf}, each row walks")
+    assert circuits.shared_rows(nf, patterns) == list(patterns)
     for letters in patterns:
         assert row.walk(letters, {"A": {"d": "x1", "s": "vdd"}, "B": {"d": "x2", "s": "vdd"}})
 
 
-@pytest.mark.parametrize("nf, lengths, word", [(7, (7, 6), "rows of"), (7, (), "rows of"),
-                                               (7, 3, "rows of"), (7, (7, 7.0), "rows of"),
-                                               (7, (1, 1, 1, 11), "hold 8 and 6")])
-def test_shared_rows_refuse_bad_rows(nf, lengths, word):
-    print(f"{nf} fingers a side in rows of {lengths!r} fails")
+@pytest.mark.parametrize("nf, patterns, word", [
+    (7, ("AABBAA", "BBAABB", "AA"), "hold 8 and 6"),
+    (7, ("AABBAA", "BBAABB", "BB"), "hold 6 and 8"),
+    (7, (), "strings"), (7, "AB", "strings"), (7, ("AABBAA", "BBAACB", "AB"), "strings"),
+    (2, ("ABAB",), "two drains"),
+])
+def test_shared_rows_refuse_bad_rows(nf, patterns, word):
+    print(f"{nf} fingers a side in {patterns!r} fails")
     with pytest.raises(ValueError, match=word):
-        circuits.shared_rows(nf, lengths)
+        circuits.shared_rows(nf, patterns)
 
 
 @pytest.mark.parametrize("letters, ends", [("ABBAA", ("x1", "vdd")), ("BAABBA", ("x2", "x1")),
-                                           ("ABBA", ("x1", "x1")), ("B", ("x2", "vdd"))])
+                                           ("ABBA", ("x1", "x1")), ("B", ("x2", "vdd")),
+                                           ("AABBAA", ("vdd", "vdd")), ("BBA", ("vdd", "x1"))])
 def test_row_ends_by_hand(letters, ends):
     print(f"{letters}: the row starts on {ends[0]} and ends on {ends[1]}")
     assert circuits.row_ends(letters, {"A": "x1", "B": "x2"}, "vdd") == ends

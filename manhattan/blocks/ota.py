@@ -161,9 +161,9 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
                                       "B": {"d": "x2", "g": "inn", "s": "tail"}})
                    for row in pair_rows({**pair, "type": "nmos", "rows": 2})]
     tail_params = single(tail, "tail", "vbn", "vss")
-    fold_params = [shared_source(fold, ("x1", "x2"), "vbp", "vdd", letters, low=["x1", "x2", "vdd"])
+    fold_params = [shared_source(fold, ("x1", "x2"), "vbp", "vdd", letters, low=["x1", "vdd", "x2"])
                    for letters in shared_rows(fold["nf"], params["fold_rows"])]
-    cascode_params = [single(pmos_cascode, drain, "vcp", source, low=low, high=["vdd", "vcp"])
+    cascode_params = [single(pmos_cascode, drain, "vcp", source, low=low, high=["vcp", "vdd"])
                       for (drain, source), low in zip((("y1", "x1"), ("out", "x2")), CASCODE_LOW)]
     generate = tech.templates["row"].generate
     sizes = {key: [generate(params=p).size for p in value] for key, value in
@@ -201,7 +201,6 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
     block.ring("nmos", pair_box, "pair_ring")
 
     # Place the PMOS cascodes at the left of the n-well ring and the last folding row beside them
-    # The cascodes' vdd lies on the folding row's vdd track, so that one tie reaches all three.
     pmos_y = y + RING_Y + RING_GAP + RING_Y
     cascode_row = [block.row(cascode_params[0], 0, pmos_y, "pmos_cascode_row0")]
     cascode_row.append(block.row(cascode_params[1], cascode_row[0].size[0], pmos_y, "pmos_cascode_row1"))
@@ -222,7 +221,8 @@ def ota_folded_cascode(tech, params, name="ota_folded_cascode"):
     # Tie the bodies and the dummy gates to the rings
     for net in ("vcp", "vdd"):
         bridge(block.design, cascode_row[0], cascode_row[1], net)
-    tie_to_ring(block.design, pmos_box, [rail(row, "vdd") for row in fold_row])
+    tie_to_ring(block.design, pmos_box, [rail(row, "vdd") for row in fold_row[1:] + cascode_row[:1]])
+    tie_to_ring(block.design, pmos_box, [rail(fold_row[0], "vdd")], side="right")
     tie_to_ring(block.design, pair_box, [rail(row, "vss") for row in pair_row + [tail_row]])
 
     # Join the tail to the pair's common source

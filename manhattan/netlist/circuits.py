@@ -141,27 +141,35 @@ def mos(name, size, d, g, s):
                   size["w"] * size["nf"], size["l"], size["nf"])
 
 
-def shared_rows(nf, lengths):
-    """Rows of two devices A and B with a shared source, nf fingers each, ABBA... and BAAB...
-    in turn, with the given finger counts a row."""
-    if (not isinstance(lengths, (list, tuple)) or not lengths
-            or any(not isinstance(n, int) or isinstance(n, bool) or n < 1 for n in lengths)
-            or sum(lengths) != 2 * nf):
-        raise ValueError(f"{nf} fingers a side cannot be drawn in rows of {lengths!r} fingers")
-    patterns = []
-    for k, length in enumerate(lengths):
-        letters = ("ABBA" * nf)[:length]
-        patterns.append(letters.translate(str.maketrans("AB", "BA")) if k % 2 else letters)
-    counts = ["".join(patterns).count(letter) for letter in "AB"]
-    if counts != [nf, nf]:
-        raise ValueError(f"the rows {patterns} hold {counts[0]} and {counts[1]} fingers, not {nf} each")
-    return patterns
-
-
 def row_ends(letters, drains, source):
     """The nets before the first and after the last finger of a row of devices with a shared
-    source, walked from the first device's drain."""
-    return drains[letters[0]], source if len(letters) % 2 else drains[letters[-1]]
+    source, walked from the first device's drain or else from the source."""
+    for start in (drains[letters[0]], source):
+        net = start
+        for letter in letters:
+            if net == drains[letter]:
+                net = source
+            elif net == source:
+                net = drains[letter]
+            else:
+                break
+        else:
+            return start, net
+    raise ValueError(f"the row {letters} puts two drains side by side")
+
+
+def shared_rows(nf, patterns):
+    """Check rows of two devices A and B with a shared source, nf fingers each, and return them."""
+    if (not isinstance(patterns, (list, tuple)) or not patterns
+            or any(not isinstance(row, str) or not row or set(row) - set("AB") for row in patterns)):
+        raise ValueError(f"the rows {patterns!r} must be strings of the letters A and B")
+    counts = ["".join(patterns).count(letter) for letter in "AB"]
+    if counts != [nf, nf]:
+        raise ValueError(f"the rows {list(patterns)} hold {counts[0]} and {counts[1]} fingers, "
+                         f"not {nf} each")
+    for row in patterns:
+        row_ends(row, {"A": "d1", "B": "d2"}, "s")
+    return list(patterns)
 
 
 def ota_folded_cascode(name, params):

@@ -65,13 +65,19 @@ def enclose(design, tech, kind, size, name):
     return ring, (0, 0, width, height)
 
 
-def tie_to_ring(design, inner, rails):
-    """Run body rails out to the ring's left strip and drop a Via1 onto its Metal1."""
-    left = ring_lines(inner)[0]
+def tie_to_ring(design, inner, rails, side="left"):
+    """Run body rails out to the ring's left or right strip and drop a Via1 onto its Metal1."""
+    if side not in ("left", "right"):
+        raise ValueError(f"a rail is tied to the left or right strip, not {side!r}")
+    lines = ring_lines(inner)
+    strip = lines[0] if side == "left" else lines[2]
     via, half = rule("V1.a") // 2, WIDTH["Metal2"] // 2
     for x0, x1, y in rails:
-        design.append(box("Metal2", left - EXTENSION, y - half, x1, y + half))
-        design.append(box("Via1", left - via, y - via, left + via, y + via))
+        if side == "left":
+            design.append(box("Metal2", strip - EXTENSION, y - half, x1, y + half))
+        else:
+            design.append(box("Metal2", x0, y - half, strip + EXTENSION, y + half))
+        design.append(box("Via1", strip - via, y - via, strip + via, y + via))
 
 
 def label(design, instance, net):

@@ -19,14 +19,14 @@ is `signoff/ctia.limits.toml`.
 | cmos_switch_sel | the same with a 1 um long PMOS, as the capacitor selection switches need |
 | nmos_ringed | sg13_lv_nmos 2 x 1 um / 0.13 um with a shorted dummy finger at each end, in a substrate ring |
 | pmos_ringed | sg13_lv_pmos 2 x 1 um / 0.13 um with end dummies, in an n-well ring |
-| ota_pair | the OTA's input pair, sg13_lv_nmos 8 x 1.87 um / 2 um a side in ABBAABBA over BAABBAAB rows with end dummies, in a substrate ring, 26.28 x 7.08 um |
+| ota_pair | the OTA's input pair, sg13_lv_nmos 8 x 1.87 um / 2 um a side in ABBAABBA over BAABBAAB rows with end dummies, in a substrate ring, 25.80 x 6.66 um |
 | diff_pair_pmos | sg13_lv_pmos pair, 4 x 1 um / 0.5 um a side in ABBAABBA order, in an n-well ring |
-| ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.84 um / 6 um and cascodes 2 x 0.66 um / 2 um, 28.20 x 6.24 um |
+| ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.84 um / 6 um and cascodes 2 x 0.66 um / 2 um, 27.72 x 5.82 um |
 | cascode_mirror_pmos | PMOS cascode mirror with diode-connected input side, mirror 2 x 1 um / 1 um and cascodes 1 um / 0.5 um |
 | cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, each on its own bottom plate, 4 x 4 units of 4.63 x 3.53 um in A B B A columns inside a ring of dummy units, 31.72 x 30.16 um |
 | cap_array_small | two capacitors of 2 units of 2.68 x 2.24 um each in one row, each on its own bottom plate, with its dummy ring |
-| ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror, 28.62 x 27.87 um |
-| ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp, 30.06 x 13.59 um |
+| ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror, 29.58 x 24.09 um |
+| ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp, 29.58 x 12.75 um |
 
 The pair ports are `d1`, `d2`, `g1`, `g2`, `s` and the body net, and the
 mirror ports are `in`, `out`, `vc` (wide-swing only) and the body net. The
