@@ -3,10 +3,13 @@
 import copy
 from collections import Counter
 
+import numpy as np
 import pytest
+from laygo2.object.database import Design
 
 from manhattan import cells
 from manhattan.netlist import circuits
+from manhattan.primitives import ringed
 from manhattan.blocks import ota
 from manhattan.tech import row
 
@@ -115,3 +118,23 @@ def test_pair_wider_than_the_mirror_fails(kit):
     sizes["pair"]["nf"] = 12
     with pytest.raises(ValueError, match="wider than the mirror"):
         ota.ota_folded_cascode(kit, sizes)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_tie_reaches_the_named_strip(side):
+    print(f"a rail from x = 2000 to 5000 nm tied to the {side} strip of a ring around (0, 0, 9600, 4200)")
+    design = Design(name="tie", libname="test")
+    ringed.tie_to_ring(design, (0, 0, 9600, 4200), [(2000, 5000, 840)], side=side)
+    metal = [r for r in design.rects.values() if r.layer[0] == "Metal2"]
+    via = [r for r in design.rects.values() if r.layer[0] == "Via1"]
+    (x0, _), (x1, _) = np.sort(np.asarray(metal[0].xy), axis=0)
+    (v0, _), (v1, _) = np.sort(np.asarray(via[0].xy), axis=0)
+    strip = -240 if side == "left" else 9600 + 240
+    assert (v0 + v1) // 2 == strip
+    assert (x0, x1) == ((strip - 145, 5000) if side == "left" else (2000, strip + 145))
+
+
+def test_tie_refuses_another_side():
+    print("a tie to the top strip fails")
+    with pytest.raises(ValueError, match="left or right"):
+        ringed.tie_to_ring(Design(name="tie", libname="test"), (0, 0, 9600, 4200), [], side="top")
