@@ -139,7 +139,7 @@ benches are those of the plan, section Verification.
        (``make sizing``). After extraction, ota_loop gives a gain_edge_db of
        55.66 dB at the slow corner and at ss/cap_bcs, and at least that at
        every crossing (OTA chapter, ``signoff run signoff/ctia.toml`` and
-       ``make crossings`` at commit 428453b). The project's row
+       ``make crossings`` at commit 7e3e531). The project's row
        ota_edge_gain holds it to 50 dB in CI. Met.
    * - 6
      - Cascode length at the slow corner
@@ -156,7 +156,7 @@ benches are those of the plan, section Verification.
        split is I_1 = 0.375 uA and I_f = 7/3 of the 250 nA reference, which
        leaves 0.16 to 0.18 uA in each output branch (user guide, Sizing).
        ota_loop gives 64.74 dB at the slow corner after extraction (OTA
-       chapter, ``signoff run signoff/ctia.toml`` at commit 428453b), and
+       chapter, ``signoff run signoff/ctia.toml`` at commit 7e3e531), and
        the ota_gain row holds it in CI. Met.
    * - 7
      - Noise budget with the input pair alone
@@ -201,10 +201,10 @@ benches are those of the plan, section Verification.
        OTA prints failing gain_db and edge gains instead of voiding the run
        (``tests/test_ota_loop_bench.py`` on a stand-in, and edited copies of
        the schematic in ``signoff sim``). The tail-via fault is planted
-       twice. With the layout's via left out, spec:ota_gain read −96.7 to
+       twice. With the layout's via left out, spec:ota_gain read −96.8 to
        −73.7 dB at the three corners and lvs found the tail's drain apart
        from the pair's source, and both runs printed every figure
-       (``signoff run signoff/ctia.toml`` at commit 428453b). The post
+       (``signoff run signoff/ctia.toml`` at commit 7e3e531). The post
        scripts, their tests and the capacitor fault come with the CTIA part.
        Pending.
    * - 10
@@ -429,7 +429,7 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
        σ(Vos) = 3.27 mV, which with −4.4 mV of systematic error at 1 FS puts
        the residual at −14.7 mV against the 10 mV row.
      - medium
-     - met on the schematic, missed by 0.02 mV after extraction
+     - met on the schematic and after extraction
      - The sizing holds σ(Vos) at tt to at most 1.5 mV from the pair, the
        folding sources and the mirror, with Pelgrom coefficients fitted to
        the kit's mismatch models. ota_loop prints offset_mv, and the stretch
@@ -437,10 +437,10 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
      - The sizing gives 1.291 mV (``make sizing``). 60 OTA copies in one
        ngspice run give 1.015 mV (``tests/test_offset.py``). The ota_offset
        row reads −3.67 to +3.86 mV over 30 samples on the schematic and
-       −4.52 to +3.63 mV after extraction, σ 1.36 mV, just past the
-       4.5 mV bound (``signoff sim`` and ``signoff run`` at commit
-       428453b, OTA chapter). ctia_residual comes with the CTIA part.
-       Pending.
+       −4.34 to +3.81 mV after extraction, σ 1.36 mV (``signoff sim`` and
+       ``signoff run`` at commit 7e3e531, OTA chapter). An earlier
+       extracted layout drew other mismatch and gave −4.52 mV, just past
+       the bound. ctia_residual comes with the CTIA part. Pending.
    * - 23
      - test_schedule's tolerance fails a correct circuit
      - 2 % of full scale is 6 mV. A correct circuit differs from

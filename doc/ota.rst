@@ -102,20 +102,21 @@ OTA places its groups in three rings, from the bottom up:
        gates) under the two NMOS cascode rows
    * - substrate ring of the pair, sharing its bottom strip with the mirror's
      - the tail row (three fingers), then the pair in ABBAABBA over BAABBAAB
-       rows, 16 fingers a row
+       rows, 8 fingers a row
    * - n-well ring
      - the two PMOS cascode rows at the left, each over its NMOS cascode,
        with the last folding row (AB) beside them, then two folding rows
-       (ABBAAB over BAABBA), with x1 on A and x2 on B
+       (AABBAA over BBAABB), with x1 on A and x2 on B
 
 Every row has a dummy finger at each end. The folding sources take rows of
 6, 6 and 2 fingers, because two rows of seven fingers and their dummies
 would be 31.68 um wide, past the 30 um that the OTA may take under the
-capacitor array. The short row shares its band with the PMOS cascodes, and
-the cascodes' vdd rail lies on its vdd track, so one tie to the ring reaches
-all three. The pair's centroids coincide in both directions. Those of the
-folding sources differ by a seventh of a finger pitch (0.48 um) across the
-rows, because the short row holds A left of B.
+capacitor array. The short row shares its band with the PMOS cascodes and
+is tied to the ring's right strip. The long rows start and end on vdd, so
+their dummies add nothing to x1 and x2, and each row keeps vdd's rail
+between those of x1 and x2. The pair's centroids coincide in both
+directions. Those of the folding sources differ by a seventh of a finger
+pitch (0.48 um) across the rows, because the short row holds A left of B.
 
 The nets are joined by Metal3 lines over Metal2 rails, and Metal4 and above
 stay free, because the CTIA puts its capacitor array in Metal5 and TopMetal1
@@ -154,36 +155,63 @@ counts or finger sizes do not fill these rows.
      - Area
      - Wiring capacitance
    * - ota_folded_cascode
-     - 28.62 um
-     - 27.87 um
-     - 797.64 um²
-     - 127.72 fF
+     - 29.58 um
+     - 24.09 um
+     - 712.58 um²
+     - 130.18 fF
    * - ota_bias
-     - 30.06 um
-     - 13.59 um
-     - 408.52 um²
-     - 56.47 fF
+     - 29.58 um
+     - 12.75 um
+     - 377.14 um²
+     - 56.90 fF
 
 The areas and the wiring capacitance are signoff's figures from
-``signoff run signoff/ctia.toml`` at commit 428453b, where both cells
-passed drc, lvs, pex and the LEF check, and the OTA passed ``make
-check-layout`` (three closed rings, a dummy at both ends of every matched
-row, and the pair's centroids 0.0 nm apart). The bias cell has no area
-budget.
+``signoff run signoff/ctia.toml`` at commit 7e3e531 (the run of ``make
+datasheet``), where both cells passed drc, lvs, pex and the LEF check, and
+the OTA passed ``make check-layout`` (three closed rings, a dummy at both
+ends of every matched row, and the pair's centroids 0.0 nm apart). The bias
+cell has no area budget.
 
 The stretch rows ota_width and ota_height of ``signoff/ctia.toml`` hold the
 OTA to at most 30 x 20 um, so that it fits under the capacitor array
-beside the six switches. ota_width is met at 28.62 um. ota_height is missed
-at 27.87 um. The heights of the three ring contents are 5.04 um for the
-mirror and its cascodes, 7.56 um for the tail and the pair, and 11.34 um for
-the PMOS cascodes and the folding sources, and the rings take 3.93 um. The
+beside the six switches. ota_width is met at 29.58 um. ota_height is missed
+at 24.09 um. The heights of the three ring contents are 5.04 um for the
+mirror and its cascodes, 7.56 um for the tail and the pair, and 8.82 um for
+the PMOS cascodes and the folding sources, and the rings take 2.67 um. The
 folding sources set both the width and the height, because their bias
 copies fix their count at seven fingers a side and the offset budget fixes
-their area at 37.8 um² a side at a length of 3 um. With the tightened
-template (Primitives chapter) and the folding sources in two rows, the OTA
-was 33.42 x 24.93 um. The third row brought it to 28.62 x 27.87 um. A fold
-length of 2.5 um, tried in the sizing, found no cascode-bias diodes that
-bias the cascodes at every corner.
+their area at 37.8 um² a side at a length of 3 um.
+
+.. list-table:: Attempts at the OTA's outline
+   :header-rows: 1
+
+   * - Layout
+     - Width
+     - Height
+     - Commit
+   * - tightened template, folding sources in two rows of 7 + 7
+     - 33.42 um
+     - 24.93 um
+     - 4dfa558
+   * - folding sources in three rows of 5 + 5 + 4
+     - 28.62 um
+     - 27.87 um
+     - 428453b
+   * - guard rings half a track from their rows
+     - 28.14 um
+     - 26.61 um
+     - not committed alone
+   * - folding rows of 6 + 6 + 2, the short row beside the PMOS cascodes
+     - 29.58 um
+     - 24.09 um
+     - dabe523, and 7e3e531 with the long rows started on vdd
+
+A fold length of 2.5 um, tried in the sizing, found no cascode-bias diodes
+that bias the cascodes at every corner. The pair in one row of four 3.74 um
+fingers a side would save another 0.84 um, but it moves the pair's fingers
+far from the 1.5 um of the lookup tables, and it was not tried. Below 20 um
+the OTA needs less gate area, which is the offset budget's, or another
+current ratio of the bias copies.
 
 LEF views
 ---------
@@ -299,11 +327,11 @@ Results after extraction
 ------------------------
 
 The extracted figures below were printed by ``signoff run
-signoff/ctia.toml`` at commit 428453b, and the schematic figures by
-``signoff sim signoff/ctia.toml ota_loop --schematic`` at the same commit.
-Every OTA row holds at every corner after extraction. The OTA's lowest
-figures are the gain and the edge gain at slow and the phase margin at
-fast.
+signoff/ctia.toml`` at commit 7e3e531 (the run of ``make datasheet``), and
+the schematic figures by ``signoff sim signoff/ctia.toml ota_loop
+--schematic`` at the same commit. Every OTA row holds at every corner after
+extraction. The OTA's lowest figures are the gain and the edge gain at slow
+and the phase margin at fast.
 
 .. list-table:: ota_loop after extraction, with the schematic's figure and the difference
    :header-rows: 1
@@ -320,19 +348,19 @@ fast.
      - 71.45 (71.43, +0.02)
    * - ugbw_mhz
      - at least 1 MHz
-     - 2.662 (2.799, −4.9 %)
-     - 2.165 (2.276, −4.8 %)
-     - 3.485 (3.676, −5.2 %)
+     - 2.674 (2.806, −4.7 %)
+     - 2.173 (2.281, −4.7 %)
+     - 3.503 (3.688, −5.0 %)
    * - pm_deg
      - at least 60°
-     - 66.86 (70.29, −3.4)
-     - 68.39 (71.55, −3.2)
-     - 64.30 (68.04, −3.7)
+     - 66.66 (70.72, −4.1)
+     - 68.23 (71.95, −3.7)
+     - 64.03 (68.50, −4.5)
    * - idd_ua
      - at most 3 uA
      - 1.1222 (1.1221)
      - 1.1228 (1.1227)
-     - 1.1169 (1.1167)
+     - 1.1168 (1.1167)
    * - idd_bias_ua
      - none
      - 1.3010 (1.3010)
@@ -341,7 +369,7 @@ fast.
    * - gain_low_edge_db
      - at least 50 dB (ota_edge_gain)
      - 63.88 (63.88)
-     - 56.13 (56.14)
+     - 56.14 (56.14)
      - 68.32 (68.31)
    * - gain_high_edge_db
      - at least 50 dB (ota_edge_gain)
@@ -361,9 +389,10 @@ fast.
 
 The wiring changes the gain and the edge gains by at most 0.02 dB, the
 supply current by at most 0.2 nA and the offset by less than 1 uV. It
-lowers the unity-gain frequency by about 5 % and the phase margin by 3.2 to
-3.7°, so the phase margin at fast keeps 4.3° over its row. The OTA's supply current is
-1.12 uA, and the shared bias cell draws 1.29 to 1.32 uA with its reference.
+lowers the unity-gain frequency by about 5 % and the phase margin by 3.7 to
+4.5°, so the phase margin at fast keeps 4.0° over its row. The OTA's supply
+current is 1.12 uA, and the shared bias cell draws 1.29 to 1.32 uA with its
+reference.
 
 .. list-table:: Wiring capacitance of the OTA's signal nets after extraction
    :header-rows: 1
@@ -372,28 +401,32 @@ lowers the unity-gain frequency by about 5 % and the phase margin by 3.2 to
      - Capacitance
      - Largest parts
    * - x1
-     - 29.62 fF
+     - 26.24 fF
      - to vdd, ``tail`` and vbp (the folding rows and the pair's rails)
    * - x2
-     - 21.66 fF
+     - 28.95 fF
      - the same nets
    * - ``tail``
-     - 16.96 fF
+     - 17.12 fF
      - to x1 and x2
    * - y1
-     - 8.94 fF
+     - 9.67 fF
      - to vss
    * - ``out``
-     - 5.24 fF
-     - to x2, mirror_z2 and vss
+     - 4.93 fF
+     - to mirror_z2, vss and vdd
 
 The capacitances were summed from the extracted netlist of that run by
 ``python -m manhattan.datasheet.wiring build/signoff/ctia/netlists/ota_folded_cascode.spice out x1 x2 y1 tail``,
 which adds every capacitor between a net's pieces and another net. Its
-total, 127.72 fF, equals signoff's wiring figure of the cell. Against the
-0.5 pF load, 5.24 fF on ``out`` is 1 %. The fold nodes carry the largest
-share. x1 carries 8 fF more than x2, and neither that difference nor the
-share of each node in the lost phase margin was broken down.
+total, 130.18 fF, equals signoff's wiring figure of the cell. Against the
+0.5 pF load, 4.93 fF on ``out`` is 1 %. The fold nodes carry the largest
+share, and the share of each node in the lost phase margin was not broken
+down. In the layout of commit dabe523, whose folding rows put the x1 and x2
+rails on neighbouring tracks and all six of their dummies on x1 and x2, x1
+and x2 coupled by 7.05 fF and the phase margin at fast was 61.9°. Keeping
+vdd's rail between them brought it to 62.8° in a trial, and starting the
+long rows on vdd, which moves four of the six dummies to vdd, to 64.0°.
 
 The edge gain is the budget that keeps the finite-gain error at the range
 ends under half the INL row. It has no row in the specification, so
@@ -404,7 +437,7 @@ sweep of the same schematics in ``tests/test_ota_estimate.py`` gives
 57.89 dB at vref − 0.30 V on the low side at slow, against 56.14 dB at
 vref − 0.31 V. The sizing's estimate for the low side at vref − 0.30 V is
 58.37 dB. These figures were printed by
-``pytest -s tests/test_ota_estimate.py`` at commit 428453b, where every
+``pytest -s tests/test_ota_estimate.py`` at commit 7e3e531, where every
 gain lies within 0.61 dB of the sizing's estimate and every foot within
 4.0 mV.
 
@@ -422,7 +455,7 @@ row is printed by signoff and gates nothing, so ``tests/test_offset.py``
 holds 60 OTA copies in one ngspice run to the same bound in CI. The figures
 below come from the samples of ``signoff run signoff/ctia.toml`` (after
 extraction) and of ``signoff sim signoff/ctia.toml ota_loop --schematic``,
-both at commit 428453b.
+both at commit 7e3e531.
 
 .. list-table:: ota_loop over 30 mismatch samples at tt
    :header-rows: 1
@@ -431,32 +464,36 @@ both at commit 428453b.
      - After extraction
      - On the schematic
    * - offset_mv
-     - −3.57 to 2.01 mV, mean −0.44 mV, σ 1.36 mV
+     - −2.47 to 2.10 mV, mean −0.26 mV, σ 1.36 mV
      - −2.72 to 2.49 mV, σ 1.26 mV
    * - offset_mv, mean ± 3σ (ota_offset)
-     - −4.52 to 3.63 mV, missed by 0.02 mV
+     - −4.34 to 3.81 mV, met
      - −3.67 to 3.86 mV, met
    * - pm_deg
-     - 61.6 to 72.5°
-     - 66.4 to 74.5°
+     - 57.6 to 71.3°
+     - 66.9 to 74.8°
    * - gain_db
-     - 57.8 to 73.4 dB
+     - 61.5 to 75.6 dB
      - 59.0 to 73.1 dB
    * - gain_edge_db
-     - 55.8 to 69.4 dB
+     - 57.1 to 73.5 dB
      - 56.4 to 73.1 dB
 
 The extracted netlist holds each finger as its own device, so each sample
 draws other mismatch than the schematic's, and the two runs are two samples
 of 30. Their σ lie 5 % above and 2 % below the sizing's 1.291 mV, within the
-13 % that a 30-sample σ scatters. The extracted run misses the stretch row
-through its mean of −0.44 mV, against −0.14 mV without mismatch, and
-the mean of 30 samples scatters by σ/√30, about 0.25 mV. The sizing aims
-σ(Vos) at 1.3 mV, which leaves the mean ± 3σ of a sample run with about
-0.6 mV of room, and this run used most of it. The row stays on the pending
-list with this figure. No row judges the other figures over mismatch. The
-gain, phase margin and edge gain of every sample lie above their rows'
-limits, the phase margin by 1.6° at the least.
+13 % that a 30-sample σ scatters. The mean of 30 samples scatters by
+σ/√30, about 0.25 mV, and the sizing's aim of 1.3 mV leaves the mean ± 3σ
+about 0.6 mV of room under 4.5 mV. The extracted run of commit 428453b, whose
+netlist drew other mismatch, gave −4.52 to 3.63 mV (mean −0.44 mV, σ 1.36 mV)
+and missed the stretch row by 0.02 mV.
+
+No row judges the other figures over mismatch. The gain and the edge gain
+of every sample lie above their rows' limits. The phase margin of one
+extracted sample, 57.6°, lies under the 60° of the phase-margin row, which
+signoff holds at the corners only. After extraction the samples spread by
+σ 3.2° about a mean of 65.8°. The schematic's samples, which draw other
+mismatch, start at 66.9°. The miss stays on the pending list.
 
 Checks against a second calculation
 -----------------------------------
@@ -476,7 +513,7 @@ bench's open copy drives no gate. In a trial with the second OTA in these
 runs, its gate leaked about 0.1 nA at 0.88 V and took 1.8 dB off the high
 edge. These checks run on the schematic, because the extracted run is
 signoff's. The values below were printed by
-``pytest -s tests/test_ota_loop.py`` at commit 428453b.
+``pytest -s tests/test_ota_loop.py`` at commit 7e3e531.
 
 .. list-table:: ota_loop at tt against a second calculation
    :header-rows: 1
@@ -490,12 +527,12 @@ signoff's. The values below were printed by
      - 67.64 dB, open-loop AC
      - 0.5 dB
    * - ugbw_mhz
-     - 2.799 MHz
-     - 2.794 MHz, open-loop AC
+     - 2.806 MHz
+     - 2.801 MHz, open-loop AC
      - 5 %
    * - pm_deg
-     - 70.29°
-     - 70.05°, open-loop AC
+     - 70.71°
+     - 70.48°, open-loop AC
      - 2°
    * - gain_low_edge_db
      - 63.88 dB
@@ -516,12 +553,12 @@ signoff's. The values below were printed by
        copies' 1.0511 uA, and 1.25 uA from the sizing's currents
      - 1 %, and 20 % against the sizing
    * - ugbw_mhz
-     - 2.799 MHz
+     - 2.806 MHz
      - 3.286 MHz, the sizing's estimate
      - 20 %
    * - ugbw_mhz
-     - 2.799 MHz
-     - 2.879 MHz, where the short-circuit Gm over 2πf·(0.5 pF + 47.5 fF)
+     - 2.806 MHz
+     - 2.887 MHz, where the short-circuit Gm over 2πf·(0.5 pF + 47.5 fF)
        crosses 1
      - 5 %
 
@@ -537,13 +574,13 @@ current lies 4 % over the sizing's sum, which the test does not break down.
 
 The same test runs .noise on the inductor-closed OTA and gives the
 input-referred density for the CTIA's noise work. At 1 MHz and tt it reads
-78.8 nV/√Hz. The hand value from the sizing's gm1 and I_1 at tt, with the
+78.7 nV/√Hz. The hand value from the sizing's gm1 and I_1 at tt, with the
 noise factor 1 + (I_f + I_b)/I_1 = 2.87 and the shot noise of weak
 inversion, is √(2·2q·I_1·2.87)/gm1 = 70.6 nV/√Hz. The test allows 15 %.
 The hand value leaves out flicker noise and the cascodes. With flicker
 noise, the sizing estimates 70.9 nV/√Hz at 1 MHz. At 1 kHz it estimates
 231.4 nV/√Hz, against 231.3 nV/√Hz from .noise
-(``pytest -s tests/test_ota_estimate.py`` at commit 428453b). The remaining
+(``pytest -s tests/test_ota_estimate.py`` at commit 7e3e531). The remaining
 difference at 1 MHz was not broken down.
 
 Crossings
@@ -553,8 +590,8 @@ Crossings
 of the specification's ranges (a supply of 1.2 V ± 5 % and an ambient of
 −40 to 85 °C) that the three corners leave out. The crossings are listed in
 ``signoff/crossings.toml``. The run is outside CI. The table was printed by
-``signoff sim signoff/crossings.toml ota_loop`` at commit 428453b, which is
-what ``make crossings`` runs.
+``signoff sim signoff/crossings.toml ota_loop`` at commit 7e3e531, which is
+what ``make crossings`` runs (here within ``make datasheet``).
 
 .. list-table:: ota_loop at the crossings, after extraction
    :header-rows: 1
@@ -570,96 +607,96 @@ what ``make crossings`` runs.
    * - ss_cold
      - ss, 1.14 V, −40 °C
      - 65.97
-     - 3.161
-     - 67.7
+     - 3.173
+     - 67.5
      - 1.097
      - 1.281
      - 62.72
    * - ff_hot_low
      - ff, 1.14 V, 85 °C
      - 68.04
-     - 2.270
-     - 65.5
+     - 2.282
+     - 65.2
      - 1.137
      - 1.310
      - 56.79
    * - ss_cap_bcs
      - ss, cap bcs, 1.14 V, 85 °C
      - 64.74
-     - 2.165
-     - 68.4
+     - 2.173
+     - 68.2
      - 1.123
      - 1.286
      - 55.66
    * - ff_cap_wcs
      - ff, cap wcs, 1.26 V, −40 °C
      - 71.45
-     - 3.485
-     - 64.3
+     - 3.503
+     - 64.0
      - 1.117
      - 1.324
      - 68.32
    * - sf_cold_low
      - sf, 1.14 V, −40 °C
      - 67.12
-     - 3.247
-     - 66.9
+     - 3.260
+     - 66.8
      - 1.106
      - 1.295
      - 63.84
    * - sf_hot_low
      - sf, 1.14 V, 85 °C
      - 65.66
-     - 2.204
-     - 67.8
+     - 2.212
+     - 67.7
      - 1.130
      - 1.297
      - 56.13
    * - fs_cold_low
      - fs, 1.14 V, −40 °C
      - 69.14
-     - 3.346
-     - 65.4
+     - 3.361
+     - 65.2
      - 1.106
      - 1.296
      - 65.28
    * - fs_hot_low
      - fs, 1.14 V, 85 °C
      - 67.21
-     - 2.239
-     - 66.3
+     - 2.250
+     - 66.1
      - 1.131
      - 1.298
      - 56.44
    * - sf_cold_high
      - sf, 1.26 V, −40 °C
      - 68.23
-     - 3.310
-     - 66.6
+     - 3.324
+     - 66.4
      - 1.109
      - 1.307
      - 64.62
    * - sf_hot_high
      - sf, 1.26 V, 85 °C
      - 66.62
-     - 2.244
-     - 67.5
+     - 2.253
+     - 67.3
      - 1.132
      - 1.306
      - 57.25
    * - fs_cold_high
      - fs, 1.26 V, −40 °C
      - 70.32
-     - 3.407
-     - 65.1
+     - 3.424
+     - 64.9
      - 1.109
      - 1.309
      - 67.07
    * - fs_hot_high
      - fs, 1.26 V, 85 °C
      - 68.23
-     - 2.282
-     - 65.9
+     - 2.294
+     - 65.7
      - 1.133
      - 1.308
      - 59.06
@@ -669,14 +706,14 @@ ota_edge_gain row. The lowest edge gain is 55.66 dB, at the slow corner and
 at ss_cap_bcs, which equals slow because the OTA holds no capacitor. The
 hot crossings follow, from 56.13 dB at sf_hot_low. At 1.14 V the high edge
 binds, and at 1.26 V the low edge. The lowest gain (64.74 dB) and
-unity-gain frequency (2.165 MHz) are at slow too, the lowest phase margin
-(64.3°) at fast and ff_cap_wcs, and the highest supply current (1.137 uA)
+unity-gain frequency (2.173 MHz) are at slow too, the lowest phase margin
+(64.0°) at fast and ff_cap_wcs, and the highest supply current (1.137 uA)
 at ff_hot_low. ss_cold shows that the NMOS pair takes the 0.57 V common
 mode at −40 °C. No crossing needed a change of the sizing, so the two-stage
 Miller OTA, the fallback for an edge gain under 50 dB, is not needed. The
 schematic run of the same crossings at commit a6673ef, before the layout's
 dummies were added, gave edge gains within 0.1 dB of these and phase
-margins 4.6 to 5.6° higher.
+margins 4.8 to 5.9° higher.
 
 Planted faults
 --------------
@@ -687,7 +724,7 @@ cascodes to 0.13 um in the committed sizes, rebuilds with ``make layouts``
 and must fail spec:ota_gain. The sizing itself refuses that length (entry
 ``cascode_l_min_sizing``, see the Sizing chapter), so this patch changes the
 sizes that the netlist reads. In the fault check of
-``signoff run signoff/ctia.toml`` at commit 428453b, spec:ota_gain caught it
+``signoff run signoff/ctia.toml`` at commit 7e3e531, spec:ota_gain caught it
 after extraction. The loop gain fell to 34.3 to 37.1 dB at the three
 corners, with 34.27 dB at fast.
 
@@ -696,7 +733,7 @@ drain and the Metal3 line of the pair's common source in the OTA generator.
 The pair's source then floats, and the supply current cannot show it,
 because the folding sources set that current. Two entries plant it. In the
 same run, ``tail_via_open_gain`` was caught by spec:ota_gain, with a loop
-gain of −96.7 to −73.7 dB at the three corners, and ``tail_via_open_lvs``
+gain of −96.8 to −73.7 dB at the three corners, and ``tail_via_open_lvs``
 by lvs, which found the tail's drain and the pair's source as two nets of
 the layout against one of the schematic. Both runs printed every figure,
 so neither was a voided run.
@@ -704,11 +741,11 @@ so neither was a voided run.
 What is not done
 ----------------
 
-- The height budget. ota_height is missed at 27.87 um against 20 um, as the
+- The height budget. ota_height is missed at 24.09 um against 20 um, as the
   Layout section explains, and the CTIA part must place the six switches
   beside an OTA of this size or take a new sizing.
-- The ota_offset stretch row after extraction, missed by 0.02 mV in one
-  30-sample run (Offset section).
+- The phase margin over mismatch. One of 30 extracted samples at tt has
+  57.6° (Offset section), and no row judges it.
 - Rows over mismatch for every figure but the offset. The 30 samples of the
   ota_offset row print every figure, but only offset_mv is judged over
   them. The offset also reaches the CTIA through its residual row.

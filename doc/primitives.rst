@@ -229,7 +229,7 @@ is a PMOS mirror without the wide-swing option (mirror 2 x 1 um / 1 um,
 cascodes 1 um / 0.5 um), 10.86 x 5.82 um.
 
 Every primitive cell passed drc, lvs and pex in
-``signoff run signoff/ctia.toml`` (signoff 1.6c) at commit dabe523, after
+``signoff run signoff/ctia.toml`` (signoff 1.6c) at commit 7e3e531, after
 ``make layouts``.
 
 .. list-table:: Measured OTA cells

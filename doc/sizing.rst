@@ -318,7 +318,8 @@ the pair takes the rest of the aim. The pair's gm/ID rose from 22 to 31 at
 tt, which raised gm1 from 8.4 to 12.0 uS and lowered the other two parts.
 The gate area of the three groups grew by 63 um² a side, and the pair's
 input capacitance from 11 to 49 fF. The OTA draws the pair in two rows of
-16 fingers and the folding sources in three rows (OTA chapter, Layout).
+8 fingers and the folding sources in rows of 6, 6 and 2 fingers (OTA
+chapter, Layout).
 
 Before this budget, 300 samples of ota_loop (``signoff sim signoff/ctia.toml
 ota_loop --schematic --samples 300 --corner tt``, on the sizes of commit
