@@ -240,16 +240,6 @@ GARBLED = {
 }
 
 
-@pytest.mark.parametrize("name", list(GARBLED))
-def test_garbled_input_is_refused(runs, capsys, name):
-    relative, garble = GARBLED[name]
-    print(f"{relative}, {name}: exit 2, the file named, nothing written")
-    path = runs["report"].parents[1] / relative
-    path.write_text(garble(path.read_text()))
-    status, text = write_datasheet(runs)
-    message = capsys.readouterr().err
-    assert status == 2 and text is None, message
-    assert str(path) in message
 
 
 def test_stale_report_is_refused(runs, tmp_path, capsys):
@@ -545,13 +535,16 @@ LAYOUT_GARBLED = {
 }
 
 
-@pytest.mark.parametrize("name", list(LAYOUT_GARBLED))
-def test_garbled_layout_input_is_refused(layout_runs, capsys, name):
-    relative, garble = LAYOUT_GARBLED[name]
+@pytest.mark.parametrize("fixture, garbles, name",
+                         [("runs", GARBLED, name) for name in GARBLED]
+                         + [("layout_runs", LAYOUT_GARBLED, name) for name in LAYOUT_GARBLED])
+def test_garbled_input_is_refused(request, capsys, fixture, garbles, name):
+    found = request.getfixturevalue(fixture)
+    relative, garble = garbles[name]
     print(f"{relative}, {name}: exit 2, the file named, nothing written")
-    path = layout_runs["report"].parents[1] / relative
+    path = found["report"].parents[1] / relative
     path.write_text(garble(path.read_text()))
-    status, text = write_datasheet(layout_runs)
+    status, text = write_datasheet(found)
     message = refusal(capsys)
     assert status == 2 and text is None, message
     assert str(path) in message
