@@ -6,8 +6,8 @@ from laygo2.object.physical import Pin
 from ..netlist.circuits import BODY, shared_rows
 from ..primitives.cascode_mirror import cascode_mirror
 from ..primitives.diff_pair import row_params as pair_rows
-from ..primitives.guard_ring import RING_Y, guard_ring
-from ..primitives.ringed import bridge, new_design, place, tie_to_ring
+from ..primitives.guard_ring import RING_Y
+from ..primitives.ringed import add_ring, bridge, new_design, place, tie_to_ring
 from ..primitives.tracks import join, rail
 from ..tech.grid import EXTENSION, X_PITCH, Y_PITCH, snap_up
 from ..tech.mos import END_MARGIN
@@ -56,16 +56,12 @@ class Block:
         self.used = set()
 
     def row(self, params, x, y, name):
-        instance = place(self.design, self.tech, params, x, y, name)
-        return instance
+        return place(self.design, self.tech, params, x, y, name)
 
     def ring(self, kind, box, name):
         """A guard ring around a box on the placement grid, labelled with the body net."""
-        ring = guard_ring(self.tech, box, kind, BODY[kind], name=f"{self.name}_{name}")
-        self.adopt(ring, 0, 0)
+        ring = add_ring(self.design, self.tech, kind, box, f"{self.name}_{name}")
         self.library[ring.cellname] = ring
-        for pin in ring.pins.values():
-            self.design.append(Pin(xy=pin.xy, layer=pin.layer, netname=pin.netname, name=pin.netname))
         return ring
 
     def adopt(self, design, x, y):

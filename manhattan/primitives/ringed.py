@@ -49,19 +49,25 @@ def connect(design, tech, rails, used):
     raise ValueError(f"no free vertical track joins the rails {rails}")
 
 
-def enclose(design, tech, kind, size, name):
-    """Add a guard ring of the body net around the box from the origin to size.
-
-    Returns the ring's design and the box inside it, snapped to the placement grid.
-    """
-    body = BODY[kind]
-    width, height = (snap_up(v, p) for v, p in zip(size, (X_PITCH, Y_PITCH)))
-    ring = guard_ring(tech, (0, 0, width, height), kind, body, name=f"{name}_ring")
+def add_ring(design, tech, kind, inner, name):
+    """Add a guard ring of the body net around a box on the placement grid, with its label, and
+    return the ring's design."""
+    ring = guard_ring(tech, inner, kind, BODY[kind], name=name)
     instance = ring.export_to_template().generate(name=ring.cellname)
     instance.xy = np.array([0, 0])
     design.append(instance)
     for pin in ring.pins.values():
         design.append(Pin(xy=pin.xy, layer=pin.layer, netname=pin.netname, name=pin.netname))
+    return ring
+
+
+def enclose(design, tech, kind, size, name):
+    """Add a guard ring of the body net around the box from the origin to size.
+
+    Returns the ring's design and the box inside it, snapped to the placement grid.
+    """
+    width, height = (snap_up(v, p) for v, p in zip(size, (X_PITCH, Y_PITCH)))
+    ring = add_ring(design, tech, kind, (0, 0, width, height), f"{name}_ring")
     return ring, (0, 0, width, height)
 
 
