@@ -1,0 +1,1 @@
+"""CTIA frame-difference cell"""
