@@ -9,6 +9,10 @@ CORNERS = tt slow fast slow_cap_bcs
 MOS = $(foreach corner,$(CORNERS),$(foreach kind,nmos pmos,$(BUILD)/tables/$(corner)_$(kind)))
 TABLES = $(MOS:=.txt) $(MOS:=_flicker.txt) $(CORNERS:%=$(BUILD)/tables/%_cmim.txt)
 PELGROM = $(BUILD)/tables/tt_pelgrom.txt
+SWITCH_CORNERS = tt slow fast
+SWITCH_ROLES = commutator select photodiode
+SWITCHES = $(foreach corner,$(SWITCH_CORNERS),$(foreach role,$(SWITCH_ROLES),$(BUILD)/tables/$(corner)_switch_$(role).txt)) \
+	$(BUILD)/tables/ff_hot_low_switch_leak.txt
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
 .PHONY: all tables sizing update-sizing layouts views lef check-layout test pytest signoff sweep crossings characterise datasheet pictures clean
@@ -20,7 +24,7 @@ all: layouts sizing views lef
 
 # Run the ngspice sweeps in parallel, one thread each
 tables:
-	$(MAKE) -j$(JOBS) $(TABLES) $(PELGROM)
+	$(MAKE) -j$(JOBS) $(TABLES) $(PELGROM) $(SWITCHES)
 
 $(BUILD)/tables/%.txt $(BUILD)/tables/%_flicker.txt: manhattan/sizing/tables.py signoff/ctia.limits.toml
 	name=$*; $(PYTHON) -m manhattan.sizing.tables --corner $${name%_*} --device $${name##*_} --out $(BUILD)/tables
@@ -32,11 +36,15 @@ $(BUILD)/tables/%_cmim.txt: manhattan/sizing/tables.py signoff/ctia.limits.toml
 $(PELGROM): manhattan/sizing/mismatch.py manhattan/sizing/tables.py signoff/ctia.limits.toml
 	$(PYTHON) -m manhattan.sizing.mismatch --corner tt --out $(BUILD)/tables
 
+# Run the CTIA's switches at each corner, and the select switch's leakage at its crossing
+$(SWITCHES): $(BUILD)/tables/%.txt: manhattan/sizing/switches.py manhattan/sizing/tables.py signoff/ctia.limits.toml signoff/crossings.toml
+	name=$*; $(PYTHON) -m manhattan.sizing.switches --corner $${name%_switch_*} --role $${name##*_} --out $(BUILD)/tables
+
 # Size from the tables into build/, where signoff compares them with sizing/
 sizing: tables
 	$(MAKE) $(SIZING)
 
-$(SIZING) &: $(TABLES) $(PELGROM) $(wildcard manhattan/sizing/*.py)
+$(SIZING) &: $(TABLES) $(PELGROM) $(SWITCHES) $(wildcard manhattan/sizing/*.py)
 	$(PYTHON) -m manhattan.sizing --tables $(BUILD)/tables --out $(BUILD)/sizing
 
 # Copy a sizing that passed its checks over the committed files

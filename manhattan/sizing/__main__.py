@@ -1,20 +1,22 @@
-"""Sizing of the OTA, its bias and the CTIA capacitors"""
+"""Sizing of the OTA, its bias and the CTIA capacitors and switches"""
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import checks, ctia, ota
+from . import checks, ctia, ota, switches
 from .lookup import FlickerTable, MosTable, read_cmim
 from .mismatch import read_pelgrom
 from .tables import CROSSINGS, TableError, corners
 
 GENERATOR = "python -m manhattan.sizing"
 HEADER = f"# Written by {GENERATOR} from the gm/ID tables in build/tables; do not edit"
+SWITCH_HEADER = f"# Switch sizes written by {GENERATOR} from the switch tables in build/tables"
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # Round each written figure, so that a rebuild writes the same text
-DECIMALS = {"db": 2, "deg": 1, "mhz": 3, "mv": 1, "uv": 1, "nv": 1, "ff": 2, "na": 3, "us": 3,
+# The injection rule comes before the general mV rule, because the first suffix that matches wins.
+DECIMALS = {"kohm": 2, "injection_mv": 3, "db": 2, "deg": 1, "mhz": 3, "mv": 1, "uv": 1, "nv": 1, "ff": 2, "na": 3, "us": 3,
             "ua": 3, "beta": 4, "gm_id1": 2, "um2": 2, "mv_um": 3, "pct_um": 3}
 
 ROLES = {
@@ -94,7 +96,7 @@ def ota_text(sizes, figures, corner_list, offset):
     return "\n\n".join(parts) + "\n"
 
 
-def ctia_text(units, figures, corner_list):
+def ctia_text(units, figures, corner_list, switch_values):
     width, height = ctia.array_size()
     parts = [HEADER, table_text("capacitor", {
         "model": "cap_cmim", "unit_w_um": ctia.UNIT_W, "unit_l_um": ctia.UNIT_L,
@@ -107,7 +109,15 @@ def ctia_text(units, figures, corner_list):
         values = {"cap": corner_list[name]["cap"], "temp": corner_list[name]["temp"]}
         values.update({k: rounded(k, v) for k, v in figures[name].items() if k in CTIA_FIGURES})
         parts.append(table_text(f"corner.{name}", values))
+    parts.append(SWITCH_HEADER)
+    for role, values in switch_values.items():
+        parts.append(table_text(f"switch.{role}", switch_text(values)))
     return "\n\n".join(parts) + "\n"
+
+
+def switch_text(values):
+    """One role's size as chosen and its figures rounded."""
+    return {key: value if key in switches.SIZE_KEYS else rounded(key, value) for key, value in values.items()}
 
 
 OTA_FIGURES = ("gain_db", "gain_low_edge_db", "gain_high_edge_db", "gain_edge_db", "ugbw_mhz",
@@ -160,7 +170,11 @@ def size(folder, limits):
     tables, vdd = mos[ota.OFFSET_CORNER]
     offset = offset_values(sizes, ota.operating_point(tables, sizes, vdd, ota.VREF), pelgrom)
     misses = checks.all_misses(figures, rows) + checks.offset(offset["sigma_uv"], offset["limit_uv"])
-    return sizes, units, figures, corner_list, offset, misses
+
+    # Choose the switches from their own tables against the loop's figures
+    switch_tables, leak = switches.load(folder, corner_list)
+    switch_values, report, switch_misses = switches.choose(switch_tables, leak, figures)
+    return sizes, units, figures, corner_list, offset, (switch_values, report), misses + switch_misses
 
 
 def main(argv=None):
@@ -170,7 +184,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/sizing")
     args = parser.parse_args(argv)
     try:
-        sizes, units, figures, corner_list, offset, misses = size(args.tables, args.limits)
+        sizes, units, figures, corner_list, offset, (switch_values, report), misses = size(args.tables, args.limits)
     except (TableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -179,7 +193,7 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "ota_folded_cascode.toml").write_text(ota_text(sizes, figures, corner_list, offset))
-    (out / "ctia.toml").write_text(ctia_text(units, figures, corner_list))
+    (out / "ctia.toml").write_text(ctia_text(units, figures, corner_list, switch_values))
     print(f"wrote {out / 'ota_folded_cascode.toml'} and {out / 'ctia.toml'}")
     print(f"{'corner':<14}{'gain':>8}{'edge':>8}{'ugbw':>8}{'pm':>7}{'noise':>9}{'dr':>8}")
     for name, values in figures.items():
@@ -192,6 +206,8 @@ def main(argv=None):
     parts = ", ".join(f"{name} {offset[f'{name}_uv'] / 1e3:.3f} mV on {offset[f'{name}_area_um2']:.1f} um2"
                       for name in ota.OFFSET_GROUPS)
     print(f"σ(Vos) at {ota.OFFSET_CORNER}: {offset['sigma_uv'] / 1e3:.3f} mV ({parts})")
+    for line in report:
+        print(line)
     for miss in misses:
         print(f"miss: {miss}", file=sys.stderr)
     if misses:
