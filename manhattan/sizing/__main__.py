@@ -16,8 +16,8 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # Round each written figure, so that a rebuild writes the same text
 # The injection rule comes before the general mV rule, because the first suffix that matches wins.
-DECIMALS = {"kohm": 2, "injection_mv": 3, "db": 2, "deg": 1, "mhz": 3, "mv": 1, "uv": 1, "nv": 1, "ff": 2, "na": 3, "us": 3,
-            "ua": 3, "beta": 4, "gm_id1": 2, "um2": 2, "mv_um": 3, "pct_um": 3}
+DECIMALS = {"kohm": 2, "injection_mv": 3, "db": 2, "deg": 1, "mhz": 3, "mv": 1, "uv": 1, "nv": 1,
+            "ff": 2, "na": 3, "us": 3, "ua": 3, "beta": 4, "gm_id1": 2, "um2": 2, "mv_um": 3, "pct_um": 3}
 
 ROLES = {
     "pair": "input pair, each side",
@@ -184,7 +184,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/sizing")
     args = parser.parse_args(argv)
     try:
-        sizes, units, figures, corner_list, offset, (switch_values, report), misses = size(args.tables, args.limits)
+        found = size(args.tables, args.limits)
+        sizes, units, figures, corner_list, offset, (switch_values, report), misses = found
     except (TableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -296,26 +296,31 @@ def read(path, corner, role, candidates=CANDIDATES):
         if len(words) != len(COLUMNS) or figure not in table or (w, nf) not in table[figure] \
                 or not math.isfinite(value):
             raise TableError(f"{path} has a garbled line: {line!r}")
+        if round(v, 4) in table[figure][(w, nf)]:
+            raise TableError(f"{path} repeats a point: {line!r}")
         table[figure][(w, nf)][round(v, 4)] = value
 
-    # Demand every candidate at every node voltage
+    # Demand every candidate at exactly the node voltages of its run
     for figure, entries in table.items():
-        expected = len(expected_voltages(role, figure))
+        expected = expected_voltages(role, figure)
         for (w, nf), points in entries.items():
-            if len(points) != expected:
-                raise TableError(f"{path} holds {len(points)} of {expected} {figure} points "
-                                 f"of {w} um x {nf}")
+            if set(points) != expected:
+                raise TableError(f"{path} holds {len(expected & set(points))} of {len(expected)} {figure} "
+                                 f"points of {w} um x {nf}, and {len(set(points) - expected)} off its grid")
     return table
 
 
 def expected_voltages(role, figure):
+    """The node voltages of one figure's rows, in V."""
     if figure == "r_kohm":
-        return node_range(role)
+        return set(node_range(role))
     if figure == "plate_ff":
-        return [VREF + PLATE_OFFSET]
-    if figure == "leak_na":
-        return LEAK_OFFSETS
-    return ROLES[role].injection
+        offsets = (PLATE_OFFSET,)
+    elif figure == "leak_na":
+        offsets = LEAK_OFFSETS
+    else:
+        offsets = ROLES[role].injection
+    return {round(VREF + offset, 4) for offset in offsets}
 
 
 def worst(points):
@@ -337,7 +342,7 @@ def limits(figures):
     return found
 
 
-def load(folder, corner_list):
+def load(folder, corner_list, candidates=CANDIDATES):
     """The switch tables of every role at every switch corner, and the leakage table."""
     folder = Path(folder)
     tables = {}
@@ -346,18 +351,19 @@ def load(folder, corner_list):
         if source not in SWITCH_CORNERS:
             raise TableError(f"no switch table covers corner {name}")
     for name in SWITCH_CORNERS:
-        tables[name] = {role: read(folder / f"{name}_switch_{role}.txt", name, role) for role in ROLES}
-    leak = read(folder / f"{LEAK_CROSSING}_switch_leak.txt", LEAK_CROSSING, "leak")
+        tables[name] = {role: read(folder / f"{name}_switch_{role}.txt", name, role, candidates)
+                        for role in ROLES}
+    leak = read(folder / f"{LEAK_CROSSING}_switch_leak.txt", LEAK_CROSSING, "leak", candidates)
     return tables, leak
 
 
-def choose(tables, leak, figures):
+def choose(tables, leak, figures, candidates=CANDIDATES):
     """Each role's size and written figures, the report lines and the misses."""
     bounds = limits(figures)
     chosen, report, misses = {}, [], []
     for role, spec in ROLES.items():
         picked = None
-        for candidate in CANDIDATES:
+        for candidate in candidates:
             w, nf = candidate
             resistances = {}
             for name in figures:
