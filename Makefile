@@ -15,12 +15,12 @@ SWITCHES = $(foreach corner,$(SWITCH_CORNERS),$(foreach role,$(SWITCH_ROLES),$(B
 	$(BUILD)/tables/ff_hot_low_switch_leak.txt
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
-.PHONY: all tables sizing update-sizing layouts views lef check-layout test pytest signoff sweep crossings characterise datasheet pictures clean
+.PHONY: all tables sizing update-sizing layouts views schedule lef check-layout test pytest signoff sweep crossings characterise datasheet pictures clean
 
 # Delete a target whose recipe failed, so that a failed sizing never looks up to date
 .DELETE_ON_ERROR:
 
-all: layouts sizing views lef
+all: layouts sizing views schedule lef
 
 # Run the ngspice sweeps in parallel, one thread each
 tables:
@@ -59,6 +59,11 @@ layouts:
 views:
 	$(PYTHON) -m manhattan.views --out $(BUILD)/views/symbols
 
+# Write the control sources of the CTIA benches from the frame schedule
+SCHEDULE_FRAMES = 6
+schedule:
+	$(PYTHON) -m manhattan.ctia.schedule --frames $(SCHEDULE_FRAMES) --out $(BUILD)/benches/ctia_schedule.inc
+
 # Write the LEF abstract of each listed cell with Magic from its built GDS. The folder is
 # emptied first, because signoff's rebuilt check holds its whole set of files to views/lef.
 LEF_CELLS = ota_folded_cascode ota_bias
@@ -87,7 +92,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means the pending rows
-signoff: layouts sizing views lef
+signoff: layouts sizing views schedule lef
 	signoff run signoff/ctia.toml -v
 
 # Sweep the matched primitives over sizes through drc and lvs, outside CI

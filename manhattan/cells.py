@@ -67,6 +67,21 @@ def capacitor_array(part):
     return {"w": w, "l": l, "columns": columns, "rows": units // columns}
 
 
+def switch(role):
+    """Finger widths, lengths and counts (nm) of a switch role of the CTIA's committed sizing."""
+    table, path = read_sizing("ctia")
+    try:
+        sizes = table["switch"][role]
+        params = {}
+        for kind in "np":
+            params[f"{kind}_w"] = round(sizes[f"{kind}_w_um"] * 1000)
+            params[f"{kind}_l"] = round(sizes[f"{kind}_l_um"] * 1000)
+            params[f"{kind}_nf"] = sizes[f"{kind}_nf"]
+        return params
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no sizes for switch.{role} ({error!r})") from None
+
+
 # Name the device groups of the OTA and its bias cell in sizing/ota_folded_cascode.toml
 OTA_GROUPS = ("pair", "tail", "fold", "pmos_cascode", "nmos_cascode", "mirror")
 BIAS_GROUPS = ("diode_vbp", "source_vbn", "diode_vbn", "source_vcn", "diode_vcn", "sink_vcp",
@@ -81,8 +96,9 @@ def sized_groups(section, groups):
 CELLS = {
     "cmos_switch_min": ("cmos_switch", {"n_w": 500, "n_l": 130, "n_nf": 2,
                                         "p_w": 500, "p_l": 130, "p_nf": 2}),
-    "cmos_switch_sel": ("cmos_switch", {"n_w": 500, "n_l": 130, "n_nf": 2,
-                                        "p_w": 500, "p_l": 1000, "p_nf": 2}),
+    "cmos_switch_com": ("cmos_switch", switch("commutator")),
+    "cmos_switch_sel": ("cmos_switch", switch("select")),
+    "cmos_switch_pd": ("cmos_switch", switch("photodiode")),
     "nmos_ringed": ("mos_in_ring", {"type": "nmos", "w": 1000, "l": 130, "nf": 2, "dummies": 1}),
     "pmos_ringed": ("mos_in_ring", {"type": "pmos", "w": 1000, "l": 130, "nf": 2, "dummies": 1}),
     "ota_pair": ("diff_pair", {**sized("ota_folded_cascode", "pair"), "rows": 2}),
@@ -97,6 +113,8 @@ CELLS = {
     "ota_folded_cascode": ("ota_folded_cascode", {**sized_groups("ota_folded_cascode", OTA_GROUPS),
                                                   "fold_rows": ("AABBAA", "BBAABB", "AB")}),
     "ota_bias": ("ota_bias", sized_groups("ota_bias", BIAS_GROUPS)),
+    "ctia": ("ctia", {"ota": "ota_folded_cascode", "capacitors": "cap_array_ctia",
+                      "commutator": "cmos_switch_com", "select": "cmos_switch_sel"}),
 }
 
 
@@ -121,13 +139,19 @@ def mos_in_ring(tech, params, name):
     return design, {ring.cellname: ring}
 
 
+def ctia_schematic(name, params):
+    """The CTIA's description over the descriptions of the cells that it instantiates."""
+    return circuits.ctia(name, {role: schematic(cell) for role, cell in params.items()})
+
+
 LAYOUTS = {"cmos_switch": cmos_switch, "mos_in_ring": mos_in_ring, "diff_pair": diff_pair,
            "cascode_mirror": cascode_mirror, "cap_array": cap_array,
            "ota_folded_cascode": ota_folded_cascode, "ota_bias": ota_bias}
 SCHEMATICS = {"cmos_switch": circuits.cmos_switch, "mos_in_ring": circuits.mos_in_ring,
               "diff_pair": circuits.diff_pair, "cascode_mirror": circuits.cascode_mirror,
               "cap_array": circuits.cap_array, "ota_folded_cascode": circuits.ota_folded_cascode,
-              "ota_bias": circuits.ota_bias}
+              "ota_bias": circuits.ota_bias,
+              "ctia": ctia_schematic}
 
 
 def has_layout(name):

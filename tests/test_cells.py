@@ -1,11 +1,16 @@
 """Built cells"""
 
+import tomllib
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from manhattan import build, cells
 from manhattan.export import write_gds
 from manhattan.primitives.guard_ring import guard_ring
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -31,9 +36,12 @@ def test_every_port_is_labelled_on_metal(built, name):
 
 
 def test_every_listed_cell_has_a_layout(built):
-    print("every listed cell, the OTA and its bias cell included, has a GDS")
-    assert all(cells.has_layout(name) for name in cells.CELLS)
-    assert {path.stem for path in (built / "gds").glob("*.gds")} == set(cells.CELLS)
+    print("every listed cell has a GDS, except those that signoff/ctia.toml lists with no layout")
+    with (ROOT / "signoff" / "ctia.toml").open("rb") as file:
+        unlaid = {cell["name"] for cell in tomllib.load(file).get("cell", []) if cell.get("layout") == ""}
+    assert unlaid == {"ctia"}
+    assert {name for name in cells.CELLS if not cells.has_layout(name)} == unlaid
+    assert {path.stem for path in (built / "gds").glob("*.gds")} == set(cells.CELLS) - unlaid
 
 
 @pytest.mark.parametrize("around, pair", [("nmos", (14, 0)), ("pmos", (31, 0))])

@@ -98,6 +98,24 @@ def test_charged_start_needs_the_power_up_reset():
     assert without[1].out - VREF == pytest.approx(-0.200, abs=1e-3)
 
 
+def test_held_start_keeps_the_charge_until_the_power_up_reset():
+    schedule = Schedule(2, hold=0.5e-6)
+    times = [0.25e-6, schedule.slots[1].stop]
+    result = simulate(schedule, [3e-9, 1e-9], C, C, C_PD, VREF, start=(0.2, 0.2), times=times)
+    print(f"held start: C1 {result['c1'][0]:.4f} V and C2 {result['c2'][0]:.4f} V in the hold, "
+          f"{result['c1'][1]:.4f} V and {result['c2'][1]:.4f} V after the power-up reset")
+    assert result["c1"][0] == pytest.approx(0.2, abs=EXACT)
+    assert result["c2"][0] == pytest.approx(0.2, abs=EXACT)
+    assert result["t1"][0] == pytest.approx(VREF + 0.2, abs=EXACT)
+    assert result["out"][0] == pytest.approx(VREF, abs=EXACT)
+    assert result["c1"][1] == pytest.approx(0.0, abs=EXACT)
+    assert result["c2"][1] == pytest.approx(0.0, abs=EXACT)
+
+    # Judge the second frame as with no hold
+    figures = frame_figures(schedule, [3e-9, 1e-9], C, C, C_PD, VREF, start=(0.2, 0.2))
+    assert figures[1].out - VREF == pytest.approx(-2e-9 * T_HALF / C, abs=EXACT)
+
+
 def test_unequal_capacitors():
     c1, c2 = 180e-15, 220e-15
     currents = [I_A, I_B, I_A]
@@ -166,10 +184,15 @@ def test_model_errors(change, message):
         simulate(**arguments)
 
 
-def test_undriven_group_without_capacitor_fails(monkeypatch):
-    print("opening every switch on in during readout")
+def test_floating_input_holds_its_voltage(monkeypatch):
+    print("opening every switch on in during readout: in and a hold, C1 keeps its charge")
     patched = tuple(row._replace(pos_int=0) if row.name == "readout" and row.parity == "odd"
                     else row for row in module.TABLE)
     monkeypatch.setattr(module, "TABLE", patched)
-    with pytest.raises(ValueError, match="no capacitor and no driver"):
-        simulate(Schedule(1), [I_A], C, C, C_PD, VREF)
+    schedule = Schedule(1)
+    readout = next(slot for slot in schedule.slots if slot.name == "readout")
+    times = [readout.start - 0.1e-6, readout.start + 0.5e-6]
+    result = simulate(schedule, [I_A], C, C, C_PD, VREF, times=times)
+    print(f"in {result['in'][0]:.6f} V before and {result['in'][1]:.6f} V inside the readout")
+    assert result["in"][1] == pytest.approx(result["in"][0], abs=EXACT)
+    assert result["c1"][1] == pytest.approx(result["c1"][0], abs=EXACT)

@@ -108,6 +108,19 @@ def test_power_up_can_be_left_out():
     assert schedule.frame_starts() == pytest.approx((0.0, 22e-6), abs=1e-15)
 
 
+def test_held_start_comes_first():
+    print("placing a 0.5 us hold with both capacitors off before the power-up reset")
+    schedule = Schedule(2, hold=0.5e-6)
+    assert [slot.name for slot in schedule.slots[:2]] == ["hold", "power-up reset"]
+    assert schedule.slots[0].levels == {"pos_int": 1, "neg_int": 1, "sel1": 0, "sel2": 0,
+                                        "pd_en": 1}
+    assert schedule.frame_starts()[0] == pytest.approx(1.5e-6, rel=1e-12)
+    assert schedule.waveform("sel1")[:3] == [(0.0, 0), (0.5e-6 + EDGE + GAP, 0),
+                                             (0.5e-6 + 2 * EDGE + GAP, 1)]
+    with pytest.raises(ValueError, match="hold of .* shorter than two gaps"):
+        Schedule(2, hold=2 * (EDGE + GAP) * (1 - 1e-9))
+
+
 def test_sample_times():
     schedule = Schedule(2)
     samples = schedule.samples()

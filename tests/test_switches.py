@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -59,8 +60,8 @@ def test_loop_limit_matches_hand_calculation():
 
 def test_cases_choose_smallest_without_misses(tmp_path):
     print("the fake tables choose 0.5 um x 2 in every role with no miss")
-    chosen, report, misses = sized(copy_cases(tmp_path))
-    assert misses == []
+    chosen, report, misses, budgets = sized(copy_cases(tmp_path))
+    assert misses == [] and budgets == {}
     for role in switches.ROLES:
         assert (chosen[role]["n_w_um"], chosen[role]["n_nf"]) == SMALL
     assert chosen["select"]["p_l_um"] == 1.0 and chosen["commutator"]["p_l_um"] == 0.13
@@ -74,7 +75,7 @@ def test_resistance_just_past_limit(tmp_path, factor, expected):
     folder = copy_cases(tmp_path)
     limit = switches.limits(FIGURES)["slow"]["select"]
     set_value(folder, "slow", "select", "r_kohm", SMALL, 0.5183, limit * factor)
-    chosen, report, _ = sized(folder)
+    chosen, report, _, _ = sized(folder)
     assert (chosen["select"]["n_w_um"], chosen["select"]["n_nf"]) == expected
     assert any("refused 0.5 um x 2" in line for line in report) == (factor > 1)
 
@@ -85,30 +86,31 @@ def test_no_candidate_meets_resistance(tmp_path):
     limit = switches.limits(FIGURES)["fast"]["photodiode"]
     for candidate in CANDIDATES:
         set_value(folder, "fast", "photodiode", "r_kohm", candidate, 0.52, limit * 1.01)
-    chosen, _, misses = sized(folder)
+    chosen, _, misses, _ = sized(folder)
     assert "photodiode" not in chosen
     assert misses == ["no photodiode candidate meets the on-resistance limit"]
 
 
 @pytest.mark.parametrize("value, missed", [(-1.01, True), (-0.99, False)], ids=["just over", "just under"])
 def test_injection_just_past_limit(tmp_path, value, missed):
-    print(f"an injection with dummies of {value} mV at fast is {'a miss' if missed else 'within 1 mV'}")
+    print(f"an injection with dummies of {value} mV at fast is {'over budget' if missed else 'within 1 mV'}")
     folder = copy_cases(tmp_path)
     set_value(folder, "fast", "commutator", "dummy_injection_mv", SMALL, 0.87, value)
-    chosen, _, misses = sized(folder)
+    chosen, _, misses, budgets = sized(folder)
     assert chosen["commutator"]["dummy_injection_mv"] == value
-    assert [m for m in misses if "injects" in m] == (
-        ["the commutator switch injects -1.010 mV at fast at 0.87 V, over 1.0 mV"] if missed else [])
+    assert misses == []
+    assert budgets == ({"commutator_injection": "the commutator switch injects -1.010 mV at fast "
+                                                "at 0.87 V, over 1.0 mV"} if missed else {})
 
 
 @pytest.mark.parametrize("share, missed", [(1.01, True), (0.99, False)], ids=["just over", "just under"])
 def test_plate_just_past_limit(tmp_path, share, missed):
-    print(f"a plate capacitance of {share} % of C at tt is {'a miss' if missed else 'within 1 %'}")
+    print(f"a plate capacitance of {share} % of C at tt is {'over budget' if missed else 'within 1 %'}")
     folder = copy_cases(tmp_path)
     set_value(folder, "tt", "select", "plate_ff", SMALL, 0.87, share / 100 * FIGURES["tt"]["c_ff"])
-    chosen, _, misses = sized(folder)
+    chosen, _, misses, budgets = sized(folder)
     assert chosen["select"]["plate_limit_ff"] == pytest.approx(2.0)
-    assert any("floating plate" in m for m in misses) == missed
+    assert misses == [] and ("select_plate" in budgets) == missed
 
 
 # Worst picks in both orders
@@ -121,7 +123,7 @@ def test_worst_injection_over_node_voltages(tmp_path, order):
         for v, value in zip((0.27, 0.87), order):
             set_value(folder, corner, "commutator", "dummy_injection_mv", SMALL, v, value)
         set_value(folder, corner, "commutator", "dummy_injection_mv", SMALL, 0.57, 0.1)
-    chosen, report, _ = sized(folder)
+    chosen, report, _, _ = sized(folder)
     assert chosen["commutator"]["dummy_injection_mv"] == -0.9
     where = 0.27 if order[0] == -0.9 else 0.87
     assert any(f"with dummies -0.900 mV at fast at {where} V" in line for line in report)
@@ -135,7 +137,7 @@ def test_worst_injection_over_corners(tmp_path, order):
         set_value(folder, corner, "select", "dummy_injection_mv", SMALL, 0.27, value)
     set_value(folder, "fast", "select", "dummy_injection_mv", SMALL, 0.27, 0.1)
     set_value(folder, "fast", "select", "dummy_injection_mv", SMALL, 0.87, 0.1)
-    chosen, report, _ = sized(folder)
+    chosen, report, _, _ = sized(folder)
     assert chosen["select"]["dummy_injection_mv"] == 0.9
     corner = "tt" if order[0] == 0.9 else "slow"
     assert any(f"with dummies 0.900 mV at {corner} at 0.27 V" in line for line in report)
@@ -147,7 +149,7 @@ def test_worst_resistance_over_node_voltages(tmp_path, order):
     folder = copy_cases(tmp_path)
     for v, value in zip((0.26, 0.88), order):
         set_value(folder, "tt", "commutator", "r_kohm", SMALL, v, value)
-    chosen, _, _ = sized(folder)
+    chosen, _, _, _ = sized(folder)
     assert chosen["commutator"]["r_tt_kohm"] == 40.0
 
 
@@ -157,7 +159,7 @@ def test_worst_leak_over_node_voltages(tmp_path, order):
     folder = copy_cases(tmp_path)
     for v, value in zip((0.27, 0.87), order):
         set_value(folder, "ff_hot_low", "leak", "leak_na", SMALL, v, value)
-    chosen, _, _ = sized(folder)
+    chosen, _, _, _ = sized(folder)
     assert chosen["select"]["leak_na"] == 0.8
 
 
@@ -328,3 +330,15 @@ def test_leak_against_plate_droop(tmp_path):
           f"{plate * 1e15:.1f} fF)")
     assert leak > 0
     assert leak == pytest.approx(droop, rel=0.03)
+
+
+# Budgets over which the committed sizes go
+
+def test_every_budget_over_is_pending():
+    print("each [budget] entry of sizing/ctia.toml has a library:budget: row in signoff/pending")
+    with (ROOT / "sizing" / "ctia.toml").open("rb") as file:
+        budgets = tomllib.load(file)["budget"]
+    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.startswith("library:budget:")}
+    assert rows == {f"library:budget:{key}" for key in budgets}, (
+        f"pending rows {sorted(rows)} differ from the sizing's budgets {sorted(budgets)}")

@@ -23,6 +23,10 @@ EXPECTED = {
                            "vcn": "in", "vcp": "in", "vdd": "inout", "vss": "inout"},
     "ota_bias": {"vbn": "out", "vbp": "inout", "vcn": "out", "vcp": "out",
                  "vdd": "inout", "vss": "inout"},
+    "ctia": {"in": "inout", "out": "out", "vref": "in", "vbn": "in", "vbp": "in", "vcn": "in",
+             "vcp": "in", "pos_int": "in", "pos_int_b": "in", "neg_int": "in", "neg_int_b": "in",
+             "sel1": "in", "sel1_b": "in", "sel2": "in", "sel2_b": "in",
+             "vdd": "inout", "vss": "inout"},
 }
 PORTS = {"in": "ipin", "out": "opin", "inout": "iopin"}
 PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}$")
@@ -114,13 +118,19 @@ def test_xschem_netlists_the_ports_in_order(xschem, tmp_path, name):
     assert run.returncode == 0 and netlist.is_file(), (
         f"xschem exited {run.returncode}: {run.stdout}{run.stderr}")
 
-    # Compare the instance line with the ports
+    # Compare the instance line with the ports, after joining xschem's continuation lines
     text = netlist.read_text()
     print(text)
+    joined = text.replace("\n+ ", " ").splitlines()
     expected = " ".join(["x1"] + [f"n_{port}" for port in ports] + [name])
-    assert expected in text.splitlines(), f"no line {expected!r} in the netlist"
+    assert expected in joined, f"no line {expected!r} in the netlist"
     assert f"* {name} is defined in build/netlist/{name}.spice" in text
     assert f".subckt {name}" not in text
+
+
+def test_ctia_symbol_gives_vref():
+    print("ctia: the symbol carries the reference voltage of 0.57 V")
+    assert "T {vref = 0.57 V +/- 10 mV}" in (VIEWS / "ctia.sym").read_text()
 
 
 def test_port_without_placement_is_refused():

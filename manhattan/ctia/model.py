@@ -51,10 +51,29 @@ def groups(levels):
     return {node: roots.setdefault(root(node), len(roots)) for node in NODES}
 
 
-def solve(levels, charges, current, out_held, capacitors, vref, time):
+def clusters(matrix, count):
+    """The groups that capacitors join, as a list of sets."""
+    parent = list(range(count))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first, second in zip(*np.nonzero(matrix)):
+        parent[root(first)] = root(second)
+    found = {}
+    for index in range(count):
+        found.setdefault(root(index), set()).add(index)
+    return list(found.values())
+
+
+def solve(levels, charges, current, held, capacitors, vref, time):
     """Node voltages at an event and their slopes until the next one.
 
-    charges holds the plate charge of each node just before the event.
+    charges holds the plate charge of each node just before the event, and held its
+    voltage.
     """
     group = groups(levels)
     count = max(group.values()) + 1
@@ -62,12 +81,15 @@ def solve(levels, charges, current, out_held, capacitors, vref, time):
 
     # Write the charge equation of each group
     matrix = np.zeros((count, count))
+    grounded = set()
     for top, bottom, value in capacitors:
         for end, other in ((top, bottom), (bottom, top)):
             if end is GROUND:
                 continue
             matrix[group[end], group[end]] += value / unit
-            if other is not GROUND:
+            if other is GROUND:
+                grounded.add(group[end])
+            else:
                 matrix[group[end], group[other]] -= value / unit
     rhs = np.zeros(count)
     for node in NODES:
@@ -79,21 +101,32 @@ def solve(levels, charges, current, out_held, capacitors, vref, time):
     # A reset group holds in and out and sits at vref. Otherwise the loop is closed
     # when the capacitors let out set in, and open (out held, in floating) when not.
     g_in, g_out = group["in"], group["out"]
-    trials = [(g_in, vref)] if g_in == g_out else [(g_in, vref), (g_out, out_held)]
+    trials = [(g_in, vref)] if g_in == g_out else [(g_in, vref), (g_out, held["out"])]
     for driven, value in trials:
-        system = matrix.copy()
+        system, known, rate = matrix.copy(), rhs.copy(), slope.copy()
         system[g_out] = 0.0
         system[g_out, driven] = 1.0
+        known[g_out], rate[g_out] = value, 0.0
+
+        # Hold a cluster that nothing drives or grounds at its last voltage
+        # Such a node has only the parasitics that the model leaves out, and no current.
+        anchored = {g_out} | ({g_in} if driven == g_in else set())
+        for cluster in clusters(matrix, count):
+            if not cluster & (grounded | anchored):
+                first = min(cluster)
+                node = next(n for n in NODES if group[n] == first)
+                system[first] = 0.0
+                system[first, first] = 1.0
+                known[first], rate[first] = held[node], 0.0
         if np.linalg.matrix_rank(system) == count:
             break
     else:
-        raise ValueError(f"the switch state at {time * 1e6:.4f} us leaves a node group "
-                         f"with no capacitor and no driver ({levels})")
-    rhs[g_out], slope[g_out] = value, 0.0
-    start = np.linalg.solve(system, rhs)
-    rate = np.linalg.solve(system, slope)
+        raise ValueError(f"the switch state at {time * 1e6:.4f} us leaves the node groups "
+                         f"without a solution ({levels})")
+    start = np.linalg.solve(system, known)
+    slopes = np.linalg.solve(system, rate)
     return ({node: start[group[node]] for node in NODES},
-            {node: rate[group[node]] for node in NODES})
+            {node: slopes[group[node]] for node in NODES})
 
 
 def plate_charges(voltages, capacitors):
@@ -157,20 +190,20 @@ def simulate(schedule, currents, c1, c2, c_pd, vref, start=(0.0, 0.0), times=Non
     # Set the plate charges before the first phase
     voltages = {"t1": start[0], "a": 0.0, "t2": start[1], "b": 0.0, "pd": vref}
     charges = plate_charges(voltages, capacitors)
-    out_held = vref
+    held = {node: voltages.get(node, vref) for node in NODES}
 
     # Solve each interval and evaluate it at its requested times
     result = {field: np.full(len(times), np.nan) for field in FIELDS}
     ends = [time for time, _, _ in steps[1:]] + [np.inf]
     for (time, levels, amperes), end in zip(steps, ends):
-        base, rate = solve(levels, charges, amperes, out_held, capacitors, vref, time)
+        base, rate = solve(levels, charges, amperes, held, capacitors, vref, time)
         inside = (times >= time) & (times < end)
         for node in NODES:
             result[node][inside] = base[node] + (times[inside] - time) * rate[node]
         if np.isfinite(end):
             voltages = {node: base[node] + (end - time) * rate[node] for node in NODES}
             charges = plate_charges(voltages, capacitors)
-            out_held = voltages["out"]
+            held = voltages
     result["c1"] = result["t1"] - result["a"]
     result["c2"] = result["t2"] - result["b"]
     result["time"] = times

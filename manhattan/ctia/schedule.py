@@ -61,6 +61,10 @@ TABLE = (
     Phase("reset",          "even", "reset",    1,      1,      1,   0,   1),
 )
 
+# Hold both capacitors before the power-up reset, for a bench that starts them charged
+# The OTA sits in unity feedback on a and b, and both top plates float with their charge.
+HOLD_LEVELS = {"pos_int": 1, "neg_int": 1, "sel1": 0, "sel2": 0, "pd_en": 1}
+
 
 class Slot(NamedTuple):
     """One phase placed in time."""
@@ -128,11 +132,12 @@ class Schedule:
 
     Lengths are in seconds. power_up=None leaves out the power-up reset, for the model's
     case of a charged start, and the PWL writer then starts the lines at the first store
-    phase. pairs=True asks for whole odd and even pairs.
+    phase. pairs=True asks for whole odd and even pairs. hold puts a phase of that length
+    with both capacitors held (HOLD_LEVELS) before everything else.
     """
 
     def __init__(self, frames, t_half=T_HALF, readout=READOUT, reset=RESET, power_up=POWER_UP,
-                 gap=GAP, edge=EDGE, pairs=False, table=None):
+                 gap=GAP, edge=EDGE, pairs=False, table=None, hold=None):
         # Check the frame count
         if isinstance(frames, bool) or not isinstance(frames, numbers.Real):
             raise ValueError(f"frames must be a number, got {frames!r}")
@@ -148,9 +153,10 @@ class Schedule:
         self.gap = positive("gap", gap)
         self.edge = positive("edge", edge)
         shortest = 2 * (self.edge + self.gap)
-        self.lengths = {"t_half": t_half, "readout": readout, "reset": reset, "power_up": power_up}
+        self.lengths = {"t_half": t_half, "readout": readout, "reset": reset, "power_up": power_up,
+                        "hold": hold}
         for key, value in self.lengths.items():
-            if key == "power_up" and value is None:
+            if key in ("power_up", "hold") and value is None:
                 continue
             value = positive(key, value)
             if value < shortest:
@@ -168,6 +174,9 @@ class Schedule:
             rows += [(frame, row) for row in self.table if row.parity == PARITIES[(frame - 1) % 2]]
         slots = []
         time = 0.0
+        if self.lengths["hold"] is not None:
+            time = self.lengths["hold"]
+            slots.append(Slot(0, None, "hold", 0.0, time, dict(HOLD_LEVELS)))
         for frame, row in rows:
             stop = time + self.lengths[row.length]
             slots.append(Slot(frame, row.parity, row.name, time, stop, row.levels()))
@@ -278,8 +287,10 @@ def pwl_source(name, plus, minus, values):
 def control_sources(schedule):
     """The ngspice text of the control lines and their complements."""
     power_up = "none" if schedule.power_up is None else f"{schedule.power_up * 1e6:g} us"
+    hold = schedule.lengths["hold"]
+    held = "" if hold is None else f"held start {hold * 1e6:g} us, "
     text = [HEADER,
-            f"* CTIA control lines: frames {schedule.frames}, power-up reset {power_up}, "
+            f"* CTIA control lines: frames {schedule.frames}, {held}power-up reset {power_up}, "
             f"stop {schedule.stop * 1e6:g} us, levels 0 and {{vdd}}"]
     for line in LINES:
         points = schedule.waveform(line)

@@ -46,6 +46,24 @@ class Capacitor:
 
 
 @dataclass
+class Instance:
+    """One instance of another cell's subcircuit, its ports in that cell's order."""
+
+    name: str
+    cell: str
+    ports: list
+    nets: dict
+
+    def line(self):
+        missing = [port for port in self.ports if port not in self.nets]
+        extra = [port for port in self.nets if port not in self.ports]
+        if missing or extra:
+            raise ValueError(f"instance {self.name} of {self.cell}: no net for {missing or 'none'}, "
+                             f"no port for {extra or 'none'}")
+        return f"X{self.name} {' '.join(self.nets[port] for port in self.ports)} {self.cell}"
+
+
+@dataclass
 class Circuit:
     """A subcircuit: ports in order and devices."""
 

@@ -1,6 +1,6 @@
 """Circuit descriptions"""
 
-from . import Capacitor, Circuit, Device
+from . import Capacitor, Circuit, Device, Instance
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BODY = {"nmos": "vss", "pmos": "vdd"}
@@ -234,3 +234,46 @@ def ota_bias(name, params):
     for kind, size, ends, prefix in rows:
         devices += end_dummies(kind, size["w"], size["l"], ends, prefix)
     return Circuit(name, ["vbn", "vbp", "vcn", "vcp", "vdd", "vss"], devices)
+
+
+# Name the ports of the CTIA cell
+CTIA_PORTS = ["in", "out", "vref", "vbn", "vbp", "vcn", "vcp",
+              "pos_int", "pos_int_b", "neg_int", "neg_int_b", "sel1", "sel1_b", "sel2", "sel2_b",
+              "vdd", "vss"]
+
+# Join each switch from its driven side (a) to its compensated side (b), with its control pair
+# The dummies of sw1 and sw2 sit on in, whose charge reaches the output. Those of sw3 and sw4
+# sit on the capacitor side, which stays on in when they open, and those of sw5 and sw6 on the
+# floating top plates.
+CTIA_SWITCHES = {
+    "SW1": ("commutator", "a", "in", "pos_int"),
+    "SW2": ("commutator", "b", "in", "neg_int"),
+    "SW3": ("commutator", "out", "a", "neg_int"),
+    "SW4": ("commutator", "out", "b", "pos_int"),
+    "SW5": ("select", "b", "t1", "sel1"),
+    "SW6": ("select", "a", "t2", "sel2"),
+}
+
+
+def ctia(name, params):
+    """Frame-difference CTIA: the OTA, two mirrored capacitors and six switches.
+
+    C1 has its bottom plate on a and its top plate t1 selected onto b by sw5. C2 has its bottom
+    plate on b and its top plate t2 selected onto a by sw6. sw1 and sw4 set the positive
+    direction (a on in, b on out), sw2 and sw3 the negative one.
+    """
+    ota, capacitors = params["ota"], params["capacitors"]
+    supplies = {"vdd": "vdd", "vss": "vss"}
+    instances = [
+        Instance("OTA", ota.name, ota.ports,
+                 {"inp": "vref", "inn": "in", "out": "out", "vbn": "vbn", "vbp": "vbp",
+                  "vcn": "vcn", "vcp": "vcp", **supplies}),
+        Instance("CAP", capacitors.name, capacitors.ports,
+                 {"t1": "t1", "t2": "t2", "b1": "a", "b2": "b", "vss": "vss"}),
+    ]
+    for label, (role, driven, compensated, control) in CTIA_SWITCHES.items():
+        switch = params[role]
+        instances.append(Instance(label, switch.name, switch.ports,
+                                  {"a": driven, "b": compensated, "en": control,
+                                   "en_b": f"{control}_b", **supplies}))
+    return Circuit(name, list(CTIA_PORTS), instances)

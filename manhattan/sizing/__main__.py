@@ -96,7 +96,7 @@ def ota_text(sizes, figures, corner_list, offset):
     return "\n\n".join(parts) + "\n"
 
 
-def ctia_text(units, figures, corner_list, switch_values):
+def ctia_text(units, figures, corner_list, switch_values, budgets):
     width, height = ctia.array_size()
     parts = [HEADER, table_text("capacitor", {
         "model": "cap_cmim", "unit_w_um": ctia.UNIT_W, "unit_l_um": ctia.UNIT_L,
@@ -112,6 +112,7 @@ def ctia_text(units, figures, corner_list, switch_values):
     parts.append(SWITCH_HEADER)
     for role, values in switch_values.items():
         parts.append(table_text(f"switch.{role}", switch_text(values)))
+    parts.append(table_text("budget", budgets))
     return "\n\n".join(parts) + "\n"
 
 
@@ -173,8 +174,9 @@ def size(folder, limits):
 
     # Choose the switches from their own tables against the loop's figures
     switch_tables, leak = switches.load(folder, corner_list)
-    switch_values, report, switch_misses = switches.choose(switch_tables, leak, figures)
-    return sizes, units, figures, corner_list, offset, (switch_values, report), misses + switch_misses
+    switch_values, report, switch_misses, budgets = switches.choose(switch_tables, leak, figures)
+    return (sizes, units, figures, corner_list, offset, (switch_values, report, budgets),
+            misses + switch_misses)
 
 
 def main(argv=None):
@@ -185,7 +187,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         found = size(args.tables, args.limits)
-        sizes, units, figures, corner_list, offset, (switch_values, report), misses = found
+        sizes, units, figures, corner_list, offset, (switch_values, report, budgets), misses = found
     except (TableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -194,7 +196,7 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "ota_folded_cascode.toml").write_text(ota_text(sizes, figures, corner_list, offset))
-    (out / "ctia.toml").write_text(ctia_text(units, figures, corner_list, switch_values))
+    (out / "ctia.toml").write_text(ctia_text(units, figures, corner_list, switch_values, budgets))
     print(f"wrote {out / 'ota_folded_cascode.toml'} and {out / 'ctia.toml'}")
     print(f"{'corner':<14}{'gain':>8}{'edge':>8}{'ugbw':>8}{'pm':>7}{'noise':>9}{'dr':>8}")
     for name, values in figures.items():
@@ -209,6 +211,10 @@ def main(argv=None):
     print(f"σ(Vos) at {ota.OFFSET_CORNER}: {offset['sigma_uv'] / 1e3:.3f} mV ({parts})")
     for line in report:
         print(line)
+
+    # List the design budgets that the switches go over, which signoff/pending must name
+    for key, text in budgets.items():
+        print(f"over budget ({key}): {text}")
     for miss in misses:
         print(f"miss: {miss}", file=sys.stderr)
     if misses:

@@ -358,9 +358,15 @@ def load(folder, corner_list, candidates=CANDIDATES):
 
 
 def choose(tables, leak, figures, candidates=CANDIDATES):
-    """Each role's size and written figures, the report lines and the misses."""
+    """Each role's size and written figures, the report lines, the misses and the budgets
+    that the chosen size goes over.
+
+    The on-resistance limit is a miss. The injection and plate budgets are the plan's design
+    budgets, whose effect the CTIA benches judge, so a figure over one is listed by its key
+    (ROLE_injection, ROLE_plate) and the pending list must name it.
+    """
     bounds = limits(figures)
-    chosen, report, misses = {}, [], []
+    chosen, report, misses, budgets = {}, [], [], {}
     for role, spec in ROLES.items():
         picked = None
         for candidate in candidates:
@@ -400,8 +406,8 @@ def choose(tables, leak, figures, candidates=CANDIDATES):
             kind = "with" if figure == "dummy_injection_mv" else "without"
             report.append(f"{role}: injection {kind} dummies {values[figure]:.3f} mV at {where}")
             if figure == "dummy_injection_mv" and not abs(values[figure]) <= INJECTION_LIMIT_MV:
-                misses.append(f"the {role} switch injects {values[figure]:.3f} mV at {where}, "
-                              f"over {INJECTION_LIMIT_MV} mV")
+                budgets[f"{role}_injection"] = (f"the {role} switch injects {values[figure]:.3f} mV "
+                                                f"at {where}, over {INJECTION_LIMIT_MV} mV")
 
         # Check the plate capacitance and report the held-charge leakage
         if role == "select":
@@ -413,14 +419,15 @@ def choose(tables, leak, figures, candidates=CANDIDATES):
             values["plate_ff"] = next(iter(plate.values()))
             values["plate_limit_ff"] = PLATE_SHARE * figures[PLATE_CORNER]["c_ff"]
             if not values["plate_ff"] <= values["plate_limit_ff"]:
-                misses.append(f"the select switch puts {values['plate_ff']:.3f} fF on the floating plate "
-                              f"at {PLATE_CORNER}, over {values['plate_limit_ff']:.3f} fF")
+                budgets["select_plate"] = (f"the select switch puts {values['plate_ff']:.3f} fF on the "
+                                           f"floating plate at {PLATE_CORNER}, over "
+                                           f"{values['plate_limit_ff']:.3f} fF")
             report.append(f"select: plate capacitance {values['plate_ff']:.2f} fF at {PLATE_CORNER} against "
                           f"{values['plate_limit_ff']:.2f} fF")
             report.append(f"select leaks {current:.3f} nA at {LEAK_CROSSING} with a at {v} V, "
                           f"{values['leak_error_mv']:.2f} mV over {T_HALF * 1e6:g} us")
         chosen[role] = values
-    return chosen, report, misses
+    return chosen, report, misses, budgets
 
 
 def main(argv=None):

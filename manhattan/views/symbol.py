@@ -15,7 +15,15 @@ DIRECTIONS = {
                            "vdd": "inout", "vss": "inout"},
     "ota_bias": {"vbn": "out", "vbp": "inout", "vcn": "out", "vcp": "out",
                  "vdd": "inout", "vss": "inout"},
+    "ctia": {"in": "inout", "out": "out", "vref": "in",
+             "vbn": "in", "vbp": "in", "vcn": "in", "vcp": "in",
+             **{line: "in" for line in ("pos_int", "pos_int_b", "neg_int", "neg_int_b",
+                                        "sel1", "sel1_b", "sel2", "sel2_b")},
+             "vdd": "inout", "vss": "inout"},
 }
+
+# Stack the CTIA's controls down its left side under in and vref
+CONTROLS = ("pos_int", "pos_int_b", "neg_int", "neg_int_b", "sel1", "sel1_b", "sel2", "sel2_b")
 
 # Place the outline, title corner and pin stubs (outer end, body end) of each cell
 PLACEMENT = {
@@ -35,6 +43,19 @@ PLACEMENT = {
         "pins": {"vbn": ((80, -30), (60, -30)), "vbp": ((80, -10), (60, -10)),
                  "vcn": ((80, 10), (60, 10)), "vcp": ((80, 30), (60, 30)),
                  "vdd": ((0, -80), (0, -60)), "vss": ((0, 80), (0, 60))},
+    },
+    "ctia": {
+        "outline": [(-100, -120), (100, -120), (100, 120), (-100, 120), (-100, -120)],
+        "title": (-10, -40),
+        "note": ("vref = 0.57 V +/- 10 mV", (-10, 40)),
+        "pins": {"in": ((-120, -100), (-100, -100)), "vref": ((-120, -80), (-100, -80)),
+                 **{line: ((-120, -40 + 20 * k), (-100, -40 + 20 * k))
+                    for k, line in enumerate(CONTROLS)},
+                 "out": ((120, 0), (100, 0)),
+                 "vdd": ((-20, -140), (-20, -120)), "vbp": ((20, -140), (20, -120)),
+                 "vcp": ((60, -140), (60, -120)),
+                 "vss": ((-20, 140), (-20, 120)), "vbn": ((20, 140), (20, 120)),
+                 "vcn": ((60, 140), (60, 120))},
     },
 }
 
@@ -113,6 +134,11 @@ def symbol_text(circuit, directions):
     x, y = placement["title"]
     lines.append(text(circuit.name, x, y, TITLE_SIZE))
     lines.append(text("@name", x, y + 18, LABEL_SIZE))
+
+    # Add the cell's operating note
+    if "note" in placement:
+        note, (x, y) = placement["note"]
+        lines.append(text(note, x, y, LABEL_SIZE))
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,219 @@
+"""CTIA frame schedule on the schematic"""
+
+import os
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benchrun import ROOT, compose, netlists
+from manhattan.ctia.model import simulate
+from manhattan.ctia.schedule import T_HALF, Schedule, control_sources, photocurrent_source
+from manhattan.sizing.tables import run_ngspice
+
+DECK = ROOT / "benches" / "ctia_schedule.sp"
+CONTROLS = ROOT / "benches" / "ctia_schedule.inc"
+LIMITS = ROOT / "signoff" / "ctia.limits.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
+SIZING = ROOT / "sizing" / "ctia.toml"
+CELLS = ["ctia", "ota_folded_cascode", "ota_bias", "cap_array_ctia", "cmos_switch_com",
+         "cmos_switch_sel", "cmos_switch_pd"]
+PROBES = ("out", "in", "a", "b", "t1", "t2", "pd")
+
+VREF = 0.57
+C_PD = 100e-15
+RANGE = 0.6
+
+# Hold every judged value to 2 % of the output range
+TOLERANCE = 0.02 * RANGE
+
+# Set each case's photocurrents in full scales, its start and the frames it judges
+# pairs gives (I_a, I_b) and (I_b, I_a) in even frames 2 and 6 and odd frames 5 and 3, and
+# equal currents in frame 4. charged_start begins with 0.2 V on each capacitor.
+CASES = {
+    "pairs": {"currents": (0.9, 0.2, 0.9, 0.9, 0.2, 0.9), "judged": (2, 3, 4, 5, 6)},
+    "charged_start": {"currents": (0.6, 0.3), "judged": (2,), "start": 0.2, "hold": 0.5e-6},
+    "full_scale_held": {"currents": (1.0, 1.0, 1.0, 1.0), "judged": (2, 3, 4)},
+}
+RUNS = [(case, corner) for case in ("pairs", "charged_start") for corner in ("tt", "slow", "fast")]
+RUNS.append(("full_scale_held", "ff_hot_low"))
+
+# List the cases that miss, with their figures
+MISSES = {("full_scale_held", "ff_hot_low"):
+          "the select switches' leakage and plate charge at ff, 85 C, 1.14 V put the second "
+          "frame 12.8 mV off the model (signoff/pending, library:miss:schedule_hot_leakage)"}
+
+# Build the schedule's first controls with the committed file's frame count
+COMMITTED_FRAMES = len(CASES["pairs"]["currents"])
+
+
+def corner(name):
+    """A corner of the specification or of the crossings."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        with path.open("rb") as file:
+            found.update({entry["name"]: entry for entry in tomllib.load(file).get("corner", [])})
+    if name not in found:
+        raise KeyError(f"no corner {name} in {LIMITS.name} or {CROSSINGS.name}")
+    return found[name]
+
+
+def capacitance(at):
+    """The sizing's capacitance and full scale at a corner's capacitor corner and temperature."""
+    with SIZING.open("rb") as file:
+        sized = tomllib.load(file)["corner"]
+    for values in sized.values():
+        if values["cap"] == at["cap"] and values["temp"] == at["temp"]:
+            return values["c_ff"] * 1e-15, values["full_scale_na"] * 1e-9
+    raise KeyError(f"the sizing has no corner with cap {at['cap']} at {at['temp']} C")
+
+
+def schedule_of(case):
+    spec = CASES[case]
+    return Schedule(len(spec["currents"]), hold=spec.get("hold"))
+
+
+def case_text(case, schedule, currents):
+    """Stop time, photocurrent and starting charge of a case."""
+    lines = [f"* Case {case}", f".csparam tstop={schedule.stop:.9g}",
+             photocurrent_source(schedule, currents).rstrip()]
+    start = CASES[case].get("start")
+    if start is not None:
+        lines.append(f".ic v(xdut.t1)={VREF + start:g} v(xdut.t2)={VREF + start:g}")
+    return "\n".join(lines) + "\n"
+
+
+def simulate_case(case, corner_name, folder):
+    """Run one case at one corner and return its waveforms and the model's inputs."""
+    at = corner(corner_name)
+    c, full_scale = capacitance(at)
+    schedule = schedule_of(case)
+    currents = [fraction * full_scale for fraction in CASES[case]["currents"]]
+
+    # Put the controls and the case in place of the deck's includes
+    folder = Path(folder)
+    text = compose(DECK, at, netlists(CELLS, folder / "netlist"))
+    text = text.replace(".include ctia_schedule.inc", control_sources(schedule).rstrip())
+    text = text.replace(".include ctia_case.inc", case_text(case, schedule, currents).rstrip())
+    run_folder = folder / "run"
+    run_ngspice(text, run_folder, minutes=20)
+    waves = np.loadtxt(run_folder / "ctia_schedule.txt")
+    return {"schedule": schedule, "currents": currents, "c": c, "full_scale": full_scale,
+            "time": waves[:, 0], **{probe: waves[:, 2 * k + 1] for k, probe in enumerate(PROBES)}}
+
+
+@pytest.fixture(scope="module")
+def runs(request, tmp_path_factory):
+    """The waveforms of every selected run, simulated side by side, one thread each."""
+    wanted = sorted({item.callspec.params["run"] for item in request.session.items
+                     if hasattr(item, "callspec") and "run" in item.callspec.params})
+    folder = tmp_path_factory.mktemp("ctia_schedule")
+    workers = max(1, min(len(wanted), os.cpu_count() or 1))
+    print(f"\nsimulating {len(wanted)} CTIA runs on {workers} workers in {folder}")
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {run: pool.submit(simulate_case, *run, folder / f"{run[0]}_{run[1]}") for run in wanted}
+        return {run: future.result() for run, future in futures.items()}
+
+
+def at_times(wave, times):
+    return {probe: np.interp(times, wave["time"], wave[probe]) for probe in PROBES}
+
+
+def compare(case, corner_name, wave):
+    """Each judged frame's readout and store figures in the circuit and the model, in V."""
+    schedule, currents, c = wave["schedule"], wave["currents"], wave["c"]
+    start = CASES[case].get("start", 0.0)
+    samples = {sample.frame: sample for sample in schedule.samples()}
+    rows = []
+    for frame in CASES[case]["judged"]:
+        sample = samples[frame]
+        times = [sample.store, sample.readout]
+        circuit = at_times(wave, times)
+        model = simulate(schedule, currents, c, c, C_PD, VREF, start=(start, start), times=times)
+        difference = (currents[frame - 1] - currents[frame - 2]) * T_HALF / c
+        rows.append({
+            "frame": frame, "parity": sample.parity,
+            "out": circuit["out"][1] - VREF, "out_model": model["out"][1] - VREF,
+            "ideal": difference,
+            "store": circuit["a"][0] - circuit["b"][0],
+            "store_model": model["a"][0] - model["b"][0],
+        })
+    return rows
+
+
+def misses(case, corner_name, rows):
+    """A line for every figure that lies more than the tolerance from its reference."""
+    found = []
+    for row in rows:
+        checks = (("readout against the model", row["out"], row["out_model"]),
+                  ("readout against the frame difference", row["out"], row["ideal"]),
+                  ("store v(a) - v(b) against the model", row["store"], row["store_model"]))
+        for what, value, reference in checks:
+            if abs(value - reference) > TOLERANCE:
+                found.append(f"{case} at {corner_name} misses: frame {row['frame']} ({row['parity']}) "
+                             f"{what}, {value * 1e3:.1f} mV against {reference * 1e3:.1f} mV")
+    return found
+
+
+def report(case, corner_name, wave, rows):
+    print(f"\n{case} at {corner_name}: C {wave['c'] * 1e15:.2f} fF, full scale "
+          f"{wave['full_scale'] * 1e9:.3f} nA, values in mV")
+    print(f"{'frame':>5} {'parity':>6} {'out':>8} {'model':>8} {'diff':>6} {'ideal':>8} {'diff':>6}"
+          f" {'a-b':>8} {'model':>8} {'diff':>6}")
+    for row in rows:
+        print(f"{row['frame']:>5} {row['parity']:>6} {row['out'] * 1e3:>8.1f} "
+              f"{row['out_model'] * 1e3:>8.1f} {(row['out'] - row['out_model']) * 1e3:>6.1f} "
+              f"{row['ideal'] * 1e3:>8.1f} {(row['out'] - row['ideal']) * 1e3:>6.1f} "
+              f"{row['store'] * 1e3:>8.1f} {row['store_model'] * 1e3:>8.1f} "
+              f"{(row['store'] - row['store_model']) * 1e3:>6.1f}")
+    largest = max(max(abs(row["out"] - row["out_model"]), abs(row["store"] - row["store_model"]),
+                      abs(row["out"] - row["ideal"])) for row in rows)
+    print(f"largest difference {largest * 1e3:.2f} mV, {largest / RANGE * 100:.2f} % of the range")
+
+
+@pytest.mark.parametrize("run", [
+    pytest.param(run, id=f"{run[0]}-{run[1]}",
+                 marks=[pytest.mark.xfail(strict=True, reason=MISSES[run])] if run in MISSES else [])
+    for run in RUNS])
+def test_schedule_subtracts(runs, run):
+    case, corner_name = run
+    wave = runs[run]
+    rows = compare(case, corner_name, wave)
+    report(case, corner_name, wave, rows)
+
+    # Give the held plates' excursion of the full-scale case
+    if case == "full_scale_held":
+        print(f"top plates: t1 {wave['t1'].min():.3f} to {wave['t1'].max():.3f} V, "
+              f"t2 {wave['t2'].min():.3f} to {wave['t2'].max():.3f} V")
+    found = misses(case, corner_name, rows)
+    assert not found, "\n".join(found)
+
+
+def test_committed_controls_are_fresh():
+    print(f"benches/ctia_schedule.inc equals a fresh write for {COMMITTED_FRAMES} frames")
+    assert CONTROLS.read_text() == control_sources(Schedule(COMMITTED_FRAMES)), (
+        "benches/ctia_schedule.inc differs from python -m manhattan.ctia.schedule; run make schedule")
+
+
+def test_swapped_store_reads_hundreds_of_millivolts():
+    print("the judge on made-up rows: a store with the direction swapped misses by 480 mV")
+    row = {"frame": 2, "parity": "even", "out": -0.210, "out_model": -0.210, "ideal": -0.210,
+           "store": 0.240, "store_model": -0.240}
+    found = misses("pairs", "tt", [row])
+    assert len(found) == 1 and "store v(a) - v(b)" in found[0]
+
+
+@pytest.mark.parametrize("offset, caught", [(TOLERANCE * 0.99, False), (TOLERANCE * 1.01, True)])
+def test_tolerance_edge(offset, caught):
+    print(f"a readout {offset * 1e3:.2f} mV off both references is {'caught' if caught else 'passed'}")
+    row = {"frame": 3, "parity": "odd", "out": 0.1 + offset, "out_model": 0.1, "ideal": 0.1,
+           "store": 0.05, "store_model": 0.05}
+    assert bool(misses("pairs", "tt", [row])) == caught
+
+
+def test_unknown_corner_fails():
+    print("a corner that neither file lists, nokit_corner, fails by name")
+    with pytest.raises(KeyError, match="nokit_corner"):
+        corner("nokit_corner")
