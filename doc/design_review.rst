@@ -29,7 +29,13 @@ of ota_folded_cascode and ota_bias, the ota_loop bench and the OTA's crossing
 study. The mirrored-array and offset part has given cap_array one bottom
 plate per capacitor and the sizing an offset budget, with the ota_offset row.
 The OTA layout part has drawn ota_folded_cascode and ota_bias, and signoff
-now runs ota_loop on their extracted netlists, so rows 5 and 6 are met.
+now runs ota_loop on their extracted netlists, so rows 5 and 6 are met. The
+CTIA schematic part has added the ctia cell on the schematic, the switch
+sizes from the project's own runs, the schedule module, the charge model and
+test_schedule, which cover rows 2, 23 and case 3 and part of rows 1, 10, 21
+and cases 1 and 4. The figures of test_schedule named below come from
+``python -m pytest -s tests/test_schedule.py`` at commit 1537888 (user
+guide's CTIA chapter).
 Each other row names
 the later part that brings the rest, and it stays on the pending list until
 that test runs in CI.
@@ -61,10 +67,14 @@ that test runs in CI.
    * - the OTA layout part
      - the layouts of ota_folded_cascode and ota_bias, the extracted ota_loop
        runs, and the tail-via fault. This part has landed.
+   * - the CTIA schematic part
+     - the ctia schematic, the switch sizes, the schedule module and its
+       numpy model, test_schedule with its two schedule faults. This part
+       has landed.
    * - the CTIA part
-     - the ctia cell, the schedule module and its numpy model, test_schedule,
-       the ctia_transfer, ctia_residual and ctia_noise benches, and the
-       planted faults
+     - the ctia layout and test_schedule on its extracted netlist, the
+       ctia_transfer, ctia_residual and ctia_noise benches, and the capacitor
+       fault
 
 Findings of the design review
 -----------------------------
@@ -92,7 +102,9 @@ benches are those of the plan, section Verification.
      - The INL fit takes both parities with the same sign. The numpy model
        follows the plate charges through the switch map instead of applying a
        sign rule.
-     - ctia_transfer and test_schedule, from the CTIA part. Pending.
+     - test_schedule's pairs case reads one sign in both parities at tt,
+       slow and fast, within 4.9 mV of the model and of the frame difference.
+       ctia_transfer's fit with one sign, from the CTIA part. Pending.
    * - 2
      - Swapped direction or capacitor not seen at the output
      - Exchanging pos_int and neg_int, or the capacitor select, moved the
@@ -101,7 +113,11 @@ benches are those of the plan, section Verification.
      - high
      - test_schedule also compares v(a) − v(b) during the store phase, on the
        schematic and on the extracted netlist.
-     - test_schedule, from the CTIA part. Pending.
+     - test_schedule compares v(a) − v(b) in every judged store phase, within
+       3.4 mV of the model on the schematic at tt, slow and fast. The
+       schedule_direction_swapped and schedule_select_swapped faults read
+       320.9 and −468.8 mV against −210 mV in frame 2 and are caught. Met on
+       the schematic. The extracted run comes with the CTIA layout.
    * - 3
      - INL sweep short of the range ends
      - At cap_bcs one full scale is 0.333 V. The ±0.96 FS points left the
@@ -219,8 +235,11 @@ benches are those of the plan, section Verification.
        their dummies are about 1 um long, for about 0.14 nA (about 1 mV).
        cmos_switch takes its PMOS length as a parameter, and one of the
        switch sizes that the foundation signs off has a 1 um PMOS.
-     - The 1 FS case of ctia_residual at ff, 85 °C and 1.14 V, from the CTIA
-       part. The switch exists, but its leakage is not measured yet. Pending.
+     - The sizing measures the select switch's leakage at ff, 85 °C and
+       1.14 V with the plate at vref + 0.6 V, 0.686 nA. test_schedule's
+       full-scale case there reads 12.8, 9.6 and 9.7 mV (frame 2 misses its
+       12 mV). The 1 FS case of ctia_residual there, from the CTIA part.
+       Pending.
    * - 11
      - Capacitor array larger than the outline
      - With units 1.64 um apart and two TopMetal1 collection lanes, a 32 um
@@ -257,14 +276,13 @@ Cases of the second review
 --------------------------
 
 The second review found five more cases by reading the plan, and one more
-reader of the revised plan found cases 6 and 7. None of them was simulated,
-in that review or in this project. Every case concerns a part that is not
-built yet, so each row gives the rule that the later part must follow. The
-severities of cases 1 to 4, 6 and 7 are the review's. Case 5 is rated high
-here, against the review's medium, because it lets a row pass on a failing
-circuit. Note that cases 1 and 3 change the
-frame schedule, so the schedule module, its numpy model and test_schedule
-must carry them.
+reader of the revised plan found cases 6 and 7. None of them was simulated
+in that review. Each row gives the rule that the later parts must follow.
+The severities of cases 1 to 4, 6 and 7 are the review's. Case 5 is rated
+high here, against the review's medium, because it lets a row pass on a
+failing circuit. Cases 1 and 3 change the frame schedule, and the schedule
+module, its numpy model and test_schedule carry them. test_schedule has
+simulated cases 1, 3 and 4 on the schematic.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -286,12 +304,13 @@ must carry them.
        frames read −60 mV against the 10 mV residual limit. The plan's benches
        set the photocurrent to zero outside integration, which hides this.
      - high
-     - not built yet
+     - built in test_schedule
      - sw0 stays closed during both reset phases, so that the OTA removes the
        collected charge, and opens only for readout. The CTIA benches model a
        continuous photocurrent, the photodiode capacitance and a series sw0.
-     - ctia_residual and ctia_transfer with that photodiode model, from the
-       CTIA part. Pending.
+     - test_schedule has that photodiode model, and its equal-current frame
+       reads −1.9, −1.6 and −1.3 mV at tt, slow and fast. ctia_residual and
+       ctia_transfer with that photodiode model, from the CTIA part. Pending.
    * - 2
      - .noise run without DC feedback
      - In the .noise run that sizes the OTA noise source, only a capacitor
@@ -312,12 +331,14 @@ must carry them.
        frame that is judged. A bench that starts with both capacitors at
        0 V cannot show this.
      - medium
-     - not built yet
+     - met on the schematic
      - A power-up reset holds pos_int, neg_int, sel1 and sel2 high for 1 us
        before the priming frame. One bench starts with charge on both
        capacitors.
-     - The schedule module, test_schedule, and one CTIA bench started with
-       charged capacitors, from the CTIA part. Pending.
+     - test_schedule's charged_start case holds 0.2 V on each capacitor before
+       the power-up reset, and its second frame lies within 1.8 mV of the
+       model at tt, slow and fast. The model reads −200.04 mV there without
+       the power-up reset. Met on the schematic.
    * - 4
      - vref stated as 0.6 V
      - The plan's port table gives vref as nominally 0.6 V, while the range
@@ -325,12 +346,13 @@ must carry them.
        PMOS stack keeps 240 mV instead of 270 mV, and the held plate reaches
        1.20 V, which doubles the leakage of the selection switch.
      - medium
-     - not built yet
+     - in the symbol and the schedule bench
      - vref is 0.57 V at every supply, stated with its tolerance in the port
        table, the symbol and the datasheet, and every bench uses it. This is
        a documentation and bench rule for the CTIA part.
-     - Every CTIA bench at 0.57 V, with the 1 FS case of ctia_residual at
-       ff, 85 °C and 1.14 V, from the CTIA part. Pending.
+     - The ctia symbol states vref = 0.57 V ± 10 mV, and the schedule bench
+       runs at 0.57 V. The datasheet's CTIA rows and the 1 FS case of
+       ctia_residual at ff, 85 °C and 1.14 V, from the CTIA part. Pending.
    * - 5
      - INL points short of the range ends
      - 31 differences from −1.2 to +1.2 FS in steps of 0.08 put the outer
@@ -416,12 +438,14 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
        2.4 nA at −30 mV, and the 1 FS residual read +23.1 mV in odd frames
        against the 10 mV row.
      - medium
-     - not built yet
+     - built on the schematic
      - The mirrored capacitors of finding 20 keep both held plates between
        about 0.55 and 1.18 V, toward VDD. The selection switches keep their
        1 um PMOS and minimum-length NMOS.
-     - The 1 FS case of ctia_residual at ff, 85 °C and 1.14 V in the crossing
-       study, from the CTIA part. Pending.
+     - The ctia schematic has the mirrored capacitors. In test_schedule's
+       full-scale case at ff, 85 °C and 1.14 V the held top plates stay
+       between 0.568 and 1.133 V. The 1 FS case of ctia_residual at that
+       crossing, from the CTIA part. Pending.
    * - 22
      - OTA offset fills the residual budget
      - The reset leaves ``in`` and ``out`` at vref + Vos, so the offset
@@ -446,7 +470,9 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
      - 2 % of full scale is 6 mV. A correct circuit differs from
        V = I·t/C at −FS by 6.9 mV with mirrored capacitors.
      - low
-     - not built yet
+     - met on the schematic
      - test_schedule compares within 12 mV, 2 % of the 0.6 V range. A
        swapped direction or select still differs by 300 to 600 mV.
-     - test_schedule, from the CTIA part. Pending.
+     - test_schedule at 12 mV passes a correct circuit at tt, slow and fast
+       with at most 4.9 mV and catches both schedule faults. Met on the
+       schematic.

@@ -336,6 +336,21 @@ capacitors' bottom plates need wider gaps (Primitives chapter). The unit count i
 even count at the typical corner, and the sizing fails if it does not fill
 the array's 16 inner units.
 
+Switches
+--------
+
+The CTIA's switches are sized from their own ngspice runs, because their
+sources reach 0.87 V and the tables stop at a VSB of 0.4 V. ``make tables``
+runs each candidate transmission gate at tt, slow and fast for its
+on-resistance and its charge injection into 200 fF, and the select switch at
+ff, 85 °C and 1.14 V for its leakage. The sizing picks the smallest candidate
+whose on-resistance keeps the loop's switch pole five times above the
+crossover, and fails when none does. The injection and plate-capacitance
+budgets do not stop the sizing. A size that goes over one is written into
+the ``[budget]`` table of ``sizing/ctia.toml``, and a test requires a row for
+each entry in ``signoff/pending``. The CTIA chapter gives the runs, the
+chosen sizes and the figures that decided them.
+
 Figures at each corner
 ----------------------
 

@@ -117,6 +117,16 @@ def runs(request, tmp_path_factory):
         return {run: future.result() for run, future in futures.items()}
 
 
+def held_range(wave, plate, line):
+    """The lowest and highest voltage of a top plate while its select line is low."""
+    schedule, time = wave["schedule"], wave["time"]
+    held = np.zeros(len(time), dtype=bool)
+    for slot in schedule.slots:
+        if not slot.levels[line]:
+            held |= (time > schedule.fall_time(slot.start) + schedule.edge) & (time < slot.stop)
+    return wave[plate][held].min(), wave[plate][held].max()
+
+
 def at_times(wave, times):
     return {probe: np.interp(times, wave["time"], wave[probe]) for probe in PROBES}
 
@@ -185,8 +195,9 @@ def test_schedule_subtracts(runs, run):
 
     # Give the held plates' excursion of the full-scale case
     if case == "full_scale_held":
-        print(f"top plates: t1 {wave['t1'].min():.3f} to {wave['t1'].max():.3f} V, "
-              f"t2 {wave['t2'].min():.3f} to {wave['t2'].max():.3f} V")
+        for plate, line in (("t1", "sel1"), ("t2", "sel2")):
+            low, high = held_range(wave, plate, line)
+            print(f"{plate} held between {low:.3f} and {high:.3f} V while {line} is low")
     found = misses(case, corner_name, rows)
     assert not found, "\n".join(found)
 

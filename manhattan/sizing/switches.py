@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..ctia.schedule import EDGE
 from .ctia import C_PD, T_HALF
 from .lookup import read_header
 from .ota import VREF
@@ -45,7 +46,6 @@ R_POINTS = 13
 R_STEP = 1e-3
 HOLD_C = 200e-15
 EDGE_START = 0.5e-6
-EDGE = 5e-9
 SETTLE = 1e-6
 PLATE_OFFSET = 0.3
 PLATE_HZ = 1e6

@@ -1,0 +1,421 @@
+The CTIA frame-difference cell
+==============================
+
+ctia is the pixel's frame-difference integrator. It holds the
+folded-cascode OTA, the two 201 fF capacitors of cap_array_ctia and six
+switches, and it reads the difference of the photocurrents of two
+consecutive frames, out − vref = (I(k) − I(k−1))·T/(2C), in every frame. The
+cell exists as a schematic over its cells. Its layout comes later, so
+signoff notes it as not laid out and ``tests/test_schedule.py`` holds it to
+the numpy charge model on the schematic.
+
+The circuit
+-----------
+
+The photodiode's cathode is on ``in``, the OTA's inverting input. C1 has its
+bottom plate on node a and its top plate t1, which sw5 selects onto node b.
+C2 is mirrored, with its bottom plate on b and its top plate t2, which sw6
+selects onto a. sw1 (a to ``in``) and sw4 (b to ``out``) set the positive
+direction, sw2 (b to ``in``) and sw3 (a to ``out``) the negative one. The
+selected capacitor is the feedback element, and the other one holds its
+charge on a floating top plate. Closing all four commutator switches shorts
+``out`` to ``in`` with the selected capacitor, which resets it.
+
+Each switch is a cmos_switch from its driven side ``a`` to the side ``b``
+that carries its half-size compensation dummies. The dummies sit where the
+injected charge would become an error.
+
+.. list-table:: Switches
+   :header-rows: 1
+
+   * - Switch
+     - Cell
+     - ``a``
+     - ``b`` (dummies)
+     - Control pair
+   * - sw1
+     - cmos_switch_com
+     - a
+     - ``in``
+     - pos_int, pos_int_b
+   * - sw2
+     - cmos_switch_com
+     - b
+     - ``in``
+     - neg_int, neg_int_b
+   * - sw3
+     - cmos_switch_com
+     - ``out``
+     - a
+     - neg_int, neg_int_b
+   * - sw4
+     - cmos_switch_com
+     - ``out``
+     - b
+     - pos_int, pos_int_b
+   * - sw5
+     - cmos_switch_sel
+     - b
+     - t1
+     - sel1, sel1_b
+   * - sw6
+     - cmos_switch_sel
+     - a
+     - t2
+     - sel2, sel2_b
+   * - sw0 (in the bench)
+     - cmos_switch_pd
+     - photodiode
+     - ``in``
+     - pd_en, pd_en_b
+
+The charge of sw1 and sw2 lands on ``in`` and is integrated, so their dummies
+sit there. When sw3 or sw4 opens, its capacitor-side node stays on ``in``
+through the other direction's switch, so their dummies sit on a and b.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - in
+     - inout
+     - virtual ground, photodiode node
+   * - out
+     - output
+     - CTIA output, drives the 0.5 pF column line
+   * - vref
+     - input
+     - non-inverting input and output reference, 0.57 V ± 10 mV at every supply
+   * - vbn, vbp, vcn, vcp
+     - input
+     - bias voltages from ota_bias (gates only)
+   * - pos_int, pos_int_b, neg_int, neg_int_b, sel1, sel1_b, sel2, sel2_b
+     - input
+     - switch controls, each with its complement
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+The xschem symbol is ``views/symbols/ctia.sym``. The netlist
+``build/netlist/ctia.spice`` instantiates ota_folded_cascode, cap_array_ctia,
+cmos_switch_com and cmos_switch_sel by name, so you include their netlists
+beside it.
+
+Switch sizes
+------------
+
+The switches' sources reach 0.87 V, while the gm/ID tables stop at a VSB of
+0.4 V. The sizing therefore characterises four candidate transmission gates
+for each role with its own ngspice runs (``make tables``, about 7 s). Each
+candidate has equal NMOS and PMOS fingers, 0.5 um × 2, 1 um × 2, 1 um × 4 or
+2 um × 4, and the smallest one that meets the on-resistance rule is chosen.
+
+The on-resistance of two commutators and one select switch in series, with
+the series capacitance C·(1 − β) of the loop, makes a pole. The rule puts that
+pole at least five times above the loop's crossover at every corner, which
+costs at most about 11° of phase, and gives each switch a third of the
+resistance. sw0 has the same rule with the 100 fF photodiode capacitance.
+
+.. list-table:: Chosen sizes (``sizing/ctia.toml``)
+   :header-rows: 1
+
+   * - Role
+     - NMOS
+     - PMOS
+     - Worst R (tt, slow, fast)
+     - R limit (tt, slow, fast)
+     - Injection into 200 fF, with and without dummies
+   * - commutator (sw1 to sw4)
+     - 2 × 0.5 um / 0.13 um
+     - 2 × 0.5 um / 0.13 um
+     - 8.4, 18.2, 4.5 kΩ
+     - 66.1, 73.7, 56.1 kΩ
+     - 0.69 mV, −1.04 mV
+   * - select (sw5, sw6)
+     - 2 × 0.5 um / 0.13 um
+     - 2 × 0.5 um / 1 um
+     - 27.4, 45.4, 17.0 kΩ
+     - 66.1, 73.7, 56.1 kΩ
+     - −1.02 mV, 10.94 mV
+   * - photodiode (sw0)
+     - 2 × 0.5 um / 0.13 um
+     - 2 × 0.5 um / 0.13 um
+     - 7.6, 19.2, 3.6 kΩ
+     - 169.7, 196.5, 139.0 kΩ
+     - 0.42 mV, −0.98 mV
+
+The on-resistance is the worst over the switch's node range (vref ± 0.31 V,
+and vref − 0.12 V to vref + 0.02 V for sw0). The injection is the worst over
+the corners and over vref − 0.3 V, vref and vref + 0.3 V, with the switch
+opened over the schedule's 5 ns edge. Every larger candidate injects more,
+so the smallest one decides every role.
+
+The select switches' PMOS is 1 um long because the held top plate rises to
+about 1.17 V, past VDD at 1.14 V. At ff, 85 °C and 1.14 V with the plate at
+vref + 0.6 V, the chosen select switch leaks 0.686 nA. Two of its figures go
+over the plan's design budgets, and the sizing lists both in the
+``[budget]`` table, which ``signoff/pending`` must name:
+
+* it injects −1.024 mV at fast with the node at 0.87 V, over the 1 mV budget
+* it puts 9.15 fF on the floating plate at tt, over 1 % of C (2.01 fF), because
+  its 1 um long PMOS dummy is on while the switch is off and alone gives
+  about 5.6 fF
+
+Each switch figure was compared once with a second calculation
+(``tests/test_switches.py``). The on-resistance at vref and tt equals the
+NMOS and the PMOS measured alone in parallel (6.88 kΩ both). The injection
+without dummies at 0.27 V is −0.954 mV against −0.751 mV for half the channel
+charge. The plate capacitance from a 10 mV ramp is 9.26 fF against 9.15 fF,
+and the leakage from the droop of a held plate is 0.677 nA against 0.686 nA.
+
+Frame schedule
+--------------
+
+``manhattan/ctia/schedule.py`` holds the frame schedule as one table, which
+both the control writer and the charge model read.
+
+.. list-table:: Frame schedule
+   :header-rows: 1
+
+   * - Phase
+     - Length
+     - pos_int
+     - neg_int
+     - sel1
+     - sel2
+     - pd_en
+   * - power-up reset (once)
+     - 1 us
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - odd store
+     - 10 us
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+   * - odd subtract
+     - 10 us
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+   * - odd readout
+     - 1 us
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+   * - odd reset
+     - 1 us
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+   * - even store
+     - 10 us
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1
+   * - even subtract
+     - 10 us
+     - 0
+     - 1
+     - 1
+     - 0
+     - 1
+   * - even readout
+     - 1 us
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - even reset
+     - 1 us
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+
+At each phase boundary the falling lines ramp down over 5 ns, and the rising
+lines start 20 ns after that. Each line's complement is its exact inverse.
+``make schedule`` writes the control sources of six frames into
+``build/benches/ctia_schedule.inc``, and signoff's ``rebuilt`` check holds the
+committed ``benches/ctia_schedule.inc`` equal to it.
+
+.. code-block:: sh
+
+   python -m manhattan.ctia.schedule --frames 6 --out benches/ctia_schedule.inc
+
+``photocurrent_source`` writes the photocurrent as a PWL source with one
+current a frame, constant through the frame and changed at the start of its
+store phase. The power-up reset carries the first frame's current. A request
+that breaks the schedule fails with a message: a phase shorter than two
+gaps, an odd frame count where pairs are asked for, or a negative current.
+A bench that starts with charged capacitors can ask for a hold before the
+power-up reset, with the OTA in unity feedback and both top plates open.
+
+Charge model
+------------
+
+``manhattan/ctia/model.py`` is the ideal CTIA in numpy. It follows the
+charge on every capacitor plate through the switch map, driven by the
+schedule's own line levels, with an ideal OTA and ideal switches. Between two
+control edges the switch state is fixed, the nodes that closed switches join
+form groups, and each undriven group keeps its charge. The loop is closed
+when a capacitor lets ``out`` set ``in``, which then sits at vref. Otherwise
+``out`` holds and ``in`` floats. The photodiode's 100 fF collects the
+photocurrent while sw0 is open, and that charge flows into the reset loop
+when sw0 closes. The model takes any starting voltage on either capacitor.
+
+The model's figures agree with the hand calculations to 1 uV
+(``tests/test_model.py``). For example, 5.4 nA and 1.2 nA on 201 fF read
+±208.96 mV in both parities and both orders, and 0.2 V on each capacitor at
+power-up reads −200.04 mV in the second frame without the power-up reset and
+0 mV with it.
+
+Schedule test
+-------------
+
+``benches/ctia_schedule.sp`` holds the CTIA with ota_bias fed by 250 nA, a
+continuous photocurrent through sw0 on 100 fF, 0.5 pF on ``out`` and
+vref = 0.57 V. ``tests/test_schedule.py`` runs it on the schematic and
+compares, in each judged frame, the output at readout and v(a) − v(b) near
+the end of the store phase with the model, and the readout with the frame
+difference, each within 12 mV (2 % of the 0.6 V range). The full-scale
+current and C are the sizing's at each corner.
+
+* ``pairs`` runs 0.9, 0.2, 0.9, 0.9, 0.2 and 0.9 full scale in six frames.
+  It judges frames 2 to 6, so it holds (I_a, I_b) and (I_b, I_a) in odd and
+  in even frames and equal currents in frame 4.
+* ``charged_start`` holds 0.2 V on each capacitor, then runs the power-up
+  reset and two frames at 0.6 and 0.3 full scale, and judges the second
+  frame.
+* ``full_scale_held`` runs four frames at full scale at ff, 85 °C and
+  1.14 V, and gives the held top plates' range.
+
+The seven runs take about 10 s on 8 cores. The figures below come from
+``python -m pytest -s tests/test_schedule.py`` at commit 1537888, in mV.
+
+.. list-table:: Largest difference of each case
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - slow
+     - fast
+   * - pairs, readout against the model
+     - 4.8
+     - 4.9
+     - 4.6
+   * - pairs, readout against the frame difference
+     - 4.8
+     - 4.9
+     - 4.6
+   * - pairs, store v(a) − v(b) against the model
+     - 2.1
+     - 3.4
+     - 2.1
+   * - charged_start, frame 2, all three
+     - 0.7
+     - 1.8
+     - 1.0
+
+In % of the 0.6 V range the largest differences are 0.80 %, 0.81 % and
+0.77 % at tt, slow and fast. The store value v(a) − v(b) changes sign from
+odd to even frames (−240.8 mV in frame 3 and +241.2 mV in frame 4 at tt),
+while the output keeps one sign convention.
+
+.. list-table:: pairs at tt, in mV
+   :header-rows: 1
+
+   * - Frame
+     - Parity
+     - out − vref
+     - Model
+     - Frame difference
+     - v(a) − v(b)
+     - Model
+   * - 2
+     - even
+     - −212.6
+     - −210.0
+     - −210.0
+     - 53.6
+     - 54.0
+   * - 3
+     - odd
+     - 212.9
+     - 210.0
+     - 210.0
+     - −240.8
+     - −242.9
+   * - 4
+     - even
+     - −1.9
+     - 0.0
+     - 0.0
+     - 241.2
+     - 242.9
+   * - 5
+     - odd
+     - −214.8
+     - −210.0
+     - −210.0
+     - −53.6
+     - −54.0
+   * - 6
+     - even
+     - 212.9
+     - 210.0
+     - 210.0
+     - 240.8
+     - 242.9
+
+At ff, 85 °C and 1.14 V, ``full_scale_held`` reads 12.8, 9.6 and 9.7 mV in
+frames 2 to 4 against 0 mV in the model. Frame 2 misses the 12 mV, so the
+case is a listed miss (an expected failure in the test, and a row in
+``signoff/pending``). The held top plates stay between 0.568 and 1.133 V
+(t1 from 0.853 V, t2 from 0.568 V), inside the 0.55 to 1.18 V that the
+mirrored capacitors should give. The select switches' leakage and the charge
+of their dummies cause the error. With the select PMOS at 0.5 um the same
+case read 8.1, 9.0 and 8.9 mV, and at 0.13 um 17.4, 31.0 and 27.3 mV. The 1 um
+length of the plan stays until ctia_residual judges the residual row at that
+crossing.
+
+Schedule faults
+---------------
+
+Two planted faults patch single rows of the schedule table, so the circuit's
+controls and the model follow them alike. Both are [[fault]] entries that
+run ``pytest -k 'pairs and tt'`` on test_schedule and must print
+``pairs at tt misses``. The figures below come from that command on a patched
+copy of commit 1537888.
+
+* ``schedule_direction_swapped`` gives the even frames the positive
+  direction, so two frames add. Frame 2 reads 320.9 mV against a frame
+  difference of −210.0 mV.
+* ``schedule_select_swapped`` exchanges sel1 and sel2 in the subtract
+  phases, so the held value is never subtracted. Frame 2 reads −468.8 mV
+  against −210.0 mV.
+
+What is not done yet
+--------------------
+
+test_schedule runs on the schematic only. The layout of ctia, its extracted
+test_schedule run, the ctia_transfer, ctia_residual and ctia_noise benches
+and the capacitor fault come with the later CTIA parts, and
+``signoff/pending`` lists each of them.

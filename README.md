@@ -16,7 +16,9 @@ is `signoff/ctia.limits.toml`.
 | cell | what it is |
 |---|---|
 | cmos_switch_min | transmission gate, NMOS and PMOS 2 x 0.5 um / 0.13 um, with half-size compensation dummies on `b` |
-| cmos_switch_sel | the same with a 1 um long PMOS, as the capacitor selection switches need |
+| cmos_switch_com | the CTIA's commutator switches sw1 to sw4, at the size that `sizing/ctia.toml` chooses (now 2 x 0.5 um / 0.13 um) |
+| cmos_switch_sel | the CTIA's capacitor selection switches sw5 and sw6, from the sizing, with a 1 um long PMOS (now 2 x 0.5 um) |
+| cmos_switch_pd | the photodiode switch sw0 of the CTIA benches, from the sizing (now 2 x 0.5 um / 0.13 um) |
 | nmos_ringed | sg13_lv_nmos 2 x 1 um / 0.13 um with a shorted dummy finger at each end, in a substrate ring |
 | pmos_ringed | sg13_lv_pmos 2 x 1 um / 0.13 um with end dummies, in an n-well ring |
 | ota_pair | the OTA's input pair, sg13_lv_nmos 8 x 1.87 um / 2 um a side in ABBAABBA over BAABBAAB rows with end dummies, in a substrate ring, 25.80 x 6.66 um |
@@ -27,6 +29,7 @@ is `signoff/ctia.limits.toml`.
 | cap_array_small | two capacitors of 2 units of 2.68 x 2.24 um each in one row, each on its own bottom plate, with its dummy ring |
 | ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror, 29.58 x 24.09 um |
 | ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp, 29.58 x 12.75 um |
+| ctia | the frame-difference CTIA over the cells above: ota_folded_cascode, cap_array_ctia with mirrored capacitors, four cmos_switch_com and two cmos_switch_sel. Schematic only for now |
 
 The pair ports are `d1`, `d2`, `g1`, `g2`, `s` and the body net, and the
 mirror ports are `in`, `out`, `vc` (wide-swing only) and the body net. The
@@ -35,8 +38,11 @@ of C1 and C2) and `vss` (the dummies). The switch ports are `a` (driven side), `
 is open), `en` (NMOS gate), `en_b` (PMOS gate), `vdd` and `vss`.
 The OTA ports are `inp`, `inn`, `out`, the four biases `vbn`, `vbp`, `vcn`
 and `vcp`, `vdd` and `vss`, and the bias cell has the four biases, `vdd` and
-`vss`. Both have xschem symbols in `views/symbols`, written by `make views`,
-and LEF abstracts in `views/lef`, written by Magic's `lef write` from the
+`vss`. The CTIA ports are `in`, `out`, `vref` (0.57 V), the four biases, the
+eight switch controls `pos_int`, `neg_int`, `sel1`, `sel2` and their `_b`
+complements, `vdd` and `vss`. The OTA, the bias cell and the CTIA have
+xschem symbols in `views/symbols`, written by `make views`. The OTA and the bias cell have
+LEF abstracts in `views/lef`, written by Magic's `lef write` from the
 built GDS (`make lef`). Their layouts are placed by `manhattan/blocks` from
 the rows of the primitives, and signoff simulates them with R and C from
 Magic. Everything the plan holds beyond these cells is listed in
@@ -57,7 +63,12 @@ guide's Sizing chapter gives the chosen sizes, the figures and the checks.
 | file | holds |
 |---|---|
 | sizing/ota_folded_cascode.toml | OTA and bias device sizes, per corner the gain, edge gains, unity-gain frequency, phase margin and input noise estimates, and σ(Vos) at tt with each group's part and gate area |
-| sizing/ctia.toml | capacitor units, and per corner the capacitance, full-scale current, noise budget and dynamic range |
+| sizing/ctia.toml | capacitor units, per corner the capacitance, full-scale current, noise budget and dynamic range, the switch sizes of each role with the figures that decided them, and the design budgets that the switches go over |
+
+The switches are sized from the project's own ngspice runs of each candidate
+transmission gate (`build/tables/CORNER_switch_ROLE.txt`), because their
+sources reach 0.87 V and the gm/ID tables stop at a VSB of 0.4 V. The user
+guide's CTIA chapter gives the runs and the choice.
 
 ## Benches
 
@@ -80,6 +91,16 @@ make crossings                                       # the crossings in signoff/
 make characterise                                    # the crossings again, with Bode and transfer plots in doc/pictures
 make datasheet                                       # make signoff and make characterise, then doc/datasheet.rst
 ```
+
+`benches/ctia_schedule.sp` runs the CTIA on its frame schedule, with
+ota_bias fed by 250 nA, a continuous photocurrent through sw0 on 100 fF and
+0.5 pF on `out`. It includes `benches/ctia_schedule.inc`, the control sources
+that `python -m manhattan.ctia.schedule` writes (`make schedule`), and a case
+file with the photocurrent. `tests/test_schedule.py` runs it on the
+schematic at tt, slow and fast and holds the output at readout and
+v(a) − v(b) in the store phase within 12 mV of the numpy charge model in
+`manhattan/ctia/model.py`, and the readout within 12 mV of the frame
+difference. `python -m pytest -s tests/test_schedule.py` prints every case.
 
 `doc/datasheet.rst` gives the OTA's ports, the worst value of each OTA row after extraction
 and the figures at every corner and crossing, with the plots. It names the
@@ -109,7 +130,7 @@ specification.
 
 ```
 pip install ".[test]"
-make          # writes build/gds/CELL.gds, build/netlist/CELL.spice, build/sizing, build/views and build/views/lef
+make          # writes build/gds/CELL.gds, build/netlist/CELL.spice, build/sizing, build/views, build/benches and build/views/lef
 make test     # runs pytest, make check-layout, then signoff run signoff/ctia.toml
 ```
 
