@@ -4,16 +4,17 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from ..ctia.schedule import EDGE
+from ..netlist import circuits
 from .ctia import C_PD, T_HALF
 from .lookup import read_header
 from .ota import VREF
-from .tables import CROSSINGS, DEVICES, TableError, corners, run_ngspice
+from .tables import CROSSINGS, TableError, corners, run_ngspice
 
 GENERATOR = "python -m manhattan.sizing.switches"
 
@@ -81,13 +82,6 @@ COLUMNS = ("figure", "w_um", "nf", "v", "value")
 SIZE_KEYS = ("n_w_um", "n_l_um", "n_nf", "p_w_um", "p_l_um", "p_nf")
 
 
-def half_fingers(w, nf):
-    """Finger width and count of a dummy with half the switch's W."""
-    if nf % 2 == 0:
-        return w, nf // 2
-    return w / 2, nf
-
-
 def node_range(role):
     """The node voltages of the on-resistance sweep of one role, in V."""
     spec = ROLES[role]
@@ -95,15 +89,15 @@ def node_range(role):
 
 
 def switch_lines(tag, a, b, en, en_b, w, nf, p_l, dummies=True):
-    """The transmission gate of cmos_switch from a to b, with its half-W dummies on b."""
-    nmos, pmos = DEVICES["nmos"], DEVICES["pmos"]
-    lines = [f"xmn{tag} {b} {en} {a} vss {nmos} w={w * nf:.4g}u l={N_L}u ng={nf}",
-             f"xmp{tag} {b} {en_b} {a} vdd {pmos} w={w * nf:.4g}u l={p_l}u ng={nf}"]
-    if dummies:
-        dummy_w, dummy_nf = half_fingers(w, nf)
-        lines += [f"xmnd{tag} {b} {en_b} {b} vss {nmos} w={dummy_w * dummy_nf:.4g}u l={N_L}u ng={dummy_nf}",
-                  f"xmpd{tag} {b} {en} {b} vdd {pmos} w={dummy_w * dummy_nf:.4g}u l={p_l}u ng={dummy_nf}"]
-    return lines
+    """The devices of cmos_switch from a to b at one candidate size, with or without its dummies."""
+    size = {"n_w": round(w * 1000), "n_l": round(N_L * 1000), "n_nf": nf,
+            "p_w": round(w * 1000), "p_l": round(p_l * 1000), "p_nf": nf}
+    switch = circuits.cmos_switch(f"switch_{tag}", size)
+    nets = {"a": a, "b": b, "en": en, "en_b": en_b, "vdd": "vdd", "vss": "vss"}
+    kept = [device for device in switch.devices if dummies or device.name in ("MN", "MP")]
+    return [replace(device, name=f"{device.name}{tag}",
+                    nets={terminal: nets[net] for terminal, net in device.nets.items()}).line()
+            for device in kept]
 
 
 def deck(corner, role, w, nf):
