@@ -391,8 +391,9 @@ case is a listed miss (an expected failure in the test, and a row in
 ``signoff/pending``). The held top plates stay between 0.568 and 1.133 V
 (t1 from 0.853 V, t2 from 0.568 V), inside the 0.55 to 1.18 V that the
 mirrored capacitors should give. The select switches' leakage and the charge
-of their dummies cause the error. With the select PMOS at 0.5 um the same
-case read 8.1, 9.0 and 8.9 mV, and at 0.13 um 17.4, 31.0 and 27.3 mV. The 1 um
+of their dummies cause the error. With the select PMOS length edited to
+0.5 um in an uncommitted copy of the sizing, the same case read 8.1, 9.0 and
+8.9 mV, and at 0.13 um 17.4, 31.0 and 27.3 mV. The 1 um
 length of the plan stays until ctia_residual judges the residual row at that
 crossing.
 
