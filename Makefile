@@ -59,10 +59,12 @@ layouts:
 views:
 	$(PYTHON) -m manhattan.views --out $(BUILD)/views/symbols
 
-# Write the control sources of the CTIA benches from the frame schedule
+# Write the control sources of the CTIA benches from the frame schedule, and the transfer
+# bench's sequence from the committed sizing
 SCHEDULE_FRAMES = 6
 schedule:
 	$(PYTHON) -m manhattan.ctia.schedule --frames $(SCHEDULE_FRAMES) --out $(BUILD)/benches/ctia_schedule.inc
+	$(PYTHON) -m manhattan.ctia.transfer --sizing sizing/ctia.toml --out $(BUILD)/benches/ctia_transfer.inc
 
 # Write the LEF abstract of each listed cell with Magic from its built GDS. The folder is
 # emptied first, because signoff's rebuilt check holds its whole set of files to views/lef.

@@ -22,6 +22,10 @@ SWITCHES = (
 
 FIELDS = NODES + ("c1", "c2")
 
+# Settle the OTA's input error to 1 nV
+ITERATIONS = 50
+SETTLED = 1e-9
+
 
 class FrameFigures(NamedTuple):
     """The model's figures of one frame at the schedule's sample times."""
@@ -69,11 +73,12 @@ def clusters(matrix, count):
     return list(found.values())
 
 
-def solve(levels, charges, current, held, capacitors, vref, time):
-    """Node voltages at an event and their slopes until the next one.
+def solve(levels, charges, held, capacitors, vref, time, ota=None):
+    """Node voltages for the plate charges of each node under one switch state.
 
-    charges holds the plate charge of each node just before the event, and held its
-    voltage.
+    held gives the voltage that a floating cluster keeps. ota, when given, maps the
+    output's distance from vref to the OTA's input error, so that a closed loop holds
+    v(in) = vref - ota(v(out) - vref).
     """
     group = groups(levels)
     count = max(group.values()) + 1
@@ -94,8 +99,6 @@ def solve(levels, charges, current, held, capacitors, vref, time):
     rhs = np.zeros(count)
     for node in NODES:
         rhs[group[node]] += charges[node] / unit
-    slope = np.zeros(count)
-    slope[group["pd"]] -= current / unit
 
     # Drive the output group, closed loop first
     # A reset group holds in and out and sits at vref. Otherwise the loop is closed
@@ -103,10 +106,10 @@ def solve(levels, charges, current, held, capacitors, vref, time):
     g_in, g_out = group["in"], group["out"]
     trials = [(g_in, vref)] if g_in == g_out else [(g_in, vref), (g_out, held["out"])]
     for driven, value in trials:
-        system, known, rate = matrix.copy(), rhs.copy(), slope.copy()
+        system, known = matrix.copy(), rhs.copy()
         system[g_out] = 0.0
         system[g_out, driven] = 1.0
-        known[g_out], rate[g_out] = value, 0.0
+        known[g_out] = value
 
         # Hold a cluster that nothing drives or grounds at its last voltage
         # Such a node has only the parasitics that the model leaves out, and no current.
@@ -117,16 +120,25 @@ def solve(levels, charges, current, held, capacitors, vref, time):
                 node = next(n for n in NODES if group[n] == first)
                 system[first] = 0.0
                 system[first, first] = 1.0
-                known[first], rate[first] = held[node], 0.0
+                known[first] = held[node]
         if np.linalg.matrix_rank(system) == count:
             break
     else:
         raise ValueError(f"the switch state at {time * 1e6:.4f} us leaves the node groups "
                          f"without a solution ({levels})")
-    start = np.linalg.solve(system, known)
-    slopes = np.linalg.solve(system, rate)
-    return ({node: start[group[node]] for node in NODES},
-            {node: slopes[group[node]] for node in NODES})
+    voltages = np.linalg.solve(system, known)
+
+    # Move the virtual ground by the OTA's input error until the output settles
+    # The error is a small fraction of the output, so a few passes converge.
+    if ota is not None and driven == g_in and g_in != g_out:
+        for _ in range(ITERATIONS):
+            known[g_out] = vref - ota(voltages[g_out] - vref)
+            previous, voltages = voltages, np.linalg.solve(system, known)
+            if np.max(np.abs(voltages - previous)) < SETTLED:
+                break
+        else:
+            raise ValueError(f"the OTA's input error does not settle at {time * 1e6:.4f} us")
+    return {node: voltages[group[node]] for node in NODES}
 
 
 def plate_charges(voltages, capacitors):
@@ -160,12 +172,13 @@ def breakpoints(schedule, currents):
     return steps
 
 
-def simulate(schedule, currents, c1, c2, c_pd, vref, start=(0.0, 0.0), times=None):
-    """Node and capacitor voltages of the ideal CTIA at the requested times.
+def simulate(schedule, currents, c1, c2, c_pd, vref, start=(0.0, 0.0), times=None, ota=None):
+    """Node and capacitor voltages of the CTIA at the requested times.
 
     The result maps "time", each node name and "c1", "c2" (v(t1) - v(a), v(t2) - v(b))
     to arrays. start gives those two capacitor voltages before the first phase, and
-    the photodiode starts at vref. A time on an event reads the state after it.
+    the photodiode starts at vref. A time on an event reads the state after it. The
+    OTA is ideal unless ota gives its input error as a function of v(out) - vref.
     """
     if not isinstance(schedule, Schedule):
         raise ValueError(f"schedule must be a Schedule, got {schedule!r}")
@@ -192,29 +205,33 @@ def simulate(schedule, currents, c1, c2, c_pd, vref, start=(0.0, 0.0), times=Non
     charges = plate_charges(voltages, capacitors)
     held = {node: voltages.get(node, vref) for node in NODES}
 
-    # Solve each interval and evaluate it at its requested times
+    # Solve each interval at its requested times and at its end
+    # The photocurrent draws its charge out of the photodiode's plate.
     result = {field: np.full(len(times), np.nan) for field in FIELDS}
     ends = [time for time, _, _ in steps[1:]] + [np.inf]
     for (time, levels, amperes), end in zip(steps, ends):
-        base, rate = solve(levels, charges, amperes, held, capacitors, vref, time)
-        inside = (times >= time) & (times < end)
-        for node in NODES:
-            result[node][inside] = base[node] + (times[inside] - time) * rate[node]
+        def state(at):
+            drawn = dict(charges, pd=charges["pd"] - amperes * (at - time))
+            return solve(levels, drawn, held, capacitors, vref, at, ota)
+
+        for index in np.flatnonzero((times >= time) & (times < end)):
+            voltages = state(times[index])
+            for node in NODES:
+                result[node][index] = voltages[node]
         if np.isfinite(end):
-            voltages = {node: base[node] + (end - time) * rate[node] for node in NODES}
-            charges = plate_charges(voltages, capacitors)
-            held = voltages
+            held = state(end)
+            charges = plate_charges(held, capacitors)
     result["c1"] = result["t1"] - result["a"]
     result["c2"] = result["t2"] - result["b"]
     result["time"] = times
     return result
 
 
-def frame_figures(schedule, currents, c1, c2, c_pd, vref, start=(0.0, 0.0)):
+def frame_figures(schedule, currents, c1, c2, c_pd, vref, start=(0.0, 0.0), ota=None):
     """Each frame's v(a) - v(b) at its store sample and v(out) at its readout sample."""
     samples = schedule.samples()
     times = [t for sample in samples for t in (sample.store, sample.readout)]
-    result = simulate(schedule, currents, c1, c2, c_pd, vref, start=start, times=times)
+    result = simulate(schedule, currents, c1, c2, c_pd, vref, start=start, times=times, ota=ota)
     figures = []
     for index, sample in enumerate(samples):
         store, readout = 2 * index, 2 * index + 1

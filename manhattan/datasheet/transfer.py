@@ -1,0 +1,110 @@
+"""ctia_transfer plots"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from ..ctia.transfer import HIGH_END, LOW_END, RANGE, TransferError, read_run
+from .plots import COLOURS, CORNERS, DPI, SIZE_IN, DatasheetError
+
+BENCH = "ctia_transfer"
+TRANSFER = "ctia_transfer.png"
+INL = "ctia_transfer_inl.png"
+MARKERS = {"odd": "o", "even": "x"}
+INL_LIMIT_PCT = 0.5
+
+
+def read_corners(spec, sizing, corners=CORNERS):
+    """Each corner's figures and points from the spec folder of a signoff run."""
+    found = {}
+    for corner in corners:
+        folder = Path(spec) / BENCH / corner
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder} is missing, so corner {corner} was not run")
+        try:
+            found[corner] = read_run(folder, sizing)
+        except TransferError as problem:
+            raise DatasheetError(f"{folder}: {problem}") from None
+    return found
+
+
+def deviations(result, points):
+    """Each point's deviation from the joint fit, in % of the 0.6 V range."""
+    _, _, differences, values = points
+    line = result.slope_mv_per_na * 1e6 * differences + result.intercept_mv * 1e-3
+    return (values - line) / RANGE * 100
+
+
+def draw(corners, folder):
+    """Write the transfer and the INL plots, one curve of each parity per corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Draw the output against the input difference
+    figure = Figure(figsize=SIZE_IN, dpi=DPI)
+    axes = figure.add_subplot()
+    for corner, (result, points) in corners.items():
+        numbers, parities, differences, values = points
+        for parity, marker in MARKERS.items():
+            chosen = parities == parity
+            axes.plot(differences[chosen] * 1e9, values[chosen] * 1e3, marker, ms=4,
+                      color=COLOURS[corner], fillstyle="none",
+                      label=f"{corner}, {parity} frames")
+    axes.axhline(-RANGE / 2 * 1e3, color="grey", lw=0.8, ls="--")
+    axes.axhline(RANGE / 2 * 1e3, color="grey", lw=0.8, ls="--")
+    axes.set_xlabel("photocurrent difference I(k) − I(k−1) (nA)")
+    axes.set_ylabel("out − vref at readout (mV)")
+    axes.set_title("CTIA difference transfer, ends at vref ± 0.3 V")
+    axes.grid(True, lw=0.4)
+    axes.legend(fontsize=7)
+    FigureCanvasAgg(figure).print_png(folder / TRANSFER)
+
+    # Draw each point's deviation from its corner's line over the fitted points
+    figure = Figure(figsize=SIZE_IN, dpi=DPI)
+    axes = figure.add_subplot()
+    for corner, (result, points) in corners.items():
+        numbers, parities, differences, values = points
+        fitted = (numbers >= LOW_END) & (numbers <= HIGH_END)
+        deviation = deviations(result, points)
+        for parity, marker in MARKERS.items():
+            chosen = fitted & (parities == parity)
+            order = np.argsort(differences[chosen])
+            axes.plot(differences[chosen][order] * 1e9, deviation[chosen][order], marker + "-",
+                      ms=4, lw=0.8, color=COLOURS[corner], fillstyle="none",
+                      label=f"{corner}, {parity} frames, inl_pct {result.inl_pct:.3f}")
+    for bound in (-INL_LIMIT_PCT, INL_LIMIT_PCT):
+        axes.axhline(bound, color="grey", lw=0.8, ls="--")
+    axes.set_xlabel("photocurrent difference I(k) − I(k−1) (nA)")
+    axes.set_ylabel("deviation from the fitted line (% of 0.6 V)")
+    axes.set_title("CTIA INL over both range ends, both parities in one fit")
+    axes.grid(True, lw=0.4)
+    axes.legend(fontsize=7)
+    FigureCanvasAgg(figure).print_png(folder / INL)
+    return [folder / TRANSFER, folder / INL]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the ctia_transfer plots of a signoff run")
+    parser.add_argument("--spec", type=Path, required=True,
+                        help="the spec folder of a signoff run or sim, which holds ctia_transfer/CORNER")
+    parser.add_argument("--sizing", type=Path, default=Path("sizing/ctia.toml"))
+    parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
+    args = parser.parse_args(argv)
+    try:
+        corners = read_corners(args.spec, args.sizing)
+    except DatasheetError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    for path in draw(corners, args.out):
+        print(f"wrote {path}")
+    for corner, (result, _) in corners.items():
+        print(f"{corner}: inl_pct {result.inl_pct:.4f}, swap_error_mv {result.swap_error_mv:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
