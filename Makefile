@@ -15,7 +15,7 @@ SWITCHES = $(foreach corner,$(SWITCH_CORNERS),$(foreach role,$(SWITCH_ROLES),$(B
 	$(BUILD)/tables/ff_hot_low_switch_leak.txt
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
-.PHONY: all tables sizing update-sizing layouts views schedule lef check-layout test pytest signoff sweep crossings characterise datasheet pictures clean
+.PHONY: all tables sizing update-sizing layouts views schedule lef check-layout test pytest signoff sweep crossings characterise transfer-plots datasheet pictures clean
 
 # Delete a target whose recipe failed, so that a failed sizing never looks up to date
 .DELETE_ON_ERROR:
@@ -102,13 +102,18 @@ sweep:
 	$(PYTHON) tests/sweep_primitives.py $(BUILD)/sweep
 	signoff run $(BUILD)/sweep/sweep.toml --only drc,lvs
 
-# Run ota_loop on the extracted netlists at the crossings of the specification's ranges, outside CI
-crossings: layouts
+# Run ota_loop and ctia_transfer at the crossings of the specification's ranges, outside CI
+crossings: layouts schedule
 	signoff sim signoff/crossings.toml ota_loop
+	signoff sim signoff/crossings.toml ctia_transfer
 
 # Run ota_loop at the crossings and draw its plots, outside CI
 characterise: crossings
 	$(PYTHON) -m manhattan.datasheet.plots --sim build/signoff/ctia-crossings.sim.ota_loop/spec --out doc/pictures
+
+# Draw the CTIA transfer and INL plots of the user guide from the last full sign-off run
+transfer-plots:
+	$(PYTHON) -m manhattan.datasheet.transfer --spec build/signoff/ctia/spec --out doc/pictures
 
 # Write doc/datasheet.rst and its plots from the full sign-off report and the crossings run
 datasheet: characterise signoff

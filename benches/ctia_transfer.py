@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from manhattan.ctia.transfer import LOG, TransferError, read_run
+from manhattan.ctia.transfer import LOG, read_run
 
 
 def main(argv=None):
@@ -19,7 +19,7 @@ def main(argv=None):
     print(f"ctia_transfer: reading {args.dir}")
     try:
         result, _ = read_run(args.dir, args.sizing)
-    except (TransferError, OSError, KeyError) as problem:
+    except (ValueError, OSError, KeyError) as problem:
         print(f"ctia_transfer: cannot compute the transfer: {problem}", file=sys.stderr)
         return 1
 

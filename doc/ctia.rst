@@ -413,10 +413,185 @@ copy of commit 1537888.
   phases, so the held value is never subtracted. Frame 2 reads −468.8 mV
   against −210.0 mV.
 
+Transfer bench
+--------------
+
+``benches/ctia_transfer.sp`` measures the difference transfer that the
+ctia_inl row holds, the INL over the 0.6 V output range. It holds the CTIA
+as the schedule bench does, with ota_bias fed by 250 nA, a continuous
+photocurrent through sw0 on 100 fF, 0.5 pF on ``out`` and vref = 0.57 V. It
+includes ``benches/ctia_transfer.inc``, which ``python -m
+manhattan.ctia.transfer`` writes from the frame schedule and the sizing's
+typical capacitance (``make schedule``). signoff's ``rebuilt`` check holds
+the committed file equal to a fresh write.
+
+One ngspice run makes three transients of the same 105-frame sequence, each
+from the power-up reset, and changes the photocurrents between them with
+``alterparam``:
+
+1. Calibration runs to frame 6. Frames 1 to 6 carry 0, FS, 0, 0, FS and 0
+   of the nominal full scale (6.04 nA, 0.3 V on 201.35 fF), so frames 2 and
+   5 read +FS and frames 3 and 6 read −FS, each in both parities. The four
+   readouts give the transfer gain and the output offset.
+2. Ends run to frame 12. The end differences are set so that their outputs
+   land at vref − 0.3 V and vref + 0.3 V. Frames 8 and 11 read the upper end
+   and frames 9 and 12 the lower one, and each end difference is adjusted
+   once by its mean error and the calibrated gain.
+3. Sweep runs all 105 frames. 31 differences step evenly from 1.25 times
+   below to 1.25 times above the mid-point of the two ends, so points 4 and
+   28 are exactly the ends.
+
+When the calibrated gain is more than 25 % off T/(2C), the control script
+keeps the nominal current and prints ``calibration_kept = 1``, so a dead
+capacitor never scales the currents by a nonsense gain.
+
+Each difference is measured in a triple of frames: a lead frame at the level
+L = max(0, −(d_low + d_high)), a frame at L + d and a frame at
+L + d + d', where d' is the mirror point of d about the middle. The lead
+frame is not judged. A triple has three frames, so the next one starts in
+the other parity, and each pair of mirror points runs twice, which measures
+every difference once in each parity. A positive difference therefore
+follows a dark frame, and a negative difference reads a dark frame after the
+stored current. No current between the ends exceeds the end difference, so
+every store and subtract phase of a fitted point stays inside vref ± 0.3 V.
+
+The post script, ``python -m benches.ctia_transfer``, reads each judged
+frame's output 0.1 us before the end of its readout phase. It fits one
+least-squares line through the 50 points from point 4 to point 28, both
+parities with one sign, chosen by their input. inl_pct is the largest
+deviation from that line in % of 0.6 V.
+
+.. list-table:: Figures of ctia_transfer
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - inl_pct
+     - largest deviation from the fitted line, in % of 0.6 V
+   * - end_low_error_mv, end_high_error_mv
+     - mean readout of point 4 or 28 over both parities, less −0.3 V or
+       +0.3 V
+   * - slope_mv_per_na, intercept_mv
+     - the fitted line, with the intercept relative to vref
+   * - slope_odd_mv_per_na, intercept_odd_mv, slope_even_mv_per_na,
+       intercept_even_mv
+     - each parity's own line through the same points
+   * - swap_error_mv
+     - change of C1's voltage across the even capacitor swap, below
+   * - full_scale_na, offset_mv, calibration_kept, end_low_na, end_high_na
+     - the calibrated full-scale current, the output offset, the gain
+       guard's flag and the two end differences, printed by the deck
+
+The fit is used only when each end lies within 2 mV of its target, the
+fitted slope lies within 25 % of T/(2C) and the calibration kept its own
+gain. When a guard trips, the post script writes the reason into
+``run.log`` and prints as inl_pct the largest deviation from the ideal line
+through vref, out − vref = d·T/(2C), so a broken transfer fails the row on a
+number. A missing or garbled run file stops the post script with a message
+and a non-zero exit, which signoff counts as a failed run.
+
+The capacitor swap case reuses the calibration frames. C1 stores full scale
+in the odd frame 5, and at the store-to-subtract edge of the dark even frame
+6 the loop moves from C2 back to C1. swap_error_mv is C1's voltage,
+v(b) − v(a) while sel1 is closed, at frame 6's readout less its value where
+sel1 starts to fall at the end of frame 5's store phase. The project row
+ctia_swap holds it within ±12 mV, 2 % of the 0.6 V range. Select switches
+driven from one shared pair lost 246 mV there in the design review.
+
+The figures below come from ``signoff run signoff/ctia.toml`` at commit
+171c3d1, which simulated the ctia schematic with the extracted sw0 and bias
+cell. Each corner ran in about 110 s on one core, with reltol = 1e-4 and a
+100 ns output step.
+
+.. list-table:: ctia_transfer on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - inl_pct (row: at most 0.5)
+     - 0.279
+     - 0.164
+     - 0.387
+   * - end_low_error_mv
+     - 0.002
+     - 0.003
+     - −0.148
+   * - end_high_error_mv
+     - 0.016
+     - 0.007
+     - −0.110
+   * - full_scale_na
+     - 5.921
+     - 6.520
+     - 5.323
+   * - offset_mv
+     - 3.61
+     - 2.21
+     - 5.73
+   * - slope_odd_mv_per_na, slope_even_mv_per_na
+     - 50.571, 50.570
+     - 45.930, 45.929
+     - 56.232, 56.232
+   * - intercept_odd_mv, intercept_even_mv
+     - 3.772, 3.769
+     - 2.107, 2.106
+     - 5.585, 5.577
+   * - swap_error_mv (project row: within ±12)
+     - 5.02
+     - 6.34
+     - 4.99
+
+.. image:: pictures/ctia_transfer.png
+
+.. image:: pictures/ctia_transfer_inl.png
+
+``make transfer-plots`` draws both plots from the last ``make signoff``.
+The deviation has the shape of |d|, largest near zero difference and
+negative at both ends. Fitted apart, the negative differences, which read
+back a stored current, have 1.45, 0.80 and 1.78 % more gain at tt, slow and
+fast than the positive ones, whose stored current is dark. A held value thus
+reads back about 1 to 2 % larger than it was stored. The swap case shows the
+same sign and size, 1.7 to 2.1 % of the stored 0.3 V. The select switches
+and their dummies put 9.15 fF on the floating plate (4.5 % of C, over the
+plan's budget, ``[budget]`` in ``sizing/ctia.toml``), but these runs do not
+separate that charge from the switches' injection. The OTA's finite gain
+adds little: the charge model with a gain of 60 dB at vref and 50 dB at the
+ends gives 0.044 %. After extraction the floating plates carry more
+parasitic capacitance (``library:miss:floating_plate``), so the extracted
+run may read a larger INL than the schematic.
+
+Transfer tests
+--------------
+
+``tests/test_transfer.py`` runs the post script as signoff does on synthetic
+run folders. Transfers bowed by 0.45 and 0.55 % read those figures to
+0.0001 %. Flat, half-slope and dead-parity data trip the guards and read 50,
+25 and 50 %. An end 2.1 mV off trips the guard and one 1.9 mV off does not.
+Two unequal bumps in either order and either parity give numpy's own
+least-squares figure, and a missing, truncated or garbled run file fails
+with a message. The tests also check that every difference is measured once
+in each parity, that points 4 and 28 are the ends, that no current is
+negative and that the PWL source follows the sequence.
+
+``tests/test_transfer_model.py`` runs the bench's calibration, end
+adjustment and sweep on the charge model with an OTA whose input error is
+x/A0 + k·x³, and compares inl_pct with the finite-gain bow by hand. A frame
+that stores u_prev and integrates u_cur reads
+x = d − G(d)/β + (C_pd/C)·(G(u_prev) + G(u_cur)) to first order, with
+β = C/(C + C_pd). With 60 dB at vref and 50 dB at the ends the model gives
+0.0436 % and the hand calculation 0.0441 %, and with 40 dB at the ends
+0.1437 % and 0.1480 %.
+
+The fault cap_shorted_schematic joins C1's plates in the schematic. The
+calibrated gain then falls to about half, the bench keeps the nominal
+current, and ctia_inl/schematic fails on the printed deviation.
+
 What is not done yet
 --------------------
 
-test_schedule runs on the schematic only. The layout of ctia, its extracted
-test_schedule run, the ctia_transfer, ctia_residual and ctia_noise benches
-and the capacitor fault come with the later CTIA parts, and
+test_schedule and ctia_transfer run on the schematic only. The layout of
+ctia, its extracted runs, the ctia_residual and ctia_noise benches and the
+capacitor fault on the layout come with the later CTIA parts, and
 ``signoff/pending`` lists each of them.

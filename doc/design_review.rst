@@ -35,7 +35,12 @@ sizes from the project's own runs, the schedule module, the charge model and
 test_schedule, which cover rows 2, 23 and case 3 and part of rows 1, 10, 21
 and cases 1 and 4. The figures of test_schedule named below come from
 ``python -m pytest -s tests/test_schedule.py`` at commit 1537888 (user
-guide's CTIA chapter).
+guide's CTIA chapter). The CTIA transfer part has added the ctia_transfer
+bench with its calibration, guards, post script and capacitor swap case, and
+the schematic's capacitor fault. It covers rows 1, 3 and 4 and cases 5 to 7
+on the schematic, and part of rows 9 and 20. Its figures come from
+``signoff run signoff/ctia.toml`` at commit 171c3d1, which simulated the
+ctia schematic (user guide's CTIA chapter).
 Each other row names
 the later part that brings the rest, and it stays on the pending list until
 that test runs in CI.
@@ -71,10 +76,14 @@ that test runs in CI.
      - the ctia schematic, the switch sizes, the schedule module and its
        numpy model, test_schedule with its two schedule faults. This part
        has landed.
+   * - the CTIA transfer part
+     - the ctia_transfer bench on the schematic, its post script and tests,
+       the capacitor swap row ctia_swap and the schematic's capacitor fault.
+       This part has landed.
    * - the CTIA part
      - the ctia layout and test_schedule on its extracted netlist, the
-       ctia_transfer, ctia_residual and ctia_noise benches, and the capacitor
-       fault
+       ctia_residual and ctia_noise benches, and the capacitor fault on the
+       layout
 
 Findings of the design review
 -----------------------------
@@ -104,7 +113,8 @@ benches are those of the plan, section Verification.
        sign rule.
      - test_schedule's pairs case reads one sign in both parities at tt,
        slow and fast, within 4.9 mV of the model and of the frame difference.
-       ctia_transfer's fit with one sign, from the CTIA part. Pending.
+       ctia_transfer fits both parities with one sign and reads an inl_pct of
+       0.279, 0.164 and 0.387 % at tt, slow and fast. Met on the schematic.
    * - 2
      - Swapped direction or capacitor not seen at the output
      - Exchanging pos_int and neg_int, or the capacitor select, moved the
@@ -128,7 +138,10 @@ benches are those of the plan, section Verification.
      - The bench calibrates the full-scale current at each corner and sweeps
        31 differences. The fit needs a point within 20 mV of each range end.
        Case 5 below shows that this sweep still misses the ends.
-     - ctia_transfer, from the CTIA part. Pending.
+     - ctia_transfer calibrates the full scale at each corner (5.921, 6.520
+       and 5.323 nA at tt, slow and fast), and its points 4 and 28 land
+       within 0.15 mV of vref ∓ 0.3 V. Its fit needs each end within 2 mV.
+       Met on the schematic.
    * - 4
      - Shared control pair for sw5 and sw6
      - With sw5 and sw6 driven from one pair (buf_sel, buf_sel_b), both lines
@@ -139,7 +152,9 @@ benches are those of the plan, section Verification.
      - sw5 and sw6 each get their own complementary pair (sel1, sel2), which
        makes eight control lines. A full-scale capacitor swap at an even edge
        is a bench case.
-     - The capacitor swap case of ctia_transfer, from the CTIA part. Pending.
+     - ctia_transfer's swap case moves C1's voltage by 5.02, 6.34 and
+       4.99 mV at tt, slow and fast, against the ±12 mV of the project row
+       ctia_swap. Met on the schematic.
    * - 5
      - No per-device headroom at the slow corner
      - At 85 °C, four output-stack devices at 4 U_T + 20 mV each need
@@ -220,9 +235,13 @@ benches are those of the plan, section Verification.
        twice. With the layout's via left out, spec:ota_gain read −96.8 to
        −73.7 dB at the three corners and lvs found the tail's drain apart
        from the pair's source, and both runs printed every figure
-       (``signoff run signoff/ctia.toml`` at commit 7e3e531). The post
-       scripts, their tests and the capacitor fault come with the CTIA part.
-       Pending.
+       (``signoff run signoff/ctia.toml`` at commit 7e3e531). ctia_transfer's
+       post script prints a failing inl_pct with its reason on flat,
+       half-slope and dead-parity data (``tests/test_transfer.py``), and the
+       fault cap_shorted_schematic, which joins C1's plates in the
+       schematic, fails ctia_inl/schematic on a printed figure. The
+       dynamic-range post script and the capacitor fault on the layout come
+       with the later CTIA parts. Pending.
    * - 10
      - Floating-plate leakage at the fast, hot, low-supply crossing
      - With its fixed plate on ``out`` and full scale in two frames, a held
@@ -361,12 +380,13 @@ simulated cases 1, 3 and 4 on the schematic.
        of 0.6 V. It can pass at about 0.4 % while the true INL is about
        0.6 %.
      - high
-     - not built yet
+     - met on the schematic
      - The 31 differences step from −1.25 to +1.25 FS, which puts points
        exactly at −1 and +1 FS. Those two points are always in the fit and
        in the largest deviation.
-     - ctia_transfer and the INL post-script test on synthetic data with a
-       known bow, from the CTIA part. Pending.
+     - ctia_transfer's points 4 and 28 are its two ends, chosen by input.
+       The post script reads 0.45 and 0.55 % on synthetic transfers bowed
+       by those amounts (``tests/test_transfer.py``). Met on the schematic.
    * - 6
      - One calibration pair for gain and offset
      - With +5 mV of output offset, a +FS pair sets full scale so that +1 FS
@@ -374,12 +394,15 @@ simulated cases 1, 3 and 4 on the schematic.
        at the bottom with 0.55 % INL over vref ± 0.3 V then read 0.42 % in a
        numpy model of the bench.
      - medium
-     - not built yet
+     - met on the schematic
      - Calibrate with a +FS and a −FS pair and solve for gain and offset. Set
        the end differences so that their outputs land at vref ± 0.3 V,
        measured once and adjusted once, and hold each end within 2 mV.
-     - ctia_transfer and the INL post-script tests, from the CTIA part.
-       Pending.
+     - ctia_transfer calibrates with both pairs in both parities and finds
+       offsets of 3.61, 2.21 and 5.73 mV at tt, slow and fast. After one
+       adjustment its ends lie within 0.15 mV of their targets. The end
+       guard trips at 2.1 mV and holds at 1.9 mV in
+       ``tests/test_transfer.py``. Met on the schematic.
    * - 7
      - Calibration without a guard
      - With C1 shorted, one parity reads about 0.5 mV, the calibrated full
@@ -387,11 +410,14 @@ simulated cases 1, 3 and 4 on the schematic.
        down in readout. The deck may not converge, which signoff counts as a
        crash.
      - low
-     - not built yet
+     - met on the schematic
      - When the calibrated gain is more than 25 % off T/(2C), the bench keeps
        the nominal current and the post script prints the deviation from the
        ideal line with the reason.
-     - The cap_shorted fault and ctia_transfer, from the CTIA part. Pending.
+     - Under cap_shorted_schematic the calibrated gain falls to about half,
+       the bench keeps the nominal current, every run finishes and
+       ctia_inl/schematic fails on the printed deviation. The capacitor
+       fault on the layout comes with the CTIA layout part.
 
 Findings of the third review
 ----------------------------
@@ -428,9 +454,11 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
      - cap_array_ctia passes drc, lvs and pex with b1 and b2 in
        ``signoff run signoff/ctia.toml``, and the layout-rule script counts
        each capacitor's units on its own bottom plate. C(t1 to b1) is
-       205.04 fF and C(t2 to b2) 204.99 fF in the extraction. Only
-       ctia_transfer and ctia_residual in both parities, from the CTIA part,
-       show the fix. Pending.
+       205.04 fF and C(t2 to b2) 204.99 fF in the extraction. ctia_transfer
+       fits each parity alone on the schematic. At tt, slow and fast the two
+       slopes agree within 0.0004 % and the intercepts within 0.009 mV, and
+       inl_pct is at most 0.387 % against 1.55 to 1.63 % with the shared
+       plate. ctia_residual in both parities, from the CTIA part. Pending.
    * - 21
      - Held plate below ground leaks through the short NMOS
      - The shared bottom plate drove C2's held plate to 10 to 26 mV. At ff,

@@ -87,7 +87,7 @@ on the schematic at every corner, over the samples and at twelve crossings.
 ```
 signoff sim signoff/ctia.toml ota_loop               # the three corners and the 30 samples at tt, extracted, after make layouts
 signoff sim signoff/ctia.toml ota_loop --schematic   # the same on the schematic netlists
-make crossings                                       # the crossings in signoff/crossings.toml, extracted, outside CI
+make crossings                                       # ota_loop and ctia_transfer at the crossings in signoff/crossings.toml, outside CI
 make characterise                                    # the crossings again, with Bode and transfer plots in doc/pictures
 make datasheet                                       # make signoff and make characterise, then doc/datasheet.rst
 ```
@@ -101,6 +101,25 @@ schematic at tt, slow and fast and holds the output at readout and
 v(a) − v(b) in the store phase within 12 mV of the numpy charge model in
 `manhattan/ctia/model.py`, and the readout within 12 mV of the frame
 difference. `python -m pytest -s tests/test_schedule.py` prints every case.
+
+`benches/ctia_transfer.sp` measures the CTIA's difference transfer for the
+ctia_inl row, with the same photodiode, bias and load as the schedule bench.
+It calibrates the full scale and the output offset at each corner with a
++FS and a −FS pair in both parities, sets the two end differences so that
+their outputs land at vref − 0.3 V and vref + 0.3 V and adjusts each once,
+and then sweeps 31 differences in both parities. Its sequence is
+`benches/ctia_transfer.inc`, written by `python -m manhattan.ctia.transfer`
+(`make schedule`). The post script `python -m benches.ctia_transfer` fits
+one line through the 50 points between the ends and prints inl_pct, the end
+errors, the fit of each parity and swap_error_mv, the change of a stored
+full-scale value across the even capacitor swap, which the project row
+ctia_swap holds to ±12 mV. A run takes about 2 minutes a corner. The user
+guide's CTIA chapter gives the method, the guards and the figures.
+
+```
+signoff sim signoff/ctia.toml ctia_transfer          # the three corners, about 2 minutes each
+make transfer-plots                                  # the transfer and INL plots from the last make signoff
+```
 
 `doc/datasheet.rst` gives the OTA's ports, the worst value of each OTA row after extraction
 and the figures at every corner and crossing, with the plots. It names the
