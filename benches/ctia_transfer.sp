@@ -21,8 +21,9 @@ cload out 0 0.5p
 .include ctia_transfer.inc
 
 * Tighten the tolerance
-* At the default reltol the readouts move by up to 0.5 mV with the time step.
-.options reltol=1e-4
+* At the default reltol the readouts move by up to 0.5 mV with the time step, and at
+* 1e-4 the sweep stopped on a too-small time step at vbp at the sf, -40 C, 1.26 V crossing.
+.options reltol=1e-5
 
 .control
 set num_threads=1

@@ -280,12 +280,16 @@ when a capacitor lets ``out`` set ``in``, which then sits at vref. Otherwise
 ``out`` holds and ``in`` floats. The photodiode's 100 fF collects the
 photocurrent while sw0 is open, and that charge flows into the reset loop
 when sw0 closes. The model takes any starting voltage on either capacitor.
+It can also take an OTA with finite gain, as a function that gives the input
+error for each output level, and the virtual ground then sits that far
+below vref.
 
 The model's figures agree with the hand calculations to 1 uV
 (``tests/test_model.py``). For example, 5.4 nA and 1.2 nA on 201 fF read
 ±208.96 mV in both parities and both orders, and 0.2 V on each capacitor at
 power-up reads −200.04 mV in the second frame without the power-up reset and
-0 mV with it.
+0 mV with it. With a gain of 1000 the store output is the ideal one divided
+by 1 + 1/(Aβ), with β = C/(C + C_pd), to 1 nV.
 
 Schedule test
 -------------
@@ -568,12 +572,20 @@ Transfer tests
 ``tests/test_transfer.py`` runs the post script as signoff does on synthetic
 run folders. Transfers bowed by 0.45 and 0.55 % read those figures to
 0.0001 %. Flat, half-slope and dead-parity data trip the guards and read 50,
-25 and 50 %. An end 2.1 mV off trips the guard and one 1.9 mV off does not.
+25 and 50 %. An end 2.1 mV off trips the guard and one 1.9 mV off does not,
+and a slope of 0.74 or 1.26 times T/(2C) trips it where 0.76 and 1.24 do not.
 Two unequal bumps in either order and either parity give numpy's own
 least-squares figure, and a missing, truncated or garbled run file fails
 with a message. The tests also check that every difference is measured once
 in each parity, that points 4 and 28 are the ends, that no current is
 negative and that the PWL source follows the sequence.
+
+``tests/test_transfer_bench.py`` runs the deck itself on an ideal stand-in
+(``tests/cases/ctia_standin.spice``: ideal switches and capacitors and an
+OTA with a gain of about 1e4), about 3 s a run. With its gain at 0.76 of
+T/(2C) the calibration follows (7.950 nA of full scale) and the ends land
+within 0.01 mV. At 0.74 the deck keeps the nominal 6.04 nA and the post
+script names the reason and prints 13.0 %.
 
 ``tests/test_transfer_model.py`` runs the bench's calibration, end
 adjustment and sweep on the charge model with an OTA whose input error is

@@ -196,3 +196,27 @@ def test_floating_input_holds_its_voltage(monkeypatch):
     print(f"in {result['in'][0]:.6f} V before and {result['in'][1]:.6f} V inside the readout")
     assert result["in"][1] == pytest.approx(result["in"][0], abs=EXACT)
     assert result["c1"][1] == pytest.approx(result["c1"][0], abs=EXACT)
+
+
+def test_finite_gain_store():
+    schedule = Schedule(1)
+    gain = 1000.0
+    store = next(slot for slot in schedule.frame_slots(1) if slot.name == "store")
+    time = store.stop - EDGE
+    ideal = simulate(schedule, [I_A], C, C, C_PD, VREF, times=[time])["out"][0] - VREF
+    result = simulate(schedule, [I_A], C, C, C_PD, VREF, times=[time], ota=lambda x: x / gain)
+    finite = result["out"][0] - VREF
+
+    # Divide by 1 + 1/(A beta), with beta = C/(C + C_pd) while sw0 joins the photodiode to in
+    hand = ideal / (1 + (C + C_PD) / (C * gain))
+    print(f"store output with A = {gain:g}: {finite * 1e3:.6f} mV, hand {hand * 1e3:.6f} mV, "
+          f"v(in) {(result['in'][0] - VREF) * 1e6:.3f} uV from vref")
+    assert finite == pytest.approx(hand, abs=1e-9)
+    assert result["in"][0] - VREF == pytest.approx(-finite / gain, abs=1e-12)
+
+
+def test_input_error_that_does_not_settle_fails():
+    schedule = Schedule(1)
+    print("an input error five times the output cannot settle and must raise")
+    with pytest.raises(ValueError, match="does not settle"):
+        simulate(schedule, [I_A], C, C, C_PD, VREF, times=[5e-6], ota=lambda x: 5 * x)

@@ -344,3 +344,14 @@ def test_plots_of_three_corners(tmp_path):
     (spec / BENCH / "slow" / "ctia_transfer.txt").unlink()
     with pytest.raises(DatasheetError, match="slow.*no ctia_transfer.txt"):
         read_corners(spec, SIZING)
+
+
+@pytest.mark.parametrize("share, trips", [(0.76, False), (0.74, True), (1.24, False), (1.26, True)])
+def test_slope_guard(tmp_path, share, trips):
+    low, high = -SWING / (share * IDEAL), SWING / (share * IDEAL)
+    done, figures = post(write_run(tmp_path, low=low, high=high))
+    state = "tripped" if GUARD in done.stdout else "held"
+    print(f"slope {share} times T/(2C) with both ends in place: guard {state}, "
+          f"inl_pct {figures['inl_pct']:.4f}")
+    assert ("fitted slope" in done.stdout) == trips
+    assert (figures["inl_pct"] > inl_limit()) == trips

@@ -353,8 +353,8 @@ def waves(path):
         data = np.array(rows, dtype=float)
     except ValueError:
         raise TransferError(f"{path.name} has a value that is not a number") from None
-    if len(data) < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise TransferError(f"{path.name} holds no finite waveform in rising time")
+    if len(data) < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise TransferError(f"{path.name} holds no finite waveform with its time in order")
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 

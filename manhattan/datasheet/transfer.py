@@ -9,7 +9,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from ..ctia.transfer import HIGH_END, LOW_END, RANGE, TransferError, read_run
-from .plots import COLOURS, CORNERS, DPI, SIZE_IN, DatasheetError
+from .plots import COLOURS, CORNERS, DPI, SIZE_IN, DatasheetError, finish
 
 BENCH = "ctia_transfer"
 TRANSFER = "ctia_transfer.png"
@@ -39,6 +39,18 @@ def deviations(result, points):
     return (values - line) / RANGE * 100
 
 
+def save(figure, axes, bound, label, title, path):
+    """Mark ± bound, label the axes and write the PNG."""
+    for level in (-bound, bound):
+        axes.axhline(level, color="grey", lw=0.8, ls="--")
+    axes.set_xlabel("photocurrent difference I(k) − I(k−1) (nA)")
+    axes.set_ylabel(label)
+    axes.set_title(title)
+    axes.grid(True, lw=0.4)
+    axes.legend(fontsize=7)
+    FigureCanvasAgg(figure).print_png(path)
+
+
 def draw(corners, folder):
     """Write the transfer and the INL plots, one curve of each parity per corner."""
     folder = Path(folder)
@@ -54,14 +66,8 @@ def draw(corners, folder):
             axes.plot(differences[chosen] * 1e9, values[chosen] * 1e3, marker, ms=4,
                       color=COLOURS[corner], fillstyle="none",
                       label=f"{corner}, {parity} frames")
-    axes.axhline(-RANGE / 2 * 1e3, color="grey", lw=0.8, ls="--")
-    axes.axhline(RANGE / 2 * 1e3, color="grey", lw=0.8, ls="--")
-    axes.set_xlabel("photocurrent difference I(k) − I(k−1) (nA)")
-    axes.set_ylabel("out − vref at readout (mV)")
-    axes.set_title("CTIA difference transfer, ends at vref ± 0.3 V")
-    axes.grid(True, lw=0.4)
-    axes.legend(fontsize=7)
-    FigureCanvasAgg(figure).print_png(folder / TRANSFER)
+    save(figure, axes, RANGE / 2 * 1e3, "out − vref at readout (mV)",
+         "CTIA difference transfer, ends at vref ± 0.3 V", folder / TRANSFER)
 
     # Draw each point's deviation from its corner's line over the fitted points
     figure = Figure(figsize=SIZE_IN, dpi=DPI)
@@ -76,14 +82,8 @@ def draw(corners, folder):
             axes.plot(differences[chosen][order] * 1e9, deviation[chosen][order], marker + "-",
                       ms=4, lw=0.8, color=COLOURS[corner], fillstyle="none",
                       label=f"{corner}, {parity} frames, inl_pct {result.inl_pct:.3f}")
-    for bound in (-INL_LIMIT_PCT, INL_LIMIT_PCT):
-        axes.axhline(bound, color="grey", lw=0.8, ls="--")
-    axes.set_xlabel("photocurrent difference I(k) − I(k−1) (nA)")
-    axes.set_ylabel("deviation from the fitted line (% of 0.6 V)")
-    axes.set_title("CTIA INL over both range ends, both parities in one fit")
-    axes.grid(True, lw=0.4)
-    axes.legend(fontsize=7)
-    FigureCanvasAgg(figure).print_png(folder / INL)
+    save(figure, axes, INL_LIMIT_PCT, "deviation from the fitted line (% of 0.6 V)",
+         "CTIA INL over both range ends, both parities in one fit", folder / INL)
     return [folder / TRANSFER, folder / INL]
 
 
@@ -94,16 +94,13 @@ def main(argv=None):
     parser.add_argument("--sizing", type=Path, default=Path("sizing/ctia.toml"))
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
     args = parser.parse_args(argv)
-    try:
+
+    def write():
         corners = read_corners(args.spec, args.sizing)
-    except DatasheetError as problem:
-        print(f"error: {problem}", file=sys.stderr)
-        return 1
-    for path in draw(corners, args.out):
-        print(f"wrote {path}")
-    for corner, (result, _) in corners.items():
-        print(f"{corner}: inl_pct {result.inl_pct:.4f}, swap_error_mv {result.swap_error_mv:.3f}")
-    return 0
+        for corner, (result, _) in corners.items():
+            print(f"{corner}: inl_pct {result.inl_pct:.4f}, swap_error_mv {result.swap_error_mv:.3f}")
+        return draw(corners, args.out)
+    return finish("ctia_transfer plots", write)
 
 
 if __name__ == "__main__":
