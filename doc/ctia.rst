@@ -456,8 +456,9 @@ frame is not judged. A triple has three frames, so the next one starts in
 the other parity, and each pair of mirror points runs twice, which measures
 every difference once in each parity. A positive difference therefore
 follows a dark frame, and a negative difference reads a dark frame after the
-stored current. No current between the ends exceeds the end difference, so
-every store and subtract phase of a fitted point stays inside vref ± 0.3 V.
+stored current. L is twice the output offset over the gain, so the store
+and subtract phases of a fitted point stay within vref ± 0.3 V widened by
+about twice the output offset.
 
 The post script, ``python -m benches.ctia_transfer``, reads each judged
 frame's output 0.1 us before the end of its readout phase. It fits one
@@ -503,9 +504,14 @@ ctia_swap holds it within ±12 mV, 2 % of the 0.6 V range. Select switches
 driven from one shared pair lost 246 mV there in the design review.
 
 The figures below come from ``signoff run signoff/ctia.toml`` at commit
-171c3d1, which simulated the ctia schematic with the extracted sw0 and bias
-cell. Each corner ran in about 110 s on one core, with reltol = 1e-4 and a
-100 ns output step.
+c2482a4, which simulated the ctia schematic with the extracted sw0 and bias
+cell. Each corner ran on one thread, beside the other benches on 8 cores.
+The deck runs with reltol = 1e-5 and a 100 ns output step. At the
+default reltol the readouts moved by up to 0.5 mV with the time step, and
+at 1e-4 the sweep stopped on a too-small time step at one crossing. At fast,
+edited copies of the deck gave 0.3898 % with Gear integration at the same
+tolerance and 0.3875 % at reltol = 1e-4 with a 20 ns step, against
+0.3854 % here.
 
 .. list-table:: ctia_transfer on the schematic
    :header-rows: 1
@@ -516,45 +522,50 @@ cell. Each corner ran in about 110 s on one core, with reltol = 1e-4 and a
      - fast
    * - inl_pct (row: at most 0.5)
      - 0.279
-     - 0.164
-     - 0.387
+     - 0.160
+     - 0.385
    * - end_low_error_mv
-     - 0.002
      - 0.003
-     - −0.148
+     - 0.004
+     - −0.004
    * - end_high_error_mv
-     - 0.016
-     - 0.007
-     - −0.110
+     - 0.011
+     - 0.006
+     - 0.022
    * - full_scale_na
      - 5.921
      - 6.520
-     - 5.323
+     - 5.324
    * - offset_mv
-     - 3.61
-     - 2.21
-     - 5.73
+     - 3.57
+     - 2.25
+     - 5.64
    * - slope_odd_mv_per_na, slope_even_mv_per_na
-     - 50.571, 50.570
-     - 45.930, 45.929
-     - 56.232, 56.232
+     - 50.571, 50.571
+     - 45.929, 45.929
+     - 56.232, 56.234
    * - intercept_odd_mv, intercept_even_mv
-     - 3.772, 3.769
-     - 2.107, 2.106
-     - 5.585, 5.577
+     - 3.762, 3.758
+     - 2.113, 2.112
+     - 5.558, 5.547
    * - swap_error_mv (project row: within ±12)
-     - 5.02
-     - 6.34
-     - 4.99
+     - 5.03
+     - 6.30
+     - 4.97
+   * - run time, in s
+     - 192
+     - 182
+     - 201
 
 .. image:: pictures/ctia_transfer.png
 
 .. image:: pictures/ctia_transfer_inl.png
 
-``make transfer-plots`` draws both plots from the last ``make signoff``.
+``make transfer-plots`` draws both plots from the last ``make signoff``, and
+the ones shown come from the run above.
 The deviation has the shape of |d|, largest near zero difference and
 negative at both ends. Fitted apart, the negative differences, which read
-back a stored current, have 1.45, 0.80 and 1.78 % more gain at tt, slow and
+back a stored current, have 1.45, 0.74 and 1.77 % more gain at tt, slow and
 fast than the positive ones, whose stored current is dark. A held value thus
 reads back about 1 to 2 % larger than it was stored. The swap case shows the
 same sign and size, 1.7 to 2.1 % of the stored 0.3 V. The select switches
@@ -565,6 +576,82 @@ adds little: the charge model with a gain of 60 dB at vref and 50 dB at the
 ends gives 0.044 %. After extraction the floating plates carry more
 parasitic capacitance (``library:miss:floating_plate``), so the extracted
 run may read a larger INL than the schematic.
+
+ctia_transfer ran once at the twelve crossings of ``signoff/crossings.toml``
+(``signoff sim signoff/crossings.toml ctia_transfer`` at commit c2482a4, on
+the schematic, outside CI). Every crossing meets both rows. The largest
+inl_pct is 0.391 % at fs_cold_high (fs, −40 °C, 1.26 V), where the two
+branches' gains differ by 2.56 %, and the largest swap_error_mv is 9.23 mV
+at ss_cap_bcs.
+
+.. list-table:: ctia_transfer at the crossings, on the schematic
+   :header-rows: 1
+
+   * - Crossing
+     - inl_pct
+     - swap_error_mv
+     - full_scale_na
+     - offset_mv
+   * - ss_cold
+     - 0.119
+     - 4.06
+     - 6.519
+     - 2.69
+   * - ff_hot_low
+     - 0.177
+     - 1.04
+     - 5.343
+     - 10.82
+   * - ss_cap_bcs
+     - 0.202
+     - 9.23
+     - 5.346
+     - 2.84
+   * - ff_cap_wcs
+     - 0.308
+     - 3.06
+     - 6.498
+     - 4.37
+   * - sf_cold_low
+     - 0.139
+     - 2.92
+     - 5.914
+     - 5.64
+   * - sf_hot_low
+     - 0.097
+     - 3.59
+     - 5.924
+     - 6.82
+   * - fs_cold_low
+     - 0.264
+     - 6.18
+     - 5.921
+     - 2.02
+   * - fs_hot_low
+     - 0.241
+     - 7.53
+     - 5.927
+     - 2.67
+   * - sf_cold_high
+     - 0.295
+     - 4.92
+     - 5.915
+     - 3.60
+   * - sf_hot_high
+     - 0.216
+     - 5.39
+     - 5.924
+     - 5.43
+   * - fs_cold_high
+     - 0.391
+     - 8.03
+     - 5.922
+     - 0.22
+   * - fs_hot_high
+     - 0.328
+     - 9.17
+     - 5.929
+     - 1.54
 
 Transfer tests
 --------------
@@ -585,7 +672,13 @@ negative and that the PWL source follows the sequence.
 OTA with a gain of about 1e4), about 3 s a run. With its gain at 0.76 of
 T/(2C) the calibration follows (7.950 nA of full scale) and the ends land
 within 0.01 mV. At 0.74 the deck keeps the nominal 6.04 nA and the post
-script names the reason and prints 13.0 %.
+script names the reason and prints 13.0 %. With 4 fF from C1's top plate to
+ground, C1's held value gains the plate's charge when the loop takes it back:
+swap_error_mv reads +6.00 mV against C_p·V/C = +5.96 mV by hand, and the even
+frames' negative differences read 2 % large, so inl_pct reads 0.615 %
+against 0.611 % from a fit of that bend. A few femtofarads on one floating
+plate alone thus exceed the row, and the layout must keep the two plates'
+parasitics small and equal.
 
 ``tests/test_transfer_model.py`` runs the bench's calibration, end
 adjustment and sweep on the charge model with an OTA whose input error is
@@ -598,7 +691,8 @@ x = d − G(d)/β + (C_pd/C)·(G(u_prev) + G(u_cur)) to first order, with
 
 The fault cap_shorted_schematic joins C1's plates in the schematic. The
 calibrated gain then falls to about half, the bench keeps the nominal
-current, and ctia_inl/schematic fails on the printed deviation.
+current, the even frames read about zero, and ctia_inl/schematic fails at
+50.02 to 50.03 % at the three corners (the signoff run above).
 
 What is not done yet
 --------------------

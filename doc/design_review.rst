@@ -39,7 +39,7 @@ guide's CTIA chapter). The CTIA transfer part has added the ctia_transfer
 bench with its calibration, guards, post script and capacitor swap case, and
 the schematic's capacitor fault. It covers rows 1, 3 and 4 and cases 5 to 7
 on the schematic, and part of rows 9 and 20. Its figures come from
-``signoff run signoff/ctia.toml`` at commit 171c3d1, which simulated the
+``signoff run signoff/ctia.toml`` at commit c2482a4, which simulated the
 ctia schematic (user guide's CTIA chapter).
 Each other row names
 the later part that brings the rest, and it stays on the pending list until
@@ -114,7 +114,7 @@ benches are those of the plan, section Verification.
      - test_schedule's pairs case reads one sign in both parities at tt,
        slow and fast, within 4.9 mV of the model and of the frame difference.
        ctia_transfer fits both parities with one sign and reads an inl_pct of
-       0.279, 0.164 and 0.387 % at tt, slow and fast. Met on the schematic.
+       0.279, 0.160 and 0.385 % at tt, slow and fast. Met on the schematic.
    * - 2
      - Swapped direction or capacitor not seen at the output
      - Exchanging pos_int and neg_int, or the capacitor select, moved the
@@ -139,8 +139,8 @@ benches are those of the plan, section Verification.
        31 differences. The fit needs a point within 20 mV of each range end.
        Case 5 below shows that this sweep still misses the ends.
      - ctia_transfer calibrates the full scale at each corner (5.921, 6.520
-       and 5.323 nA at tt, slow and fast), and its points 4 and 28 land
-       within 0.15 mV of vref ∓ 0.3 V. Its fit needs each end within 2 mV.
+       and 5.324 nA at tt, slow and fast), and its points 4 and 28 land
+       within 0.03 mV of vref ∓ 0.3 V. Its fit needs each end within 2 mV.
        Met on the schematic.
    * - 4
      - Shared control pair for sw5 and sw6
@@ -152,8 +152,8 @@ benches are those of the plan, section Verification.
      - sw5 and sw6 each get their own complementary pair (sel1, sel2), which
        makes eight control lines. A full-scale capacitor swap at an even edge
        is a bench case.
-     - ctia_transfer's swap case moves C1's voltage by 5.02, 6.34 and
-       4.99 mV at tt, slow and fast, against the ±12 mV of the project row
+     - ctia_transfer's swap case moves C1's voltage by 5.03, 6.30 and
+       4.97 mV at tt, slow and fast, against the ±12 mV of the project row
        ctia_swap. Met on the schematic.
    * - 5
      - No per-device headroom at the slow corner
@@ -399,8 +399,8 @@ simulated cases 1, 3 and 4 on the schematic.
        the end differences so that their outputs land at vref ± 0.3 V,
        measured once and adjusted once, and hold each end within 2 mV.
      - ctia_transfer calibrates with both pairs in both parities and finds
-       offsets of 3.61, 2.21 and 5.73 mV at tt, slow and fast. After one
-       adjustment its ends lie within 0.15 mV of their targets. The end
+       offsets of 3.57, 2.25 and 5.64 mV at tt, slow and fast. After one
+       adjustment its ends lie within 0.03 mV of their targets. The end
        guard trips at 2.1 mV and holds at 1.9 mV in
        ``tests/test_transfer.py``. Met on the schematic.
    * - 7
@@ -416,7 +416,7 @@ simulated cases 1, 3 and 4 on the schematic.
        ideal line with the reason.
      - Under cap_shorted_schematic the calibrated gain falls to about half,
        the bench keeps the nominal current, every run finishes and
-       ctia_inl/schematic fails on the printed deviation. The capacitor
+       ctia_inl/schematic fails at 50.02 to 50.03 % at the three corners. The capacitor
        fault on the layout comes with the CTIA layout part.
 
 Findings of the third review
@@ -456,8 +456,8 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
        each capacitor's units on its own bottom plate. C(t1 to b1) is
        205.04 fF and C(t2 to b2) 204.99 fF in the extraction. ctia_transfer
        fits each parity alone on the schematic. At tt, slow and fast the two
-       slopes agree within 0.0004 % and the intercepts within 0.009 mV, and
-       inl_pct is at most 0.387 % against 1.55 to 1.63 % with the shared
+       slopes agree within 0.004 % and the intercepts within 0.011 mV, and
+       inl_pct is at most 0.385 % against 1.55 to 1.63 % with the shared
        plate. ctia_residual in both parities, from the CTIA part. Pending.
    * - 21
      - Held plate below ground leaks through the short NMOS

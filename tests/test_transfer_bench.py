@@ -5,9 +5,11 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 import pytest
 
 import benchrun
+from manhattan.ctia.transfer import HIGH_END, LOW_END, RANGE, bench, difference
 from manhattan.sizing.tables import run_ngspice
 
 DECK = benchrun.ROOT / "benches" / "ctia_transfer.sp"
@@ -15,16 +17,22 @@ INCLUDE = benchrun.ROOT / "benches" / "ctia_transfer.inc"
 STANDIN = benchrun.ROOT / "tests" / "cases" / "ctia_standin.spice"
 NOMINAL_NA = 6.0405
 
-# Scale the stand-in's capacitors so that its gain is that share of T/(2C)
+# Scale the stand-in's capacitors so that its gain is that share of T/(2C), and put
+# a capacitance on C1's floating plate
 # 0.76 lies just inside the calibration's 25 % guard and 0.74 just outside.
-CASES = {"ideal": 1.0, "gain_0.76": 1 / 0.76, "gain_0.74": 1 / 0.74}
+C = 201.35e-15
+NEGLIGIBLE = 1e-18
+PLATE = 4e-15
+CASES = {"ideal": (1.0, NEGLIGIBLE), "gain_0.76": (1 / 0.76, NEGLIGIBLE),
+         "gain_0.74": (1 / 0.74, NEGLIGIBLE), "plate_4ff": (1.0, PLATE)}
 
 
 def simulate(name, folder):
     """Run the deck on the stand-in, then the post script on its folder."""
     cells = folder / "cells.spice"
     folder.mkdir(parents=True, exist_ok=True)
-    cells.write_text(f".param standin_cscale={CASES[name]!r}\n")
+    scale, plate = CASES[name]
+    cells.write_text(f".param standin_cscale={scale!r} standin_plate={plate!r}\n")
     text = benchrun.compose(DECK, benchrun.corner("tt"), [STANDIN, cells])
     text = text.replace(".include ctia_transfer.inc", f".include {INCLUDE}")
     run = folder / "run"
@@ -52,7 +60,7 @@ def numbers(text):
 def test_calibration_follows_the_gain(runs, name):
     deck_output, done = runs[name]
     deck, post = numbers(deck_output), numbers(done.stdout)
-    share = 1 / CASES[name]
+    share = 1 / CASES[name][0]
     print(f"{name}: full scale {deck['full_scale_na']:.4f} nA, kept {deck['calibration_kept']:g}, "
           f"inl_pct {post['inl_pct']:.4f}, ends {post['end_low_error_mv']:+.4f} and "
           f"{post['end_high_error_mv']:+.4f} mV, swap {post['swap_error_mv']:+.4f} mV")
@@ -75,3 +83,41 @@ def test_gain_past_the_guard_keeps_the_nominal_current(runs):
     assert deck["end_low_na"] == pytest.approx(-NOMINAL_NA, rel=1e-4)
     assert "nominal full scale was kept" in done.stdout
     assert post["inl_pct"] == pytest.approx(26 * 0.3 / 0.6, rel=0.02)
+
+
+def test_swap_error_of_a_plate_capacitance(runs):
+    deck_output, done = runs["plate_4ff"]
+    post = numbers(done.stdout)
+
+    # Count the plate's charge by hand
+    # C1's top plate holds at vref + V while it floats and joins vref at the swap, so the
+    # plate's charge C_p V moves onto C1 and its voltage rises by V C_p / C.
+    stored = NOMINAL_NA * 1e-9 * 10e-6 / C
+    hand = stored * PLATE / C
+    print(f"4 fF on C1's floating plate: swap_error_mv {post['swap_error_mv']:+.3f}, "
+          f"hand {hand * 1e3:+.3f} mV")
+    assert post["swap_error_mv"] == pytest.approx(hand * 1e3, rel=0.05)
+
+
+def test_plate_capacitance_bends_the_even_frames(runs):
+    deck_output, done = runs["plate_4ff"]
+    deck, post = numbers(deck_output), numbers(done.stdout)
+
+    # Read back each stored current 1 + C_p/C larger where C1 holds it
+    # C1 stores in odd frames and is read back in the even ones, and a negative
+    # difference reads back the full stored current, a positive one a dark frame.
+    share = PLATE / C
+    x, y = [], []
+    for frame in bench().frames:
+        if frame.stage == "sweep" and LOW_END <= frame.point <= HIGH_END:
+            amperes = difference(frame.point, deck["end_low_na"] * 1e-9, deck["end_high_na"] * 1e-9)
+            bent = frame.parity == "even" and amperes < 0
+            x.append(amperes)
+            y.append(amperes * (1 + share * bent))
+    x, y = np.array(x), np.array(y)
+    slope, intercept = np.polyfit(x, y, 1)
+    hand = np.max(np.abs(y - slope * x - intercept)) * 10e-6 / C / RANGE * 100
+    print(f"4 fF on C1's floating plate: inl_pct {post['inl_pct']:.4f}, hand {hand:.4f}; slopes "
+          f"odd {post['slope_odd_mv_per_na']:.4f}, even {post['slope_even_mv_per_na']:.4f} mV/nA")
+    assert post["inl_pct"] == pytest.approx(hand, rel=0.1)
+    assert post["slope_even_mv_per_na"] > post["slope_odd_mv_per_na"]

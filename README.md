@@ -113,11 +113,11 @@ and then sweeps 31 differences in both parities. Its sequence is
 one line through the 50 points between the ends and prints inl_pct, the end
 errors, the fit of each parity and swap_error_mv, the change of a stored
 full-scale value across the even capacitor swap, which the project row
-ctia_swap holds to ±12 mV. A run takes about 2 minutes a corner. The user
+ctia_swap holds to ±12 mV. A run takes about 3 minutes a corner. The user
 guide's CTIA chapter gives the method, the guards and the figures.
 
 ```
-signoff sim signoff/ctia.toml ctia_transfer          # the three corners, about 2 minutes each
+signoff sim signoff/ctia.toml ctia_transfer          # the three corners, about 3 minutes each
 make transfer-plots                                  # the transfer and INL plots from the last make signoff
 ```
 
