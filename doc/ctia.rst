@@ -692,7 +692,10 @@ x = d − G(d)/β + (C_pd/C)·(G(u_prev) + G(u_cur)) to first order, with
 The fault cap_shorted_schematic joins C1's plates in the schematic. The
 calibrated gain then falls to about half, the bench keeps the nominal
 current, the even frames read about zero, and ctia_inl/schematic fails at
-50.02 to 50.03 % at the three corners (the signoff run above).
+50.02 to 50.03 % at the three corners (the signoff run above). The fault
+inl_even_frames_only takes the largest deviation over the even frames alone,
+and the dead-parity and odd-bump cases of ``tests/test_transfer.py`` catch
+it.
 
 What is not done yet
 --------------------

@@ -137,6 +137,21 @@ def test_currents_are_never_negative(offset):
     assert max(values) <= (1.25 * SWING + abs(offset)) / IDEAL * (1 + 1e-12)
 
 
+def test_deck_reads_the_frames_of_the_sequence():
+    deck = (ROOT / "benches" / "ctia_transfer.sp").read_text()
+    found = re.findall(r"(?m)^meas tran (cal|end)_(high|low)_(odd|even) find v\(out\) at=\$&tr_read(\d+)$",
+                       deck)
+    print(f"the deck reads {len(found)} frames before the sweep")
+    assert len(found) == 8
+    frames = sequence()
+    for stage, end, parity, number in found:
+        frame = frames[int(number) - 1]
+        expected = {("cal", "high"): 1, ("cal", "low"): -1, ("end", "high"): HIGH_END,
+                    ("end", "low"): LOW_END}[stage, end]
+        assert frame.stage == {"cal": "calibration", "end": "ends"}[stage]
+        assert frame.point == expected and frame.parity == parity, (stage, end, parity, number)
+
+
 def test_swap_is_carried_across_an_even_edge():
     frames = sequence()
     stored, reread = swap_frames(frames)

@@ -82,6 +82,7 @@ class Frame(NamedTuple):
 ZERO = Current(0, Fraction(0), Fraction(0), 0)
 FULL_SCALE = Current(0, Fraction(0), Fraction(0), 1)
 LEAD = Current(1, Fraction(0), Fraction(0), 0)
+UPPER_END = Current(1, Fraction(1), Fraction(0), 0)
 BOTH_ENDS = Current(1, Fraction(1), Fraction(1), 0)
 
 
@@ -121,7 +122,7 @@ def sequence():
         currents += [(ZERO, "lead", None), (FULL_SCALE, "calibration", 1),
                      (ZERO, "calibration", -1)]
     for _ in range(2):
-        currents += [(LEAD, "lead", None), (LEAD._replace(high=Fraction(1)), "ends", HIGH_END),
+        currents += [(LEAD, "lead", None), (UPPER_END, "ends", HIGH_END),
                      (BOTH_ENDS, "ends", LOW_END)]
 
     # Sweep each difference and its mirror about the middle
