@@ -675,8 +675,8 @@ within 0.01 mV. At 0.74 the deck keeps the nominal 6.04 nA and the post
 script names the reason and prints 13.0 %. With 4 fF from C1's top plate to
 ground, C1's held value gains the plate's charge when the loop takes it back:
 swap_error_mv reads +6.00 mV against C_p·V/C = +5.96 mV by hand, and the even
-frames' negative differences read 2 % large, so inl_pct reads 0.615 %
-against 0.611 % from a fit of that bend. A few femtofarads on one floating
+frames' negative differences read 2 % large, so inl_pct reads 0.611 %,
+as a fit of that bend gives by hand. A few femtofarads on one floating
 plate alone thus exceed the row, and the layout must keep the two plates'
 parasitics small and equal.
 

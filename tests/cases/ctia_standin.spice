@@ -19,7 +19,9 @@ s0 a b en vss standin_switch
 * The OTA has a gain of about 1e4 that saturates smoothly at the rails, 10 kOhm of
 * output resistance and 50 fF on its input. The global parameter standin_cscale
 * scales both capacitors, so that the transfer gain is T/(2 standin_cscale C), and
-* standin_plate puts a capacitance from C1's top plate to ground.
+* standin_plate puts a capacitance from C1's top plate to ground. That capacitance
+* has 1 kOhm in series, because a node of capacitors alone rang under the trapezoidal
+* rule and took the time step down to 1 ns for the whole run.
 .subckt ctia in out vref vbn vbp vcn vcp pos_int pos_int_b neg_int neg_int_b sel1 sel1_b sel2 sel2_b
 + vdd vss
 bota core vss v=0.6 + 0.6*tanh((1e4*(v(vref)-v(in)) - 0.03)/0.6)
@@ -27,7 +29,8 @@ rota core out 10k
 cin in vss 50f
 c1 t1 a {201.35f*standin_cscale}
 c2 t2 b {201.35f*standin_cscale}
-cplate t1 vss {standin_plate}
+cplate t1 plate {standin_plate}
+rplate plate vss 1k
 s1 a in pos_int vss standin_switch
 s2 b in neg_int vss standin_switch
 s3 out a neg_int vss standin_switch
