@@ -89,3 +89,62 @@ def test_pin_on_an_unknown_layer_fails(kit, tmp_path):
     design.append(Pin(xy=np.array([[0, 0], [100, 100]]), layer=["Metal9", "pin"], netname="x", name="x"))
     with pytest.raises(Exception, match="Metal9"):
         write_gds(design, tmp_path / "bad_pin.gds", kit)
+
+
+def own_texts(layout, cell, pair):
+    """(text, x, y) of the texts that a cell itself holds on one layer."""
+    index = layout.find_layer(*pair)
+    if index is None:
+        return []
+    return sorted((s.text.string, s.text.x, s.text.y) for s in cell.shapes(index).each() if s.is_text())
+
+
+def own_boxes(layout, cell, pair):
+    index = layout.find_layer(*pair)
+    if index is None:
+        return []
+    return [s.box for s in cell.shapes(index).each() if s.is_box()]
+
+
+def test_a_placed_design_labels_its_own_cell(kit, tmp_path):
+    print("a design placed at (1000, 2000) with pin a and a label-purpose pin x1 on Metal3, under a "
+          "top with pin b on Metal2: a and x1 are texts of the placed cell alone, a with its pin "
+          "shape and x1 without, and b is the top cell's only text")
+    part = Design(name="part", libname="test")
+    part.append(box("Metal3", 0, 0, 400, 1000))
+    part.append(Pin(xy=np.array([[0, 0], [400, 1000]]), layer=["Metal3", "pin"], netname="a", name="a"))
+    part.append(Pin(xy=np.array([[0, 600], [400, 800]]), layer=["Metal3", "label"], netname="x1",
+                    name="x1"))
+    top = Design(name="top", libname="test")
+    top.append(Instance(libname="test", cellname="part", xy=np.array([1000, 2000])))
+    top.append(box("Metal2", 0, 0, 600, 200))
+    top.append(Pin(xy=np.array([[0, 0], [600, 200]]), layer=["Metal2", "pin"], netname="b", name="b"))
+    path = write_gds(top, tmp_path / "top.gds", kit, {"part": part})
+
+    layout = db.Layout()
+    layout.read(str(path))
+    cells = {cell.name: cell for cell in layout.each_cell()}
+    assert set(cells) == {"top", "part"}
+
+    # Name a and x1 in the placed cell, at its own coordinates
+    metal3 = kit.layer("Metal3", "label")
+    assert own_texts(layout, cells["part"], metal3) == [("a", 200, 500), ("x1", 200, 700)]
+    assert own_boxes(layout, cells["part"], kit.layer("Metal3", "pin")) == [db.Box(0, 0, 400, 1000)]
+
+    # Keep the top cell to its own pin
+    metal2 = kit.layer("Metal2", "label")
+    assert own_texts(layout, cells["top"], metal3) == []
+    assert own_boxes(layout, cells["top"], kit.layer("Metal3", "pin")) == []
+    assert own_texts(layout, cells["top"], metal2) == [("b", 300, 100)]
+    assert own_texts(layout, cells["part"], metal2) == []
+
+    # Find a and x1 once each below the top cell, moved with the instance
+    index = layout.find_layer(*metal3)
+    found = []
+    shapes = layout.top_cell().begin_shapes_rec(index)
+    while not shapes.at_end():
+        text = shapes.shape().text
+        point = shapes.trans() * db.Point(text.x, text.y)
+        found.append((text.string, point.x, point.y, layout.cell(shapes.cell_index()).name))
+        shapes.next()
+    assert sorted(found) == [("a", 1200, 2500, "part"), ("x1", 1200, 2700, "part")]

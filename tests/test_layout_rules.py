@@ -5,13 +5,15 @@ import io
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from manhattan import build, cells
 from manhattan.checks import layout_rules
-from manhattan.checks.layout_rules import CENTROID_TOLERANCE, CONTACT_GAP, Extraction
+from manhattan.checks.layout_rules import ARRAY_GAP, CENTROID_TOLERANCE, CONTACT_GAP, Extraction
+from manhattan.netlist import circuits
 
 # Synthetic capacitor arrays: unit size and pitch in nm
 UNIT = 2000
@@ -97,7 +99,17 @@ class Edit:
 
 # Built cells
 
-@pytest.mark.parametrize("name", [name for name in cells.CELLS if cells.has_layout(name)])
+# Built cells that fail a rule, each a listed miss
+BUILT_MISSES = {}
+
+
+def built_case(name):
+    if name in BUILT_MISSES:
+        return pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=BUILT_MISSES[name]))
+    return name
+
+
+@pytest.mark.parametrize("name", [built_case(name) for name in cells.CELLS if cells.has_layout(name)])
 def test_every_built_cell_passes(built, name):
     print(f"{name}: every layout rule holds on the freshly built GDS")
     code, text = judge(*cell_files(built, name))
@@ -486,20 +498,694 @@ def test_pair_centroids(built, kit, tmp_path, name, gate, shift, verdict):
     assert code == (1 if verdict == "FAIL" else 0)
 
 
+# The CTIA's switches
+
+CTIA = Path(__file__).resolve().parent / "cases" / "layout_rules" / "ctia.spice"
+CTIA_CELLS = ("ctia", "ota_folded_cascode", "cap_array_ctia", "cmos_switch_com", "cmos_switch_sel")
+OTA_PAIR = {frozenset({"XOTA/XPMA", "XOTA/XPMB"})}
+
+# Drawn switch rows: diffusion column width, finger W and L in nm
+COLUMN = 600
+FINGER_W = 500
+FINGER_L = 130
+
+
+def test_the_ctia_case_is_the_built_netlist(built):
+    print("tests/cases/layout_rules/ctia.spice holds the freshly built netlists of the CTIA "
+          "and its four cells")
+    first, _, rest = CTIA.read_text().partition("\n")
+    fresh = "".join((built / "netlist" / f"{name}.spice").read_text() for name in CTIA_CELLS)
+    assert first.startswith("* ") and "make layouts" in first
+    assert rest == fresh
+
+
+def device_rows(schematic):
+    return [(d.name, d.model, d.nets, d.w, d.l, d.ng, d.units) for d in schematic.devices]
+
+
+def test_the_built_ctia_netlist_takes_its_cells_from_beside_it(built):
+    print("the built ctia netlist instantiates four cells whose netlists lie beside it, and reads "
+          "to the same 81 flattened devices as the joined case")
+    joined = layout_rules.read_netlist(CTIA, "ctia")
+    beside = layout_rules.read_netlist(built / "netlist" / "ctia.spice", "ctia")
+    assert len(joined.devices) == 81
+    assert device_rows(beside) == device_rows(joined) and beside.ports == joined.ports
+
+
+def netlists_beside(built, folder, skip=(), change=None):
+    """Copies of the built netlists of the CTIA and its cells, one left out or changed."""
+    folder.mkdir()
+    for name in CTIA_CELLS:
+        if name not in skip:
+            text = (built / "netlist" / f"{name}.spice").read_text()
+            (folder / f"{name}.spice").write_text(change(name, text) if change else text)
+    return folder / "ctia.spice"
+
+
+@pytest.mark.parametrize("missing", CTIA_CELLS[1:])
+def test_a_cell_missing_beside_the_ctia_netlist_exits_2(built, kit, tmp_path, missing):
+    print(f"the built ctia netlist without {missing}.spice beside it exits 2")
+    netlist = netlists_beside(built, tmp_path / "netlist", skip=(missing,))
+    gds = draw_rows(tmp_path / "ctia.gds", kit, switch_rows("SW1") + switch_rows("SW4"))
+    code, text = judge(gds, netlist)
+    assert code == 2
+    assert f"model {missing!r} is neither a MOS, cap_cmim nor a subcircuit of the file or of a " \
+        "netlist beside it" in text.splitlines()[-1]
+
+
+def garble_select(name, text):
+    return text.replace("w=1u", "w=1x") if name == "cmos_switch_sel" else text
+
+
+def test_a_garbled_cell_beside_the_ctia_netlist_exits_2(built, kit, tmp_path):
+    print("the built ctia netlist with an unparsed W in cmos_switch_sel.spice beside it exits 2 "
+          "and names that file")
+    netlist = netlists_beside(built, tmp_path / "netlist", change=garble_select)
+    gds = draw_rows(tmp_path / "ctia.gds", kit, switch_rows("SW1") + switch_rows("SW4"))
+    code, text = judge(gds, netlist)
+    assert code == 2
+    assert "cmos_switch_sel.spice:3: unparsed value '1x'" in text.splitlines()[-1]
+
+
+def test_a_netlist_keeps_its_own_subcircuits_before_those_beside_it(built, tmp_path):
+    print("the joined ctia case beside a garbled cmos_switch_sel.spice reads its own definition "
+          "and never opens the file beside it")
+    folder = netlists_beside(built, tmp_path / "netlist", skip=("ctia",), change=garble_select).parent
+    (folder / "ctia.spice").write_text(CTIA.read_text())
+    schematic = layout_rules.read_netlist(folder / "ctia.spice", "ctia")
+    assert device_rows(schematic) == device_rows(layout_rules.read_netlist(CTIA, "ctia"))
+
+
+def ctia_schematic(order=1, drop=(), rewire=None):
+    """The flattened CTIA case, with devices dropped or given other nets, in either order."""
+    schematic = layout_rules.read_netlist(CTIA, "ctia")
+    devices = [d for d in schematic.devices if d.name not in drop]
+    for device in devices:
+        device.nets.update((rewire or {}).get(device.name, {}))
+    return layout_rules.Schematic(schematic.name, schematic.ports, devices[::order])
+
+
+def pair_names(schematic):
+    return {frozenset({a.name, b.name}) for a, b in layout_rules.diff_pairs(schematic)}
+
+
+def switch_pair(kind, first, second):
+    return frozenset({f"XSW{first}/XM{kind}", f"XSW{second}/XM{kind}"})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_ctia_switches_are_no_diff_pairs(order):
+    print(f"ctia case, devices in order {order}: sw3 and sw4 share out with equal sizes, but each "
+          "has its transmission-gate partner, so the OTA's input pair is the only diff pair")
+    schematic = ctia_schematic(order)
+    assert {"XSW3/XMN", "XSW4/XMN", "XSW1/XMN", "XSW6/XMN"} <= {d.name for d in schematic.devices}
+    assert pair_names(schematic) == OTA_PAIR
+
+
+# Cases of the CTIA's flattened switches: dropped devices, new nets, the pairs then found
+NMOS_ONLY = tuple(f"XSW{k}/XMP" for k in range(1, 7))
+PAIR_CASES = {
+    "sw3 without its pmos": (("XSW3/XMP",), {}, set()),
+    "sw4 without its pmos": (("XSW4/XMP",), {}, set()),
+    "sw3 and sw4 without their pmos": (("XSW3/XMP", "XSW4/XMP"), {}, {switch_pair("N", 3, 4)}),
+    "nmos-only pass switches": (NMOS_ONLY, {}, {switch_pair("N", 3, 4), switch_pair("N", 1, 6),
+                                                switch_pair("N", 2, 5)}),
+    "pmos of sw3 and sw4 sharing only out": ((), {"XSW3/XMP": {"d": "x3"}, "XSW4/XMP": {"d": "x4"}},
+                                             {switch_pair("N", 3, 4), switch_pair("P", 3, 4)}),
+    "pmos of sw3 and sw4 with drain and source swapped": (
+        (), {"XSW3/XMP": {"d": "out", "s": "a"}, "XSW4/XMP": {"d": "out", "s": "b"}}, set()),
+}
+
+
+@pytest.mark.parametrize("case", PAIR_CASES)
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_switch_without_its_partner_is_judged_as_a_pair(case, order):
+    drop, rewire, pairs = PAIR_CASES[case]
+    print(f"ctia case with {case}, devices in order {order}: diff pairs are the OTA's and "
+          f"{sorted(sorted(pair) for pair in pairs) or 'no switch'}")
+    assert pair_names(ctia_schematic(order, drop, rewire)) == OTA_PAIR | pairs
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_ctia_dummy_finds_its_own_switch(order):
+    print(f"ctia case, devices in order {order}: each of the 12 switch dummies picks the switch of "
+          "its own instance, although sw1 and sw2 both touch in, and sw2, sw4 and sw5 touch b")
+    mos, dummies = layout_rules.switch_dummies(ctia_schematic(order))
+    assert len(dummies) == 12
+    for dummy in dummies:
+        switch, reason = layout_rules.switch_of(dummy, mos)
+        assert switch.name == dummy.name[:-1] and reason == ""
+
+
+@pytest.mark.parametrize("drop, switch", [
+    (("XSW2/XMP",), "XSW1/XMN"),
+    (("XSW1/XMP",), None),
+    (NMOS_ONLY, None),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_owner_of_a_ctia_dummy_needs_a_partner_on_its_gate(drop, switch, order):
+    print(f"ctia case without {', '.join(drop)}, devices in order {order}: sw1's nmos dummy on in "
+          f"belongs to {switch or 'no single switch, since nothing ties its gate to sw1 or sw2'}")
+    mos, _ = layout_rules.switch_dummies(ctia_schematic(order, drop))
+    (dummy,) = [d for d in mos if d.name == "XSW1/XMND"]
+    found, reason = layout_rules.switch_of(dummy, mos)
+    if switch:
+        assert found.name == switch and reason == ""
+    else:
+        assert found is None
+        assert reason == "2 switches of sg13_lv_nmos and L 0.13 um touch in (" + \
+            ", ".join(sorted(("XSW1/XMN", "XSW2/XMN"))[::order]) + ")"
+
+
+def switch_nets(label):
+    """The CTIA's nets on a switch's terminals a, b, en and en_b."""
+    _, driven, compensated, control = circuits.CTIA_SWITCHES[label]
+    return {"a": driven, "b": compensated, "en": control, "en_b": f"{control}_b"}
+
+
+def switch_rows(label, kinds=("nmos", "pmos"), moved=None):
+    """A switch's rows as the CTIA draws them: columns b a b b, two main fingers and the dummy.
+
+    moved ({kind: terminal}) puts that row's columns of one terminal on a net of their own.
+    """
+    nets = switch_nets(label)
+    rows = []
+    for kind in kinds:
+        on, off = ("en", "en_b") if kind == "nmos" else ("en_b", "en")
+        columns = [f"x_{label}" if (moved or {}).get(kind) == t else nets[t] for t in "babb"]
+        rows.append((kind, columns, [nets[on], nets[on], nets[off]]))
+    return rows
+
+
+def draw_rows(path, kit, rows, name="ctia", shifts=None):
+    """Rows side by side, each column and gate joined to a labelled Metal2 line of its net.
+
+    Every net has its own line above the rows. A column reaches it in Metal1, a gate in
+    GatPoly and then Cont and Metal1, both through Via1. shifts ({(row, gate): nm}) moves
+    the GatPoly finger of single gates along the row, leaving its contact where it was.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+
+    def put(layer, box):
+        cell.shapes(layout.layer(*kit.layer(layer))).insert(box)
+
+    def square(x, y, half):
+        return db.Box(x - half, y - half, x + half, y + half)
+
+    nets = sorted({net for _, columns, gates in rows for net in columns + gates})
+    heights = {net: FINGER_W + 600 + 500 * k for k, net in enumerate(nets)}
+    step = COLUMN + FINGER_L
+    x0 = 0
+    for r, (kind, columns, gates) in enumerate(rows):
+        active = db.Box(x0, 0, x0 + len(columns) * COLUMN + len(gates) * FINGER_L, FINGER_W)
+        put("Activ", active)
+        if kind == "pmos":
+            put("NWell", active.enlarged(300, 300))
+            put("pSD", active.enlarged(200, 200))
+
+        # Contact each column and take it up to its line
+        for j, net in enumerate(columns):
+            x, top = x0 + j * step + COLUMN // 2, heights[net]
+            put("Cont", square(x, FINGER_W // 2, 80))
+            put("Metal1", db.Box(x - 80, FINGER_W // 2 - 100, x + 80, top + 100))
+            put("Via1", square(x, top, 95))
+
+        # Run each gate up to its line
+        for i, net in enumerate(gates):
+            left, top = x0 + COLUMN + i * step, heights[net]
+            x = left + FINGER_L // 2
+            shift = (shifts or {}).get((r, i), 0)
+            put("GatPoly", db.Box(left + shift, -200, left + shift + FINGER_L, top))
+            put("GatPoly", square(x, top, 130))
+            put("Cont", square(x, top, 80))
+            put("Metal1", square(x, top, 100))
+            put("Via1", square(x, top, 95))
+        x0 = active.right + 2000
+
+    # Draw and label the lines
+    for net, y in heights.items():
+        put("Metal2", db.Box(-500, y - 100, x0, y + 100))
+        cell.shapes(layout.layer(*kit.layer("Metal2", "label"))).insert(
+            db.Text(net, db.Trans(db.Point(-400, y))))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("labels", [("SW1", "SW4"), ("SW4", "SW1")])
+def test_the_ctia_switch_rows_need_no_end_dummies(kit, tmp_path, labels):
+    print(f"drawn rows of {' and '.join(labels)} (b a b b, sharing pos_int and pos_int_b) against "
+          "the ctia case: each row holds one transmission-gate device, so no row is matched")
+    rows = switch_rows(labels[0]) + switch_rows(labels[1])
+    code, text = judge(draw_rows(tmp_path / "ctia.gds", kit, rows), CTIA)
+    assert code == 1
+    passed = lines(text, "row_end_dummies", "pass")
+    assert len(passed) == 4 and not lines(text, "row_end_dummies", "FAIL")
+    assert all("with 3 fingers: 1 device with no matched partner in the cell (1 in a "
+               "transmission gate), so not a matched row" in line for line in passed)
+
+    # Hold the four dummies of the two switches to half their switch's W
+    for label in ("SW1", "SW4"):
+        for kind in "NP":
+            (line,) = [line for line in text.splitlines()
+                       if line.startswith(f"compensation_dummies  pass X{label}/XM{kind}D on ")]
+            assert f"against X{label}/XM{kind}'s 1.000 um, ratio 0.500" in line
+
+    # Judge the OTA's input pair alone, which the drawing lacks
+    (line,) = [line for line in lines(text, "centroids", "FAIL") if " pair " in line]
+    assert "FAIL pair XOTA/XPMA/XOTA/XPMB: cannot be decided" in line
+
+
+@pytest.mark.parametrize("broken", ["SW1", "SW4"])
+def test_one_switch_without_a_partner_still_needs_no_end_dummies(kit, tmp_path, broken):
+    print(f"drawn rows of SW1 and SW4 with {broken}'s pmos on x_{broken} instead of its a net: "
+          "its nmos has no partner, but the other switch's devices are no match for it, so every "
+          "row passes")
+    rows = [row for label in ("SW1", "SW4")
+            for row in switch_rows(label, moved={"pmos": "a"} if label == broken else None)]
+    code, text = judge(draw_rows(tmp_path / "ctia.gds", kit, rows), CTIA)
+    passed = lines(text, "row_end_dummies", "pass")
+    assert len(passed) == 4 and not lines(text, "row_end_dummies", "FAIL")
+    assert sum("(1 in a transmission gate)" in line for line in passed) == 2
+
+
+@pytest.mark.parametrize("terminal", ["a", "b"])
+def test_switch_rows_sharing_one_net_with_the_pmos_need_end_dummies(kit, tmp_path, terminal):
+    print(f"drawn rows of SW1 and SW4 with each pmos's {terminal} columns on a net of their own: "
+          "a pmos with one diffusion net in common is no partner, so the two nmos (gate pos_int) "
+          "and the two pmos (gate pos_int_b) are matched and every row fails for its end fingers")
+    rows = switch_rows("SW1", moved={"pmos": terminal}) + switch_rows("SW4", moved={"pmos": terminal})
+    code, text = judge(draw_rows(tmp_path / "ctia.gds", kit, rows), CTIA)
+    assert code == 1
+    failed = lines(text, "row_end_dummies", "FAIL")
+    assert len(failed) == 4 and not lines(text, "row_end_dummies", "pass")
+    assert all("row of 1 matched device whose end finger is not a dummy" in line for line in failed)
+
+
+@pytest.mark.parametrize("labels", [("SW1", "SW4"), ("SW4", "SW1")])
+def test_nmos_only_switch_rows_need_end_dummies(kit, tmp_path, labels):
+    print(f"drawn nmos rows of {' and '.join(labels)} without their pmos: two pass switches on "
+          "pos_int of equal L are still matched, so both rows fail for their left end finger")
+    rows = switch_rows(labels[0], ("nmos",)) + switch_rows(labels[1], ("nmos",))
+    code, text = judge(draw_rows(tmp_path / "ctia.gds", kit, rows), CTIA)
+    assert code == 1
+    failed = lines(text, "row_end_dummies", "FAIL")
+    assert len(failed) == 2 and not lines(text, "row_end_dummies", "pass")
+    assert all("end finger is not a dummy" in line for line in failed)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.split(".subckt cmos_switch_sel")[0], "nor a subcircuit of the file"),
+    (lambda text: text.replace("XSW4 out b pos_int", "XSW4 out pos_int"), "has 5 nets, not 6"),
+    (lambda text: text.replace("sg13_lv_nmos w=1u", "sg13_lv_nmos w=1x"), "unparsed value"),
+    (lambda text: text.replace(".ends ctia", ""), ".subckt inside .subckt ctia"),
+    (None, "is missing"),
+])
+def test_a_garbled_ctia_netlist_exits_2(kit, tmp_path, change, words):
+    print(f"drawn rows of SW1 and SW4 against a garbled or missing ctia case exits 2: '{words}'")
+    gds = draw_rows(tmp_path / "ctia.gds", kit, switch_rows("SW1") + switch_rows("SW4"))
+    netlist = tmp_path / "ctia.spice"
+    if change:
+        text = CTIA.read_text()
+        assert change(text) != text
+        netlist.write_text(change(text))
+    code, text = judge(gds, netlist)
+    assert code == 2
+    assert text.splitlines()[-1].startswith("LAYOUT RULES ERROR") and words in text
+
+
+# Labels of placed sub-cells
+
+# A drawn pair in the common-centroid order A B B A: its row's column and gate nets
+PAIR_ROW = ("nmos", ["x1", "tail", "x2", "tail", "x1"], ["inp", "inn", "inn", "inp"])
+PAIR_NETLIST = """* amp: a pair drawn by the layout rule tests
+.subckt amp inp inn vss
+XMA x1 inp tail vss sg13_lv_nmos w=1u l=0.13u ng=2
+XMB x2 inn tail vss sg13_lv_nmos w=1u l=0.13u ng=2
+.ends amp
+"""
+PAIR_ITEM = "pair XSUB/XMA/XSUB/XMB"
+
+# Where the top cell wrap places a sub-cell: turned a quarter, then a second copy apart
+PLACED = db.Trans(1, False, 40000, 10000)
+APART = db.Trans(0, False, 80000, 0)
+
+
+def draw_pair(folder, kit, shifts=None):
+    """The pair drawn as a cell named amp with a labelled line for each net, and its netlist."""
+    gds = draw_rows(folder / "amp.gds", kit, [PAIR_ROW], name="amp", shifts=shifts)
+    netlist = folder / "amp.spice"
+    netlist.write_text(PAIR_NETLIST)
+    return gds, netlist
+
+
+def label_points(gds, kit):
+    """{text: (metal, point)} of the labels of a GDS top cell, the last of each text."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    found = {}
+    for metal in layout_rules.METALS:
+        for shape in layout.top_cell().shapes(layout.layer(*kit.layer(metal, "label"))).each():
+            if shape.is_text():
+                found[shape.text.string] = (metal, db.Point(shape.text.x, shape.text.y))
+    return found
+
+
+def wrap(gds, netlist, kit, folder, nets=None, labels=(), first="sub-cell", copies="one",
+         instances=1, name=None):
+    """A GDS cell placed in a new top cell, wrap, and its netlist with wrap added.
+
+    nets ({port: net}) gives the nets of wrap that the instances connect the
+    ports to, the port's own name where none is given. labels ({text: (metal,
+    point)}, points in the sub-cell) are drawn in wrap over the first placement.
+    first names the cell that the layout creates first, and the top cell's labels
+    go in before the placement where it is "top". copies places the cell "one"
+    time, "two" times apart or as an "array" of two. name renames the sub-cell.
+    """
+    cell_name = Path(gds).stem
+    layout = db.Layout()
+    if first == "top":
+        top = layout.create_cell("wrap")
+    layout.read(str(gds))
+    if first != "top":
+        top = layout.create_cell("wrap")
+    cell = layout.cell(cell_name)
+
+    def put_labels():
+        for text, (metal, point) in labels.items() if labels else ():
+            top.shapes(layout.layer(*kit.layer(metal, "label"))).insert(
+                db.Text(text, db.Trans(PLACED * point)))
+
+    # Place the cell, then label the top where the sub-cell came first
+    if first == "top":
+        put_labels()
+    if copies == "array":
+        top.insert(db.CellInstArray(cell.cell_index(), PLACED, db.Vector(60000, 0),
+                                    db.Vector(0, 60000), 2, 1))
+    else:
+        top.insert(db.CellInstArray(cell.cell_index(), PLACED))
+    if copies == "two":
+        top.insert(db.CellInstArray(cell.cell_index(), APART))
+    if first != "top":
+        put_labels()
+    if name:
+        cell.name = name
+    layout.write(str(folder / "wrap.gds"))
+
+    # Write wrap around the cell's own subcircuit
+    text = Path(netlist).read_text()
+    ports = next(line.split()[2:] for line in text.splitlines()
+                 if line.startswith(f".subckt {cell_name} "))
+    wired = [(nets or {}).get(port, port) for port in ports]
+    calls = [f"XSUB{k if k > 1 else ''} {' '.join(wired)} {cell_name}"
+             for k in range(1, instances + 1)]
+    wrapper = folder / "wrap.spice"
+    wrapper.write_text("\n".join([f"* wrap: {cell_name} placed by the layout rule tests",
+                                  f".subckt wrap {' '.join(sorted(set(wired)))}", *calls,
+                                  ".ends wrap", text]))
+    return folder / "wrap.gds", wrapper
+
+
+def pair_lines(text, verdict):
+    return [line for line in lines(text, "centroids", verdict) if " pair " in line]
+
+
+PAIR_NETS = {"inp": "a", "inn": "b"}
+
+
+@pytest.mark.parametrize("first", ["sub-cell", "top"])
+@pytest.mark.parametrize("label", [None, "a"])
+def test_a_sub_cell_placed_once_names_the_nets_of_its_instance(kit, tmp_path, first, label):
+    agreeing = f", and the top cell's own label {label} on the same line" if label else ""
+    print(f"a drawn pair in amp, placed once (turned a quarter) and instantiated once as XSUB, "
+          f"the {first} created first{agreeing}: its labels inp and inn name a and b, the nets "
+          "that XSUB connects them to, and x1, x2, tail name XSUB/x1, XSUB/x2, XSUB/tail")
+    gds, netlist = draw_pair(tmp_path, kit)
+    labels = {label: label_points(gds, kit)["inp"]} if label else ()
+    gds, netlist = wrap(gds, netlist, kit, tmp_path, PAIR_NETS, labels, first)
+    instances = layout_rules.read_netlist(netlist, "wrap").instances
+    assert instances == {"amp": [("XSUB", {"inp": "a", "inn": "b", "vss": "vss"})]}
+    names = Extraction(gds, kit, instances).names
+    assert names == {"a", "b", "XSUB/x1", "XSUB/x2", "XSUB/tail"}
+    assert Extraction(gds, kit).names == ({label} if label else set())
+    code, text = judge(gds, netlist)
+    (line,) = pair_lines(text, "pass")
+    assert line.endswith(f"{PAIR_ITEM}: gate centroids 0.0 nm apart "
+                         f"(tolerance {CENTROID_TOLERANCE} nm)")
+    assert not lines(text, "centroids", "FAIL")
+
+
+@pytest.mark.parametrize("first", ["sub-cell", "top"])
+@pytest.mark.parametrize("label", ["0a", "zz"])
+def test_a_sub_cell_label_against_a_top_label_cannot_be_decided(kit, tmp_path, first, label):
+    print(f"the placed pair with the top cell's label {label} on the line that amp's inp names a, "
+          f"the {first} created first: the net has two names, so the pair cannot be decided")
+    gds, netlist = draw_pair(tmp_path, kit)
+    metal, point = label_points(gds, kit)["inp"]
+    gds, netlist = wrap(gds, netlist, kit, tmp_path, PAIR_NETS, {label: (metal, point)}, first)
+    code, text = judge(gds, netlist)
+    assert code == 1
+    (line,) = pair_lines(text, "FAIL")
+    where = layout_rules.where(PLACED * point)
+    assert line.endswith(f"{PAIR_ITEM}: cannot be decided: the net at {where} carries {label} "
+                         "from the top cell and a from inp in amp (XSUB)")
+    assert not pair_lines(text, "pass")
+
+
+def tie_case(folder, kit, order):
+    """The placed pair and a cell tie, instantiated once as XTIE, whose one label p lies on
+    amp's inp line and which XTIE connects to b, placed in the given order."""
+    gds, netlist = draw_pair(folder, kit)
+    metal, point = label_points(gds, kit)["inp"]
+    layout = db.Layout()
+    layout.read(str(gds))
+    amp = layout.cell("amp")
+    tie = layout.create_cell("tie")
+    tie.shapes(layout.layer(*kit.layer(metal, "label"))).insert(db.Text("p", db.Trans(point)))
+    top = layout.create_cell("wrap")
+    for cell in (amp, tie)[::order]:
+        top.insert(db.CellInstArray(cell.cell_index(), PLACED))
+    layout.write(str(folder / "wrap.gds"))
+    calls = ["XSUB a b vss amp", "XTIE b tie"][::order]
+    wrapper = folder / "wrap.spice"
+    wrapper.write_text("\n".join(["* wrap: amp and tie placed by the layout rule tests",
+                                  ".subckt wrap a b vss", *calls, ".ends wrap",
+                                  ".subckt tie p", ".ends tie", PAIR_NETLIST]))
+    return folder / "wrap.gds", wrapper, PLACED * point
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_sub_cells_naming_one_net_twice_cannot_be_decided(kit, tmp_path, order):
+    print(f"the placed pair and a cell tie whose label p names b on amp's inp line, placed in "
+          f"order {order}: the net is a and b at once, so the pair cannot be decided")
+    gds, netlist, point = tie_case(tmp_path, kit, order)
+    code, text = judge(gds, netlist)
+    assert code == 1
+    (line,) = pair_lines(text, "FAIL")
+    assert line.endswith(f"{PAIR_ITEM}: cannot be decided: the net at {layout_rules.where(point)} "
+                         "carries a from inp in amp (XSUB) and b from p in tie (XTIE)")
+
+
+# Sub-cells whose labels stay unused, with the options of wrap that make them
+UNUSED = {
+    "placed twice": {"copies": "two"},
+    "placed as an array of two": {"copies": "array"},
+    "instantiated twice": {"instances": 2},
+    "named amp_row, which no subcircuit is": {"name": "amp_row"},
+}
+
+
+@pytest.mark.parametrize("case", UNUSED)
+def test_labels_of_a_sub_cell_without_one_instance_stay_unused(kit, tmp_path, case):
+    print(f"the drawn pair {case}: its labels name no net, so the pair stays undecided")
+    gds, netlist = draw_pair(tmp_path, kit)
+    code, text = judge(*wrap(gds, netlist, kit, tmp_path, PAIR_NETS, **UNUSED[case]))
+    assert code == 1
+    failed = pair_lines(text, "FAIL")
+    assert len(failed) == UNUSED[case].get("instances", 1)
+    assert failed[0].endswith(f"{PAIR_ITEM}: cannot be decided: nets XSUB/tail, XSUB/x1, XSUB/x2, "
+                              "a, b have no label in the layout")
+    assert not pair_lines(text, "pass")
+
+
+@pytest.mark.parametrize("gate, shift, verdict", [
+    (0, 2 * (CENTROID_TOLERANCE + 1), "FAIL"),
+    (1, -2 * (CENTROID_TOLERANCE + 1), "FAIL"),
+    (0, 2 * CENTROID_TOLERANCE, "pass"),
+])
+def test_a_pair_off_centre_in_a_placed_sub_cell(kit, tmp_path, gate, shift, verdict):
+    side = "XMA" if gate == 0 else "XMB"
+    print(f"the placed pair with one of the two {side} fingers moved {shift} nm inside amp moves "
+          f"its centroid {abs(shift) / 2:g} nm against {CENTROID_TOLERANCE} nm: {verdict}")
+    gds, netlist = draw_pair(tmp_path, kit, shifts={(0, gate): shift})
+    code, text = judge(*wrap(gds, netlist, kit, tmp_path, PAIR_NETS))
+    (line,) = pair_lines(text, verdict)
+    assert line.endswith(f"{PAIR_ITEM}: gate centroids {abs(shift) / 2:.1f} nm apart "
+                         f"(tolerance {CENTROID_TOLERANCE} nm)")
+
+
+def test_a_label_with_the_stand_in_prefix_exits_2(kit, tmp_path):
+    print("the placed pair with a top label that starts with the control character the script "
+          "stands in for sub-cell labels exits 2")
+    gds, netlist = draw_pair(tmp_path, kit)
+    labels = {f"{layout_rules.TAG}0": label_points(gds, kit)["inp"]}
+    code, text = judge(*wrap(gds, netlist, kit, tmp_path, PAIR_NETS, labels))
+    assert code == 2
+    assert "holds the control character" in text.splitlines()[-1]
+
+
+def verdicts(text):
+    """Sorted rule and verdict of every item line."""
+    return sorted(tuple(line.split()[:2]) for line in text.splitlines()[1:-1])
+
+
+def test_a_placed_switch_passes_as_it_does_alone(built, kit, tmp_path):
+    print("cmos_switch_min placed once in wrap, whose top cell has no label, passes every rule "
+          "on its sub-cell's labels, with the same lines as on its own GDS")
+    gds, netlist = cell_files(built, "cmos_switch_min")
+    _, alone = judge(gds, netlist)
+    code, text = judge(*wrap(gds, netlist, kit, tmp_path))
+    assert code == 0 and text.splitlines()[-1].startswith("LAYOUT RULES PASS wrap")
+    assert verdicts(text) == verdicts(alone)
+    placed = [line.replace("XSUB/", "") for line in lines(text, "compensation_dummies", "pass")]
+    assert len(placed) == 2 and placed == lines(alone, "compensation_dummies", "pass")
+
+
+def test_a_placed_switch_with_a_contradicting_top_label_cannot_be_decided(built, kit, tmp_path):
+    print("cmos_switch_min placed once in wrap with the top cell's label c on its net b: both "
+          "compensation dummies cannot be decided")
+    gds, netlist = cell_files(built, "cmos_switch_min")
+    labels = {"c": label_points(gds, kit)["b"]}
+    code, text = judge(*wrap(gds, netlist, kit, tmp_path, labels=labels))
+    assert code == 1
+    assert text.splitlines()[-1] == "LAYOUT RULES FAIL wrap: compensation_dummies"
+    failed = lines(text, "compensation_dummies", "FAIL")
+    assert len(failed) == 2
+    assert all("cannot be decided: the net at " in line and
+               "carries c from the top cell and b from b in cmos_switch_min (XSUB)" in line
+               for line in failed)
+
+
+def test_a_placed_array_passes_on_its_sub_cell_labels(kit, tmp_path):
+    print("a drawn ABBA array placed once in wrap, whose top cell has no label, passes on its "
+          "sub-cell's labels")
+    gds, netlist = draw_array(tmp_path / "caps.gds", kit)
+    code, text = judge(*wrap(gds, netlist, kit, tmp_path))
+    assert code == 0 and text.splitlines()[-1].startswith("LAYOUT RULES PASS wrap")
+    assert len(lines(text, "capacitors", "pass")) == 2 and lines(text, "centroids", "pass")
+
+
+@pytest.mark.parametrize("net, rules", [
+    ("t1", ("capacitors", "centroids")),
+    ("vss", ("cap_array_edge",)),
+])
+def test_a_placed_array_with_a_contradicting_top_label(kit, tmp_path, net, rules):
+    print(f"a drawn ABBA array placed once in wrap, with the top cell's label n9 on its {net} "
+          f"net: {', '.join(rules)} cannot be decided and every other rule passes")
+    gds, netlist = draw_array(tmp_path / "caps.gds", kit)
+    labels = {"n9": label_points(gds, kit)[net]}
+    code, text = judge(*wrap(gds, netlist, kit, tmp_path, labels=labels))
+    assert code == 1
+    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL wrap: {', '.join(rules)}"
+    for rule_name in rules:
+        failed = lines(text, rule_name, "FAIL")
+        assert failed and all("cannot be decided: the net at " in line and
+                              f"carries n9 from the top cell and {net} from {net} in caps (XSUB)"
+                              in line for line in failed)
+
+
+def test_only_cells_of_the_library_are_taken_for_a_subcircuit(built):
+    print("in every built GDS, the sub-cells named after a subcircuit that the cell's schematic "
+          "instantiates are cells of the library, never a row, device, tap, via or ring template")
+    found = {}
+    for name in cells.CELLS:
+        if not cells.has_layout(name):
+            continue
+        gds, netlist = cell_files(built, name)
+        layout, top = layout_rules.read_gds(gds)
+        instances = layout_rules.read_netlist(netlist, name).instances
+        named = {cell.name for cell in layout.each_cell()
+                 if cell.cell_index() != top.cell_index() and cell.name in instances}
+        if named:
+            found[name] = named
+    print(f"sub-cells named after a subcircuit: {found}")
+    assert all(named <= set(cells.CELLS) for named in found.values())
+    assert "ota_folded_cascode" in found.get("ctia", set())
+
+
+def label_texts(layout, cell, kit):
+    """(metal, text, x, y) of the labels that a cell itself holds."""
+    found = []
+    for metal in layout_rules.METALS:
+        for shape in cell.shapes(layout.layer(*kit.layer(metal, "label"))).each():
+            if shape.is_text():
+                found.append((metal, shape.text.string, shape.text.x, shape.text.y))
+    return sorted(found)
+
+
+def test_the_ctia_sub_cells_carry_the_labels_of_their_own_gds(built, kit):
+    print("every library cell placed in the built CTIA holds the labels of its own built GDS")
+    layout, top = layout_rules.read_gds(built / "gds" / "ctia.gds")
+    placed = [cell for cell in layout.each_cell()
+              if cell.cell_index() != top.cell_index() and cell.name in cells.CELLS]
+    assert {cell.name for cell in placed} == {"ota_folded_cascode", "cap_array_ctia"}
+    for cell in placed:
+        alone, own = layout_rules.read_gds(built / "gds" / f"{cell.name}.gds")
+        print(f"  {cell.name}: {len(label_texts(alone, own, kit))} labels")
+        assert own.bbox() == cell.bbox()
+        assert label_texts(layout, cell, kit) == label_texts(alone, own, kit) != []
+
+
+def without_sub_cell_labels(built, kit, path):
+    """A copy of the built CTIA whose sub-cells carry no label."""
+    layout, top = layout_rules.read_gds(built / "gds" / "ctia.gds")
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for metal in layout_rules.METALS:
+            shapes = cell.shapes(layout.layer(*kit.layer(metal, "label")))
+            for shape in list(shapes.each()):
+                if shape.is_text():
+                    shapes.erase(shape)
+    layout.write(str(path))
+    return path
+
+
+def test_the_ctia_decides_its_pair_on_its_sub_cell_labels(built, kit, tmp_path):
+    print("the built CTIA decides the OTA's input pair, which passes, and with every sub-cell "
+          "label removed cannot decide it, while every other line stays as the built CTIA's")
+    gds, netlist = cell_files(built, "ctia")
+    code, text = judge(gds, netlist)
+    _, bare = judge(without_sub_cell_labels(built, kit, tmp_path / "ctia.gds"), netlist)
+    (line,) = pair_lines(text, "pass")
+    assert "pair XOTA/XPMA/XOTA/XPMB: gate centroids " in line
+    (undecided,) = pair_lines(bare, "FAIL")
+    assert "pair XOTA/XPMA/XOTA/XPMB: cannot be decided" in undecided
+    others = [item for item in text.splitlines()[1:-1] if item != line]
+    assert [item for item in bare.splitlines()[1:-1] if item != undecided] == others
+    assert code == 0
+
+
 # Capacitor arrays, drawn here
 
 def draw_array(path, kit, columns="ABBA", rows=2, nets=None, skip=(), shifts=None, supply="vss",
-               name="caps", plates=None, moved=None):
+               name="caps", plates=None, moved=None, spread=None, ring=False, slit=0):
     """A MIM array: a ring of dummies on supply around rows of active units in the given columns.
 
     Without plates every active unit stands on one Metal5 plate, bot. With plates
     ({letter: bottom net}) each active unit has its own Metal5, joined through
     Via4 to a Metal4 comb of its bottom net. moved ({(column, row): bottom net},
     places counted from the ring's corner as in skip) puts single units on another comb.
+    spread ("top" or "right", gap in nm) sets the top row or right column of dummies
+    that far from the units beside it. Each dummy stands on its own Metal5, or with
+    ring on one Metal5 ring, cut across the spread gap by a slit of that many nm.
     """
     nets = nets or {"A": "t1", "B": "t2", "C": "t3"}
     shifts = shifts or {}
     moved = moved or {}
+    side, gap = spread or (None, UNIT_PITCH - UNIT)
+    extra = gap - (UNIT_PITCH - UNIT)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -513,6 +1199,7 @@ def draw_array(path, kit, columns="ABBA", rows=2, nets=None, skip=(), shifts=Non
     nx, ny = len(columns) + 2, rows + 2
     inner = db.Box()
     combs = []
+    dummies = db.Region()
     for i in range(nx):
         for j in range(ny):
             if (i, j) in skip:
@@ -520,11 +1207,13 @@ def draw_array(path, kit, columns="ABBA", rows=2, nets=None, skip=(), shifts=Non
             edge = i in (0, nx - 1) or j in (0, ny - 1)
             letter = None if edge else columns[i - 1]
             x, y = i * UNIT_PITCH + shifts.get(letter, 0), j * UNIT_PITCH
+            x += extra if side == "right" and i == nx - 1 else 0
+            y += extra if side == "top" and j == ny - 1 else 0
             unit = db.Box(x, y, x + UNIT, y + UNIT)
             put("MIM", unit)
             put("Vmim", db.Box(x + 800, y + 800, x + 1200, y + 1200))
             if edge:
-                put("Metal5", unit.enlarged(200, 200))
+                dummies.insert(unit.enlarged(200, 200))
                 put("TopMetal1", db.Box(x - 200, y, x + UNIT, y + UNIT))
                 put("TopVia1", db.Box(x - 180, y + 900, x - 20, y + 1100))
                 label("TopMetal1", supply, unit.center())
@@ -540,6 +1229,18 @@ def draw_array(path, kit, columns="ABBA", rows=2, nets=None, skip=(), shifts=Non
     else:
         put("Metal5", inner.enlarged(200, 200))
         label("Metal5", "bot", inner.p1 - db.Vector(100, 100))
+
+    # Stand the dummies on their own Metal5 or on one ring, cut across the spread gap
+    if ring:
+        hull = dummies.bbox()
+        dummies = db.Region(hull) - db.Region(inner.enlarged(400, 400))
+        if side == "top":
+            middle = (ny - 1) * UNIT_PITCH + extra - gap // 2
+            dummies -= db.Region(db.Box(hull.left, middle, hull.right, middle + slit))
+        elif side == "right":
+            middle = (nx - 1) * UNIT_PITCH + extra - gap // 2
+            dummies -= db.Region(db.Box(middle, hull.bottom, middle + slit, hull.top))
+    cell.shapes(layout.layer(*kit.layer("Metal5"))).insert(dummies)
     layout.write(str(path))
 
     # Write the matching schematic
@@ -758,6 +1459,52 @@ def test_the_worst_pair_of_three_capacitors_counts(kit, tmp_path, shifts):
     assert {"B": "t2", "C": "t3"}[worst] in line and "t1" in line
 
 
+# Units grouped into arrays, drawn here
+
+def edge_lines(text):
+    return [line for line in text.splitlines() if line.startswith("cap_array_edge")]
+
+
+def assert_split(code, text, count):
+    """The dummies moved out stand as an array of count dummies, and the rest fails on its edge."""
+    assert code == 1
+    assert text.splitlines()[-1] == "LAYOUT RULES FAIL caps: cap_array_edge"
+    alone, rest = sorted(edge_lines(text), key=lambda line: f"array of {count} MIM units" not in line)
+    assert f"pass array of {count} MIM units" in alone and f"{count} dummies on supplies" in alone
+    assert f"FAIL array of {24 - count} MIM units" in rest and "is not a dummy" in rest
+
+
+@pytest.mark.parametrize("side, count", [("top", 6), ("right", 4)])
+@pytest.mark.parametrize("gap, verdict", [(ARRAY_GAP, "pass"), (ARRAY_GAP + 1, "FAIL")])
+def test_dummies_on_their_own_metal5_join_within_the_gap(kit, tmp_path, side, count, gap, verdict):
+    print(f"a drawn ABBA array, each dummy on its own Metal5, with its {side} dummies {gap} nm "
+          f"from the units beside them: {verdict}")
+    code, text = judge(*draw_array(tmp_path / "caps.gds", kit, spread=(side, gap)))
+    if verdict == "FAIL":
+        assert_split(code, text, count)
+        return
+    assert code == 0
+    (line,) = edge_lines(text)
+    assert "array of 24 MIM units" in line and "8 active units inside a full ring of 16 dummies" in line
+
+
+@pytest.mark.parametrize("side, count", [("top", 6), ("right", 4)])
+@pytest.mark.parametrize("slit, verdict", [(0, "pass"), (1, "FAIL")])
+def test_a_metal5_ring_holds_its_dummies_past_the_gap(kit, tmp_path, side, count, slit, verdict):
+    ring = f"cut across the gap by a {slit} nm slit" if slit else "whole"
+    print(f"a drawn ABBA array with its dummies on one Metal5 ring and its {side} dummies "
+          f"{ARRAY_GAP + 1} nm from the units beside them, the ring {ring}: {verdict}")
+    gds, netlist = draw_array(tmp_path / "caps.gds", kit, spread=(side, ARRAY_GAP + 1), ring=True,
+                              slit=slit)
+    code, text = judge(gds, netlist)
+    if verdict == "FAIL":
+        assert_split(code, text, count)
+        return
+    assert code == 0
+    (line,) = edge_lines(text)
+    assert "array of 24 MIM units" in line and "8 active units inside a full ring of 16 dummies" in line
+
+
 # Capacitor arrays, built
 
 def units(edit):
@@ -783,11 +1530,13 @@ def test_a_built_array_missing_a_dummy_fails(built, kit, tmp_path, name, corner)
     assert "no unit at column" in lines(text, "cap_array_edge", "FAIL")[0]
 
 
-def short_t1(edit):
-    """Join the Metal5 island under the t1 bridge to the b1 plate around it."""
-    pieces = sorted((p.bbox() for p in edit.region("Metal5").each()), key=lambda box: box.area())
-    island = max(pieces[:2], key=lambda box: box.bottom)
-    edit.add("Metal5", island.enlarged(700, 0))
+def short_t1(gds, kit):
+    """An edit that joins the Metal5 island under the t1 bridge to the b1 plate around it."""
+    layout = Extraction(gds, kit)
+    nets = {p.bbox(): layout.net_at("Metal5", layout_rules.inner_point(p))
+            for p in layout.regions["Metal5"].each()}
+    (island,) = [box for box, net in nets.items() if layout_rules.describe(net) == "t1"]
+    return lambda edit: edit.add("Metal5", island.enlarged(700, 700))
 
 
 @pytest.mark.parametrize("name", generated("cap_array"))
@@ -795,7 +1544,7 @@ def test_a_shorted_capacitor_fails(built, kit, tmp_path, name):
     print(f"{name}: t1 joined to b1 in Metal5 turns C1's units into inner dummies, "
           "C1 no longer matches the schematic and C2 still does")
     gds, netlist = cell_files(built, name)
-    code, text = judge(edited(gds, tmp_path / f"{name}.gds", short_t1, kit), netlist)
+    code, text = judge(edited(gds, tmp_path / f"{name}.gds", short_t1(gds, kit), kit), netlist)
     assert code == 1
     assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: cap_array_edge, capacitors"
     (edge,) = lines(text, "cap_array_edge", "FAIL")
@@ -807,28 +1556,120 @@ def test_a_shorted_capacitor_fails(built, kit, tmp_path, name):
 
 
 def join_plates(gds, kit):
-    """An edit that fills the Metal5 gap between the first t1 unit and the t2 unit right of it."""
+    """An edit that fills the Metal5 gap between a t1 unit and the nearest t2 unit in line with it."""
     layout = Extraction(gds, kit)
-    first = min((u.box for u in layout.units if u.top.name == "t1"), key=lambda box: (box.left, box.bottom))
-    beside = min((u.box for u in layout.units if u.top.name == "t2" and u.box.bottom == first.bottom),
-                 key=lambda box: box.left)
-    return lambda edit: edit.add("Metal5", db.Box(first.right, first.bottom, beside.left, first.top))
+    tops = {net: [u.box for u in layout.units if u.top.name == net] for net in ("t1", "t2")}
+    first, beside = min(((a, b) for a in tops["t1"] for b in tops["t2"]
+                         if a.bottom == b.bottom or a.left == b.left),
+                        key=lambda pair: layout_rules.distance(*pair))
+    if first.bottom == beside.bottom:
+        left, right = min(first.right, beside.right), max(first.left, beside.left)
+        gap = db.Box(left, first.bottom, right, first.top)
+    else:
+        low, high = min(first.top, beside.top), max(first.bottom, beside.bottom)
+        gap = db.Box(first.left, low, first.right, high)
+    return lambda edit: edit.add("Metal5", gap)
 
 
 @pytest.mark.parametrize("name", generated("cap_array"))
 def test_joined_bottom_plates_fail(built, kit, tmp_path, name):
-    print(f"{name}: b1 joined to b2 in Metal5 fails both capacitors, whose bottom plate is now b1,b2")
+    # Join the vss shield too where it runs between the plates, which puts the dummies on b1 and b2
+    shielded = cells.CELLS[name][1].get("shield", False)
+    joined = "b1,b2,vss" if shielded else "b1,b2"
+    rules = "cap_array_edge, capacitors" if shielded else "capacitors"
+    print(f"{name}: b1 joined to b2 in Metal5 fails {rules}, the capacitors' bottom plate now "
+          f"being {joined}")
     gds, netlist = cell_files(built, name)
     code, text = judge(edited(gds, tmp_path / f"{name}.gds", join_plates(gds, kit), kit), netlist)
     assert code == 1
-    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: capacitors"
+    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: {rules}"
     failed = lines(text, "capacitors", "FAIL")
     for item in ("t1/b1", "t2/b2"):
         (line,) = [line for line in failed if f"capacitor {item}:" in line]
         assert "no active MIM unit" in line
     for top in ("t1", "t2"):
-        (line,) = [line for line in failed if f"capacitor {top}/b1,b2:" in line]
+        (line,) = [line for line in failed if f"capacitor {top}/{joined}:" in line]
         assert "not a capacitor of the schematic" in line
+    if shielded:
+        (edge,) = lines(text, "cap_array_edge", "FAIL")
+        assert f"is on {joined}, not on vss" in edge
+
+
+def end_rows(layout):
+    """The end rows of dummies of a built array as {side: (gap to the active units, MIM box)}.
+
+    The end rows are the two opposite sides of the ring that lie further from the
+    active units than the other two.
+    """
+    active, dummies = db.Box(), [u.box for u in layout.units if u.dummy]
+    for unit in layout.units:
+        if not unit.dummy:
+            active += unit.box
+    found = {}
+    for side, beyond, gap in (
+            ("left", lambda b: b.right <= active.left, lambda b: active.left - b.right),
+            ("right", lambda b: b.left >= active.right, lambda b: b.left - active.right),
+            ("bottom", lambda b: b.top <= active.bottom, lambda b: active.bottom - b.top),
+            ("top", lambda b: b.bottom >= active.top, lambda b: b.bottom - active.top)):
+        row = db.Box()
+        for box in dummies:
+            if beyond(box):
+                row += box
+        found[side] = (gap(row), row)
+    across = ("left", "right") if found["left"][0] > found["bottom"][0] else ("bottom", "top")
+    return {side: found[side] for side in across}
+
+
+def cut_ring(rows, outline):
+    """An edit that cuts a 1 nm slit through the Metal5 ring 1 nm inside each end row's MIM, on
+    the side of the active units, and labels the end row's piece of the ring vss."""
+    def change(edit):
+        for side, (_, row) in rows.items():
+            if side in ("left", "right"):
+                x = row.right + 1 if side == "left" else row.left - 2
+                edit.cut("Metal5", db.Box(x, outline.bottom, x + 1, outline.top))
+            else:
+                y = row.top + 1 if side == "bottom" else row.bottom - 2
+                edit.cut("Metal5", db.Box(outline.left, y, outline.right, y + 1))
+            label = db.Text("vss", db.Trans(row.center()))
+            edit.cell.shapes(edit.index("Metal5", "label")).insert(label)
+    return change
+
+
+@pytest.mark.parametrize("name", generated("cap_array"))
+def test_a_built_array_held_by_its_ring_alone(built, kit, tmp_path, name):
+    shielded = cells.CELLS[name][1].get("shield", False)
+    outcome = "splits the shielded array" if shielded else "leaves the array whole"
+    print(f"{name}: the Metal5 ring slit beside each end row of dummies {outcome}, whose end rows "
+          f"lie {'past' if shielded else 'within'} {ARRAY_GAP / 1000:.2f} um of the active units")
+    gds, netlist = cell_files(built, name)
+    layout = Extraction(gds, kit)
+    rows = end_rows(layout)
+    gaps = [gap for gap, _ in rows.values()]
+    print(f"  end rows {' and '.join(rows)} {', '.join(f'{gap / 1000:.3f}' for gap in gaps)} um "
+          "from the active units")
+    assert [gap > ARRAY_GAP for gap in gaps] == [shielded, shielded]
+    _, whole = judge(gds, netlist)
+    (line,) = edge_lines(whole)
+    assert f"pass array of {len(layout.units)} MIM units" in line
+
+    # Cut the ring into the two end rows' pieces and the rest
+    copy = edited(gds, tmp_path / f"{name}.gds", cut_ring(rows, layout.cell.bbox()), kit)
+    cut = Extraction(copy, kit)
+    assert len({unit.sheet for unit in layout.units if unit.dummy}) == 1
+    assert len({unit.sheet for unit in cut.units if unit.dummy}) == 3
+    code, text = judge(copy, netlist)
+    if not shielded:
+        assert code == 0 and edge_lines(text) == [line]
+        return
+    assert code == 1
+    assert text.splitlines()[-1] == f"LAYOUT RULES FAIL {name}: cap_array_edge"
+    found = edge_lines(text)
+    assert len(found) == 3
+    end = cells.CELLS[name][1]["columns"] + 2
+    assert sum(f"pass array of {end} MIM units" in item for item in found) == 2
+    (rest,) = [item for item in found if f"FAIL array of {len(layout.units) - 2 * end} MIM units" in item]
+    assert "is not a dummy" in rest
 
 
 @pytest.mark.parametrize("name", generated("cap_array"))

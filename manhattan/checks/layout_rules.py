@@ -5,7 +5,7 @@ import math
 import re
 import sys
 import traceback
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -34,6 +34,9 @@ METALS = tuple(name for name in STACK if "Metal" in name)
 DRAWN = STACK + ("Activ", "GatPoly", "Cont", "NWell", "pSD", "MIM", "Vmim")
 
 SUPPLIES = ("vdd", "vss")
+
+# Prefix of the stand-in text that carries a sub-cell's label through the extraction
+TAG = "\x01"
 
 # Terminals of the device models that the rules read
 MOS_TERMINALS = ("d", "g", "s", "b")
@@ -78,11 +81,17 @@ class Device:
 
 @dataclass
 class Schematic:
-    """A subcircuit's ports and its devices, flattened."""
+    """A subcircuit's ports and its devices, flattened.
+
+    instances holds, for each subcircuit below it, one (path, {port: net}) for
+    every instance in the flattened hierarchy, with the nets named as the
+    devices name them.
+    """
 
     name: str
     ports: list
     devices: list
+    instances: dict = field(default_factory=dict)
 
     def supplies(self):
         return [port for port in self.ports if port.lower() in SUPPLIES]
@@ -151,7 +160,7 @@ def parse_device(tokens, where, subcircuits):
         raise InputError(f"{where}: unparsed device line, no nets and model")
     model, nets = positional[-1], positional[:-1]
 
-    # Expand an instance of a subcircuit of the same file later
+    # Expand an instance of a subcircuit of the netlists later
     if model in subcircuits:
         return ("subckt", name, model, nets)
 
@@ -159,7 +168,8 @@ def parse_device(tokens, where, subcircuits):
     terminals = {"nmos": MOS_TERMINALS, "pmos": MOS_TERMINALS, "cap": CAP_TERMINALS}.get(device.kind)
     if terminals is None:
         raise InputError(f"{where}: unparsed device line, model {model!r} is neither a MOS, "
-                         f"{' nor '.join(CAP_MODELS)} nor a subcircuit of the file")
+                         f"{' nor '.join(CAP_MODELS)} nor a subcircuit of the file or of a "
+                         "netlist beside it")
     if len(nets) != len(terminals):
         raise InputError(f"{where}: unparsed device line, {model} takes {len(terminals)} nets, "
                          f"not {len(nets)}")
@@ -186,16 +196,73 @@ def parse_device(tokens, where, subcircuits):
     return device
 
 
+def subcircuit_names(lines):
+    """Names of the subcircuits of a file's lines."""
+    return {line.split()[1] for _, line in lines
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def instance_models(lines):
+    """The last word before the parameters of every X line, which names its model."""
+    models = set()
+    for _, line in lines:
+        tokens = line.split()
+        if tokens[0][0].upper() == "X":
+            positional = list(itertools.takewhile(lambda token: "=" not in token, tokens[1:]))
+            if len(positional) > 1:
+                models.add(positional[-1])
+    return models
+
+
+def netlist_files(path):
+    """{file: numbered lines} of a netlist and of the cells' netlists beside it that it needs.
+
+    A model that no file read so far defines is looked for as MODEL.spice in the
+    netlist's folder, where the build writes each cell's netlist.
+    """
+    files = {}
+    pending = [path]
+    while pending:
+        source = pending.pop(0)
+        files[source] = spice_lines(source)
+        known = set().union(*(subcircuit_names(lines) for lines in files.values()))
+        for model in sorted(instance_models(files[source]) - known):
+            beside = path.parent / f"{model}.spice"
+            if beside.is_file() and beside not in files and beside not in pending:
+                pending.append(beside)
+    return files
+
+
 def read_netlist(path, top):
-    """The flattened subcircuit named top from a SPICE netlist."""
+    """The flattened subcircuit named top from a SPICE netlist and the cells' netlists beside it."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"netlist {path} is missing")
-    lines = spice_lines(path)
+    files = netlist_files(path)
 
     # Find every subcircuit's name first, so instances can name later ones
-    names = {line.split()[1] for _, line in lines
-             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    names = set().union(*(subcircuit_names(lines) for lines in files.values()))
+    found = {source: read_subcircuits(source, lines, names) for source, lines in files.items()}
+    own = found[path]
+    if not own:
+        raise InputError(f"netlist {path} has no .subckt")
+    if top not in own:
+        raise InputError(f"netlist {path} has no .subckt {top}, the GDS top cell "
+                         f"(it has {', '.join(own)})")
+
+    # Keep the first definition of a name, the netlist's own before those beside it
+    subcircuits = {}
+    for circuits in found.values():
+        for name, circuit in circuits.items():
+            subcircuits.setdefault(name, circuit)
+    root = own[top]
+    instances = {}
+    devices = flatten(root, subcircuits, {}, "", (), instances)
+    return Schematic(root.name, list(root.ports), devices, instances)
+
+
+def read_subcircuits(path, lines, names):
+    """{name: Schematic} of the subcircuits of one file, instances not yet expanded."""
     subcircuits = {}
     current = None
     for number, line in lines:
@@ -223,18 +290,14 @@ def read_netlist(path, top):
             current.devices.append(parse_device(tokens, where, names))
     if current is not None:
         raise InputError(f"{path}: .subckt {current.name} has no .ends")
-    if not subcircuits:
-        raise InputError(f"netlist {path} has no .subckt")
-    if top not in subcircuits:
-        raise InputError(f"netlist {path} has no .subckt {top}, the GDS top cell "
-                         f"(it has {', '.join(subcircuits)})")
-
-    root = subcircuits[top]
-    return Schematic(root.name, list(root.ports), flatten(root, subcircuits, {}, "", ()))
+    return subcircuits
 
 
-def flatten(circuit, subcircuits, mapping, prefix, above):
-    """The devices of a subcircuit with instances expanded and inner nets prefixed."""
+def flatten(circuit, subcircuits, mapping, prefix, above, instances):
+    """The devices of a subcircuit with instances expanded and inner nets prefixed.
+
+    Each instance met on the way is added to instances under its subcircuit's name.
+    """
     if circuit.name in above:
         raise InputError(f"subcircuit {circuit.name} instantiates itself")
     devices = []
@@ -250,7 +313,9 @@ def flatten(circuit, subcircuits, mapping, prefix, above):
             raise InputError(f"instance {prefix}{name} of {model} has {len(nets)} nets, "
                              f"not {len(child.ports)}")
         inner = {port: mapping.get(net, prefix + net) for port, net in zip(child.ports, nets)}
-        devices += flatten(child, subcircuits, inner, f"{prefix}{name}/", above + (circuit.name,))
+        instances.setdefault(model, []).append((prefix + name, inner))
+        devices += flatten(child, subcircuits, inner, f"{prefix}{name}/", above + (circuit.name,),
+                           instances)
     return devices
 
 
@@ -281,12 +346,14 @@ class Finger:
 
 @dataclass
 class Unit:
-    """One MIM unit with its area in nm2 and the nets of its top and bottom plates."""
+    """One MIM unit with its area in nm2, the nets of its top and bottom plates, and the
+    number of the merged Metal5 polygon under it (None where it has no Metal5)."""
 
     box: db.Box
     area: int = 0
     top: object = None
     bottom: object = None
+    sheet: int = None
 
     @property
     def dummy(self):
@@ -294,43 +361,140 @@ class Unit:
             and self.top.cluster_id == self.bottom.cluster_id
 
 
+def read_gds(path):
+    """The layout of a GDS file and its one top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"GDS {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"GDS {path} cannot be read: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise InputError(f"GDS {path} has {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+def placements(layout, top):
+    """{cell index: how often the cell occurs below the top cell}, arrays counted in full."""
+    counts = {top.cell_index(): 1}
+    for index in layout.each_cell_top_down():
+        for instance in layout.cell(index).each_inst():
+            counts[instance.cell_index] = counts.get(instance.cell_index, 0) + \
+                instance.size() * counts.get(index, 0)
+    return counts
+
+
+@dataclass
+class Borrowed:
+    """A label of a placed sub-cell and the schematic net that it names."""
+
+    cell: str
+    instance: str
+    label: str
+    net: str
+    point: db.Point
+
+    def source(self):
+        return f"{self.net} from {self.label} in {self.cell} ({self.instance})"
+
+
 class Extraction:
     """Nets, regions, gates and MIM units of a GDS top cell.
 
-    The nets of the gates and units belong to the LayoutToNetlist object that
-    this holds, so they are valid only while the Extraction is kept.
+    Labels name nets from the top cell, and from every sub-cell that is placed
+    exactly once and whose subcircuit the schematic instantiates exactly once
+    (instances as in Schematic.instances). The nets of the gates and units
+    belong to the LayoutToNetlist object that this holds, so they are valid
+    only while the Extraction is kept.
     """
 
-    def __init__(self, path, kit):
-        path = Path(path)
-        if not path.is_file():
-            raise InputError(f"GDS {path} is missing")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise InputError(f"GDS {path} cannot be read: {error}") from None
-        tops = self.layout.top_cells()
-        if len(tops) != 1:
-            raise InputError(f"GDS {path} has {len(tops)} top cells, not one")
-        self.cell = tops[0]
+    def __init__(self, path, kit, instances=None):
+        self.layout, self.cell = read_gds(path)
         self.top = self.cell.name
         self.indexes = {name: self.layout.layer(*kit.layer(name)) for name in DRAWN}
         labels = {name: self.layout.layer(*kit.layer(name, "label")) for name in METALS}
 
-        # Keep the top cell's own labels, since labels in subcells name no port
+        # Keep the top cell's own labels and those of the sub-cells that name one instance
         texts = {name: [s.text for s in self.cell.shapes(index).each() if s.is_text()]
                  for name, index in labels.items()}
+        for text in itertools.chain(*texts.values()):
+            if TAG in text.string:
+                raise InputError(f"GDS {path}: label {text.string!r} holds the control character "
+                                 f"{TAG!r}")
+        borrowed = self.borrow(labels, instances or {})
         self.cell.flatten(-1, True)
         for name, index in labels.items():
             self.cell.shapes(index).clear()
             for text in texts[name]:
                 self.cell.shapes(index).insert(text)
+
+        # Stand a numbered text in for each sub-cell label, so its net can be told from the top's
+        for number, (name, label) in enumerate(borrowed):
+            self.cell.shapes(labels[name]).insert(db.Text(f"{TAG}{number}", db.Trans(label.point)))
         self.regions = {name: db.Region(self.cell.begin_shapes_rec(index)).merged()
                         for name, index in self.indexes.items()}
         self.extract(labels)
+        self.name_borrowed([label for _, label in borrowed])
+        self.names = {net.name for net in self.net_list() if net.name}
         self.fingers = self.find_fingers()
         self.units = self.find_units()
+
+    def borrow(self, labels, instances):
+        """[(metal, Borrowed)] of the sub-cells placed once that name one instance.
+
+        A label that is a port of the subcircuit names the net that the instance
+        connects it to, and any other label the instance's inner net.
+        """
+        owners = {}
+        for index, count in placements(self.layout, self.cell).items():
+            name = self.layout.cell(index).name
+            if index != self.cell.cell_index() and count == 1 and len(instances.get(name, ())) == 1:
+                owners[index] = (name, *instances[name][0])
+        borrowed = []
+        for metal, layer in labels.items():
+            shapes = self.layout.begin_shapes(self.cell, layer)
+            while not shapes.at_end():
+                shape, owner = shapes.shape(), owners.get(shapes.cell_index())
+                if owner and shape.is_text() and shape.text.string:
+                    cell, path, ports = owner
+                    label = shape.text.string
+                    point = shapes.trans() * db.Point(shape.text.x, shape.text.y)
+                    borrowed.append((metal, Borrowed(cell, path, label,
+                                                     ports.get(label, f"{path}/{label}"), point)))
+                shapes.next()
+        return borrowed
+
+    def name_borrowed(self, borrowed):
+        """Name the nets that carry a sub-cell label, and keep those named twice as conflicts.
+
+        A net keeps the name that its top-cell and sub-cell labels agree on.
+        Where they give two names, the net is named by all of them, joined by a
+        comma, and every rule that reads one of those names cannot decide.
+        """
+        self.conflicts, self.contested = {}, {}
+        for net in self.net_list():
+            parts = net.name.split(",") if net.name else []
+            given = [borrowed[int(part[len(TAG):])] for part in parts if part.startswith(TAG)]
+            if not given:
+                continue
+            own = ",".join(part for part in parts if not part.startswith(TAG))
+            names = sorted({label.net for label in given})
+            if names == [own] or (not own and len(names) == 1):
+                net.name = names[0]
+                continue
+
+            # Name the net by every name and note the clash
+            sources = sorted({label.source() for label in given})
+            if own:
+                sources.insert(0, f"{own} from the top cell")
+            message = f"the net at {where(given[0].point)} carries {' and '.join(sources)}"
+            every = set(own.split(",") if own else []) | set(names)
+            net.name = ",".join(sorted(every))
+            self.conflicts[net.cluster_id] = message
+            self.contested.update((name, message) for name in every)
 
     def extract(self, labels):
         """Connect the layers and name the nets from the labels."""
@@ -362,7 +526,6 @@ class Extraction:
         l2n.extract_netlist()
         self.l2n = l2n
         self.layers = layers
-        self.names = {net.name for net in self.net_list() if net.name}
 
     def net_list(self):
         circuit = self.l2n.netlist().circuit_by_name(self.top)
@@ -421,12 +584,15 @@ class Extraction:
         return None
 
     def find_units(self):
-        """Every MIM unit with its plate nets."""
+        """Every MIM unit with its plate nets and the Metal5 polygon that it stands on."""
+        sheets = list(self.regions["Metal5"].each())
         units = []
         for polygon in self.regions["MIM"].each():
             point = inner_point(polygon)
+            sheet = next((k for k, found in enumerate(sheets)
+                          if found.bbox().contains(point) and found.inside(point)), None)
             units.append(Unit(polygon.bbox(), polygon.area(), self.net_at("MIM", point),
-                              self.net_at("Metal5", point)))
+                              self.net_at("Metal5", point), sheet))
         return units
 
 
@@ -671,6 +837,7 @@ def row_end_dummies(layout, schematic):
         rows.setdefault(finger.row, []).append(finger)
 
     matched_keys = matched_devices(layout.fingers)
+    gated_keys = gated_devices(layout.fingers)
     results = []
     for index in sorted(rows):
         fingers = rows[index]
@@ -695,8 +862,10 @@ def row_end_dummies(layout, schematic):
         if not devices:
             results.append(passes(name, item, "dummy fingers only, so not a matched row"))
         elif not matched:
+            gated = len(devices & gated_keys)
+            note = f" ({gated} in a transmission gate)" if gated else ""
             results.append(passes(name, item, f"{plural(len(devices), 'device')} with no matched "
-                           "partner in the cell, so not a matched row"))
+                           f"partner in the cell{note}, so not a matched row"))
         elif ends:
             sides = ", ".join(f"at {where(f.box)} on {describe(f.sides[0])} and "
                               f"{describe(f.sides[1])}" for f in ends)
@@ -713,18 +882,32 @@ def device_key(finger):
     return finger.kind, finger.gate.cluster_id, frozenset(n.cluster_id for n in finger.sides)
 
 
+def active_devices(fingers):
+    """{device: set of L} of the fingers that were read and are not dummies."""
+    lengths = {}
+    for finger in fingers:
+        if not finger.problem and not finger.dummy:
+            lengths.setdefault(device_key(finger), set()).add(finger.l)
+    return lengths
+
+
+def gated_devices(fingers):
+    """Devices that have a device of the other type on the same two diffusion nets."""
+    keys = active_devices(fingers)
+    return {a for a in keys if any(b[0] != a[0] and b[2] == a[2] for b in keys)}
+
+
 def matched_devices(fingers):
     """Devices with a partner of equal type and L that shares its gate or a diffusion net.
 
     This takes in a pair's two sides, a mirror's two devices and the two
     cascodes of a mirror, whether they share one row or sit in rows of their own.
     W is left out on purpose, since a ratioed mirror needs its end dummies as
-    much as an equal one.
+    much as an equal one. A device of a transmission gate is a switch, so it is
+    neither matched nor a partner, even where switches share a control net.
     """
-    lengths = {}
-    for finger in fingers:
-        if not finger.problem and not finger.dummy:
-            lengths.setdefault(device_key(finger), set()).add(finger.l)
+    gated = gated_devices(fingers)
+    lengths = {key: found for key, found in active_devices(fingers).items() if key not in gated}
     matched = set()
     for a, b in itertools.combinations(lengths, 2):
         same = a[0] == b[0] and lengths[a] == lengths[b]
@@ -736,13 +919,24 @@ def matched_devices(fingers):
 # Rule 3: capacitor array edges
 
 def arrays(units):
-    """Groups of MIM units closer than ARRAY_GAP to each other."""
+    """Groups of MIM units, each joined to another of its group by gap or by Metal5."""
     groups = []
     for unit in units:
-        near = [g for g in groups if any(distance(unit.box, other.box) <= ARRAY_GAP for other in g)]
+        near = [g for g in groups if any(joined(unit, other) for other in g)]
         merged = [unit] + [u for g in near for u in g]
         groups = [g for g in groups if g not in near] + [merged]
     return groups
+
+
+def joined(a, b):
+    """Whether two MIM units lie at most ARRAY_GAP apart or stand on one Metal5 polygon.
+
+    The dummies of a ring stand on one Metal5 ring, so the ring holds an array
+    together where a shield sets its end rows further out than ARRAY_GAP.
+    """
+    if a.sheet is not None and a.sheet == b.sheet:
+        return True
+    return distance(a.box, b.box) <= ARRAY_GAP
 
 
 def distance(a, b):
@@ -816,6 +1010,9 @@ def cap_array_edge(layout, schematic):
             elif edge and not unit.dummy:
                 problems.append(f"edge unit at {where(unit.box)} is not a dummy (top on "
                                 f"{describe(unit.top)}, bottom on {describe(unit.bottom)})")
+            elif edge and unit.top.cluster_id in layout.conflicts:
+                problems.append(f"edge dummy at {where(unit.box)} cannot be decided: "
+                                f"{layout.conflicts[unit.top.cluster_id]}")
             elif edge and unit.top.name not in supplies:
                 problems.append(f"edge dummy at {where(unit.box)} is on {describe(unit.top)}, "
                                 f"not on {' or '.join(supplies)}")
@@ -852,6 +1049,10 @@ def capacitors(layout, schematic):
     # Find each schematic capacitor with its units and area
     for (plus, minus), (units, area) in sorted(wanted.items()):
         item = f"capacitor {plus}/{minus}"
+        clash = contested(layout, (plus, minus))
+        if clash:
+            results.append(undecided(name, item, clash))
+            continue
         found = drawn.get((plus, minus))
         if not found:
             swapped = drawn.get((minus, plus))
@@ -868,7 +1069,12 @@ def capacitors(layout, schematic):
 
     # Fail every active group that the schematic lacks
     for (top, bottom), found in sorted(drawn.items()):
-        if (top, bottom) not in wanted:
+        if (top, bottom) in wanted:
+            continue
+        clash = plate_conflicts(layout, found)
+        if clash:
+            results.append(undecided(name, f"capacitor {top}/{bottom}", clash))
+        else:
             results.append(fails(name, f"capacitor {top}/{bottom}",
                                  f"{plural(len(found), 'active MIM unit')} with the top plate on "
                                  f"{top} and the bottom plate on {bottom}, not a capacitor of the "
@@ -892,6 +1098,34 @@ def unlabelled(layout, device):
     return sorted({device.nets[t] for t in ("d", "g", "s")} - layout.names)
 
 
+def contested(layout, nets):
+    """Why the labels of some of these schematic nets contradict each other, if they do."""
+    return sorted({layout.contested[net] for net in nets if net in layout.contested})
+
+
+def plate_conflicts(layout, units):
+    """Why the labels on the plates of some of these MIM units contradict each other."""
+    return sorted({layout.conflicts[net.cluster_id] for unit in units
+                   for net in (unit.top, unit.bottom)
+                   if net is not None and net.cluster_id in layout.conflicts})
+
+
+def undecided(rule_name, item, reasons):
+    return fails(rule_name, item, f"cannot be decided: {'; '.join(reasons)}")
+
+
+def terminals(*devices):
+    return {device.nets[t] for device in devices for t in ("d", "g", "s")}
+
+
+def partners(device, mos):
+    """Transmission-gate partners of a device: devices of the other type on its drain and source."""
+    sides = {device.nets["d"], device.nets["s"]}
+    if len(sides) < 2:
+        return []
+    return [p for p in mos if p.kind != device.kind and {p.nets["d"], p.nets["s"]} == sides]
+
+
 def switch_of(dummy, mos):
     """The switch device of a compensation dummy, or None and the reason."""
     net = dummy.nets["d"]
@@ -900,9 +1134,8 @@ def switch_of(dummy, mos):
 
     # Prefer a switch whose transmission-gate partner shares the dummy's gate
     if len(switches) > 1:
-        paired = [d for d in switches if any(
-            p.kind != d.kind and {p.nets["d"], p.nets["s"]} == {d.nets["d"], d.nets["s"]}
-            and p.nets["g"] == dummy.nets["g"] for p in mos)]
+        paired = [d for d in switches
+                  if any(p.nets["g"] == dummy.nets["g"] for p in partners(d, mos))]
         switches = paired or switches
     if len(switches) == 1:
         return switches[0], ""
@@ -911,14 +1144,19 @@ def switch_of(dummy, mos):
                   f"touch {net} ({found})")
 
 
-def compensation_dummies(layout, schematic):
-    name = "compensation_dummies"
-    mos = [d for d in schematic.devices if d.kind in ("nmos", "pmos")]
+def switch_dummies(schematic):
+    """The MOS devices of a schematic and its compensation dummies among them."""
+    mos = [d for d in schematic.devices if d.kind in MOS_KINDS]
 
     # Take a dummy whose gate is held on a supply or its body for an end dummy
     fixed = set(schematic.supplies())
-    dummies = [d for d in mos if d.nets["d"] == d.nets["s"]
-               and d.nets["g"] not in fixed | {d.nets["d"], d.nets["b"]}]
+    return mos, [d for d in mos if d.nets["d"] == d.nets["s"]
+                 and d.nets["g"] not in fixed | {d.nets["d"], d.nets["b"]}]
+
+
+def compensation_dummies(layout, schematic):
+    name = "compensation_dummies"
+    mos, dummies = switch_dummies(schematic)
     if not dummies:
         return [nothing(name, "the schematic has no device with source and drain on one net "
                         "and its gate on a signal")]
@@ -929,6 +1167,10 @@ def compensation_dummies(layout, schematic):
         switch, reason = switch_of(dummy, mos)
         if switch is None:
             results.append(fails(name, item, f"cannot be decided: {reason}"))
+            continue
+        clash = contested(layout, terminals(dummy, switch))
+        if clash:
+            results.append(undecided(name, item, clash))
             continue
         missing = unlabelled(layout, dummy) + unlabelled(layout, switch)
         if missing:
@@ -964,9 +1206,13 @@ def centroid(boxes):
 
 
 def diff_pairs(schematic):
-    """Pairs of equal devices that share a source and have different gates."""
-    mos = [d for d in schematic.devices if d.kind in ("nmos", "pmos") and d.nets["d"] != d.nets["s"]]
-    return [(a, b) for a, b in itertools.combinations(mos, 2)
+    """Pairs of equal devices that share a source and have different gates.
+
+    A device with a transmission-gate partner is a switch and belongs to no pair.
+    """
+    mos = [d for d in schematic.devices if d.kind in MOS_KINDS]
+    sides = [d for d in mos if d.nets["d"] != d.nets["s"] and not partners(d, mos)]
+    return [(a, b) for a, b in itertools.combinations(sides, 2)
             if (a.model, a.w, a.l, a.ng, a.nets["s"]) == (b.model, b.w, b.l, b.ng, b.nets["s"])
             and a.nets["g"] != b.nets["g"]]
 
@@ -984,6 +1230,10 @@ def centroids(layout, schematic):
     limit = f"tolerance {CENTROID_TOLERANCE} nm"
     for a, b in diff_pairs(schematic):
         item = f"pair {a.name}/{b.name}"
+        clash = contested(layout, terminals(a, b))
+        if clash:
+            results.append(undecided(name, item, clash))
+            continue
         missing = sorted(set(unlabelled(layout, a) + unlabelled(layout, b)))
         if missing:
             results.append(fails(name, item, f"cannot be decided: nets {', '.join(missing)} have "
@@ -1007,6 +1257,10 @@ def centroids(layout, schematic):
                 key = f"{identity(unit.top)}/{identity(unit.bottom)}"
                 capacitors.setdefault(key, []).append(unit.box)
         item = array_item(units)
+        clash = plate_conflicts(layout, [u for u in units if not u.dummy])
+        if clash:
+            results.append(undecided(name, item, clash))
+            continue
         if len(capacitors) < 2:
             count = plural(len(capacitors), "capacitor")
             results.append(Result(name, "n/a", item, f"nothing to judge, {count} in the array"))
@@ -1053,10 +1307,11 @@ def main(argv=None):
 def judge(gds, netlist):
     """Read both inputs, judge every rule, print the results and return the exit code."""
 
-    # Read both inputs before judging anything
+    # Read both inputs before judging anything, the schematic first for the sub-cells' labels
     kit = tech.load()
-    layout = Extraction(gds, kit)
-    schematic = read_netlist(netlist, layout.top)
+    _, top = read_gds(gds)
+    schematic = read_netlist(netlist, top.name)
+    layout = Extraction(gds, kit, schematic.instances)
     print(f"layout rules of {layout.top}: {gds} against {netlist}")
 
     # Judge every rule in order and print each item

@@ -63,7 +63,7 @@ class Writer:
         return cell
 
     def design_cell(self, name):
-        """The cell of a design that an instance refers to."""
+        """The cell of a design that an instance refers to, labelled with its own pins."""
         if name in self.cells:
             return self.cells[name]
         if name not in self.library:
@@ -71,6 +71,7 @@ class Writer:
         cell = self.layout.create_cell(name)
         self.cells[name] = cell
         self.fill(cell, self.library[name])
+        self.label(cell, self.library[name])
         return cell
 
     def add(self, cell, element):
@@ -106,7 +107,7 @@ class Writer:
 
 
 def write_gds(design, path, tech, library=None):
-    """Write a design and every cell below it to a GDS file, labelling its pins."""
+    """Write a design and every cell below it to a GDS file, each cell labelled with its pins."""
     writer = Writer(tech, library or {})
     top = writer.layout.create_cell(design.cellname or design.name)
     writer.cells[top.name] = top
