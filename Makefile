@@ -15,7 +15,7 @@ SWITCHES = $(foreach corner,$(SWITCH_CORNERS),$(foreach role,$(SWITCH_ROLES),$(B
 	$(BUILD)/tables/ff_hot_low_switch_leak.txt
 SIZING = $(BUILD)/sizing/ota_folded_cascode.toml $(BUILD)/sizing/ctia.toml
 
-.PHONY: all tables sizing update-sizing layouts views schedule lef check-layout test pytest signoff sweep crossings characterise transfer-plots datasheet pictures clean
+.PHONY: all tables sizing update-sizing layouts views schedule lef check-layout extracted test pytest signoff sweep crossings characterise transfer-plots datasheet pictures clean
 
 # Delete a target whose recipe failed, so that a failed sizing never looks up to date
 .DELETE_ON_ERROR:
@@ -68,7 +68,7 @@ schedule:
 
 # Write the LEF abstract of each listed cell with Magic from its built GDS. The folder is
 # emptied first, because signoff's rebuilt check holds its whole set of files to views/lef.
-LEF_CELLS = ota_folded_cascode ota_bias
+LEF_CELLS = ota_folded_cascode ota_bias ctia
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 lef: layouts
 	rm -rf $(BUILD)/views/lef
@@ -78,19 +78,28 @@ lef: layouts
 	    magic -dnull -noconsole -rcfile $(MAGICRC) manhattan/views/lef.tcl </dev/null || exit 1; \
 	done
 
-# Hold every built GDS to the layout rules against its schematic netlist
+# Hold every built GDS to the layout rules against its schematic netlist, and each listed
+# cell to the kit's antenna rules
+ANTENNA_CELLS = ctia
 check-layout: layouts
 	status=0; for gds in $(BUILD)/gds/*.gds; do \
 	  cell=$$(basename $$gds .gds); \
 	  $(PYTHON) -m manhattan.checks.layout_rules $$gds $(BUILD)/netlist/$$cell.spice || status=1; \
+	done; \
+	for cell in $(ANTENNA_CELLS); do \
+	  $(PYTHON) -m manhattan.checks.antenna $(BUILD)/gds/$$cell.gds --out $(BUILD)/antenna || status=1; \
 	done; exit $$status
+
+# Extract the CTIA and its bias cell into build/extracted for the schedule test
+extracted: layouts
+	signoff extract signoff/ctia.toml ctia ota_bias
 
 test:
 	$(MAKE) pytest
 	$(MAKE) check-layout
 	$(MAKE) signoff
 
-pytest:
+pytest: extracted
 	$(PYTHON) -m pytest -v tests
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means the pending rows
@@ -120,7 +129,7 @@ datasheet: characterise signoff
 	$(PYTHON) -m manhattan.datasheet --report build/signoff/ctia/report.json --sim build/signoff/ctia-crossings.sim.ota_loop/spec --out doc/datasheet.rst
 
 # Redraw the layout pictures of doc/primitives.rst
-PICTURES = cmos_switch_sel nmos_ringed ota_mirror cap_array_ctia ota_folded_cascode ota_bias ota_pair
+PICTURES = cmos_switch_sel nmos_ringed ota_mirror cap_array_ctia ota_folded_cascode ota_bias ota_pair ctia
 pictures: layouts
 	for cell in $(PICTURES); do \
 	  klayout -zz -r doc/render_layouts.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/pictures/$$cell.png; \

@@ -20,6 +20,9 @@ cload out 0 0.5p
 .include ctia_schedule.inc
 .include ctia_case.inc
 
+* Solve with KLU, which runs the extracted CTIA about twice as fast
+.options klu
+
 .control
 set num_threads=1
 tran 10n $&tstop

@@ -1,11 +1,11 @@
 * Written by python -m manhattan.ctia.transfer; do not edit
-* CTIA transfer sequence: 105 frames, nominal full scale 6.04 nA on 201.35 fF
+* CTIA transfer sequence: 105 frames, nominal full scale 6.044 nA on 201.46 fF
 
 * Set the nominal full scale and the end differences that calibration replaces
-.param ipd_full=6.04e-09 ipd_high=6.04e-09 ipd_low=-6.04e-09
+.param ipd_full=6.044e-09 ipd_high=6.044e-09 ipd_low=-6.044e-09
 .param ipd_level={max(0, -(ipd_high + ipd_low))}
-.csparam tr_full=6.04e-09
-.csparam tr_ideal=49664762.9
+.csparam tr_full=6.044e-09
+.csparam tr_ideal=49637645.2
 .csparam tr_swing=0.3
 .csparam tr_guard=0.25
 

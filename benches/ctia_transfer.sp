@@ -25,13 +25,22 @@ cload out 0 0.5p
 * 1e-4 the sweep stopped on a too-small time step at vbp at the sf, -40 C, 1.26 V crossing.
 .options reltol=1e-5
 
+* Solve with KLU
+* On the extracted CTIA with R and C at tt it took the run from 353 s to 164 s, and inl_pct and
+* swap_error_mv agreed to 0.0002 % and 0.001 mV.
+.options klu
+
+* Let the time step grow to 1 us between the control edges
+* The tran step of 100 ns otherwise caps it there. On the CTIA extracted with C alone at tt this
+* took the run from 258 s to 165 s and moved inl_pct by 0.005 % and swap_error_mv by 0.05 mV.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * Calibrate with a +FS and a -FS pair in each parity
-tran 100n $&tr_stop_calibration
+tran 100n $&tr_stop_calibration 0 1u
 meas tran cal_high_even find v(out) at=$&tr_read2
 meas tran cal_low_odd find v(out) at=$&tr_read3
 meas tran cal_high_odd find v(out) at=$&tr_read5
@@ -54,7 +63,7 @@ alterparam ipd_low=$&low
 reset
 
 * Measure both ends in both parities and adjust each once
-tran 100n $&tr_stop_ends
+tran 100n $&tr_stop_ends 0 1u
 meas tran end_high_even find v(out) at=$&tr_read8
 meas tran end_low_odd find v(out) at=$&tr_read9
 meas tran end_high_odd find v(out) at=$&tr_read11
@@ -66,7 +75,7 @@ alterparam ipd_low=$&low
 reset
 
 * Sweep the 31 differences in both parities
-tran 100n $&tr_stop_sweep
+tran 100n $&tr_stop_sweep 0 1u
 wrdata ctia_transfer.txt v(out) v(xdut.a) v(xdut.b)
 
 * Print the calibration for the post script

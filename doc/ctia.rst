@@ -4,10 +4,10 @@ The CTIA frame-difference cell
 ctia is the pixel's frame-difference integrator. It holds the
 folded-cascode OTA, the two 201 fF capacitors of cap_array_ctia and six
 switches, and it reads the difference of the photocurrents of two
-consecutive frames, out − vref = (I(k) − I(k−1))·T/(2C), in every frame. The
-cell exists as a schematic over its cells. Its layout comes later, so
-signoff notes it as not laid out and ``tests/test_schedule.py`` holds it to
-the numpy charge model on the schematic.
+consecutive frames, out − vref = (I(k) − I(k−1))·T/(2C), in every frame.
+signoff judges its layout in drc, lvs and pex and runs ctia_transfer on its
+netlist with R and C from Magic, and ``tests/test_schedule.py`` holds it to
+the numpy charge model on the schematic and on the extracted netlist.
 
 The circuit
 -----------
@@ -98,10 +98,149 @@ through the other direction's switch, so their dummies sit on a and b.
      - supply
      - 1.2 V and ground
 
-The xschem symbol is ``views/symbols/ctia.sym``. The netlist
-``build/netlist/ctia.spice`` instantiates ota_folded_cascode, cap_array_ctia,
-cmos_switch_com and cmos_switch_sel by name, so you include their netlists
-beside it.
+The xschem symbol is ``views/symbols/ctia.sym`` and the LEF abstract
+``views/lef/ctia.lef``. The netlist ``build/netlist/ctia.spice`` instantiates
+ota_folded_cascode, cap_array_ctia, cmos_switch_com and cmos_switch_sel by
+name, so you include their netlists beside it.
+
+Layout
+------
+
+``manhattan/blocks/ctia.py`` draws the cell as one layout of 31.76 × 32.00 um,
+the outline of its capacitor array. The OTA stands at the bottom, the six
+switches in a strip above it, and cap_array_ctia covers both in Metal5 and
+TopMetal1. The bias cell stays outside, because a row of pixels shares it.
+
+.. figure:: pictures/ctia.png
+   :width: 70%
+
+   ctia: the OTA below, the switch strip above it with sw6, sw3, sw4, sw1, sw2
+   and sw5 from the left, and the capacitor array over both, turned so that
+   its columns run across and the t2 and t1 bridges stand at the left and
+   right.
+
+The switch strip shares the OTA's top n-well strip. Its PMOS row lies in that
+n-well and its NMOS row in a substrate ring above, so the strip adds 6.27 um
+to the OTA's 24.09 um. Each switch row holds the switch's two fingers and its
+half-W dummy in one diffusion (columns b a b b), which the row template takes
+with its ``shorted`` option. The order along the strip puts sw6 under t2's
+island at the left and sw5 under t1's island at the right, and each
+direction's two switches beside each other, so that ``in`` and ``out`` each
+join two neighbouring switches.
+
+cap_array_ctia is drawn turned (``turned = true``), so that both bridges stand
+at the sides and end on their islands at the same height above the strip
+(``island = "end"``). Each top plate reaches its select switch from its island
+through one Via4 and a Metal3 column of 4.9 um, and nothing else connects to
+it. The array has two rows of four columns of 4.30 × 7.66 um units, 201.46 fF
+a capacitor at tt, which the sizing chooses instead of four rows of
+4.63 × 3.53 um units to give back the height that the shield below costs.
+
+The wiring is drawn around one fact of the circuit. Any capacitance between
+two of the nets ``a``, ``b``, ``in`` and ``out`` lies between the OTA's input
+and output in some phase, and stays there when the capacitors are exchanged,
+so it carries the store phase's value into the subtract phase. A coupling
+from ``a`` to ``b`` of about 5 fF, the plates' own sheets side by side, gave
+0.66 % INL on the ideal stand-in of ``tests/test_transfer_bench.py``. The
+layout therefore keeps these nets apart:
+
+* A vss shield in Metal5 runs between the two bottom plates' sheets and around
+  the B sheet's end (``shield = true``), one wide space (0.6 um) from each. The
+  extracted array alone shows no coupling left from ``b1`` to ``b2``.
+* The Metal4 lines of ``b``, ``in`` and ``out`` and the four direction
+  controls run under the array's vss ring above the strip, with vss lines
+  between them. ``a`` runs under its own bottom plate, and every other Metal4
+  track over the strip is a vss line tied up to the ring.
+* Each switch's signal columns in Metal3 have vss columns beside them, and the
+  control columns never stand next to a signal column.
+
+The array's A columns stand at its ends, next to the dummies, so the
+extraction gives ``t1`` about 2.0 fF more than ``t2`` to ``vss`` and ``vdd``.
+A held plate's fixed parasitic scales the value that it holds, so the two
+parities then have different gains. A Metal4 plate of ``t2``, 1.0 × 2.6 um
+under the array's vss ring at the block's left edge, makes the two equal.
+
+``python -m manhattan.ctia.plates NETLIST`` sums each top plate's
+capacitances to every other net from an extracted netlist, with the pieces of
+a net taken together. The table gives its figures on the netlist
+(``build/signoff/ctia/netlists/ctia.spice``) of ``signoff run
+signoff/ctia.toml -v`` on the tree of the commit that adds the layout. The
+substrate is tied to ``vss`` in the block, so its share is in that column.
+``tests/test_plates.py`` compares each total with the current of an ngspice
+AC run of the same netlist's R and C, with every other net held, and they
+agree to 0.001 fF.
+
+.. list-table:: Top-plate capacitances of the extracted ctia (fF)
+   :header-rows: 1
+
+   * - Plate
+     - own bottom plate
+     - vss and substrate
+     - vdd
+     - other bottom plate
+     - other top plate
+     - its select pair
+     - others
+     - besides its own bottom plate
+   * - t1
+     - 3.72
+     - 6.17
+     - 0.34
+     - 1.06
+     - 0.91
+     - 0.78 and 0.58
+     - 0.26
+     - 10.10
+   * - t2
+     - 4.01
+     - 6.18
+     - 0.35
+     - 1.50
+     - 0.91
+     - 0.53 and 0.57
+     - 0.14
+     - 10.18
+
+Beside the array's own 4.86 fF (t1) and 3.38 fF (t2) to other nets and the
+select switch's 9.15 fF of device capacitance, which the schematic already
+holds, each plate carries about 10 fF of wiring besides its own bottom plate.
+That is over the plan's budget of 1 % of C (``library:miss:floating_plate``),
+but the two plates' fixed parts are equal.
+
+.. list-table:: Drawing steps, ctia_transfer at tt on a C-only extraction
+   :header-rows: 1
+
+   * - Drawing
+     - Coupling a to b
+     - inl_pct
+     - swap_error_mv
+   * - switch strip under the array, no shield, Metal4 lines in any order
+     - about 10.7 fF
+     - 2.99 %
+     - −14.09
+   * - with the shield and the Metal4 lines apart
+     - 0.69 fF
+     - 0.65 %
+     - 6.90
+   * - with the vss columns beside the signal columns
+     - 0.30 fF
+     - 0.46 %
+     - 9.47
+   * - with t2's balance plate (four rows of units)
+     - 0.30 fF
+     - 0.17 %
+     - 9.47
+   * - two rows of units, balance plate re-sized (this drawing)
+     - 0.43 fF
+     - 0.14 %
+     - 9.27
+
+The steps were run with ``signoff sim`` on a copy of ``signoff/ctia.toml`` whose
+ctia cell has ``parasitics = "c"``, during this drawing's work, because the
+R and C run of the signed-off configuration takes about three times as long.
+Removing the a-to-b capacitances alone from the first extraction brought its
+inl_pct from 2.99 % to 1.76 %, and adding 2.32 fF from ``t2`` to ``vss`` to
+the third brought 0.46 % to 0.18 %.
 
 Switch sizes
 ------------
@@ -401,6 +540,46 @@ of their dummies cause the error. With the select PMOS length edited to
 length of the plan stays until ctia_residual judges the residual row at that
 crossing.
 
+The same seven runs go on the extracted netlists of ctia and ota_bias from
+``signoff extract`` (``make extracted``, which ``make pytest`` runs first).
+The probes keep the names a, b, t1 and t2, because the extraction keeps a
+plain node of each net. A netlist that is missing or older than its layout
+fails the extracted cases with a message. The figures below come from
+``python -m pytest -s tests/test_schedule.py`` on the tree of the commit
+that adds the layout, in mV. The deck solves with KLU, and the fourteen runs
+took 110 s side by side on 8 cores, a pairs run on the extracted netlist about
+108 s against 37 s on the schematic.
+
+.. list-table:: Largest difference of each case, schematic and extracted
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - slow
+     - fast
+   * - pairs, readout against the model
+     - 4.8 and 1.6
+     - 4.8 and 1.7
+     - 4.6 and 2.4
+   * - pairs, store v(a) − v(b) against the model
+     - 2.1 and 9.5
+     - 3.4 and 10.4
+     - 2.1 and 9.9
+   * - charged_start, frame 2, the larger of readout and store
+     - 0.7 and 1.5
+     - 1.8 and 2.6
+     - 1.0 and 1.7
+
+On the extracted netlist the readouts lie closer to the model, and the store
+values v(a) − v(b) further from it. The store is read while the top plate of
+the stored capacitor moves, and its wiring capacitance takes a share of the
+charge. With the capacitors on a, b, t1 and t2 taken out of the extraction,
+the store of ``full_scale_held`` falls from 13.3 to 3.3 mV.
+``full_scale_held`` at ff, 85 °C and 1.14 V reads 12.3 mV at readout in frame
+2 and 13.3 mV in the store of frame 3 on the extracted netlist. It misses the
+12 mV like the schematic and is a listed miss too
+(``library:miss:schedule_extracted_store``).
+
 Schedule faults
 ---------------
 
@@ -434,7 +613,7 @@ from the power-up reset, and changes the photocurrents between them with
 ``alterparam``:
 
 1. Calibration runs to frame 6. Frames 1 to 6 carry 0, FS, 0, 0, FS and 0
-   of the nominal full scale (6.04 nA, 0.3 V on 201.35 fF), so frames 2 and
+   of the nominal full scale (6.04 nA, 0.3 V on 201.46 fF), so frames 2 and
    5 read +FS and frames 3 and 6 read −FS, each in both parities. The four
    readouts give the transfer gain and the output offset.
 2. Ends run to frame 12. The end differences are set so that their outputs
@@ -503,9 +682,9 @@ sel1 starts to fall at the end of frame 5's store phase. The project row
 ctia_swap holds it within ±12 mV, 2 % of the 0.6 V range. Select switches
 driven from one shared pair lost 246 mV there in the design review.
 
-The figures below come from ``signoff run signoff/ctia.toml`` at commit
-c2482a4, which simulated the ctia schematic with the extracted sw0 and bias
-cell. Each corner ran on one thread, beside the other benches on 8 cores.
+The schematic's figures below come from ``signoff run signoff/ctia.toml`` at
+commit c2482a4, which simulated the ctia schematic with the extracted sw0 and
+bias cell, before the deck let its time step grow past 100 ns. Each corner ran on one thread, beside the other benches on 8 cores.
 The deck runs with reltol = 1e-5 and a 100 ns output step. At the
 default reltol the readouts moved by up to 0.5 mV with the time step, and
 at 1e-4 the sweep stopped on a too-small time step at one crossing. At fast,
@@ -557,14 +736,80 @@ tolerance and 0.3875 % at reltol = 1e-4 with a 20 ns step, against
      - 182
      - 201
 
+Since the layout exists, signoff runs the deck on the extracted CTIA with R
+and C from Magic (1107 resistors and 291.8 fF of wiring). The figures below
+come from ``signoff run signoff/ctia.toml -v`` on the tree of the commit that
+adds the layout, with every corner on one thread beside the other benches and
+a pytest run on 8 cores. The deck now lets its time step grow to 1 us
+between the control edges (``tran 100n tstop 0 1u``), which on a C-only
+extraction at tt moved inl_pct from 0.137 to 0.142 % and took the run from
+258 to 165 s. It also solves with KLU, which on this netlist at tt took a run
+from 353 to 164 s and moved inl_pct by 0.0001 %. An earlier signoff run of
+this drawing without KLU gave 0.123, 0.127 and 0.242 % in 630, 591 and 672 s.
+
+.. list-table:: ctia_transfer on the extracted CTIA
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - inl_pct (row: at most 0.5)
+     - 0.121
+     - 0.127
+     - 0.240
+   * - end_low_error_mv
+     - −0.001
+     - −0.009
+     - −0.006
+   * - end_high_error_mv
+     - 0.004
+     - −0.012
+     - 0.110
+   * - full_scale_na
+     - 6.056
+     - 6.659
+     - 5.455
+   * - offset_mv
+     - 3.30
+     - 1.86
+     - 5.08
+   * - slope_odd_mv_per_na, slope_even_mv_per_na
+     - 49.457, 49.472
+     - 44.979, 44.997
+     - 54.910, 54.908
+   * - intercept_odd_mv, intercept_even_mv
+     - 3.159, 2.459
+     - 1.608, 0.992
+     - 4.692, 3.911
+   * - swap_error_mv (project row: within ±12)
+     - 8.68
+     - 9.61
+     - 9.40
+   * - run time, in s
+     - 330
+     - 302
+     - 356
+
+The extracted cell reads a smaller inl_pct than the schematic at tt and fast.
+Its parities differ by 0.7 mV in offset and by 0.03 % in gain. The
+|d|-shaped bend of the schematic is smaller, because the remaining couplings
+between ``a``, ``b``, ``in`` and ``out`` act the opposite way: they raise the
+gain of the stored frame. swap_error_mv is about 4 mV larger than on the
+schematic, because each top plate carries about 10 fF of fixed parasitics
+besides its own bottom plate (Layout section) and the held value shares its
+charge with them.
+
 .. image:: pictures/ctia_transfer.png
 
 .. image:: pictures/ctia_transfer_inl.png
 
 ``make transfer-plots`` draws both plots from the last ``make signoff``, and
-the ones shown come from the run above.
-The deviation has the shape of |d|, largest near zero difference and
-negative at both ends. Fitted apart, the negative differences, which read
+the ones shown come from the extracted run above. On the extracted cell the
+two parities lie 0.7 mV apart at tt and slow, and fast keeps a small peak at
+zero difference. On the schematic (commit c2482a4) the deviation had the
+shape of |d|, largest near zero difference and negative at both ends.
+Fitted apart, the negative differences, which read
 back a stored current, have 1.45, 0.74 and 1.77 % more gain at tt, slow and
 fast than the positive ones, whose stored current is dark. A held value thus
 reads back about 1 to 2 % larger than it was stored. The swap case shows the
@@ -573,9 +818,8 @@ and their dummies put 9.15 fF on the floating plate (4.5 % of C, over the
 plan's budget, ``[budget]`` in ``sizing/ctia.toml``), but these runs do not
 separate that charge from the switches' injection. The OTA's finite gain
 adds little: the charge model with a gain of 60 dB at vref and 50 dB at the
-ends gives 0.044 %. After extraction the floating plates carry more
-parasitic capacitance (``library:miss:floating_plate``), so the extracted
-run may read a larger INL than the schematic.
+ends gives 0.044 %. The extracted cell reads less, for the reasons given
+with its table.
 
 ctia_transfer ran once at the twelve crossings of ``signoff/crossings.toml``
 (``signoff sim signoff/crossings.toml ctia_transfer`` at commit c2482a4, on
@@ -669,13 +913,16 @@ negative and that the PWL source follows the sequence.
 
 ``tests/test_transfer_bench.py`` runs the deck itself on an ideal stand-in
 (``tests/cases/ctia_standin.spice``: ideal switches and capacitors and an
-OTA with a gain of about 1e4), about 3 s a run. With its gain at 0.76 of
-T/(2C) the calibration follows (7.950 nA of full scale) and the ends land
+OTA with a gain of about 1e4), about 3 s a run. The stand-in runs the deck
+without its ``.options klu``, because KLU stops on the stand-in's ideal
+switches on a time step of about 1e-18 s, which a strict expected failure
+holds. With its gain at 0.76 of
+T/(2C) the calibration follows (7.954 nA of full scale) and the ends land
 within 0.01 mV. At 0.74 the deck keeps the nominal 6.04 nA and the post
 script names the reason and prints 13.0 %. With 4 fF from C1's top plate to
 ground, C1's held value gains the plate's charge when the loop takes it back:
-swap_error_mv reads +6.00 mV against C_p·V/C = +5.96 mV by hand, and the even
-frames' negative differences read 2 % large, so inl_pct reads 0.611 %,
+swap_error_mv reads +5.99 mV against C_p·V/C = +5.96 mV by hand, and the even
+frames' negative differences read 2 % large, so inl_pct reads 0.610 %,
 as a fit of that bend gives by hand. A few femtofarads on one floating
 plate alone thus exceed the row, and the layout must keep the two plates'
 parasitics small and equal.
@@ -689,10 +936,17 @@ x = d − G(d)/β + (C_pd/C)·(G(u_prev) + G(u_cur)) to first order, with
 0.0436 % and the hand calculation 0.0441 %, and with 40 dB at the ends
 0.1437 % and 0.1480 %.
 
-The fault cap_shorted_schematic joins C1's plates in the schematic. The
-calibrated gain then falls to about half, the bench keeps the nominal
-current, the even frames read about zero, and ctia_inl/schematic fails at
-50.02 to 50.03 % at the three corners (the signoff run above). The fault
+The patch ``tests/faults/cap_shorted.patch`` joins C1's plates in Metal5 in
+the CTIA's generator: a sheet fills the gap round t1's island, so that it
+touches the ``b1`` bar. Two fault entries plant it. Under cap_shorted_lvs,
+lvs finds ``t1`` and ``a`` as one net and fails. Under cap_shorted_inl,
+signoff simulates the extracted layout of the faulted cell anyway. The
+calibrated gain falls to about half, the bench keeps the nominal current, the
+even frames read about zero, and ctia_inl fails at 50.02 to 50.03 % at the
+three corners, so the row fails on a printed figure and the run is not void.
+signoff runs that row alone at one corner after another, about 3 minutes a
+corner. On the schematic, before the layout, a schematic version of the
+fault failed ctia_inl/schematic at the same figures. The fault
 inl_even_frames_only takes the largest deviation over the even frames alone,
 and the dead-parity and odd-bump cases of ``tests/test_transfer.py`` catch
 it.
@@ -700,7 +954,9 @@ it.
 What is not done yet
 --------------------
 
-test_schedule and ctia_transfer run on the schematic only. The layout of
-ctia, its extracted runs, the ctia_residual and ctia_noise benches and the
-capacitor fault on the layout come with the later CTIA parts, and
+The ctia_residual and ctia_noise benches come with the later CTIA parts,
+and ctia_transfer has not run at the crossings after extraction.
+test_schedule's full-scale case at ff, 85 °C and 1.14 V misses its 12 mV on
+the schematic and on the extracted netlist. Each top plate carries about
+10 fF of wiring beside its own bottom plate, over the plan's budget.
 ``signoff/pending`` lists each of them.

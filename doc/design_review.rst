@@ -40,7 +40,12 @@ bench with its calibration, guards, post script and capacitor swap case, and
 the schematic's capacitor fault. It covers rows 1, 3 and 4 and cases 5 to 7
 on the schematic, and part of rows 9 and 20. Its figures come from
 ``signoff run signoff/ctia.toml`` at commit c2482a4, which simulated the
-ctia schematic (user guide's CTIA chapter).
+ctia schematic (user guide's CTIA chapter). The CTIA layout part has drawn
+ctia as one layout, run ctia_transfer and test_schedule on its extracted
+netlist and planted the capacitor fault on the layout. Its figures come from
+``signoff run signoff/ctia.toml -v`` and ``python -m pytest -s
+tests/test_schedule.py`` on the tree of the commit that adds the layout (user
+guide's CTIA chapter).
 Each other row names
 the later part that brings the rest, and it stays on the pending list until
 that test runs in CI.
@@ -80,10 +85,12 @@ that test runs in CI.
      - the ctia_transfer bench on the schematic, its post script and tests,
        the capacitor swap row ctia_swap and the schematic's capacitor fault.
        This part has landed.
+   * - the CTIA layout part
+     - the ctia layout under its capacitor array, ctia_transfer and
+       test_schedule on its extracted netlist, the capacitor fault on the
+       layout, the antenna check and the ctia LEF. This part has landed.
    * - the CTIA part
-     - the ctia layout and test_schedule on its extracted netlist, the
-       ctia_residual and ctia_noise benches, and the capacitor fault on the
-       layout
+     - the ctia_residual and ctia_noise benches
 
 Findings of the design review
 -----------------------------
@@ -127,7 +134,9 @@ benches are those of the plan, section Verification.
        3.4 mV of the model on the schematic at tt, slow and fast. The
        schedule_direction_swapped and schedule_select_swapped faults read
        320.9 and −468.8 mV against −210 mV in frame 2 and are caught. Met on
-       the schematic. The extracted run comes with the CTIA layout.
+       the schematic. On the extracted netlist the store values lie within
+       10.4 mV of the model at tt, slow and fast, and the full-scale case at
+       ff, 85 °C and 1.14 V misses with 13.3 mV in frame 3. Pending.
    * - 3
      - INL sweep short of the range ends
      - At cap_bcs one full scale is 0.333 V. The ±0.96 FS points left the
@@ -238,10 +247,10 @@ benches are those of the plan, section Verification.
        (``signoff run signoff/ctia.toml`` at commit 7e3e531). ctia_transfer's
        post script prints a failing inl_pct with its reason on flat,
        half-slope and dead-parity data (``tests/test_transfer.py``), and the
-       fault cap_shorted_schematic, which joins C1's plates in the
-       schematic, fails ctia_inl/schematic on a printed figure. The
-       dynamic-range post script and the capacitor fault on the layout come
-       with the later CTIA parts. Pending.
+       fault cap_shorted_inl, which joins C1's plates in Metal5 in the CTIA's
+       generator, fails ctia_inl on the extracted layout at 50.02 to 50.03 %,
+       a printed figure, while cap_shorted_lvs fails lvs. The dynamic-range
+       post script comes with the CTIA part. Pending.
    * - 10
      - Floating-plate leakage at the fast, hot, low-supply crossing
      - With its fixed plate on ``out`` and full scale in two frames, a held
@@ -270,12 +279,13 @@ benches are those of the plan, section Verification.
        gives about 200 fF per capacitor inside 32 um. The 24 um goal is
        dropped.
      - cap_array_ctia holds 201 fF per capacitor from area and edge at tt in
-       a 31.72 × 30.16 um outline, and passes the layout-rule script. Each
-       capacitor has its own Metal5 bottom plate (finding 20), and the two
-       plates' sheets lie 1.8 um apart. The
-       dummy ring has its own Metal5 (vss), 1.8 um from the active units,
-       because Metal5 encloses each MIM by 0.6 um. ctia_width and
-       ctia_height, from the CTIA part. Pending.
+       two rows of four columns of 4.30 × 7.66 um units, turned, in a
+       31.76 × 32.00 um outline, and passes the layout-rule script. Each
+       capacitor has its own Metal5 bottom plate (finding 20), with a vss
+       shield between the two plates' sheets. The dummy ring has its own
+       Metal5 (vss), 1.8 um from the active units, because Metal5 encloses
+       each MIM by 0.6 um. ctia is the array's outline, and ctia_width and
+       ctia_height are met at 31.76 and 32.00 um. Met.
    * - 12
      - Floating-plate budget and residual cross-check
      - The smallest legal switch with half-size dummies puts 1.25 fF on the
@@ -416,8 +426,9 @@ simulated cases 1, 3 and 4 on the schematic.
        ideal line with the reason.
      - Under cap_shorted_schematic the calibrated gain falls to about half,
        the bench keeps the nominal current, every run finishes and
-       ctia_inl/schematic fails at 50.02 to 50.03 % at the three corners. The capacitor
-       fault on the layout comes with the CTIA layout part.
+       ctia_inl/schematic fails at 50.02 to 50.03 % at the three corners.
+       The same holds on the layout: under cap_shorted_inl the extracted
+       ctia reads 50.02 to 50.03 % and every run finishes.
 
 Findings of the third review
 ----------------------------
@@ -453,12 +464,13 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
        b2 and vss).
      - cap_array_ctia passes drc, lvs and pex with b1 and b2 in
        ``signoff run signoff/ctia.toml``, and the layout-rule script counts
-       each capacitor's units on its own bottom plate. C(t1 to b1) is
-       205.04 fF and C(t2 to b2) 204.99 fF in the extraction. ctia_transfer
-       fits each parity alone on the schematic. At tt, slow and fast the two
+       each capacitor's units on its own bottom plate. ctia_transfer
+       fits each parity alone. On the schematic at tt, slow and fast the two
        slopes agree within 0.004 % and the intercepts within 0.011 mV, and
        inl_pct is at most 0.385 % against 1.55 to 1.63 % with the shared
-       plate. ctia_residual in both parities, from the CTIA part. Pending.
+       plate. On the extracted layout the slopes agree within 0.04 % and
+       the intercepts within 0.78 mV, and inl_pct is at most 0.240 %.
+       ctia_residual in both parities, from the CTIA part. Pending.
    * - 21
      - Held plate below ground leaks through the short NMOS
      - The shared bottom plate drove C2's held plate to 10 to 26 mV. At ff,

@@ -4,9 +4,10 @@ Layout rules
 The layout-rule script holds every cell to the matching rules of its
 primitives. It reads two files, the cell's GDS and its schematic netlist, and
 never the generators' records or parameters. It extracts the nets of the GDS
-with KLayout and takes their names from the labels of the top cell, so a
-fault in a generator shows up as it would on silicon. The script does not
-replace DRC or LVS, which signoff runs with the kit's decks.
+with KLayout and takes their names from the labels of the top cell and of
+sub-cells that stand for one instance, so a fault in a generator shows up as
+it would on silicon. The script does not replace DRC or LVS, which signoff
+runs with the kit's decks.
 
 Running it
 ----------
@@ -24,6 +25,12 @@ cannot be checked. ``make test`` runs it after pytest and before signoff.
 You must set ``PDK_ROOT`` to the folder that holds the kit, because the
 script reads the kit's layer numbers from there.
 
+A netlist may instantiate other cells without holding their subcircuits, as
+the CTIA's netlist does. The script then reads each missing subcircuit from
+the netlist of that cell in the same folder (``ota_folded_cascode.spice`` for
+the CTIA's OTA) and flattens the whole hierarchy. A subcircuit that the
+netlist itself holds is never read from beside it.
+
 .. list-table:: Exit codes
    :header-rows: 1
 
@@ -37,8 +44,11 @@ script reads the kit's layer numbers from there.
      - an input is missing, unreadable or garbled, or the script crashed
 
 Code 2 covers a missing or unreadable GDS, a GDS without exactly one top
-cell, a missing kit, and a netlist that has no ``.subckt`` named after the top
-cell or that holds a line the script cannot parse. It also covers any
+cell or with a top-cell label that holds the control character 0x01 (the
+script marks sub-cell labels with it), a missing kit, and a netlist that has no ``.subckt`` named after the top
+cell, that holds a line the script cannot parse, or that instantiates a cell
+whose subcircuit is neither in the file nor in a netlist beside it. A fault in
+a netlist beside it counts as well. It also covers any
 unexpected exception inside the script. In that case the script prints the
 traceback on stderr and ends with ``LAYOUT RULES ERROR`` and the exception.
 
@@ -62,10 +72,23 @@ How the layout is read
 Diffusion is Activ with GatPoly cut out. It connects through Cont to Metal1
 and on up through every via to TopMetal2. A MIM top plate connects to
 TopMetal1 through the Vmim or TopVia1 cuts over it, and the Metal5 under it
-is the bottom plate. Net names come only from labels in the top cell on the
-label datatype of a metal, which is where the GDS writer puts the ports. A
-net that carries two labels is named by both, joined by a comma (``b1,t1``),
-and matches no net of the schematic.
+is the bottom plate. Net names come from labels on the label datatype of a
+metal, which is where the GDS writer puts the ports. A net that carries two
+labels of the top cell is named by both, joined by a comma (``b1,t1``), and
+matches no net of the schematic.
+
+A sub-cell's own labels name nets as well when the sub-cell is placed exactly
+once (an array counts once for each element) and the schematic instantiates
+a subcircuit of the same name exactly once. A label that is a port of the
+subcircuit names the net that the instance connects the port to, and any
+other label names the instance's inner net (``x1`` in the CTIA's
+``ota_folded_cascode`` names ``XOTA/x1``). The labels of any other sub-cell
+name nothing. Templates are named after their sizes (``row_nmos_w500_l130_...``,
+``via_via2``) and rings after their block (``ota_pair_ring``), so only a
+placed cell of the library can match a subcircuit. When a sub-cell's label
+gives a net another name than a label of the top cell or of another sub-cell,
+every rule that reads one of those names fails as undecided and prints where
+each name comes from.
 
 A gate is GatPoly over Activ. Its type is nmos outside NWell and pSD, and
 pmos inside both. Its W is the length of its two sides that touch diffusion
@@ -139,10 +162,23 @@ that holds a finger of a matched device is a matched row, and both its end
 fingers must be dummies. A row of unmatched devices, or of dummies only, is
 printed as not matched and passes.
 
+A device of a transmission gate is a switch and is never matched. The script
+takes a device for one when a device of the other type has fingers on the
+same two diffusion nets, as the nmos and pmos of a cmos_switch have. A finger
+of the other type that shares only one of the two nets is no partner. A switch
+is not a partner for other devices either, so switches that share a control
+net (sw1 and sw4 of the CTIA share pos_int) need no end dummies. You can then
+draw a switch's main fingers and its half-W compensation dummy in one
+diffusion (columns b a b b), and the row passes with the note ``in a
+transmission gate``.
+
 cap_array_edge
 ^^^^^^^^^^^^^^
 
-MIM units at most 5 um apart belong to one array. The unit centres must
+MIM units belong to one array when they lie at most 5 um apart or stand on
+one Metal5 polygon. The dummies of a ring stand on their Metal5 ring, which
+holds the array together where its end rows lie further out (the vss shield
+of cap_array_ctia sets them 5.22 um from the active units). The unit centres must
 form rows and columns, and every place of that grid must hold a unit. A unit
 is a dummy when its top and bottom plates are on one net. Every unit on the
 edge must be a dummy, and its net must carry the label of a supply port of
@@ -172,18 +208,30 @@ its gate on a signal. A dummy whose gate sits on a supply, its body or its
 own net is an end dummy and is not judged here. Its switch is the other
 device of the same model and L with a terminal on the dummy's net. When
 several qualify, the script takes the one whose transmission-gate partner
-shares the dummy's gate. The dummy's W and the switch's W are the sums of
+shares the dummy's gate, because that partner's gate carries the complement
+of the switch's control. The dummy's W and the switch's W are the sums of
 their finger widths in the layout.
+
+A switch of one type alone has no partner, and nothing else in the netlist
+ties the dummy's gate to the complement of one switch's control. A dummy
+whose net touches two or more such switches of its model and L therefore
+fails as undecided. The script does not take the owner from the subcircuit
+that holds the dummy, because a flat netlist has none, nor from the layout,
+because that would only confirm what was drawn.
 
 centroids
 ^^^^^^^^^
 
 A diff pair is two schematic devices with source and drain apart, of equal
 model, W, L and finger count, that share their source net and have different
-gates. Their centroids are the area-weighted centres of their gates. In a
-capacitor array the active units are grouped into capacitors by the labels
-of their plates, and the largest distance between any two capacitors'
-centroids is judged.
+gates. A device with a transmission-gate partner (a device of the other type
+whose drain and source are the same two nets) is a switch and is never a side
+of a pair. Two equal commutator switches on a common net, such as sw3 and sw4
+of the CTIA on out, are therefore not judged. Two equal NMOS-only pass
+switches with a common source still are. The centroids of a pair are the
+area-weighted centres of its gates. In a capacitor array the active units are
+grouped into capacitors by the labels of their plates, and the largest
+distance between any two capacitors' centroids is judged.
 
 Limits of the script
 --------------------
@@ -194,15 +242,21 @@ Keep the following in mind when you draw a cell or read a result:
   other gate fails as undecided.
 - The script recognises a ring only as a hole in an Activ polygon. If you
   butt a tap against the device's own Activ, it is not a ring.
-- Two switches of one type and L that share a terminal are matched in the
-  sense of the row rule, and their rows need end dummies.
-- The diff-pair rule reads the schematic only. If your schematic has two
-  equal switches that share a source net and have different gates, they are
-  judged as a pair.
+- A pass switch of one type, with no transmission-gate partner, counts as an
+  ordinary device. Two such switches of one type and L that share a terminal
+  are matched in the sense of the row rule and their rows need end dummies.
+  Two equal ones that share a source net and have different gates are judged
+  as a diff pair.
 - A compensation dummy with two or more candidate switches and no partner to
   choose between them fails as undecided.
+- A diff pair inside an instance (the OTA's input pair in the CTIA) is found
+  by its inner nets, such as ``XOTA/tail``. These are named only by labels
+  inside a sub-cell that stands for that one instance, or by labels of those
+  names in the parent's top cell. Otherwise the pair fails as undecided in
+  the parent, and the cell's own GDS judges it as usual.
 - Your capacitor arrays must be full grids. A hole inside an array fails as
   well.
+- Two arrays whose Metal5 touches are judged as one array and fail.
 - The centroid rule judges each array on its own. An array that holds only
   one capacitor has nothing to judge there. If a capacitor is missing from
   it, the capacitors rule reports that.
@@ -215,7 +269,54 @@ Tests
 ``tests/test_layout_rules.py`` runs the script on every built cell and on
 copies of them edited with klayout.db. Each rule with a limit has a case just
 past it and one just inside it. Each input fault, and a crash planted in the
-script, has a case that exits 2. The planted fault
-``guard_ring_segment_deleted`` makes the guard-ring generator skip one strip
-of every ring, and signoff requires ``make check-layout`` to fail with
-``guard ring open`` under it.
+script, has a case that exits 2. The switch cases start from a copy of the
+CTIA's netlist joined with the netlists of the four cells that it instantiates,
+which a test holds equal to a fresh build, and from rows of the CTIA's
+switches drawn with klayout.db. The sub-cell cases place a drawn pair, a
+drawn array or a built switch once, twice or as an array in a new top cell,
+with labels that agree or clash in either order. The GDS writer labels every
+cell with its own pins, so the built CTIA decides its OTA's pair on the labels
+of its placed OTA. A test removes the sub-cells' labels from a copy of it and
+holds the pair to an undecided failure and every other line to the built
+CTIA's. The grouping cases set an end row of dummies 5 um and 5.001 um from
+the units beside it, each dummy on its own Metal5 or all on one Metal5 ring
+that a 1 nm slit cuts or not. A slit beside each end row of a built array
+splits cap_array_ctia and leaves cap_array_small whole. The planted fault ``guard_ring_segment_deleted`` makes the guard-ring
+generator skip one strip of every ring, and signoff requires
+``make check-layout`` to fail with ``guard ring open`` under it.
+
+Antenna check
+-------------
+
+signoff does not check antennas, so ``make check-layout`` also runs the
+antenna rule deck of the IHP SG13G2 PDK in KLayout's batch mode on each cell
+in ``ANTENNA_CELLS``, which lists the CTIA. You can run it on any GDS with one
+top cell:
+
+.. code-block:: none
+
+   python -m manhattan.checks.antenna build/gds/ctia.gds --out build/antenna
+
+For every gate the deck compares the area of Cont, of each metal from Metal1
+to TopMetal2 and of each via on the gate's net with the gate area. A net
+counts as protected when more than 0.16 um² of diffusion is connected to it.
+The deck takes its limits from the PDK's rule values, for example a
+metal-to-gate area ratio of 200 for a net without a diode. The script runs the
+deck on the flattened top cell, lists each violation with the rule name (such
+as Ant.b_Metal2) and the gate's box in um, and ends with ``ANTENNA PASS``,
+``ANTENNA FAIL`` (exit 1) or ``ANTENNA ERROR`` (exit 2). A gate over a limit
+at one metal is listed again at each metal above it. A missing tool, GDS,
+deck or report section, a report that does not parse and a crash or time-out
+all give exit 2, never a pass. The report is written to
+``build/antenna/CELL.lyrdb``, and you can view it with
+``klayout build/gds/ctia.gds -m build/antenna/ctia.lyrdb``. Note that the
+PDK's deck does not follow a net through a MIM top plate.
+
+The CTIA passes with 0 violations on 101 gates. On an earlier drawing of its
+switch strip, before the Metal4 lines were ordered, a run of the deck with
+both metal limits set to 0 in a copy of its values file gave a highest
+metal-to-gate ratio of 17.4. ``tests/test_antenna.py`` draws an sg13_lv_nmos gate
+of 1 um by 0.13 um with a Metal2 run joined to it through Via1: a run of
+132.0 um (ratio 204) fails with 6 violations, one of 126.8 um (ratio 196)
+passes, and the long run passes with an n+ diode of 0.164 um² and fails with
+one of 0.156 um². Missing and garbled GDS and reports give exit 2.

@@ -104,7 +104,9 @@ of a floating plate above VDD low.
      - n-well ring and substrate ring
 
 The NMOS pair sits in a substrate ring and the PMOS pair above it in an
-n-well ring. The four signal nets run on their own Metal3 tracks.
+n-well ring. The four signal nets run on their own Metal3 tracks. The CTIA
+draws its six switches differently, in one strip with shared rings, each
+switch device and its dummy in one diffusion (see the CTIA chapter).
 
 .. figure:: pictures/cmos_switch_sel.png
    :width: 60%
@@ -151,6 +153,12 @@ rows and their rails can be joined.
      - dummy fingers at each row end (default 1)
    * - low, high
      - optional rail order of the diffusion nets and of the gate nets
+   * - shorted
+     - letters of devices with drain and source on one net, such as a
+       switch's compensation dummy (default none)
+
+A device with drain and source on one net is refused unless ``shorted``
+names it, so that no row shorts a device by a wrong net name.
 
 diff_pair
 ---------
@@ -289,8 +297,9 @@ Connect the selection switches to ``t1`` and ``t2`` and the driven nodes to
 comes down through two TopVia1 cuts to a Metal5 island in a hole at the
 middle of its own bar. The bar surrounds the island 0.5 um away, so the
 island faces its own bottom plate and no ``vss``. Both islands lie on the
-vertical centre line of the array, one above it and one below. You reach
-``t1`` and ``t2`` there with Via4 from below. You reach ``b1`` and
+vertical centre line of the array, one above it and one below, or with
+``island = "end"`` over the last column, as near the bridge's end as its two
+TopVia1 cuts allow. You reach ``t1`` and ``t2`` there with Via4 from below. You reach ``b1`` and
 ``b2`` with Via4 anywhere on their sheets and bars outside the MIM, and
 ``vss`` anywhere on the dummies' Metal5 ring.
 
@@ -301,6 +310,18 @@ dummy has one cut, and its TopMetal1 runs outward to a TopVia1 on the ring's
 Metal5. The end dummies over the end columns have their cut and strap at
 their outer end, where the strap faces little of a bridge. Dummies can be
 narrower than the active units.
+
+With ``shield = true`` a vss line in Metal5 runs between the two bottom
+plates, 0.6 um from each: down each gap between an A sheet and the B sheet,
+over the B sheet's end below the ``b1`` bar, and under the A sheets' ends
+above the ``b2`` bar out to the dummies' ring. Each gap where the capacitor
+changes and the space from each bar to the other capacitor's sheets grow by
+0.8 um. In a circuit that puts the two bottom plates on the two sides of an
+amplifier, as the CTIA does, their coupling would otherwise act as a
+feedback capacitor that is never exchanged. The shield is drawn for four
+columns. With ``turned = true`` the whole array is mirrored about its
+diagonal, so that the columns run across and the ``t1`` and ``t2`` bridges
+stand at the right and the left.
 
 .. list-table:: Parameters (sizes in nm, on the 10 nm grid)
    :header-rows: 1
@@ -324,6 +345,15 @@ narrower than the active units.
    * - dummy
      - width of the dummy ring's units across the ring
      - 1260
+   * - turned
+     - mirror the array about its diagonal (default false)
+     -
+   * - island
+     - ``"middle"`` or ``"end"``, where each bridge lands (default middle)
+     -
+   * - shield
+     - a vss shield between the bottom plates, four columns only (default false)
+     -
 
 The generator refuses an array whose widest Metal5 sheet, under a run of two
 columns and up to its bar, is wider than 30 um in both directions, because
@@ -352,11 +382,12 @@ Metal5 would then need slits (Slt.c).
      - both plates of every dummy
 
 Two cells are listed. ``cap_array_ctia`` takes its unit and counts from the
-``[capacitor]`` table of ``sizing/ctia.toml``. ``cap_array_small`` is one row
-of the least unit. The figures below come from
-``signoff run signoff/ctia.toml --only drc,lvs,pex -j 3 -v`` (signoff 1.6c)
-after ``make layouts``, in which both cells passed drc, lvs and pex. The
-plate capacitances are read from the extracted netlist of that run.
+``[capacitor]`` table of ``sizing/ctia.toml`` and is drawn turned, with its
+islands at the end and the shield, as the CTIA places it. ``cap_array_small``
+is one row of the least unit. The figures below come from
+``signoff run signoff/ctia.toml -v`` (signoff 1.6c), in which both cells
+passed drc, lvs and pex. The plate capacitances are read from the netlist of
+``signoff extract signoff/ctia.toml cap_array_ctia`` on the same GDS.
 
 .. list-table:: Measured arrays
    :header-rows: 1
@@ -368,11 +399,11 @@ plate capacitances are read from the extracted netlist of that run.
      - area_um2
      - wiring_fF
    * - cap_array_ctia
-     - 4 x 4, 8 for each capacitor
-     - 4.63 x 3.53
-     - 31.72 x 30.16
-     - 956.68
-     - 39.68
+     - 4 x 2, 4 for each capacitor
+     - 4.30 x 7.66
+     - 31.76 x 32.00
+     - 1016.3
+     - 45.87
    * - cap_array_small
      - 4 x 1, 2 for each capacitor
      - 2.68 x 2.24
@@ -380,11 +411,9 @@ plate capacitances are read from the extracted netlist of that run.
      - 394.20
      - 20.87
 
-Each capacitor of ``cap_array_ctia`` is 201.35 fF at tt from its area and
-edge, as the sizing expects. In the extracted netlist C(t1 to b1) is
-205.04 fF and C(t2 to b2) 204.99 fF, so the wiring adds 0.05 fF more to C1
-than to C2. Note that the wiring also couples each floating plate to other
-nets, which the CTIA's held charge feels.
+Each capacitor of ``cap_array_ctia`` is 201.46 fF at tt from its area and
+edge, as the sizing expects. Note that the wiring also couples each floating
+plate to other nets, which the CTIA's held charge feels.
 
 .. list-table:: Wiring capacitance of cap_array_ctia from the extraction (fF)
    :header-rows: 1
@@ -397,71 +426,42 @@ nets, which the CTIA's held charge feels.
      - to the substrate
      - to other nets in all
    * - t1
-     - 3.69
-     - 1.03
-     - 0.32
-     - 1.38
-     - 2.11
-     - 4.85
+     - 3.67
+     - 0.91
+     - 0.17
+     - 1.33
+     - 2.45
+     - 4.86
    * - t2
-     - 3.64
-     - 1.03
-     - 0.18
-     - 0.65
-     - 1.47
-     - 3.34
+     - 3.65
+     - 0.91
+     - 0.10
+     - 0.79
+     - 1.58
+     - 3.38
 
-The figures of the next three paragraphs that the table does not hold come
-from variants of the array. A copy of the generator outside the library drew
-them, and each passed the same drc and lvs before its extraction, except the
-two with straps removed, which only pex judged.
+The extraction shows no capacitance left between ``b1`` and ``b2``. Without
+the shield the two bottom plates coupled by 4.88 fF in an extraction of the
+unturned array of four rows. The totals of the two top plates differ by
+1.48 fF, because the end columns carry ``t1``. Their straps face the
+TopMetal1 straps of the side dummies, and Magic counts each long edge of a
+strap as facing the substrate, although the plate's own MIM and bottom plate
+lie under it. The two t1 straps have four such edges and the shared t2 strap
+two. The CTIA balances the difference with a plate of its own on ``t2``.
 
-Most of the coupling between the plates is the sidewall between the straps of
-neighbouring A and B columns. What each plate sees of the other bottom plate
-comes from its bridge and its straps. The inner edge of each bridge lies
-0.6 um beyond the ends of the other capacitor's sheets, which an extraction
-without straps puts at 0.21 fF for ``t1`` and 0.14 fF for ``t2``. The t1
-bridge passes the whole B run and the t2 bridge only part of the end
-columns. The rest is fringe from the straps across the sheet gaps. The t1
-straps lie 2.7 um from the ``b2`` sheets and the t2 strap 4.6 um from the
-``b1`` sheets.
-
-The totals differ by 1.51 fF, and the difference comes from the end columns,
-which carry ``t1``. Their straps face the TopMetal1 straps of the side
-dummies 3.4 um away, which gives ``t1`` 0.56 fF to ``vss`` that ``t2`` does
-not have. An extraction with those dummy straps removed showed this. Magic
-also counts each long edge of a strap as facing the substrate, although the
-plate's own MIM and bottom plate lie under it. The two t1 straps have four
-such edges and the shared t2 strap two, so the substrate column of ``t1`` is
-about 0.6 fF higher. Both plates are still above the budget that the plan
-leaves for the floating plate beside the switch.
-
-Before the bridges were moved onto their bars, the same run gave 5.47 fF
-from ``t1`` and 3.95 fF from ``t2`` to other nets, in 31.72 x 28.96 um.
-Moving the end dummies 0.58 um further out, to the 5 um at which the
-layout-rule script still counts them in the array's ring, would lower each
-plate's coupling to ``vss`` by 0.18 fF. The drawing keeps them as close to
-the end rows as the bars allow. The spare width under 32 um (0.28 um), spent
-on the side gaps, lowers the coupling of ``t1`` to ``vss`` by 0.04 fF. One
-strap for each B column lowers the difference to 1.24 fF, but only by adding
-coupling from ``t2`` to ``t1`` and to ``b1``, so both totals rise.
-
-The two bottom plates couple to each other by 4.88 fF, which loads nodes A
-and B but not the floating plates.
-
-The outline differs from the 30.78 x 24.18 um that ``sizing/ctia.toml``
-gives. That figure gives the dummies the size and the spacing of the active
-units. Here the dummies are 1.26 um across, the sides and the two changes of
-capacitor leave 1.8 um for separate Metal5, and the ends leave 4.42 um for
-the bars and the bridges.
+Two long rows of units instead of four short ones spend less on the MIM
+spaces, so the columns are 4.30 um wide instead of 4.63 um for the same
+capacitance. This gives back the 1.6 um that the shield adds across the
+columns, and the turned array is 32.00 um high.
 
 .. figure:: pictures/cap_array_ctia.png
    :width: 60%
 
-   cap_array_ctia: 4 x 4 active units in A B B A columns inside the ring of
-   narrower dummy units. The b1 sheets under the A columns join in the bar
-   under the t1 bridge above, and the b2 sheets under the B columns in the
-   bar under the t2 bridge below. Each bridge lands on its island in a hole
-   at the middle of its bar.
+   cap_array_ctia, turned: four columns of two units in A B B A order, from
+   the bottom, inside the ring of narrower dummy units. The b1 sheets under
+   the A columns join in the bar under the t1 bridge at the right, and the b2
+   sheet under the B columns in the bar under the t2 bridge at the left. The
+   vss shield runs between the sheets. Each bridge lands on its island in a
+   hole near the top of its bar.
 
 The pictures are made by ``make pictures`` with ``doc/render_layouts.py``.

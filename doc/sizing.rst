@@ -328,13 +328,17 @@ ota_loop --schematic --samples 300 --corner tt``, on the sizes of commit
 Capacitors
 ----------
 
-Each integration capacitor is 8 cap_cmim units of 4.63 × 3.53 um. The units
-are spaced by 0.6 um in a 6 × 6 array whose outer ring is dummies, so the
-array would be 30.78 × 24.18 um with the dummies as large as the units. The
-drawn cap_array_ctia is 31.72 × 30.16 um, because its dummies and the two
-capacitors' bottom plates need wider gaps (Primitives chapter). The unit count is the 200 fF target rounded to an
+Each integration capacitor is 4 cap_cmim units of 4.30 × 7.66 um, 201.46 fF
+at tt. The units stand in four columns of two rows, 0.6 um apart, inside a
+ring of dummies, and the active units take 19.00 × 15.92 um
+(``array_width_um`` and ``array_height_um``). The drawn cap_array_ctia is
+31.76 × 32.00 um, because its dummies, the two capacitors' bottom plates and
+the shield between them need wider gaps (Primitives chapter). Two long rows
+spend less on the spaces between units than four short rows of
+4.63 × 3.53 um did, so the narrower columns give back the 1.6 um that the
+shield adds across them. The unit count is the 200 fF target rounded to an
 even count at the typical corner, and the sizing fails if it does not fill
-the array's 16 inner units.
+the array's 8 inner units.
 
 Switches
 --------
@@ -413,15 +417,15 @@ ota_loop, ctia_transfer and ctia_noise benches measure the real figures.
      - Noise (kT/C terms, OTA white, OTA flicker, total)
      - Dynamic range
    * - tt
-     - 201.3 fF
+     - 201.5 fF
      - 6.04 nA
      - 0.575
      - 0.3 mV
      - 248, 211, 33, 328 uV
      - 65.3 dB
    * - slow
-     - 221.0 fF
-     - 6.63 nA
+     - 221.3 fF
+     - 6.64 nA
      - 0.598
      - 0.7 mV
      - 259, 226, 37, 346 uV
@@ -431,10 +435,10 @@ ota_loop, ctia_transfer and ctia_noise benches measure the real figures.
      - 5.45 nA
      - 0.546
      - 0.2 mV
-     - 230, 191, 29, 301 uV
+     - 231, 191, 29, 301 uV
      - 66.0 dB
    * - slow_cap_bcs
-     - 181.8 fF
+     - 181.7 fF
      - 5.45 nA
      - 0.550
      - 0.7 mV

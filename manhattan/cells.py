@@ -8,8 +8,9 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from .blocks import ota_bias, ota_folded_cascode
+from .blocks.ctia import ctia as ctia_block
 from .netlist import circuits
-from .primitives.cap_array import MIM_SPACE, cap_array
+from .primitives.cap_array import MIM_SPACE, cap_array, plan
 from .primitives.cascode_mirror import cascode_mirror
 from .primitives.cmos_switch import cmos_switch
 from .primitives.diff_pair import diff_pair
@@ -108,7 +109,9 @@ CELLS = {
     "cascode_mirror_pmos": ("cascode_mirror", {"type": "pmos", "wide_swing": False,
                                                "mirror": {"w": 1000, "l": 1000, "nf": 2},
                                                "cascode": {"w": 1000, "l": 500, "nf": 1}}),
-    "cap_array_ctia": ("cap_array", {**capacitor_array("ctia"), "dummy": 1260}),
+    "cap_array_ctia": ("cap_array", {**capacitor_array("ctia"), "dummy": 1260, "turned": True,
+                                     "shield": True,
+                                     "island": "end"}),
     "cap_array_small": ("cap_array", {"w": 2680, "l": 2240, "columns": 4, "rows": 1, "dummy": 1260}),
     "ota_folded_cascode": ("ota_folded_cascode", {**sized_groups("ota_folded_cascode", OTA_GROUPS),
                                                   "fold_rows": ("AABBAA", "BBAABB", "AB")}),
@@ -144,9 +147,18 @@ def ctia_schematic(name, params):
     return circuits.ctia(name, {role: schematic(cell) for role, cell in params.items()})
 
 
+def ctia_layout(tech, params, name):
+    """The CTIA's layout over the layouts of its OTA and capacitor array and its switch sizes."""
+    array = CELLS[params["capacitors"]][1]
+    parts = {"ota": layout(tech, params["ota"]),
+             "capacitors": (*layout(tech, params["capacitors"]), plan(array)),
+             "commutator": CELLS[params["commutator"]][1], "select": CELLS[params["select"]][1]}
+    return ctia_block(tech, parts, name)
+
+
 LAYOUTS = {"cmos_switch": cmos_switch, "mos_in_ring": mos_in_ring, "diff_pair": diff_pair,
            "cascode_mirror": cascode_mirror, "cap_array": cap_array,
-           "ota_folded_cascode": ota_folded_cascode, "ota_bias": ota_bias}
+           "ota_folded_cascode": ota_folded_cascode, "ota_bias": ota_bias, "ctia": ctia_layout}
 SCHEMATICS = {"cmos_switch": circuits.cmos_switch, "mos_in_ring": circuits.mos_in_ring,
               "diff_pair": circuits.diff_pair, "cascode_mirror": circuits.cascode_mirror,
               "cap_array": circuits.cap_array, "ota_folded_cascode": circuits.ota_folded_cascode,

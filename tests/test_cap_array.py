@@ -206,7 +206,11 @@ def test_schematic_lists_the_drawn_units(drawn, name):
     drawn_units = sorted((u["top"], u["bottom"], u["box"][2] - u["box"][0], u["box"][3] - u["box"][1])
                          for u in drawn[name])
     circuit = circuits.cap_array(name, PARAMS[name])
-    listed = sorted((d.nets["plus"], d.nets["minus"], d.w, d.l) for d in circuit.devices)
+
+    # A turned array draws each unit's W along y
+    turned = PARAMS[name].get("turned", False)
+    listed = sorted((d.nets["plus"], d.nets["minus"], *((d.l, d.w) if turned else (d.w, d.l)))
+                    for d in circuit.devices)
     assert drawn_units == listed
     assert circuit.ports == ["t1", "t2", "b1", "b2", "vss"]
 
@@ -226,27 +230,31 @@ def test_bottom_plates_apart(drawn, name):
 def test_columns_and_outline(drawn, written, name):
     params = PARAMS[name]
     w, l, columns, rows, dummy = (params[key] for key in ("w", "l", "columns", "rows", "dummy"))
+    step = array.SHIELD_STEP if params.get("shield") else 0
+    gap = array.SHEET_GAP + step
     runs = columns // 2 + 1
     width = (2 * (array.OUTER + dummy + array.SHEET_GAP) + columns * w
-             + (runs - 1) * array.SHEET_GAP + (columns - runs) * array.MIM_SPACE)
-    height = 2 * (array.OUTER + dummy + array.END_GAP) + rows * l + (rows - 1) * array.MIM_SPACE
-    print(f"{name}: columns of one capacitor MIM.b apart, of two a sheet gap apart, "
-          f"outline {width / 1000:.2f} x {height / 1000:.2f} um")
-    assert outline(written[name]) == (0, 0, width, height)
+             + (runs - 1) * gap + (columns - runs) * array.MIM_SPACE)
+    height = 2 * (array.OUTER + dummy + array.END_GAP + step) + rows * l + (rows - 1) * array.MIM_SPACE
+    turned = params.get("turned", False)
+    print(f"{name}: columns of one capacitor MIM.b apart, of two a sheet gap {gap} nm apart, "
+          f"outline {width / 1000:.2f} x {height / 1000:.2f} um{', turned' if turned else ''}")
+    assert outline(written[name]) == ((0, 0, height, width) if turned else (0, 0, width, height))
 
-    # Measure the space from each active column to the next
+    # Measure the space from each active column to the next, along y in a turned array
+    start = 1 if turned else 0
     active = [u for u in drawn[name] if u["top"] != "vss"]
-    lefts = sorted({u["box"][0] for u in active})
-    nets = [next(u["top"] for u in active if u["box"][0] == x) for x in lefts]
+    lefts = sorted({u["box"][start] for u in active})
+    nets = [next(u["top"] for u in active if u["box"][start] == x) for x in lefts]
     assert nets == [array.column_net(c) for c in range(columns)]
     for c in range(1, columns):
         space = lefts[c] - lefts[c - 1] - w
-        assert space == (array.MIM_SPACE if nets[c] == nets[c - 1] else array.SHEET_GAP), c
+        assert space == (array.MIM_SPACE if nets[c] == nets[c - 1] else gap), c
 
 
 def test_ctia_outline(written):
-    print("cap_array_ctia: the outline is 31.72 x 30.16 um, as the README and the user guide give it")
-    assert outline(written["cap_array_ctia"]) == (0, 0, 31720, 30160)
+    print("cap_array_ctia: the outline is 31.76 x 32.00 um, as the README and the user guide give it")
+    assert outline(written["cap_array_ctia"]) == (0, 0, 31760, 32000)
 
 
 def test_capacitance_against_sizing(drawn):

@@ -36,10 +36,10 @@ def test_every_port_is_labelled_on_metal(built, name):
 
 
 def test_every_listed_cell_has_a_layout(built):
-    print("every listed cell has a GDS, except those that signoff/ctia.toml lists with no layout")
+    print("every listed cell has a GDS, and signoff/ctia.toml lists none with no layout")
     with (ROOT / "signoff" / "ctia.toml").open("rb") as file:
         unlaid = {cell["name"] for cell in tomllib.load(file).get("cell", []) if cell.get("layout") == ""}
-    assert unlaid == {"ctia"}
+    assert unlaid == set()
     assert {name for name in cells.CELLS if not cells.has_layout(name)} == unlaid
     assert {path.stem for path in (built / "gds").glob("*.gds")} == set(cells.CELLS) - unlaid
 

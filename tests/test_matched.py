@@ -46,11 +46,31 @@ def test_devices_that_share_no_net_cannot_abut():
     ({"dummies": -1}, "dummies"),
     ({"low": ["d1", "s"]}, "leave out"),
     ({"high": ["g1"]}, "high rails"),
+    ({"shorted": "A"}, "named as shorted"),
+    ({"shorted": "C"}, "shorted must"),
+    ({"shorted": ["A"]}, "shorted must"),
 ])
 def test_bad_row_parameters_fail(extra, word):
     print(f"row parameters with {extra} fail")
     with pytest.raises(ValueError, match=word):
         row.geometry({**params("ABBA"), **extra})
+
+
+SWITCH = {"A": {"d": "b", "g": "en", "s": "a"}, "D": {"d": "b", "g": "en_b", "s": "b"}}
+
+
+def test_shorted_dummy_shares_the_switch_diffusion():
+    print("a switch AA and its shorted dummy D walk b a b b, with rails for a, b, en and en_b")
+    geometry = row.geometry(params("AAD", SWITCH, shorted="D", dummies=0))
+    assert [column["net"] for column in geometry["columns"]] == ["b", "a", "b", "b"]
+    assert [gate["net"] for gate in geometry["gates"]] == ["en", "en", "en_b"]
+    assert sorted(geometry["y_rail"]) == ["a", "b", "en", "en_b"]
+
+
+def test_unnamed_shorted_dummy_fails():
+    print("the same dummy without shorted fails, so no row shorts a device by accident")
+    with pytest.raises(ValueError, match="drain and source on one net"):
+        row.geometry(params("AAD", SWITCH, dummies=0))
 
 
 @pytest.mark.parametrize("pattern, kind, w, l", [

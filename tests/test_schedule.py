@@ -1,9 +1,11 @@
-"""CTIA frame schedule on the schematic"""
+"""CTIA frame schedule on the schematic and the extracted netlist"""
 
 import os
+import shutil
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 import pytest
@@ -22,6 +24,14 @@ CELLS = ["ctia", "ota_folded_cascode", "ota_bias", "cap_array_ctia", "cmos_switc
          "cmos_switch_sel", "cmos_switch_pd"]
 PROBES = ("out", "in", "a", "b", "t1", "t2", "pd")
 
+# Take the CTIA and its bias cell from signoff extract, and sw0 from its schematic
+VIEWS = ("schematic", "extracted")
+EXTRACTED = ROOT / "build" / "extracted"
+LAYOUTS = ROOT / "build" / "gds"
+EXTRACTED_CELLS = ("ctia", "ota_bias")
+OUTSIDE_CELLS = ["cmos_switch_pd"]
+INNER_NETS = ("a", "b", "t1", "t2")
+
 VREF = 0.57
 C_PD = 100e-15
 RANGE = 0.6
@@ -37,13 +47,20 @@ CASES = {
     "charged_start": {"currents": (0.6, 0.3), "judged": (2,), "start": 0.2, "hold": 0.5e-6},
     "full_scale_held": {"currents": (1.0, 1.0, 1.0, 1.0), "judged": (2, 3, 4)},
 }
-RUNS = [(case, corner) for case in ("pairs", "charged_start") for corner in ("tt", "slow", "fast")]
-RUNS.append(("full_scale_held", "ff_hot_low"))
+CASE_CORNERS = [(case, corner) for case in ("pairs", "charged_start") for corner in ("tt", "slow", "fast")]
+CASE_CORNERS.append(("full_scale_held", "ff_hot_low"))
+RUNS = [(case, corner, view) for view in VIEWS for case, corner in CASE_CORNERS]
 
 # List the cases that miss, with their figures
-MISSES = {("full_scale_held", "ff_hot_low"):
+MISSES = {("full_scale_held", "ff_hot_low", "schematic"):
           "the select switches' leakage and plate charge at ff, 85 C, 1.14 V put the second "
-          "frame 12.8 mV off the model (signoff/pending, library:miss:schedule_hot_leakage)"}
+          "frame 12.8 mV off the model (signoff/pending, library:miss:schedule_hot_leakage)",
+          ("full_scale_held", "ff_hot_low", "extracted"):
+          "the select switches' leakage at ff, 85 C, 1.14 V puts the second frame's readout "
+          "12.3 mV off the model, as on the schematic, and the wiring capacitance of the plates "
+          "a, b, t1 and t2 puts the third frame's store v(a) - v(b) 13.3 mV off, 3.3 mV with those "
+          "capacitors taken out of the extraction (signoff/pending, "
+          "library:miss:schedule_extracted_store)"}
 
 # Build the schedule's first controls with the committed file's frame count
 COMMITTED_FRAMES = len(CASES["pairs"]["currents"])
@@ -85,8 +102,51 @@ def case_text(case, schedule, currents):
     return "\n".join(lines) + "\n"
 
 
-def simulate_case(case, corner_name, folder):
-    """Run one case at one corner and return its waveforms and the model's inputs."""
+class StaleNetlist(Exception):
+    """An extracted netlist that is missing, older than its layout or without a probed net."""
+
+
+def subcircuit_nets(path, cell):
+    """Every node and model name on the element lines of one subcircuit."""
+    found, inside = set(), False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].startswith("+"):
+            found.update(word for word in " ".join(words)[1:].split() if "=" not in word)
+        elif inside:
+            found.update(word for word in words[1:] if "=" not in word)
+    return found
+
+
+def extracted_netlists(extracted, layouts):
+    """The extracted netlists of the CTIA and its bias cell, each newer than its layout."""
+    paths = []
+    for cell in EXTRACTED_CELLS:
+        netlist, layout = Path(extracted) / f"{cell}.spice", Path(layouts) / f"{cell}.gds"
+        if not layout.is_file():
+            raise StaleNetlist(f"{layout} is missing; make extracted draws and extracts it")
+        if not netlist.is_file():
+            raise StaleNetlist(f"{netlist} is missing; make extracted writes it")
+        if netlist.stat().st_mtime < layout.stat().st_mtime:
+            raise StaleNetlist(f"{netlist} is older than {layout}; make extracted writes it afresh")
+        paths.append(netlist)
+
+    # Check the nets that the deck probes inside the CTIA
+    missing = [net for net in INNER_NETS if net not in subcircuit_nets(paths[0], "ctia")]
+    if missing:
+        raise StaleNetlist(f"{paths[0]} has no net {', '.join(missing)} in a subcircuit ctia")
+    return paths
+
+
+def simulate_case(case, corner_name, view, cells, folder):
+    """Run one case at one corner on a view's netlists and return its waveforms and the model's inputs."""
+    started = monotonic()
     at = corner(corner_name)
     c, full_scale = capacitance(at)
     schedule = schedule_of(case)
@@ -94,27 +154,58 @@ def simulate_case(case, corner_name, folder):
 
     # Put the controls and the case in place of the deck's includes
     folder = Path(folder)
-    text = compose(DECK, at, netlists(CELLS, folder / "netlist"))
+    text = compose(DECK, at, cells)
     text = text.replace(".include ctia_schedule.inc", control_sources(schedule).rstrip())
     text = text.replace(".include ctia_case.inc", case_text(case, schedule, currents).rstrip())
     run_folder = folder / "run"
     run_ngspice(text, run_folder, minutes=20)
     waves = np.loadtxt(run_folder / "ctia_schedule.txt")
+    seconds = monotonic() - started
+    print(f"{case} at {corner_name} on the {view} ran in {seconds:.0f} s\n", end="", flush=True)
     return {"schedule": schedule, "currents": currents, "c": c, "full_scale": full_scale,
-            "time": waves[:, 0], **{probe: waves[:, 2 * k + 1] for k, probe in enumerate(PROBES)}}
+            "seconds": seconds, "time": waves[:, 0],
+            **{probe: waves[:, 2 * k + 1] for k, probe in enumerate(PROBES)}}
 
 
 @pytest.fixture(scope="module")
 def runs(request, tmp_path_factory):
-    """The waveforms of every selected run, simulated side by side, one thread each."""
+    """A future of every selected run's waveforms, simulated side by side, one thread each."""
     wanted = sorted({item.callspec.params["run"] for item in request.session.items
                      if hasattr(item, "callspec") and "run" in item.callspec.params})
+
+    # Start the extracted and the longest runs first
+    wanted.sort(key=lambda run: (run[2] != "extracted", -len(CASES[run[0]]["currents"])))
+
+    # Write the schematics, and copy the extractions so that every run reads the same
     folder = tmp_path_factory.mktemp("ctia_schedule")
-    workers = max(1, min(len(wanted), os.cpu_count() or 1))
+    cells = {"schematic": netlists(CELLS, folder / "schematic")}
+    futures, stale = {}, None
+    if any(run[2] == "extracted" for run in wanted):
+        try:
+            copies = folder / "extracted"
+            copies.mkdir()
+            extraction = [shutil.copy2(path, copies) for path in extracted_netlists(EXTRACTED, LAYOUTS)]
+            cells["extracted"] = extraction + netlists(OUTSIDE_CELLS, copies)
+        except StaleNetlist as error:
+            stale = error
+
+    # Fail the extracted runs at once when their netlists are stale
+    if stale is not None:
+        print(f"\nthe extracted runs fail: {stale}")
+        for run in [run for run in wanted if run[2] == "extracted"]:
+            futures[run] = Future()
+            futures[run].set_exception(stale)
+            wanted.remove(run)
+
+    # Simulate the others, one ngspice thread on each core that this process may use
+    workers = max(1, min(len(wanted), len(os.sched_getaffinity(0))))
     print(f"\nsimulating {len(wanted)} CTIA runs on {workers} workers in {folder}")
+    started = monotonic()
     with ThreadPoolExecutor(workers) as pool:
-        futures = {run: pool.submit(simulate_case, *run, folder / f"{run[0]}_{run[1]}") for run in wanted}
-        return {run: future.result() for run, future in futures.items()}
+        futures.update({run: pool.submit(simulate_case, *run, cells[run[2]], folder / "_".join(run))
+                        for run in wanted})
+    print(f"the CTIA runs took {monotonic() - started:.0f} s of wall time")
+    return futures
 
 
 def held_range(wave, plate, line):
@@ -167,9 +258,9 @@ def misses(case, corner_name, rows):
     return found
 
 
-def report(case, corner_name, wave, rows):
-    print(f"\n{case} at {corner_name}: C {wave['c'] * 1e15:.2f} fF, full scale "
-          f"{wave['full_scale'] * 1e9:.3f} nA, values in mV")
+def report(case, corner_name, view, wave, rows):
+    print(f"\n{case} at {corner_name} on the {view}: C {wave['c'] * 1e15:.2f} fF, full scale "
+          f"{wave['full_scale'] * 1e9:.3f} nA, {wave['seconds']:.0f} s, values in mV")
     print(f"{'frame':>5} {'parity':>6} {'out':>8} {'model':>8} {'diff':>6} {'ideal':>8} {'diff':>6}"
           f" {'a-b':>8} {'model':>8} {'diff':>6}")
     for row in rows:
@@ -183,15 +274,17 @@ def report(case, corner_name, wave, rows):
     print(f"largest difference {largest * 1e3:.2f} mV, {largest / RANGE * 100:.2f} % of the range")
 
 
+# Let a listed miss pass only on its judged figures, never on a failed or stale run
 @pytest.mark.parametrize("run", [
-    pytest.param(run, id=f"{run[0]}-{run[1]}",
-                 marks=[pytest.mark.xfail(strict=True, reason=MISSES[run])] if run in MISSES else [])
+    pytest.param(run, id="-".join(run),
+                 marks=[pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[run])]
+                 if run in MISSES else [])
     for run in RUNS])
 def test_schedule_subtracts(runs, run):
-    case, corner_name = run
-    wave = runs[run]
+    case, corner_name, view = run
+    wave = runs[run].result()
     rows = compare(case, corner_name, wave)
-    report(case, corner_name, wave, rows)
+    report(case, corner_name, view, wave, rows)
 
     # Give the held plates' excursion of the full-scale case
     if case == "full_scale_held":
@@ -228,3 +321,54 @@ def test_unknown_corner_fails():
     print("a corner that neither file lists, nokit_corner, fails by name")
     with pytest.raises(KeyError, match="nokit_corner"):
         corner("nokit_corner")
+
+
+def write_extraction(folder, nets="a b t1 t2"):
+    """A made-up layout and extraction of the CTIA and its bias cell, netlists one second newer."""
+    for cell in EXTRACTED_CELLS:
+        (folder / f"{cell}.gds").write_bytes(b"")
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} in out\nX0 {nets} in out ota\n.ends {cell}\n")
+        os.utime(folder / f"{cell}.gds", (1000, 1000))
+        os.utime(folder / f"{cell}.spice", (1001, 1001))
+
+
+def test_fresh_extraction_is_taken(tmp_path):
+    print("netlists one second newer than their layouts, with the probed nets, are taken")
+    write_extraction(tmp_path)
+    assert extracted_netlists(tmp_path, tmp_path) == [tmp_path / "ctia.spice", tmp_path / "ota_bias.spice"]
+
+
+@pytest.mark.parametrize("cell", EXTRACTED_CELLS)
+def test_stale_extraction_fails(tmp_path, cell):
+    print(f"{cell}.spice one second older than its layout fails and names make extracted")
+    write_extraction(tmp_path)
+    os.utime(tmp_path / f"{cell}.spice", (999, 999))
+    with pytest.raises(StaleNetlist, match="older than .*make extracted"):
+        extracted_netlists(tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("cell, suffix", [(cell, suffix) for cell in EXTRACTED_CELLS
+                                          for suffix in ("spice", "gds")])
+def test_missing_extraction_fails(tmp_path, cell, suffix):
+    print(f"a missing {cell}.{suffix} fails and names make extracted")
+    write_extraction(tmp_path)
+    (tmp_path / f"{cell}.{suffix}").unlink()
+    with pytest.raises(StaleNetlist, match=f"{cell}.{suffix} is missing.*make extracted"):
+        extracted_netlists(tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("nets, missing", [("a b x1_t1 t2", "t1"), ("xcap_a b t1 t2", "a")])
+def test_renamed_probe_net_fails(tmp_path, nets, missing):
+    print(f"an extracted ctia whose net {missing} has another name fails")
+    write_extraction(tmp_path, nets)
+    with pytest.raises(StaleNetlist, match=f"no net {missing} in a subcircuit ctia"):
+        extracted_netlists(tmp_path, tmp_path)
+
+
+def test_garbled_extraction_fails(tmp_path):
+    print("an extracted ctia.spice with no subcircuit ctia fails")
+    write_extraction(tmp_path)
+    (tmp_path / "ctia.spice").write_text("* cut short by a full disk\n.subckt ct")
+    os.utime(tmp_path / "ctia.spice", (1001, 1001))
+    with pytest.raises(StaleNetlist, match="no net a, b, t1, t2"):
+        extracted_netlists(tmp_path, tmp_path)

@@ -301,19 +301,19 @@ def test_lower_output_half_against_ngspice(committed, tables, sizes, tmp_path):
 def test_units_per_capacitor():
     area, edge = read_cmim(CASES / "tt_cmim.txt")
     print(f"{ctia.units_per_capacitor(area, edge)} units of cap_cmim make each capacitor at tt")
-    assert ctia.units_per_capacitor(area, edge) == 8
+    assert ctia.units_per_capacitor(area, edge) == 4
 
 
 def test_halved_area_density_fails():
     area, edge = read_cmim(CASES / "tt_cmim.txt")
     print("half the tt area density needs more units than the array holds")
-    with pytest.raises(ValueError, match="holds 8 for each capacitor"):
+    with pytest.raises(ValueError, match="holds 4 for each capacitor"):
         ctia.units_per_capacitor(area / 2, edge)
 
 
 def test_array_fits_pixel():
     width, height = ctia.array_size()
-    print(f"the capacitor array is {width:.2f} x {height:.2f} um inside the 32 um pixel")
+    print(f"the active units take {width:.2f} x {height:.2f} um inside the 32 um pixel")
     assert width <= 32 and height <= 32
 
 

@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -10,24 +11,32 @@ import pytest
 
 import benchrun
 from manhattan.ctia.transfer import HIGH_END, LOW_END, RANGE, bench, difference
-from manhattan.sizing.tables import run_ngspice
+from manhattan.sizing.tables import TableError, run_ngspice
 
 DECK = benchrun.ROOT / "benches" / "ctia_transfer.sp"
 INCLUDE = benchrun.ROOT / "benches" / "ctia_transfer.inc"
 STANDIN = benchrun.ROOT / "tests" / "cases" / "ctia_standin.spice"
-NOMINAL_NA = 6.0405
 
 # Scale the stand-in's capacitors so that its gain is that share of T/(2C), and put
 # a capacitance on C1's floating plate
-# 0.76 lies just inside the calibration's 25 % guard and 0.74 just outside.
-C = 201.35e-15
+# 0.76 lies just inside the calibration's 25 % guard and 0.74 just outside. The stand-in's
+# capacitors are the sizing's at tt, and the deck's nominal current fills 0.3 V in 10 us.
+with (benchrun.ROOT / "sizing" / "ctia.toml").open("rb") as file:
+    C = tomllib.load(file)["corner"]["tt"]["c_ff"] * 1e-15
+NOMINAL_NA = 0.3 * C / 10e-6 * 1e9
 NEGLIGIBLE = 1e-18
 PLATE = 4e-15
 CASES = {"ideal": (1.0, NEGLIGIBLE), "gain_0.76": (1 / 0.76, NEGLIGIBLE),
          "gain_0.74": (1 / 0.74, NEGLIGIBLE), "plate_4ff": (1.0, PLATE)}
 
 
-def simulate(name, folder):
+# Run the stand-in with ngspice's default solver
+# Its ideal switches and behavioural OTA stop KLU, which the deck asks for, on a time step of
+# about 1e-18 s in the first transient (test_standin_under_klu_stops below).
+KLU = ".options klu\n"
+
+
+def simulate(name, folder, solver="default"):
     """Run the deck on the stand-in, then the post script on its folder."""
     cells = folder / "cells.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -35,6 +44,9 @@ def simulate(name, folder):
     cells.write_text(f".param standin_cscale={scale!r} standin_plate={plate!r}\n")
     text = benchrun.compose(DECK, benchrun.corner("tt"), [STANDIN, cells])
     text = text.replace(".include ctia_transfer.inc", f".include {INCLUDE}")
+    assert KLU in text, "the deck no longer asks for KLU"
+    if solver == "default":
+        text = text.replace(KLU, "")
     run = folder / "run"
     deck_output = run_ngspice(text, run, minutes=10)
     (run / "run.log").write_text(deck_output)
@@ -121,3 +133,11 @@ def test_plate_capacitance_bends_the_even_frames(runs):
           f"odd {post['slope_odd_mv_per_na']:.4f}, even {post['slope_even_mv_per_na']:.4f} mV/nA")
     assert post["inl_pct"] == pytest.approx(hand, rel=0.1)
     assert post["slope_even_mv_per_na"] > post["slope_odd_mv_per_na"]
+
+
+@pytest.mark.xfail(strict=True, raises=TableError,
+                   reason="the stand-in's ideal switches and behavioural OTA stop KLU on a time "
+                          "step of about 1e-18 s at node xdut.core in the first transient")
+def test_standin_under_klu_stops(tmp_path):
+    print("the deck as it stands, with KLU, on the ideal stand-in")
+    simulate("ideal", tmp_path / "klu", solver="klu")

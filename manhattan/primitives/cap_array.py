@@ -85,6 +85,14 @@ assert TOP_WIDTH >= 2 * CUT + VIA_SPACE + 2 * VIA_ENCLOSURE and ISLAND_SPACE >= 
 
 NETS = ("t1", "t2")
 
+# Places of the bridges' islands along their bars: the middle of the array or the last column
+ISLANDS = ("middle", "end")
+
+# A shield on vss between the two bottom plates: a Metal5 line one wide space from each sheet,
+# which widens each gap between the plates by this much
+SHIELD_WIDTH = rule("Mn.a")
+SHIELD_STEP = WIDE_SPACE + SHIELD_WIDTH
+
 # Bottom plate of each top plate
 BOTTOMS = {"t1": "b1", "t2": "b2"}
 
@@ -96,6 +104,15 @@ def check(params):
     if missing:
         raise ValueError(f"cap_array needs {', '.join(missing)}")
     p = {name: params[name] for name in names}
+    p["turned"] = params.get("turned", False)
+    p["island"] = params.get("island", "middle")
+    p["shield"] = params.get("shield", False)
+    if not isinstance(p["shield"], bool):
+        raise ValueError(f"cap_array shield must be true or false, not {p['shield']!r}")
+    if not isinstance(p["turned"], bool):
+        raise ValueError(f"cap_array turned must be true or false, not {p['turned']!r}")
+    if p["island"] not in ISLANDS:
+        raise ValueError(f"cap_array island must be one of {', '.join(ISLANDS)}, not {p['island']!r}")
 
     # Check the counts
     for name in ("columns", "rows"):
@@ -104,6 +121,8 @@ def check(params):
             raise ValueError(f"cap_array {name} must be a positive integer, not {value!r}")
     if p["columns"] % 4:
         raise ValueError(f"cap_array columns must be a multiple of 4 for ABBA, not {p['columns']}")
+    if p["shield"] and p["columns"] != 4:
+        raise ValueError(f"cap_array draws a shield for 4 columns only, not {p['columns']}")
 
     # Check the sizes against the grid and the least legal unit
     least = {"w": LEAST_W, "l": LEAST_L if p["rows"] == 1 else LEAST_W, "dummy": LEAST_DUMMY}
@@ -118,6 +137,7 @@ def check(params):
     # Check the Metal5 slit rule on the widest sheet, under a run of two columns and its bar
     width = 2 * p["w"] + MIM_SPACE + 2 * BOTTOM_ENCLOSURE
     height = p["rows"] * (p["l"] + MIM_SPACE) - MIM_SPACE + BOTTOM_ENCLOSURE + BAR_END
+    height += SHIELD_STEP if p["shield"] else 0
     if min(width, height) > SLIT_WIDTH:
         raise ValueError(f"a bottom plate sheet of {width} x {height} nm would need Metal5 slits")
     return p
@@ -192,21 +212,35 @@ def outside(shape, hole):
     return [piece for piece in pieces if piece[0] < piece[2] and piece[1] < piece[3]]
 
 
+def shield(x_left, w, active, hole):
+    """Metal5 boxes of the vss shield of a four-column array A B B A."""
+    _, ay0, _, ay1 = active
+    reach = BOTTOM_ENCLOSURE + WIDE_SPACE
+    low, high = ay0 - reach - SHIELD_WIDTH, ay1 + reach + SHIELD_WIDTH
+    left = x_left[0] + w + reach
+    right = x_left[3] - reach - SHIELD_WIDTH
+    return [(left, low, left + SHIELD_WIDTH, high), (right, low, right + SHIELD_WIDTH, high),
+            (left, high - SHIELD_WIDTH, right + SHIELD_WIDTH, high),
+            (hole[0] - SHIELD_WIDTH, low, left + SHIELD_WIDTH, low + SHIELD_WIDTH),
+            (right, low, hole[2] + SHIELD_WIDTH, low + SHIELD_WIDTH)]
+
+
 def plan(params):
     """Every shape of the array in nm, with the origin at the outline's lower left."""
     p = check(params)
     w, l, columns, rows, dummy = p["w"], p["l"], p["columns"], p["rows"], p["dummy"]
     pitch_y = l + MIM_SPACE
+    step = SHIELD_STEP if p["shield"] else 0
 
     # Space the columns by MIM.b within a run of one net and by a sheet gap between runs
     offsets = [0]
     for c in range(1, columns):
-        space = MIM_SPACE if column_net(c) == column_net(c - 1) else SHEET_GAP
+        space = MIM_SPACE if column_net(c) == column_net(c - 1) else SHEET_GAP + step
         offsets.append(offsets[-1] + w + space)
 
-    # Place the active block inside the dummy ring
+    # Place the active block inside the dummy ring, the bridges a shield's step further out
     margin_x = OUTER + dummy + SHEET_GAP
-    margin_y = OUTER + dummy + END_GAP
+    margin_y = OUTER + dummy + END_GAP + step
     ax0, ay0 = margin_x, margin_y
     ax1, ay1 = ax0 + offsets[-1] + w, ay0 + rows * pitch_y - MIM_SPACE
     width, height = ax1 + margin_x, ay1 + margin_y
@@ -226,7 +260,9 @@ def plan(params):
 
     def outward(net, start, end):
         """A y span from offset start to end beyond the end units on the net's own side."""
-        return (ay1 + start, ay1 + end) if net == NETS[0] else (ay0 - end, ay0 - start)
+        if net == NETS[0]:
+            return ay1 + start + step, ay1 + end + step
+        return ay0 - end - step, ay0 - start - step
 
     # Join t1 in a bridge above the active units and t2 in one below, both across every
     # strap, so that each plate has as much TopMetal1 over its own bottom plate
@@ -257,7 +293,7 @@ def plan(params):
 
     # Ring the active block with dummies: sides on the rows, ends on the columns, four corners
     left, right = ax0 - SHEET_GAP - dummy, ax1 + SHEET_GAP
-    bottom, top = ay0 - END_GAP - dummy, ay1 + END_GAP
+    bottom, top = ay0 - END_GAP - step - dummy, ay1 + END_GAP + step
     xs = [(left, left + dummy)] + [(x, x + w) for x in x_left] + [(right, right + dummy)]
     ys = [(bottom, bottom + dummy)] + [(ay0 + r * pitch_y, ay0 + r * pitch_y + l) for r in range(rows)]
     ys += [(top, top + dummy)]
@@ -300,7 +336,10 @@ def plan(params):
     # Give each bottom plate a sheet under every run of its columns, reaching under its
     # own bridge, and a bar there that joins the sheets clear of the other plate's sheets
     runs = column_groups(columns)
-    centre = (ax0 + ax1) // 2
+    if p["island"] == "middle":
+        centre = (ax0 + ax1) // 2
+    else:
+        centre = straps[-1][4] - TOP_ENCLOSURE - CUT - VIA_SPACE // 2
     centre -= centre % 5
     strips = {}
     for net in NETS:
@@ -331,11 +370,32 @@ def plan(params):
         # Label the bottom plate on the longer piece of its bar beside the hole
         strips[net] = max(outside(bar, opening), key=lambda piece: piece[2] - piece[0])
 
+    # Shield the plates from each other: down each gap between their sheets, over the B sheet's
+    # end and under the A sheets' ends out to the ring
+    if p["shield"]:
+        found["bottom"] += [("vss", shape) for shape in shield(x_left, w, (ax0, ay0, ax1, ay1), hole)]
+
     # Label the bridges, a strip of each bottom plate and the ring's left side
     found["pins"] = {net: ("TopMetal1", bridges[net]) for net in NETS}
     found["pins"].update({BOTTOMS[net]: ("Metal5", strips[net]) for net in NETS})
     found["pins"]["vss"] = ("Metal5", (0, 0, hole[0], height))
-    return found
+    return turn(found) if p["turned"] else found
+
+
+def turn(found):
+    """The plan mirrored about its diagonal, so that columns run across and the bridges stand
+    at the sides."""
+    def swap(shape):
+        x0, y0, x1, y1 = shape
+        return y0, x0, y1, x1
+
+    turned = {"params": found["params"], "size": found["size"][::-1], "active": swap(found["active"]),
+              "units": [{**unit, "box": swap(unit["box"])} for unit in found["units"]],
+              "pins": {net: (layer, swap(shape)) for net, (layer, shape) in found["pins"].items()},
+              "bottom": [(net, swap(shape)) for net, shape in found["bottom"]]}
+    for key in ("cuts", "vias", "top"):
+        turned[key] = [swap(shape) for shape in found[key]]
+    return turned
 
 
 def cap_array(tech, params, name="cap_array"):
@@ -357,8 +417,15 @@ def cap_array(tech, params, name="cap_array"):
     the b2 sheets join in a bar below it. Each bar starts one wide Metal5 space
     clear of the other plate's sheets, and its bridge lies wholly over it, so
     that no bridge passes over the other plate's sheets. Each bridge lands on
-    a Metal5 island in a hole at the middle of its bar, where a block reaches
-    it from below. The bar closes round the island, so the island faces no vss.
+    a Metal5 island in a hole in its bar, where a block reaches it from below.
+    The hole is at the middle of the bar, or with island = "end" at the last
+    column, as near the bridge's end as its TopVia1 pair allows. The bar closes
+    round the island, so the island faces no vss.
+
+    With turned = true the whole array is mirrored about its diagonal, so that
+    the columns run across and the bridges stand at the right (t1) and left (t2)
+    sides. A block whose switches lie along the top then reaches both islands
+    from below at the same height.
 
     No TopMetal1 crosses MIM of another net. What the floating plates still see
     is the sidewall of the other net's nearest straps and bridge ends, the dummy

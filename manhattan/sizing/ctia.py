@@ -4,11 +4,16 @@ import math
 
 from .ota import C_LOAD, K_BOLTZMANN, SWING
 
-# Set the unit plate and its spacing in um, and the array with its dummy ring
-UNIT_W = 4.63
-UNIT_L = 3.53
+# Set the unit plate and its spacing in um, and the array: four columns of two rows of units,
+# six columns with the dummy ring
+# Two long rows instead of four short ones spend less on the spaces between units, so that the
+# columns can be narrower for the same capacitance. The layout's shield between the two bottom
+# plates widens each gap between their columns by 0.8 um, which the narrower columns give back.
+UNIT_W = 4.30
+UNIT_L = 7.66
 UNIT_SPACE = 0.60
 ARRAY = 6
+ROWS = 2
 C_TARGET = 200e-15
 
 # Set the frame, the photodiode and the sampling events of a frame difference
@@ -27,17 +32,19 @@ def unit_capacitance(area, edge):
 
 def units_per_capacitor(area, edge):
     """Active units for each capacitor: the target rounded to an even count."""
-    inner = (ARRAY - 2) ** 2 // 2
+    inner = (ARRAY - 2) * ROWS // 2
     count = 2 * round(C_TARGET / unit_capacitance(area, edge) / 2)
     if count != inner:
         raise ValueError(f"{count} units make {C_TARGET * 1e15:.0f} fF, but the "
-                         f"{ARRAY} x {ARRAY} array holds {inner} for each capacitor")
+                         f"{ARRAY - 2} x {ROWS} array holds {inner} for each capacitor")
     return count
 
 
 def array_size():
-    """Width and height of the unit array with its dummy ring, in um."""
-    return (ARRAY * UNIT_W + (ARRAY - 1) * UNIT_SPACE, ARRAY * UNIT_L + (ARRAY - 1) * UNIT_SPACE)
+    """Width and height of the active units, in um, without the dummy ring and the layout's
+    gaps between the two capacitors' columns."""
+    columns = ARRAY - 2
+    return (columns * UNIT_W + (columns - 1) * UNIT_SPACE, ROWS * UNIT_L + (ROWS - 1) * UNIT_SPACE)
 
 
 def evaluate(area, edge, units, ota, temp):

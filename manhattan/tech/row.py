@@ -22,11 +22,19 @@ def check(params):
         raise ValueError(f"row pattern must be a string of device letters, not {pattern!r}")
     if not isinstance(devices, dict) or set(pattern) - set(devices):
         raise ValueError(f"every letter of the pattern {pattern!r} needs d, g and s nets in devices")
+    shorted = merged.get("shorted", "")
+    if not isinstance(shorted, str) or set(shorted) - set(devices):
+        raise ValueError(f"row shorted must be a string of device letters, not {shorted!r}")
     for letter, nets in devices.items():
         if not isinstance(nets, dict) or set(nets) != set(TERMINALS):
             raise ValueError(f"device {letter} needs exactly the nets d, g and s, not {nets!r}")
-        if nets["d"] == nets["s"]:
-            raise ValueError(f"device {letter} has its drain and source on one net")
+
+        # Allow one net on both sides only for a device named as shorted, such as a switch's
+        # compensation dummy
+        if (nets["d"] == nets["s"]) != (letter in shorted):
+            state = "has its drain and source on one net" if letter not in shorted else \
+                "is named as shorted but has its drain and source on two nets"
+            raise ValueError(f"device {letter} {state}")
     if not isinstance(merged.get("body"), str):
         raise ValueError("a row needs the body net, which its dummy gates tie to")
     check_count("row", "dummies", merged["dummies"], 0)

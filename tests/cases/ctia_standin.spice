@@ -27,8 +27,8 @@ s0 a b en vss standin_switch
 bota core vss v=0.6 + 0.6*tanh((1e4*(v(vref)-v(in)) - 0.03)/0.6)
 rota core out 10k
 cin in vss 50f
-c1 t1 a {201.35f*standin_cscale}
-c2 t2 b {201.35f*standin_cscale}
+c1 t1 a {201.46f*standin_cscale}
+c2 t2 b {201.46f*standin_cscale}
 cplate t1 plate {standin_plate}
 rplate plate vss 1k
 s1 a in pos_int vss standin_switch

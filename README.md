@@ -25,11 +25,11 @@ is `signoff/ctia.limits.toml`.
 | diff_pair_pmos | sg13_lv_pmos pair, 4 x 1 um / 0.5 um a side in ABBAABBA order, in an n-well ring |
 | ota_mirror | the OTA's wide-swing NMOS cascode mirror, mirror 0.84 um / 6 um and cascodes 2 x 0.66 um / 2 um, 27.72 x 5.82 um |
 | cascode_mirror_pmos | PMOS cascode mirror with diode-connected input side, mirror 2 x 1 um / 1 um and cascodes 1 um / 0.5 um |
-| cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, each on its own bottom plate, 4 x 4 units of 4.63 x 3.53 um in A B B A columns inside a ring of dummy units, 31.72 x 30.16 um |
+| cap_array_ctia | the CTIA's two 201 fF cap_cmim capacitors, each on its own bottom plate with a vss shield between the two, 4 columns of 2 units of 4.30 x 7.66 um in A B B A order inside a ring of dummy units, turned so that its bridges stand at the sides, 31.76 x 32.00 um |
 | cap_array_small | two capacitors of 2 units of 2.68 x 2.24 um each in one row, each on its own bottom plate, with its dummy ring |
 | ota_folded_cascode | the CTIA's folded-cascode OTA, NMOS input pair, PMOS folding sources and cascodes, wide-swing NMOS mirror, 29.58 x 24.09 um |
 | ota_bias | the OTA's bias cell, vbn, vbp, vcn and vcp from a 250 nA reference drawn out of vbp, 29.58 x 12.75 um |
-| ctia | the frame-difference CTIA over the cells above: ota_folded_cascode, cap_array_ctia with mirrored capacitors, four cmos_switch_com and two cmos_switch_sel. Schematic only for now |
+| ctia | the frame-difference CTIA: ota_folded_cascode, a strip of four commutator and two select switches above it in shared rings, and cap_array_ctia over both, 31.76 x 32.00 um |
 
 The pair ports are `d1`, `d2`, `g1`, `g2`, `s` and the body net, and the
 mirror ports are `in`, `out`, `vc` (wide-swing only) and the body net. The
@@ -41,12 +41,11 @@ and `vcp`, `vdd` and `vss`, and the bias cell has the four biases, `vdd` and
 `vss`. The CTIA ports are `in`, `out`, `vref` (0.57 V), the four biases, the
 eight switch controls `pos_int`, `neg_int`, `sel1`, `sel2` and their `_b`
 complements, `vdd` and `vss`. The OTA, the bias cell and the CTIA have
-xschem symbols in `views/symbols`, written by `make views`. The OTA and the bias cell have
-LEF abstracts in `views/lef`, written by Magic's `lef write` from the
-built GDS (`make lef`). Their layouts are placed by `manhattan/blocks` from
-the rows of the primitives, and signoff simulates them with R and C from
-Magic. Everything the plan holds beyond these cells is listed in
-`signoff/pending`.
+xschem symbols in `views/symbols`, written by `make views`, and LEF
+abstracts in `views/lef`, written by Magic's `lef write` from the built GDS
+(`make lef`). Their layouts are placed by `manhattan/blocks` from the rows of
+the primitives, and signoff simulates them with R and C from Magic.
+Everything the plan holds beyond these cells is listed in `signoff/pending`.
 
 ## Sizing
 
@@ -97,10 +96,12 @@ ota_bias fed by 250 nA, a continuous photocurrent through sw0 on 100 fF and
 0.5 pF on `out`. It includes `benches/ctia_schedule.inc`, the control sources
 that `python -m manhattan.ctia.schedule` writes (`make schedule`), and a case
 file with the photocurrent. `tests/test_schedule.py` runs it on the
-schematic at tt, slow and fast and holds the output at readout and
-v(a) − v(b) in the store phase within 12 mV of the numpy charge model in
-`manhattan/ctia/model.py`, and the readout within 12 mV of the frame
-difference. `python -m pytest -s tests/test_schedule.py` prints every case.
+schematic and on the extracted netlists of ctia and ota_bias (`make
+extracted`, which `make pytest` runs first) at tt, slow and fast, and holds
+the output at readout and v(a) − v(b) in the store phase within 12 mV of the
+numpy charge model in `manhattan/ctia/model.py`, and the readout within
+12 mV of the frame difference. `python -m pytest -s tests/test_schedule.py`
+prints every case.
 
 `benches/ctia_transfer.sp` measures the CTIA's difference transfer for the
 ctia_inl row, with the same photodiode, bias and load as the schedule bench.
@@ -113,11 +114,12 @@ and then sweeps 31 differences in both parities. Its sequence is
 one line through the 50 points between the ends and prints inl_pct, the end
 errors, the fit of each parity and swap_error_mv, the change of a stored
 full-scale value across the even capacitor swap, which the project row
-ctia_swap holds to ±12 mV. A run takes about 3 minutes a corner. The user
+ctia_swap holds to ±12 mV. signoff runs it on the extracted CTIA with R and C
+from Magic, about 5 minutes a corner beside the other benches. The user
 guide's CTIA chapter gives the method, the guards and the figures.
 
 ```
-signoff sim signoff/ctia.toml ctia_transfer          # the three corners, about 3 minutes each
+signoff sim signoff/ctia.toml ctia_transfer          # the three corners, extracted, about 5 minutes each
 make transfer-plots                                  # the transfer and INL plots from the last make signoff
 ```
 
@@ -157,6 +159,14 @@ make test     # runs pytest, make check-layout, then signoff run signoff/ctia.to
 against its schematic netlist: closed guard rings, end dummies on matched
 rows, a dummy ring on capacitor arrays, capacitor units that match the
 schematic, half-W compensation dummies and common centroids. The user guide's Layout rules chapter describes them.
+
+`make check-layout` also runs the kit's KLayout antenna rules on each cell in
+`ANTENNA_CELLS`, which lists the CTIA. signoff does not check antennas, so
+this is the flow's only antenna check. You can run it on any GDS with one top
+cell as `python -m manhattan.checks.antenna GDS --out DIR`. It prints each
+violation with its rule and place and ends with a line that starts with
+ANTENNA PASS, ANTENNA FAIL (exit 1) or ANTENNA ERROR (exit 2). A check that
+cannot run or whose report cannot be read never passes.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every check that failed is on the pending list, and
