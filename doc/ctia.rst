@@ -120,10 +120,11 @@ TopMetal1. The bias cell stays outside, because a row of pixels shares it.
    right.
 
 The switch strip shares the OTA's top n-well strip. Its PMOS row lies in that
-n-well and its NMOS row in a substrate ring above, so the strip adds 6.27 um
-to the OTA's 24.09 um. Each switch row holds the switch's two fingers and its
-half-W dummy in one diffusion (columns b a b b), which the row template takes
-with its ``shorted`` option. The order along the strip puts sw6 under t2's
+n-well and its NMOS row in a substrate ring above, so the transistors take
+29.76 um of height, 5.67 um above the OTA's own outline of 24.09 um. Each
+switch row holds the switch's two fingers and its half-W dummy in one
+diffusion (columns b a b b), which the row template takes with its
+``shorted`` option. The order along the strip puts sw6 under t2's
 island at the left and sw5 under t1's island at the right, and each
 direction's two switches beside each other, so that ``in`` and ``out`` each
 join two neighbouring switches.
@@ -161,14 +162,13 @@ parities then have different gains. A Metal4 plate of ``t2``, 1.0 × 2.6 um
 under the array's vss ring at the block's left edge, makes the two equal.
 
 ``python -m manhattan.ctia.plates NETLIST`` sums each top plate's
-capacitances to every other net from an extracted netlist, with the pieces of
-a net taken together. The table gives its figures on the netlist
+capacitances to every other net from an extracted netlist, with the pieces
+of a net taken together. The table gives its figures on the netlist
 (``build/signoff/ctia/netlists/ctia.spice``) of ``signoff run
-signoff/ctia.toml -v`` on the tree of the commit that adds the layout. The
-substrate is tied to ``vss`` in the block, so its share is in that column.
-``tests/test_plates.py`` compares each total with the current of an ngspice
-AC run of the same netlist's R and C, with every other net held, and they
-agree to 0.001 fF.
+signoff/ctia.toml -v`` at commit f91832d. The substrate is tied to ``vss``
+in the block, so its share is in that column. ``tests/test_plates.py``
+compares each total with the current of an ngspice AC run of the same
+netlist's R and C, with every other net held, and they agree to 0.001 fF.
 
 .. list-table:: Top-plate capacitances of the extracted ctia (fF)
    :header-rows: 1
@@ -545,10 +545,10 @@ The same seven runs go on the extracted netlists of ctia and ota_bias from
 The probes keep the names a, b, t1 and t2, because the extraction keeps a
 plain node of each net. A netlist that is missing or older than its layout
 fails the extracted cases with a message. The figures below come from
-``python -m pytest -s tests/test_schedule.py`` on the tree of the commit
-that adds the layout, in mV. The deck solves with KLU, and the fourteen runs
-took 110 s side by side on 8 cores, a pairs run on the extracted netlist about
-108 s against 37 s on the schematic.
+``python -m pytest -s tests/test_schedule.py`` at commit f91832d, in mV. The
+deck solves with KLU, and the fourteen runs took 110 s side by side on 8
+cores, a pairs run on the extracted netlist about 108 s against 37 s on the
+schematic.
 
 .. list-table:: Largest difference of each case, schematic and extracted
    :header-rows: 1
@@ -575,10 +575,13 @@ values v(a) − v(b) further from it. The store is read while the top plate of
 the stored capacitor moves, and its wiring capacitance takes a share of the
 charge. With the capacitors on a, b, t1 and t2 taken out of the extraction,
 the store of ``full_scale_held`` falls from 13.3 to 3.3 mV.
-``full_scale_held`` at ff, 85 °C and 1.14 V reads 12.3 mV at readout in frame
-2 and 13.3 mV in the store of frame 3 on the extracted netlist. It misses the
-12 mV like the schematic and is a listed miss too
-(``library:miss:schedule_extracted_store``).
+On the extracted netlist ``full_scale_held`` at ff, 85 °C and 1.14 V reads
+12.3 mV at readout in frame 2, and its stores in frames 2 to 4 lie 12.6 to
+13.3 mV off the model. It misses the 12 mV like the schematic and is a
+listed miss too (``library:miss:schedule_extracted_store``). The held plates
+stay between 0.569 and 1.101 V. The figure of 3.3 mV without the plates'
+capacitors comes from an earlier run of the same drawing without KLU, with
+the extracted netlist edited in a run folder.
 
 Schedule faults
 ---------------
@@ -683,14 +686,14 @@ ctia_swap holds it within ±12 mV, 2 % of the 0.6 V range. Select switches
 driven from one shared pair lost 246 mV there in the design review.
 
 The schematic's figures below come from ``signoff run signoff/ctia.toml`` at
-commit c2482a4, which simulated the ctia schematic with the extracted sw0 and
-bias cell, before the deck let its time step grow past 100 ns. Each corner ran on one thread, beside the other benches on 8 cores.
-The deck runs with reltol = 1e-5 and a 100 ns output step. At the
-default reltol the readouts moved by up to 0.5 mV with the time step, and
-at 1e-4 the sweep stopped on a too-small time step at one crossing. At fast,
-edited copies of the deck gave 0.3898 % with Gear integration at the same
-tolerance and 0.3875 % at reltol = 1e-4 with a 20 ns step, against
-0.3854 % here.
+commit c2482a4, which simulated the ctia schematic with the extracted sw0
+and bias cell, before the deck let its time step grow past 100 ns. Each
+corner ran on one thread, beside the other benches on 8 cores. The deck runs
+with reltol = 1e-5 and a 100 ns output step. At the default reltol the
+readouts moved by up to 0.5 mV with the time step, and at 1e-4 the sweep
+stopped on a too-small time step at one crossing. At fast, edited copies of
+the deck gave 0.3898 % with Gear integration at the same tolerance and
+0.3875 % at reltol = 1e-4 with a 20 ns step, against 0.3854 % here.
 
 .. list-table:: ctia_transfer on the schematic
    :header-rows: 1
@@ -738,14 +741,14 @@ tolerance and 0.3875 % at reltol = 1e-4 with a 20 ns step, against
 
 Since the layout exists, signoff runs the deck on the extracted CTIA with R
 and C from Magic (1107 resistors and 291.8 fF of wiring). The figures below
-come from ``signoff run signoff/ctia.toml -v`` on the tree of the commit that
-adds the layout, with every corner on one thread beside the other benches and
-a pytest run on 8 cores. The deck now lets its time step grow to 1 us
-between the control edges (``tran 100n tstop 0 1u``), which on a C-only
-extraction at tt moved inl_pct from 0.137 to 0.142 % and took the run from
-258 to 165 s. It also solves with KLU, which on this netlist at tt took a run
-from 353 to 164 s and moved inl_pct by 0.0001 %. An earlier signoff run of
-this drawing without KLU gave 0.123, 0.127 and 0.242 % in 630, 591 and 672 s.
+come from ``signoff run signoff/ctia.toml -v`` at commit f91832d, with every
+corner on one thread beside the other benches and a pytest run on 8 cores.
+The deck now lets its time step grow to 1 us between the control edges
+(``tran 100n tstop 0 1u``), which on a C-only extraction at tt moved inl_pct
+from 0.137 to 0.142 % and took the run from 258 to 165 s. It also solves
+with KLU, which on this netlist at tt took a run from 353 to 164 s and moved
+inl_pct by 0.0001 %. An earlier signoff run of this drawing without KLU gave
+0.123, 0.127 and 0.242 % in 630, 591 and 672 s.
 
 .. list-table:: ctia_transfer on the extracted CTIA
    :header-rows: 1

@@ -21,34 +21,32 @@ What exists now
 
 The project so far builds its foundation: the technology grid, the export to
 GDS, the guard_ring and cmos_switch primitives, schematic netlists, and
-sign-off of those primitive cells in CI. The sizing part has landed too, with
-the gm/ID tables, the edge-gain check, the noise budget and the lengths of
-finding 6. The matched-primitives part has added diff_pair, cascode_mirror,
-cap_array and the layout-rule script. The OTA part has added the schematics
-of ota_folded_cascode and ota_bias, the ota_loop bench and the OTA's crossing
-study. The mirrored-array and offset part has given cap_array one bottom
-plate per capacitor and the sizing an offset budget, with the ota_offset row.
-The OTA layout part has drawn ota_folded_cascode and ota_bias, and signoff
-now runs ota_loop on their extracted netlists, so rows 5 and 6 are met. The
-CTIA schematic part has added the ctia cell on the schematic, the switch
-sizes from the project's own runs, the schedule module, the charge model and
-test_schedule, which cover rows 2, 23 and case 3 and part of rows 1, 10, 21
-and cases 1 and 4. The figures of test_schedule named below come from
-``python -m pytest -s tests/test_schedule.py`` at commit 1537888 (user
-guide's CTIA chapter). The CTIA transfer part has added the ctia_transfer
-bench with its calibration, guards, post script and capacitor swap case, and
-the schematic's capacitor fault. It covers rows 1, 3 and 4 and cases 5 to 7
-on the schematic, and part of rows 9 and 20. Its figures come from
-``signoff run signoff/ctia.toml`` at commit c2482a4, which simulated the
-ctia schematic (user guide's CTIA chapter). The CTIA layout part has drawn
-ctia as one layout, run ctia_transfer and test_schedule on its extracted
-netlist and planted the capacitor fault on the layout. Its figures come from
-``signoff run signoff/ctia.toml -v`` and ``python -m pytest -s
-tests/test_schedule.py`` on the tree of the commit that adds the layout (user
-guide's CTIA chapter).
-Each other row names
-the later part that brings the rest, and it stays on the pending list until
-that test runs in CI.
+sign-off of those primitive cells in CI. The sizing part has landed too,
+with the gm/ID tables, the edge-gain check, the noise budget and the lengths
+of finding 6. The matched-primitives part has added diff_pair,
+cascode_mirror, cap_array and the layout-rule script. The OTA part has added
+the schematics of ota_folded_cascode and ota_bias, the ota_loop bench and
+the OTA's crossing study. The mirrored-array and offset part has given
+cap_array one bottom plate per capacitor and the sizing an offset budget,
+with the ota_offset row. The OTA layout part has drawn ota_folded_cascode
+and ota_bias, and signoff now runs ota_loop on their extracted netlists, so
+rows 5 and 6 are met. The CTIA schematic part has added the ctia cell on the
+schematic, the switch sizes from the project's own runs, the schedule
+module, the charge model and test_schedule, which cover rows 2, 23 and case
+3 and part of rows 1, 10, 21 and cases 1 and 4. The figures of test_schedule
+named below come from ``python -m pytest -s tests/test_schedule.py`` at
+commit 1537888 (user guide's CTIA chapter). The CTIA transfer part has added
+the ctia_transfer bench with its calibration, guards, post script and
+capacitor swap case, and the schematic's capacitor fault. It covers rows 1,
+3 and 4 and cases 5 to 7 on the schematic, and part of rows 9 and 20. Its
+figures come from ``signoff run signoff/ctia.toml`` at commit c2482a4, which
+simulated the ctia schematic (user guide's CTIA chapter). The CTIA layout
+part has drawn ctia as one layout, run ctia_transfer and test_schedule on
+its extracted netlist and planted the capacitor fault on the layout. Its
+figures come from ``signoff run signoff/ctia.toml -v`` and ``python -m
+pytest -s tests/test_schedule.py`` at commit f91832d (user guide's CTIA
+chapter). Each other row names the later part that brings the rest, and it
+stays on the pending list until that test runs in CI.
 
 .. list-table:: Later parts and what they bring
    :header-rows: 1
