@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import tech
+from . import layout_rules
 
 # Exit codes
 PASS, FAIL, ERROR = 0, 1, 2
@@ -80,22 +81,15 @@ def kit_files(kit):
 
 def read_gds(gds, kit):
     """The name of the single top cell of a GDS and the number of gates under it."""
-    path = Path(gds)
-    if not path.is_file():
-        raise AntennaError(f"GDS {path} is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AntennaError(f"GDS {path} cannot be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise AntennaError(f"GDS {path} has {len(tops)} top cells, not one")
+        layout, top = layout_rules.read_gds(gds)
+    except layout_rules.InputError as error:
+        raise AntennaError(str(error)) from None
 
     # Count the gates as GatPoly over Activ
-    regions = [db.Region(tops[0].begin_shapes_rec(layout.layer(*kit.layer(name))))
+    regions = [db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name))))
                for name in ("GatPoly", "Activ")]
-    return tops[0].name, (regions[0] & regions[1]).merged().count()
+    return top.name, (regions[0] & regions[1]).merged().count()
 
 
 def run_deck(files, gds, cell, out):
