@@ -37,7 +37,7 @@ $(PELGROM): manhattan/sizing/mismatch.py manhattan/sizing/tables.py signoff/ctia
 	$(PYTHON) -m manhattan.sizing.mismatch --corner tt --out $(BUILD)/tables
 
 # Run the CTIA's switches at each corner, and the select switch's leakage at its crossing
-$(SWITCHES): $(BUILD)/tables/%.txt: manhattan/sizing/switches.py manhattan/sizing/tables.py manhattan/ctia/schedule.py manhattan/netlist/circuits.py signoff/ctia.limits.toml signoff/crossings.toml
+$(SWITCHES): $(BUILD)/tables/%.txt: manhattan/sizing/switches.py manhattan/sizing/tables.py manhattan/ctia/schedule.py manhattan/netlist/circuits.py signoff/ctia.limits.toml signoff/ctia.toml
 	name=$*; $(PYTHON) -m manhattan.sizing.switches --corner $${name%_switch_*} --role $${name##*_} --out $(BUILD)/tables
 
 # Size from the tables into build/, where signoff compares them with sizing/

@@ -18,6 +18,7 @@ from manhattan.sizing.tables import run_ngspice
 DECK = ROOT / "benches" / "ctia_schedule.sp"
 CONTROLS = ROOT / "benches" / "ctia_schedule.inc"
 LIMITS = ROOT / "signoff" / "ctia.limits.toml"
+CONFIG = ROOT / "signoff" / "ctia.toml"
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
 SIZING = ROOT / "sizing" / "ctia.toml"
 CELLS = ["ctia", "ota_folded_cascode", "ota_bias", "cap_array_ctia", "cmos_switch_com",
@@ -52,28 +53,23 @@ CASE_CORNERS.append(("full_scale_held", "ff_hot_low"))
 RUNS = [(case, corner, view) for view in VIEWS for case, corner in CASE_CORNERS]
 
 # List the cases that miss, with their figures
-MISSES = {("full_scale_held", "ff_hot_low", "schematic"):
-          "the select switches' leakage and plate charge at ff, 85 C, 1.14 V put the second "
-          "frame 12.8 mV off the model (signoff/pending, library:miss:schedule_hot_leakage)",
-          ("full_scale_held", "ff_hot_low", "extracted"):
-          "the select switches' leakage at ff, 85 C, 1.14 V puts the second frame's readout "
-          "12.3 mV off the model, as on the schematic, and the wiring capacitance of the plates "
-          "a, b, t1 and t2 puts the third frame's store v(a) - v(b) 13.3 mV off, 3.3 mV with those "
-          "capacitors taken out of the extraction (signoff/pending, "
-          "library:miss:schedule_extracted_store)"}
+MISSES = {("full_scale_held", "ff_hot_low", "extracted"):
+          "the wiring capacitance of the plates a, b, t1 and t2 puts the store v(a) - v(b) 12.4 to "
+          "13.1 mV off the model in frames 2 to 4 at ff, 85 C, 1.14 V, while the readouts lie "
+          "within 6.9 mV (signoff/pending, library:miss:schedule_extracted_store)"}
 
 # Build the schedule's first controls with the committed file's frame count
 COMMITTED_FRAMES = len(CASES["pairs"]["currents"])
 
 
 def corner(name):
-    """A corner of the specification or of the crossings."""
+    """A corner of the specification, of the sign-off configuration or of the crossings."""
     found = {}
-    for path in (LIMITS, CROSSINGS):
+    for path in (LIMITS, CONFIG, CROSSINGS):
         with path.open("rb") as file:
             found.update({entry["name"]: entry for entry in tomllib.load(file).get("corner", [])})
     if name not in found:
-        raise KeyError(f"no corner {name} in {LIMITS.name} or {CROSSINGS.name}")
+        raise KeyError(f"no corner {name} in {LIMITS.name}, {CONFIG.name} or {CROSSINGS.name}")
     return found[name]
 
 

@@ -295,7 +295,7 @@ def test_plate_capacitance_against_ramp(tmp_path):
     plate = next(value for figure, _, _, _, value in rows if figure == "plate_ff")
     lines = ["voff en 0 0", f"voffb en_b 0 {corner['vdd']}", "va a 0 0.57",
              "vb b 0 pwl(0 0.865 100n 0.875)",
-             *switches.switch_lines("s", "a", "b", "en", "en_b", 0.5, 2, 1.0)]
+             *switches.switch_lines("s", "a", "b", "en", "en_b", 0.5, 2, "select")]
     deck = [f"plate ramp at {corner['name']}", f".lib cornerMOSlv.lib mos_{corner['process']}",
             f".temp {corner['temp']}", f"vdd vdd 0 {corner['vdd']}", "vss vss 0 0", *lines,
             switches.TOLERANCES, ".control", "set num_threads=1", "option numdgt=8",
@@ -318,7 +318,7 @@ def test_leak_against_plate_droop(tmp_path):
                               "select", 0.5, 2)
     plate = 200e-15 + next(value for figure, _, _, _, value in rows if figure == "plate_ff") * 1e-15
     lines = ["voff en 0 0", f"voffb en_b 0 {corner['vdd']}", "va a 0 0.57", "c1 b 0 200f", ".ic v(b)=1.17",
-             *switches.switch_lines("s", "a", "b", "en", "en_b", 0.5, 2, 1.0)]
+             *switches.switch_lines("s", "a", "b", "en", "en_b", 0.5, 2, "select")]
     deck = [f"plate droop at {corner['name']}", f".lib cornerMOSlv.lib mos_{corner['process']}",
             f".temp {corner['temp']}", f"vdd vdd 0 {corner['vdd']}", "vss vss 0 0", *lines,
             switches.TOLERANCES, ".control", "set num_threads=1", "option numdgt=8",
@@ -342,3 +342,24 @@ def test_every_budget_over_is_pending():
             if line.startswith("library:budget:")}
     assert rows == {f"library:budget:{key}" for key in budgets}, (
         f"pending rows {sorted(rows)} differ from the sizing's budgets {sorted(budgets)}")
+
+
+# The select switches' narrow PMOS
+
+def test_select_pmos_takes_the_narrow_finger(tmp_path):
+    chosen, _, _, _ = sized(copy_cases(tmp_path))
+    print(f"select PMOS {chosen['select']['p_nf']} x {chosen['select']['p_w_um']} um beside NMOS "
+          f"{chosen['select']['n_nf']} x {chosen['select']['n_w_um']} um; commutator PMOS "
+          f"{chosen['commutator']['p_w_um']} um")
+    assert chosen["select"]["p_w_um"] == switches.SELECT_P_W
+    assert chosen["select"]["n_w_um"] == SMALL[0] and chosen["select"]["p_nf"] == SMALL[1]
+    assert chosen["commutator"]["p_w_um"] == chosen["commutator"]["n_w_um"]
+
+
+@pytest.mark.parametrize("role, p_w, dummy_w", [("select", "0.6u", "0.3u"), ("commutator", "1u", "0.5u")])
+def test_switch_lines_follow_the_role(role, p_w, dummy_w):
+    lines = switches.switch_lines("s", "a", "b", "en", "en_b", 0.5, 2, role)
+    print("\n".join(lines))
+    pmos = {line.split()[0]: line for line in lines if "sg13_lv_pmos" in line}
+    assert f" w={p_w} " in pmos["XMPs"] and f" w={dummy_w} " in pmos["XMPDs"]
+    assert all(" w=1u " in line for line in lines if line.startswith("XMNs"))

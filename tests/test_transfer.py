@@ -13,9 +13,9 @@ import pytest
 
 from manhattan.ctia import transfer as module
 from manhattan.ctia.schedule import T_HALF
-from manhattan.ctia.transfer import (HIGH_END, LOW_END, MIDDLE, POINTS, RANGE, SWING, VREF, bench,
-                                     bench_sources, difference, nominal, sequence, swap_frames,
-                                     swap_times)
+from manhattan.ctia.transfer import (HIGH_END, LOW_END, MIDDLE, POINTS, RANGE, SWEEPS, SWING, VREF,
+                                     bench, bench_sources, difference, nominal, sequence,
+                                     swap_frames, swap_times)
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing" / "ctia.toml"
@@ -43,8 +43,10 @@ def straight(point, parity, amperes):
     return SWING * (point - MIDDLE) / (HIGH_END - MIDDLE)
 
 
-def write_run(folder, shape=straight, swap=0.0, low=LOW, high=HIGH, kept=0, drop=()):
-    """A run folder as the deck leaves it, with outputs given by shape(point, parity, d)."""
+def write_run(folder, shape=straight, swap=0.0, low=LOW, high=HIGH, kept=0, drop=(), lit_shift=0.0,
+              lit_shape=None):
+    """A run folder as the deck leaves it, with outputs given by shape(point, parity, d), and
+    the lit sweep's by lit_shape or lit_shift higher."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     setup = bench()
@@ -60,8 +62,10 @@ def write_run(folder, shape=straight, swap=0.0, low=LOW, high=HIGH, kept=0, drop
     samples = {stored_at: (VREF, VREF, VREF + SWING)}
     for frame in setup.frames:
         out = VREF
-        if frame.stage == "sweep":
-            out += shape(frame.point, frame.parity, difference(frame.point, low, high))
+        if frame.stage in SWEEPS:
+            given = lit_shape if frame.stage == "lit" and lit_shape else shape
+            out += given(frame.point, frame.parity, difference(frame.point, low, high))
+            out += lit_shift if frame.stage == "lit" else 0.0
         time = setup.readout[frame.number]
         samples[time] = (out, VREF, VREF + (SWING + swap if time == read_at else 0.0))
     rows = [(time + edge, *values) for time, values in sorted(samples.items())
@@ -82,22 +86,29 @@ def post(folder):
     return done, figures
 
 
-def lstsq_inl(shape):
+def judged(stages=SWEEPS):
+    """The judged frames of the given sweeps between the ends."""
+    return [frame for frame in bench().frames
+            if frame.stage in stages and LOW_END <= frame.point <= HIGH_END]
+
+
+def lstsq_inl(shape, lit_shift=0.0, stages=SWEEPS, lit_shape=None):
     """The INL of shape over both ends, fitted by numpy's lstsq."""
     x, y = [], []
-    for frame in bench().frames:
-        if frame.stage == "sweep" and LOW_END <= frame.point <= HIGH_END:
-            amperes = difference(frame.point, LOW, HIGH)
-            x.append(amperes)
-            y.append(shape(frame.point, frame.parity, amperes))
+    for frame in judged(stages):
+        amperes = difference(frame.point, LOW, HIGH)
+        given = lit_shape if frame.stage == "lit" and lit_shape else shape
+        x.append(amperes)
+        y.append(given(frame.point, frame.parity, amperes) + lit_shift * (frame.stage == "lit"))
     x, y = np.array(x), np.array(y)
     (slope, intercept), *_ = np.linalg.lstsq(np.column_stack([x, np.ones_like(x)]), y, rcond=None)
     return float(np.max(np.abs(y - slope * x - intercept)) / RANGE * 100)
 
 
-def bow(inl_pct):
-    """A calibrated transfer bowed by a parabola whose INL over the ends is inl_pct."""
-    fitted = (np.arange(LOW_END, HIGH_END + 1) - MIDDLE) / (HIGH_END - MIDDLE)
+def bow(inl_pct, stages=SWEEPS):
+    """A calibrated transfer bowed by a parabola whose INL over the ends is inl_pct, fitted over
+    the judged points of the given sweeps."""
+    fitted = np.array([(frame.point - MIDDLE) / (HIGH_END - MIDDLE) for frame in judged(stages)])
     depth = inl_pct / 100 * RANGE / (1 - np.mean(fitted ** 2))
 
     def shape(point, parity, amperes):
@@ -109,10 +120,37 @@ def bow(inl_pct):
 def test_sequence_measures_every_point_in_both_parities():
     frames = sequence()
     sweep = [(frame.point, frame.parity) for frame in frames if frame.stage == "sweep"]
-    print(f"{len(frames)} frames, {len(sweep)} judged sweep frames")
+    lit = [(frame.point, frame.parity) for frame in frames if frame.stage == "lit"]
+    print(f"{len(frames)} frames, {len(sweep)} judged frames from the dark and {len(lit)} lit")
     assert sorted(sweep) == sorted((point, parity) for point in range(1, POINTS + 1)
                                    for parity in ("odd", "even"))
+    assert sorted(lit) == sorted((point, parity) for point in range(LOW_END + 1, HIGH_END)
+                                 for parity in ("odd", "even"))
     assert [frame.stage for frame in frames[:6]] == ["lead", "calibration", "calibration"] * 2
+
+
+@pytest.mark.parametrize("offset", [-0.02, 0.0, 0.02])
+def test_sweeps_differ_by_their_background(offset):
+    low, high = (-SWING - offset) / IDEAL, (SWING - offset) / IDEAL
+    frames = sequence()
+    top = max(0.0, -(low + high)) + high
+    lit_frames = dark_frames = 0
+    for before, frame in zip(frames, frames[1:]):
+        if frame.stage not in SWEEPS:
+            continue
+        previous, current = (f.current.value(FULL_SCALE, low, high) for f in (before, frame))
+
+        # Read each judged frame's difference from the currents of its pair
+        assert current - previous == pytest.approx(difference(frame.point, low, high), abs=1e-21)
+        if frame.stage == "lit":
+            lit_frames += 1
+            assert min(previous, current) > 0 and max(previous, current) >= top * (1 - 1e-12)
+        else:
+            dark_frames += 1
+            assert min(previous, current) <= abs(low + high) + 1e-21
+    print(f"offset {offset * 1e3:+.0f} mV: {dark_frames} pairs with a dark frame, {lit_frames} "
+          f"with both frames lit and one at the upper end's {top * 1e9:.4f} nA")
+    assert (dark_frames, lit_frames) == (2 * POINTS, 2 * (HIGH_END - LOW_END - 1))
 
 
 def test_points_four_and_twenty_eight_are_the_ends():
@@ -293,6 +331,49 @@ def test_parities_are_fitted_apart(tmp_path):
     assert figures["inl_pct"] == pytest.approx(0.5 * 0.01 * SWING / RANGE * 100, rel=0.01)
 
 
+@pytest.mark.parametrize("shift_mv", [-3.0, 3.0])
+def test_lit_shift_is_read(tmp_path, shift_mv):
+    done, figures = post(write_run(tmp_path, lit_shift=shift_mv * 1e-3))
+    expected = lstsq_inl(straight, shift_mv * 1e-3)
+    print(f"lit sweep {shift_mv:+.1f} mV off: lit_shift_mv {figures['lit_shift_mv']:+.4f}, inl_pct "
+          f"{figures['inl_pct']:.4f} against lstsq {expected:.4f}, inl_dark_pct {figures['inl_dark_pct']:.2e}")
+    assert done.returncode == 0 and GUARD not in done.stdout
+    assert figures["lit_shift_mv"] == pytest.approx(shift_mv, abs=1e-6)
+    assert figures["inl_pct"] == pytest.approx(expected, rel=1e-4)
+    assert figures["inl_dark_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("share, meets", [(0.99, True), (1.01, False)])
+def test_lit_shift_at_the_row(tmp_path, share, meets):
+    # Find the shift of the lit sweep whose INL is the row's limit
+    limit = inl_limit()
+    edge = 1e-3 * limit / lstsq_inl(straight, 1e-3)
+    done, figures = post(write_run(tmp_path, lit_shift=share * edge))
+    print(f"lit sweep {share * edge * 1e3:.4f} mV off, {share} of the row's edge: inl_pct "
+          f"{figures['inl_pct']:.4f} against {limit} %")
+    assert figures["inl_pct"] == pytest.approx(share * limit, rel=1e-4)
+    assert (figures["inl_pct"] <= limit) == meets
+
+
+@pytest.mark.parametrize("dark_bump, lit_bump", [(1.5e-3, -2.5e-3), (-2.5e-3, 1.5e-3)])
+def test_dark_inl_leaves_the_lit_sweep_out(tmp_path, dark_bump, lit_bump):
+    def dark(point, parity, amperes):
+        return straight(point, parity, amperes) + dark_bump * (point == 10 and parity == "odd")
+
+    def lit(point, parity, amperes):
+        return straight(point, parity, amperes) + lit_bump * (point == 20 and parity == "even")
+
+    done, figures = post(write_run(tmp_path, dark, lit_shape=lit))
+    joint = lstsq_inl(dark, lit_shape=lit)
+    alone = lstsq_inl(dark, stages=("sweep",))
+    print(f"dark bump {dark_bump * 1e3:+.1f} mV, lit bump {lit_bump * 1e3:+.1f} mV: inl_pct "
+          f"{figures['inl_pct']:.5f} (lstsq {joint:.5f}), inl_dark_pct {figures['inl_dark_pct']:.5f} "
+          f"(lstsq {alone:.5f})")
+    assert figures["inl_pct"] == pytest.approx(joint, rel=1e-4)
+    assert figures["inl_dark_pct"] == pytest.approx(alone, rel=1e-4)
+    assert figures["lit_shift_mv"] == pytest.approx((lit_bump - dark_bump) * 1e3 / 46, rel=1e-4)
+
+
 @pytest.mark.parametrize("swap_mv", [-12.5, 3.0])
 def test_swap_error(tmp_path, swap_mv):
     done, figures = post(write_run(tmp_path, swap=swap_mv * 1e-3))
@@ -342,18 +423,18 @@ def test_missing_figure_fails(tmp_path):
     assert done.returncode != 0 and "prints no end_low_na" in done.stderr
 
 
-def test_plots_of_three_corners(tmp_path):
+def test_plots_of_the_corners(tmp_path):
     from manhattan.datasheet.plots import DatasheetError
     from manhattan.datasheet.transfer import BENCH, draw, read_corners
 
     spec = tmp_path / "spec"
-    for corner, inl_pct in (("tt", 0.2), ("slow", 0.3), ("fast", 0.4)):
+    for corner, inl_pct in (("tt", 0.2), ("slow", 0.3), ("fast", 0.4), ("ff_hot_low", 0.45)):
         write_run(spec / BENCH / corner, bow(inl_pct))
     corners = read_corners(spec, SIZING)
     paths = draw(corners, tmp_path / "pictures")
     print(f"wrote {', '.join(path.name for path in paths)}")
     assert all(path.stat().st_size > 10_000 for path in paths)
-    assert [round(result.inl_pct, 4) for result, _ in corners.values()] == [0.2, 0.3, 0.4]
+    assert [round(result.inl_pct, 4) for result, _ in corners.values()] == [0.2, 0.3, 0.4, 0.45]
 
     # Refuse a run folder without one of the corners
     (spec / BENCH / "slow" / "ctia_transfer.txt").unlink()

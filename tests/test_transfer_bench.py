@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 import benchrun
-from manhattan.ctia.transfer import HIGH_END, LOW_END, RANGE, bench, difference
+from manhattan.ctia.transfer import HIGH_END, LOW_END, RANGE, SWEEPS, bench, difference
 from manhattan.sizing.tables import TableError, run_ngspice
 
 DECK = benchrun.ROOT / "benches" / "ctia_transfer.sp"
@@ -116,16 +116,18 @@ def test_plate_capacitance_bends_the_even_frames(runs):
     deck, post = numbers(deck_output), numbers(done.stdout)
 
     # Read back each stored current 1 + C_p/C larger where C1 holds it
-    # C1 stores in odd frames and is read back in the even ones, and a negative
-    # difference reads back the full stored current, a positive one a dark frame.
+    # C1 stores in odd frames and is read back in the even ones, which read the previous
+    # frame's current that much larger.
     share = PLATE / C
+    low, high = deck["end_low_na"] * 1e-9, deck["end_high_na"] * 1e-9
+    frames = bench().frames
     x, y = [], []
-    for frame in bench().frames:
-        if frame.stage == "sweep" and LOW_END <= frame.point <= HIGH_END:
-            amperes = difference(frame.point, deck["end_low_na"] * 1e-9, deck["end_high_na"] * 1e-9)
-            bent = frame.parity == "even" and amperes < 0
+    for before, frame in zip(frames, frames[1:]):
+        if frame.stage in SWEEPS and LOW_END <= frame.point <= HIGH_END:
+            amperes = difference(frame.point, low, high)
+            previous = before.current.value(NOMINAL_NA * 1e-9, low, high)
             x.append(amperes)
-            y.append(amperes * (1 + share * bent))
+            y.append(amperes - share * previous * (frame.parity == "even"))
     x, y = np.array(x), np.array(y)
     slope, intercept = np.polyfit(x, y, 1)
     hand = np.max(np.abs(y - slope * x - intercept)) * 10e-6 / C / RANGE * 100

@@ -5,8 +5,8 @@ import pytest
 
 from manhattan.ctia.model import frame_figures
 from manhattan.ctia.schedule import T_HALF
-from manhattan.ctia.transfer import (HIGH_END, LOW_END, RANGE, SWING, VREF, bench, difference,
-                                     transfer)
+from manhattan.ctia.transfer import (HIGH_END, LOW_END, RANGE, SWEEPS, SWING, VREF, bench,
+                                     difference, transfer)
 
 C = 201.35e-15
 C_PD = 100e-15
@@ -43,7 +43,7 @@ def model_bench(ota):
     high += (SWING - (out[8] + out[11]) / 2) / gain
     low += (-SWING - (out[9] + out[12]) / 2) / gain
     out, currents = readouts(setup, ota, low, high)
-    sweep = {frame.number: out[frame.number] for frame in setup.frames if frame.stage == "sweep"}
+    sweep = {frame.number: out[frame.number] for frame in setup.frames if frame.stage in SWEEPS}
     return transfer(setup.frames, sweep, low, high, False, IDEAL, 0.0), currents, low, high
 
 
@@ -56,7 +56,7 @@ def hand_inl(ota, currents, low, high):
     """
     x, y = [], []
     for index, frame in enumerate(bench().frames):
-        if frame.stage == "sweep" and LOW_END <= frame.point <= HIGH_END:
+        if frame.stage in SWEEPS and LOW_END <= frame.point <= HIGH_END:
             previous, current = (amperes * T_HALF / C for amperes in currents[index - 1:index + 1])
             d = current - previous
             x.append(difference(frame.point, low, high))

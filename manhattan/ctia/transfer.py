@@ -66,7 +66,7 @@ class Current(NamedTuple):
                 terms.append(name)
             elif weight:
                 terms.append(f"{float(weight)!r}*{name}")
-        return "{" + (" + ".join(terms) or "0") + "}"
+        return "{" + (" + ".join(terms).replace("+ -", "- ") or "0") + "}"
 
 
 class Frame(NamedTuple):
@@ -85,6 +85,9 @@ LEAD = Current(1, Fraction(0), Fraction(0), 0)
 UPPER_END = Current(1, Fraction(1), Fraction(0), 0)
 BOTH_ENDS = Current(1, Fraction(1), Fraction(1), 0)
 
+# Name the judged stages: the differences from the dark, then on a lit background
+SWEEPS = ("sweep", "lit")
+
 
 def weights(point):
     """The weights of d_high and d_low in difference number point."""
@@ -100,20 +103,33 @@ def difference(point, low, high):
     return float(high_weight) * high + float(low_weight) * low
 
 
-def sweep_order():
-    """The points of each triple: the middle once, every other pair in both parities."""
+def sweep_order(last=POINTS):
+    """The points of each triple: the middle once, every other pair up to last in both parities."""
     order = [MIDDLE]
-    for point in range(MIDDLE + 1, POINTS + 1):
+    for point in range(MIDDLE + 1, last + 1):
         order += [point, point]
     return order
 
 
+def lit_triple(point):
+    """The lit triple of a point above the middle: (top - d, top, top + d'), top = L + d_high.
+
+    The frame at the upper end's current reads d from a lit frame, and the next one reads
+    the mirror point d' down from it, so both frames of each judged pair carry light.
+    """
+    high_weight, low_weight = weights(point)
+    return [(Current(1, 1 - high_weight, -low_weight, 0), "lead", None),
+            (UPPER_END, "lit", point),
+            (Current(1, 1 + low_weight, high_weight, 0), "lit", 2 * MIDDLE - point)]
+
+
 def sequence():
-    """Every frame of the bench: calibration, ends and sweep.
+    """Every frame of the bench: calibration, ends, the sweep from the dark and the lit sweep.
 
     Each stage is made of triples (lead, +d, −d'), whose lead frame is not judged.
     A triple has three frames, so the next triple starts in the other parity, and
-    two triples of the same pair measure each difference in both parities.
+    two triples of the same pair measure each difference in both parities. The lit
+    sweep takes every point between the ends, whose frames can both carry light.
     """
     currents = []
 
@@ -131,12 +147,16 @@ def sequence():
         currents += [(LEAD, "lead", None),
                      (Current(1, high_weight, low_weight, 0), "sweep", point),
                      (BOTH_ENDS, "sweep", 2 * MIDDLE - point)]
+
+    # Sweep the same differences between lit frames
+    for point in sweep_order(HIGH_END - 1):
+        currents += lit_triple(point)
     return tuple(Frame(number, PARITIES[(number - 1) % 2], stage, point, current)
                  for number, (current, stage, point) in enumerate(currents, start=1))
 
 
-def frames_of(frames, stage):
-    return [frame for frame in frames if frame.stage == stage]
+def frames_of(frames, *stages):
+    return [frame for frame in frames if frame.stage in stages]
 
 
 class Bench(NamedTuple):
@@ -155,8 +175,8 @@ def bench():
 
     # Stop each run at the end of its last readout phase
     stops = {}
-    for stage in ("calibration", "ends", "sweep"):
-        last = frames_of(frames, stage)[-1].number
+    for stage, judged in (("calibration", ("calibration",)), ("ends", ("ends",)), ("sweep", SWEEPS)):
+        last = frames_of(frames, *judged)[-1].number
         stops[stage] = next(slot.stop for slot in schedule.frame_slots(last) if slot.name == "readout")
     return Bench(schedule, frames, readout, stops)
 
@@ -222,6 +242,8 @@ class Transfer(NamedTuple):
     """The figures of one run of the bench."""
 
     inl_pct: float
+    inl_dark_pct: float
+    lit_shift_mv: float
     end_low_error_mv: float
     end_high_error_mv: float
     slope_mv_per_na: float
@@ -234,6 +256,16 @@ class Transfer(NamedTuple):
     reasons: tuple
 
 
+class Points(NamedTuple):
+    """The judged sweep points: number, parity, lit background, difference (A) and output (V)."""
+
+    point: np.ndarray
+    parity: np.ndarray
+    lit: np.ndarray
+    difference: np.ndarray
+    value: np.ndarray
+
+
 def line_fit(x, y):
     """Slope and intercept of the least-squares line."""
     slope, intercept = np.polyfit(x, y, 1)
@@ -241,14 +273,28 @@ def line_fit(x, y):
 
 
 def readouts(frames, outputs, low, high):
-    """The judged sweep points as arrays of point, parity, difference (A) and output (V)."""
-    points, parities, differences, values = [], [], [], []
-    for frame in frames_of(frames, "sweep"):
-        points.append(frame.point)
-        parities.append(frame.parity)
-        differences.append(difference(frame.point, low, high))
-        values.append(outputs[frame.number])
-    return np.array(points), np.array(parities), np.array(differences), np.array(values)
+    """The judged points of both sweeps, from the dark and on a lit background."""
+    rows = [(frame.point, frame.parity, frame.stage == "lit", difference(frame.point, low, high),
+             outputs[frame.number]) for frame in frames_of(frames, *SWEEPS)]
+    return Points(*(np.array(column) for column in zip(*rows)))
+
+
+def largest_deviation(x, y, line, reasons, ideal):
+    """The largest deviation from a fitted line, or from the ideal one when a guard trips."""
+    slope, intercept = line
+    reference = ideal * x if reasons else slope * x + intercept
+    return float(np.max(np.abs(y - reference)))
+
+
+def lit_shift(points):
+    """Mean of each lit readout less the dark readout of the same point and parity, in V."""
+    dark = {(point, parity): value for point, parity, lit, value in
+            zip(points.point, points.parity, points.lit, points.value) if not lit}
+    shifts = [value - dark[(point, parity)] for point, parity, lit, value in
+              zip(points.point, points.parity, points.lit, points.value) if lit]
+    if not shifts:
+        raise TransferError("the sequence has no lit point")
+    return float(np.mean(shifts))
 
 
 def transfer(frames, outputs, low, high, kept, ideal, swap):
@@ -260,25 +306,28 @@ def transfer(frames, outputs, low, high, kept, ideal, swap):
     """
     for name, value in (("low", low), ("high", high), ("ideal", ideal), ("swap", swap)):
         number(name, value)
-    missing = [frame.number for frame in frames_of(frames, "sweep") if frame.number not in outputs]
+    missing = [frame.number for frame in frames_of(frames, *SWEEPS) if frame.number not in outputs]
     if missing:
         raise TransferError(f"no readout for frames {missing[:5]}")
-    points, parities, differences, values = readouts(frames, outputs, low, high)
-    if not np.all(np.isfinite(values)):
+    points = readouts(frames, outputs, low, high)
+    if not np.all(np.isfinite(points.value)):
         raise TransferError("a readout is not a finite number")
 
-    # Fit the points from one end to the other, chosen by input
-    fitted = (points >= LOW_END) & (points <= HIGH_END)
-    slope, intercept = line_fit(differences[fitted], values[fitted])
+    # Fit the points of both sweeps from one end to the other, chosen by input
+    fitted = (points.point >= LOW_END) & (points.point <= HIGH_END)
+    x, y = points.difference, points.value
+    slope, intercept = line_fit(x[fitted], y[fitted])
     parity_fits = {}
     for parity in PARITIES:
-        chosen = fitted & (parities == parity)
-        parity_fits[parity] = line_fit(differences[chosen], values[chosen])
+        chosen = fitted & (points.parity == parity)
+        parity_fits[parity] = line_fit(x[chosen], y[chosen])
+    dark = fitted & ~points.lit
+    dark_fit = line_fit(x[dark], y[dark])
 
     # Check the ends, the slope and the calibration
     ends = {}
     for point, target in ((LOW_END, -SWING), (HIGH_END, SWING)):
-        ends[point] = float(np.mean(values[points == point])) - target
+        ends[point] = float(np.mean(y[points.point == point])) - target
     reasons = []
     if kept:
         reasons.append("the calibrated gain is more than 25 % off T/(2C), so the nominal "
@@ -289,11 +338,12 @@ def transfer(frames, outputs, low, high, kept, ideal, swap):
     if not abs(slope / ideal - 1) <= GAIN_GUARD:
         reasons.append(f"the fitted slope is {slope / ideal:.3f} times T/(2C)")
 
-    # Take the deviation from the fit, or from the ideal line when a guard trips
-    line = ideal * differences[fitted] if reasons else slope * differences[fitted] + intercept
-    deviation = float(np.max(np.abs(values[fitted] - line)))
+    # Take the deviations from the fits, or from the ideal line when a guard trips
+    deviation = largest_deviation(x[fitted], y[fitted], (slope, intercept), reasons, ideal)
+    dark_deviation = largest_deviation(x[dark], y[dark], dark_fit, reasons, ideal)
     return Transfer(
-        inl_pct=100 * deviation / RANGE,
+        inl_pct=100 * deviation / RANGE, inl_dark_pct=100 * dark_deviation / RANGE,
+        lit_shift_mv=lit_shift(points) * 1e3,
         end_low_error_mv=ends[LOW_END] * 1e3, end_high_error_mv=ends[HIGH_END] * 1e3,
         slope_mv_per_na=slope * 1e-6, intercept_mv=intercept * 1e3,
         slope_odd_mv_per_na=parity_fits["odd"][0] * 1e-6,
@@ -376,7 +426,7 @@ def read_run(folder, sizing):
 
     # Read each judged frame's output
     outputs = {frame.number: sample(wave, "v(out)", setup.readout[frame.number]) - values["vref_v"]
-               for frame in setup.frames if frame.stage == "sweep"}
+               for frame in frames_of(setup.frames, *SWEEPS)}
 
     # Read C1 on either side of the even swap
     # Its top plate is on b whenever sel1 is closed.
@@ -399,7 +449,8 @@ def main(argv=None):
     text = bench_sources(args.sizing)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
-    print(f"wrote {args.out}: {len(sequence())} frames, {POINTS} differences in both parities")
+    print(f"wrote {args.out}: {len(sequence())} frames, {POINTS} differences from the dark and "
+          f"{HIGH_END - LOW_END - 1} between lit frames, each in both parities")
 
 
 if __name__ == "__main__":

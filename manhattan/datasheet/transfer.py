@@ -14,11 +14,15 @@ from .plots import COLOURS, CORNERS, DPI, SIZE_IN, DatasheetError, finish
 BENCH = "ctia_transfer"
 TRANSFER = "ctia_transfer.png"
 INL = "ctia_transfer_inl.png"
-MARKERS = {"odd": "o", "even": "x"}
+SETS = {"from the dark": ("o", False), "lit": ("x", True)}
 INL_LIMIT_PCT = 0.5
 
+# Draw the corners of the sign-off run, the fast, hot, low-supply crossing among them
+TRANSFER_CORNERS = (*CORNERS, "ff_hot_low")
+TRANSFER_COLOURS = {**COLOURS, "ff_hot_low": "tab:purple"}
 
-def read_corners(spec, sizing, corners=CORNERS):
+
+def read_corners(spec, sizing, corners=TRANSFER_CORNERS):
     """Each corner's figures and points from the spec folder of a signoff run."""
     found = {}
     for corner in corners:
@@ -34,9 +38,8 @@ def read_corners(spec, sizing, corners=CORNERS):
 
 def deviations(result, points):
     """Each point's deviation from the joint fit, in % of the 0.6 V range."""
-    _, _, differences, values = points
-    line = result.slope_mv_per_na * 1e6 * differences + result.intercept_mv * 1e-3
-    return (values - line) / RANGE * 100
+    line = result.slope_mv_per_na * 1e6 * points.difference + result.intercept_mv * 1e-3
+    return (points.value - line) / RANGE * 100
 
 
 def save(figure, axes, bound, label, title, path):
@@ -52,7 +55,7 @@ def save(figure, axes, bound, label, title, path):
 
 
 def draw(corners, folder):
-    """Write the transfer and the INL plots, one curve of each parity per corner."""
+    """Write the transfer and the INL plots, one curve of each sweep per corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -60,12 +63,10 @@ def draw(corners, folder):
     figure = Figure(figsize=SIZE_IN, dpi=DPI)
     axes = figure.add_subplot()
     for corner, (result, points) in corners.items():
-        numbers, parities, differences, values = points
-        for parity, marker in MARKERS.items():
-            chosen = parities == parity
-            axes.plot(differences[chosen] * 1e9, values[chosen] * 1e3, marker, ms=4,
-                      color=COLOURS[corner], fillstyle="none",
-                      label=f"{corner}, {parity} frames")
+        for name, (marker, lit) in SETS.items():
+            chosen = points.lit == lit
+            axes.plot(points.difference[chosen] * 1e9, points.value[chosen] * 1e3, marker, ms=4,
+                      color=TRANSFER_COLOURS[corner], fillstyle="none", label=f"{corner}, {name}")
     save(figure, axes, RANGE / 2 * 1e3, "out − vref at readout (mV)",
          "CTIA difference transfer, ends at vref ± 0.3 V", folder / TRANSFER)
 
@@ -73,17 +74,16 @@ def draw(corners, folder):
     figure = Figure(figsize=SIZE_IN, dpi=DPI)
     axes = figure.add_subplot()
     for corner, (result, points) in corners.items():
-        numbers, parities, differences, values = points
-        fitted = (numbers >= LOW_END) & (numbers <= HIGH_END)
+        fitted = (points.point >= LOW_END) & (points.point <= HIGH_END)
         deviation = deviations(result, points)
-        for parity, marker in MARKERS.items():
-            chosen = fitted & (parities == parity)
-            order = np.argsort(differences[chosen])
-            axes.plot(differences[chosen][order] * 1e9, deviation[chosen][order], marker + "-",
-                      ms=4, lw=0.8, color=COLOURS[corner], fillstyle="none",
-                      label=f"{corner}, {parity} frames, inl_pct {result.inl_pct:.3f}")
+        for name, (marker, lit) in SETS.items():
+            chosen = fitted & (points.lit == lit)
+            order = np.argsort(points.difference[chosen], kind="stable")
+            label = f"{corner}, {name}" + ("" if lit else f", inl_pct {result.inl_pct:.3f}")
+            axes.plot(points.difference[chosen][order] * 1e9, deviation[chosen][order], marker + "-",
+                      ms=4, lw=0.8, color=TRANSFER_COLOURS[corner], fillstyle="none", label=label)
     save(figure, axes, INL_LIMIT_PCT, "deviation from the fitted line (% of 0.6 V)",
-         "CTIA INL over both range ends, both parities in one fit", folder / INL)
+         "CTIA INL over both range ends, both sweeps and parities in one fit", folder / INL)
     return [folder / TRANSFER, folder / INL]
 
 

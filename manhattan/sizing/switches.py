@@ -26,15 +26,24 @@ class Role:
     low: float
     high: float
     injection: tuple
+    p_w: float | None = None
 
 
 # Set each role's PMOS length, its node range when on and its injection points, as offsets from
 # vref in V. The NMOS stays at minimum length in every role, because sg13_lv_nmos at L = 1 um
 # leaks more at ff, 85 °C (reverse short-channel effect).
 N_L = 0.13
+
+# Give the select switches' PMOS the template's narrowest finger
+# Its dummy is on while the switch holds the plate, with its gate at 0 V and its channel at the
+# plate, which rises to about 1.12 V at ff, 85 °C, 1.14 V. The dummy's gate current (107 pA for
+# 0.5 um by 1 um there) and the switch's subthreshold current then discharge the held plate, and
+# both shrink with the finger. Leaving the dummy out cuts the loss further, but the switch's
+# injection then moves a stored full scale by more than the capacitor swap row allows.
+SELECT_P_W = 0.3
 ROLES = {
     "commutator": Role("sw1 to sw4", 0.13, -0.31, 0.31, (-0.3, 0.0, 0.3)),
-    "select": Role("sw5, sw6", 1.0, -0.31, 0.31, (-0.3, 0.0, 0.3)),
+    "select": Role("sw5, sw6", 1.0, -0.31, 0.31, (-0.3, 0.0, 0.3), SELECT_P_W),
     "photodiode": Role("sw0", 0.13, -0.12, 0.02, (-0.12, 0.0, 0.02)),
 }
 
@@ -56,11 +65,11 @@ PLATE_HZ = 1e6
 # because the shared time steps of several candidates moved each result by up to 0.1 mV.
 TOLERANCES = ".option reltol=1e-5 vntol=1e-8"
 
-# Hold the floating plate at vref + 0.6 V at the fast, hot, low-supply crossing
+# Hold the floating plate at vref + 0.6 V at the fast, hot, low-supply corner of the sign-off
 LEAK_CROSSING = "ff_hot_low"
 LEAK_PLATE_OFFSET = 0.6
 LEAK_OFFSETS = (-0.3, 0.0, 0.3)
-CROSSINGS_FILE = "signoff/crossings.toml"
+CROSSINGS_FILE = "signoff/ctia.toml"
 
 # Set the limits of the choice
 POLE_RATIO = 5
@@ -88,10 +97,12 @@ def node_range(role):
     return [round(v, 4) for v in np.linspace(VREF + spec.low, VREF + spec.high, R_POINTS)]
 
 
-def switch_lines(tag, a, b, en, en_b, w, nf, p_l, dummies=True):
-    """The devices of cmos_switch from a to b at one candidate size, with or without its dummies."""
+def switch_lines(tag, a, b, en, en_b, w, nf, role, dummies=True):
+    """The devices of cmos_switch from a to b at one candidate size of a role, with or without
+    its dummies."""
+    spec = ROLES[role]
     size = {"n_w": round(w * 1000), "n_l": round(N_L * 1000), "n_nf": nf,
-            "p_w": round(w * 1000), "p_l": round(p_l * 1000), "p_nf": nf}
+            "p_w": round((spec.p_w or w) * 1000), "p_l": round(spec.p_l * 1000), "p_nf": nf}
     switch = circuits.cmos_switch(f"switch_{tag}", size)
     nets = {"a": a, "b": b, "en": en, "en_b": en_b, "vdd": "vdd", "vss": "vss"}
     kept = [device for device in switch.devices if dummies or device.name in ("MN", "MP")]
@@ -111,7 +122,7 @@ def deck(corner, role, w, nf):
 
     # Hold the resistance switch on with 1 mV across it
     lines += [f"von en_on 0 {vdd}", "vonb enb_on 0 0", f"vr ra 0 {VREF}", f"vab rb ra {R_STEP}"]
-    lines += switch_lines("r", "ra", "rb", "en_on", "enb_on", w, nf, spec.p_l)
+    lines += switch_lines("r", "ra", "rb", "en_on", "enb_on", w, nf, role)
 
     # Open the injection switches on the schedule's edge into the hold capacitor
     stop = EDGE_START + EDGE
@@ -121,14 +132,14 @@ def deck(corner, role, w, nf):
         for dummies in (1, 0):
             tag = f"i{j}_{dummies}"
             lines.append(f"v{tag} a{tag} 0 {VREF + offset:.4g}")
-            lines += switch_lines(tag, f"a{tag}", f"b{tag}", "en_t", "enb_t", w, nf, spec.p_l, dummies)
+            lines += switch_lines(tag, f"a{tag}", f"b{tag}", "en_t", "enb_t", w, nf, role, dummies)
             lines.append(f"c{tag} b{tag} 0 {HOLD_C}")
 
     # Drive the floating plate of the open select switch with a small signal
     if role == "select":
         lines += ["voff en_off 0 0", f"voffb enb_off 0 {vdd}", f"vpa pa 0 {VREF}",
                   f"vp pb 0 dc {VREF + PLATE_OFFSET:.4g} ac 1"]
-        lines += switch_lines("p", "pa", "pb", "en_off", "enb_off", w, nf, spec.p_l)
+        lines += switch_lines("p", "pa", "pb", "en_off", "enb_off", w, nf, role)
 
     lines += [TOLERANCES, ".control", "set num_threads=1", "option numdgt=8"]
     for v in node_range(role):
@@ -156,7 +167,7 @@ def leak_deck(corner, w, nf):
     for j, offset in enumerate(LEAK_OFFSETS):
         lines += [f"vla{j} la{j} 0 {VREF + offset:.4g}",
                   f"vlb{j} lb{j} 0 {VREF + LEAK_PLATE_OFFSET:.4g}"]
-        lines += switch_lines(str(j), f"la{j}", f"lb{j}", "en_off", "enb_off", w, nf, spec.p_l)
+        lines += switch_lines(str(j), f"la{j}", f"lb{j}", "en_off", "enb_off", w, nf, "select")
     currents = " ".join(f"i(vlb{j})" for j in range(len(LEAK_OFFSETS)))
     lines += [".control", "set num_threads=1", "option numdgt=8", "op", f"print {currents}",
               ".endc", ".end"]
@@ -224,11 +235,12 @@ def leak_rows(stdout, w, nf):
 
 
 def header(corner, role):
-    p_l = ROLES["select" if role == "leak" else role].p_l
+    spec = ROLES["select" if role == "leak" else role]
+    p_w = "" if spec.p_w is None else f" p_w_um {spec.p_w}"
     return [f"# {role} switch table written by {GENERATOR} --corner {corner['name']} --role {role}; "
             "do not edit",
             f"# corner {corner['name']} process {corner['process']} temp {corner['temp']} "
-            f"vdd {corner['vdd']} role {role} n_l_um {N_L} p_l_um {p_l}"]
+            f"vdd {corner['vdd']} role {role} n_l_um {N_L} p_l_um {spec.p_l}{p_w}"]
 
 
 def write(path, corner, role, rows):
@@ -241,10 +253,10 @@ def write(path, corner, role, rows):
 
 
 def leak_corner(crossings=CROSSINGS_FILE):
-    """The leakage crossing of the crossings file."""
+    """The leakage corner of the sign-off configuration."""
     path = Path(crossings)
     if not path.is_file():
-        raise TableError(f"the crossings file {path} is missing")
+        raise TableError(f"the configuration {path} is missing")
     found = {c["name"]: c for c in tomllib.loads(path.read_text()).get("corner", [])}
     if LEAK_CROSSING not in found:
         raise TableError(f"{path} has no corner {LEAK_CROSSING}")
@@ -382,7 +394,8 @@ def choose(tables, leak, figures, candidates=CANDIDATES):
             continue
         candidate, resistances = picked
         w, nf = candidate
-        values = {"n_w_um": w, "n_l_um": N_L, "n_nf": nf, "p_w_um": w, "p_l_um": spec.p_l, "p_nf": nf}
+        values = {"n_w_um": w, "n_l_um": N_L, "n_nf": nf, "p_w_um": spec.p_w or w, "p_l_um": spec.p_l,
+                  "p_nf": nf}
         for name in figures:
             values[f"r_{name}_kohm"] = resistances[name]
             values[f"r_limit_{name}_kohm"] = bounds[name][role]

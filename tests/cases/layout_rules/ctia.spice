@@ -83,7 +83,7 @@ XMPD b en b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 * cmos_switch_sel: schematic written by manhattan.netlist
 .subckt cmos_switch_sel a b en en_b vdd vss
 XMN b en a vss sg13_lv_nmos w=1u l=0.13u ng=2 m=1
-XMP b en_b a vdd sg13_lv_pmos w=1u l=1u ng=2 m=1
+XMP b en_b a vdd sg13_lv_pmos w=0.6u l=1u ng=2 m=1
 XMND b en_b b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMPD b en b vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XMPD b en b vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=1
 .ends cmos_switch_sel
