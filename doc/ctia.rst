@@ -5,9 +5,13 @@ ctia is the pixel's frame-difference integrator. It holds the
 folded-cascode OTA, the two 201 fF capacitors of cap_array_ctia and six
 switches, and it reads the difference of the photocurrents of two
 consecutive frames, out − vref = (I(k) − I(k−1))·T/(2C), in every frame.
-signoff judges its layout in drc, lvs and pex and runs ctia_transfer on its
-netlist with R and C from Magic, and ``tests/test_schedule.py`` holds it to
-the numpy charge model on the schematic and on the extracted netlist.
+After extraction it holds that line to the INL row at tt, slow and fast. At
+ff, 85 °C and 1.14 V, and at sf, 85 °C and 1.14 V, it misses the row when
+both frames of a pair are lit, because a held plate near VDD loses charge
+(Transfer bench). signoff judges its layout in drc, lvs and pex and runs
+ctia_transfer on its netlist with R and C from Magic, and
+``tests/test_schedule.py`` holds it to the numpy charge model on the
+schematic and on the extracted netlist.
 
 The circuit
 -----------
@@ -164,8 +168,9 @@ under the array's vss ring at the block's left edge, makes the two equal.
 ``python -m manhattan.ctia.plates NETLIST`` sums each top plate's
 capacitances to every other net from an extracted netlist, with the pieces
 of a net taken together. The table gives its figures on the netlist
-(``build/signoff/ctia/netlists/ctia.spice``) of ``signoff run
-signoff/ctia.toml -v`` at commit f91832d. The substrate is tied to ``vss``
+(``build/extracted/ctia.spice``) of ``make extracted`` at commit 737937b,
+which ``signoff extract`` writes from the same extraction as ``signoff run``.
+The substrate is tied to ``vss``
 in the block, so its share is in that column. ``tests/test_plates.py``
 compares each total with the current of an ngspice AC run of the same
 netlist's R and C, with every other net held, and they agree to 0.001 fF.
@@ -185,29 +190,29 @@ netlist's R and C, with every other net held, and they agree to 0.001 fF.
    * - t1
      - 3.72
      - 6.17
-     - 0.34
+     - 0.36
      - 1.06
      - 0.91
-     - 0.78 and 0.58
-     - 0.26
-     - 10.10
+     - 0.79 and 0.59
+     - 0.25
+     - 10.13
    * - t2
      - 4.01
      - 6.18
-     - 0.35
+     - 0.37
      - 1.50
      - 0.91
-     - 0.53 and 0.57
-     - 0.14
-     - 10.18
+     - 0.53 and 0.58
+     - 0.16
+     - 10.23
 
 Beside the array's own 4.86 fF (t1) and 3.38 fF (t2) to other nets and the
-select switch's 9.15 fF of device capacitance, which the schematic already
+select switch's 6.06 fF of device capacitance, which the schematic already
 holds, each plate carries about 10 fF of wiring besides its own bottom plate.
 That is over the plan's budget of 1 % of C (``library:miss:floating_plate``),
 but the two plates' fixed parts are equal.
 
-.. list-table:: Drawing steps, ctia_transfer at tt on a C-only extraction
+.. list-table:: Drawing steps, ctia_transfer's sweep from the dark at tt on a C-only extraction, with the earlier 2 × 0.5 um select PMOS
    :header-rows: 1
 
    * - Drawing
@@ -250,6 +255,8 @@ The switches' sources reach 0.87 V, while the gm/ID tables stop at a VSB of
 for each role with its own ngspice runs (``make tables``, about 7 s). Each
 candidate has equal NMOS and PMOS fingers, 0.5 um × 2, 1 um × 2, 1 um × 4 or
 2 um × 4, and the smallest one that meets the on-resistance rule is chosen.
+The select switches' PMOS fingers are 0.3 um wide in every candidate, for the
+reason given below.
 
 The on-resistance of two commutators and one select switch in series, with
 the series capacitance C·(1 − β) of the loop, makes a pole. The rule puts that
@@ -274,10 +281,10 @@ resistance. sw0 has the same rule with the 100 fF photodiode capacitance.
      - 0.69 mV, −1.04 mV
    * - select (sw5, sw6)
      - 2 × 0.5 um / 0.13 um
-     - 2 × 0.5 um / 1 um
-     - 27.4, 45.4, 17.0 kΩ
+     - 2 × 0.3 um / 1 um
+     - 39.9, 68.1, 25.5 kΩ
      - 66.1, 73.7, 56.1 kΩ
-     - −1.02 mV, 10.94 mV
+     - 0.84 mV, 5.46 mV
    * - photodiode (sw0)
      - 2 × 0.5 um / 0.13 um
      - 2 × 0.5 um / 0.13 um
@@ -292,22 +299,29 @@ opened over the schedule's 5 ns edge. Every larger candidate injects more,
 so the smallest one decides every role.
 
 The select switches' PMOS is 1 um long because the held top plate rises to
-about 1.17 V, past VDD at 1.14 V. At ff, 85 °C and 1.14 V with the plate at
-vref + 0.6 V, the chosen select switch leaks 0.686 nA. Two of its figures go
-over the plan's design budgets, and the sizing lists both in the
-``[budget]`` table, which ``signoff/pending`` must name:
-
-* it injects −1.024 mV at fast with the node at 0.87 V, over the 1 mV budget
-* it puts 9.15 fF on the floating plate at tt, over 1 % of C (2.01 fF), because
-  its 1 um long PMOS dummy is on while the switch is off and alone gives
-  about 5.6 fF
+about 1.1 V when both frames of a pair are lit, near VDD at 1.14 V. Its
+fingers are the narrowest that the MOS template draws, 0.3 um, because a held
+plate loses charge through two paths that both shrink with the finger. The
+PMOS dummy is on while its switch is open, with its gate at 0 V and its
+channel at the plate, and its gate oxide passes 107 pA at 1.12 V at ff, 85 °C
+and 1.14 V for a dummy of 0.5 um × 1 um. The switch itself passes about as
+much subthreshold current there (113 pA for 2 × 0.5 um). Both figures come
+from a DC run of the switch's devices at that corner, outside the project's
+benches. At that corner, with the plate at
+vref + 0.6 V, the chosen select switch leaks 0.474 nA. The dummy stays,
+because the switch's uncompensated injection moves a stored full scale by
+more than ctia_swap allows (Transfer bench below). One of its figures goes
+over the plan's design budgets, and the sizing lists it in the ``[budget]``
+table, which ``signoff/pending`` must name. It puts 6.06 fF on the floating
+plate at tt, over 1 % of C (2.01 fF), mostly through its PMOS dummy, which is
+on while the switch is off.
 
 Each switch figure was compared once with a second calculation
 (``tests/test_switches.py``). The on-resistance at vref and tt equals the
 NMOS and the PMOS measured alone in parallel (6.88 kΩ both). The injection
 without dummies at 0.27 V is −0.954 mV against −0.751 mV for half the channel
-charge. The plate capacitance from a 10 mV ramp is 9.26 fF against 9.15 fF,
-and the leakage from the droop of a held plate is 0.677 nA against 0.686 nA.
+charge. The plate capacitance from a 10 mV ramp is 6.12 fF against 6.06 fF,
+and the leakage from the droop of a held plate is 0.469 nA against 0.473 nA.
 
 Frame schedule
 --------------
@@ -435,8 +449,9 @@ Schedule test
 
 ``benches/ctia_schedule.sp`` holds the CTIA with ota_bias fed by 250 nA, a
 continuous photocurrent through sw0 on 100 fF, 0.5 pF on ``out`` and
-vref = 0.57 V. ``tests/test_schedule.py`` runs it on the schematic and
-compares, in each judged frame, the output at readout and v(a) − v(b) near
+vref = 0.57 V. ``tests/test_schedule.py`` runs it on the schematic and on
+the extracted netlists of ctia and ota_bias from ``signoff extract`` (``make
+extracted``, which ``make pytest`` runs first), and compares, in each judged frame, the output at readout and v(a) − v(b) near
 the end of the store phase with the model, and the readout with the frame
 difference, each within 12 mV (2 % of the 0.6 V range). The full-scale
 current and C are the sizing's at each corner.
@@ -450,10 +465,12 @@ current and C are the sizing's at each corner.
 * ``full_scale_held`` runs four frames at full scale at ff, 85 °C and
   1.14 V, and gives the held top plates' range.
 
-The seven runs take about 10 s on 8 cores. The figures below come from
-``python -m pytest -s tests/test_schedule.py`` at commit 1537888, in mV.
+The figures below come from ``python -m pytest -s tests/test_schedule.py`` at
+commit 737937b, in mV. Its fourteen runs on the schematic and on the extracted
+netlists took 84 s side by side on 8 cores, a pairs run about 28 s on the
+schematic and 84 s on the extracted netlist.
 
-.. list-table:: Largest difference of each case
+.. list-table:: Largest difference of each case, schematic and extracted
    :header-rows: 1
 
    * - Case
@@ -461,28 +478,28 @@ The seven runs take about 10 s on 8 cores. The figures below come from
      - slow
      - fast
    * - pairs, readout against the model
-     - 4.8
-     - 4.9
-     - 4.6
+     - 4.9 and 2.8
+     - 4.5 and 3.1
+     - 5.2 and 2.8
    * - pairs, readout against the frame difference
-     - 4.8
-     - 4.9
-     - 4.6
+     - 4.9 and 2.8
+     - 4.5 and 3.1
+     - 5.2 and 2.8
    * - pairs, store v(a) − v(b) against the model
-     - 2.1
-     - 3.4
-     - 2.1
-   * - charged_start, frame 2, all three
-     - 0.7
-     - 1.8
-     - 1.0
+     - 2.0 and 9.4
+     - 3.3 and 10.2
+     - 2.0 and 9.9
+   * - charged_start, frame 2, the larger of readout and store
+     - 3.4 and 1.6
+     - 3.3 and 2.5
+     - 3.6 and 1.6
 
-In % of the 0.6 V range the largest differences are 0.80 %, 0.81 % and
-0.77 % at tt, slow and fast. The store value v(a) − v(b) changes sign from
-odd to even frames (−240.8 mV in frame 3 and +241.2 mV in frame 4 at tt),
+On the schematic the largest differences are 0.82 %, 0.76 % and 0.87 % of the
+0.6 V range at tt, slow and fast. The store value v(a) − v(b) changes sign
+from odd to even frames (−241.0 mV in frame 3 and +241.4 mV in frame 4 at tt),
 while the output keeps one sign convention.
 
-.. list-table:: pairs at tt, in mV
+.. list-table:: pairs at tt on the schematic, in mV
    :header-rows: 1
 
    * - Frame
@@ -494,24 +511,24 @@ while the output keeps one sign convention.
      - Model
    * - 2
      - even
-     - −212.6
+     - −214.9
      - −210.0
      - −210.0
      - 53.6
      - 54.0
    * - 3
      - odd
-     - 212.9
+     - 210.1
      - 210.0
      - 210.0
-     - −240.8
+     - −241.0
      - −242.9
    * - 4
      - even
-     - −1.9
+     - −2.8
      - 0.0
      - 0.0
-     - 241.2
+     - 241.4
      - 242.9
    * - 5
      - odd
@@ -522,66 +539,26 @@ while the output keeps one sign convention.
      - −54.0
    * - 6
      - even
-     - 212.9
+     - 210.1
      - 210.0
      - 210.0
-     - 240.8
+     - 241.0
      - 242.9
 
-At ff, 85 °C and 1.14 V, ``full_scale_held`` reads 12.8, 9.6 and 9.7 mV in
-frames 2 to 4 against 0 mV in the model. Frame 2 misses the 12 mV, so the
-case is a listed miss (an expected failure in the test, and a row in
-``signoff/pending``). The held top plates stay between 0.568 and 1.133 V
-(t1 from 0.853 V, t2 from 0.568 V), inside the 0.55 to 1.18 V that the
-mirrored capacitors should give. The select switches' leakage and the charge
-of their dummies cause the error. With the select PMOS length edited to
-0.5 um in an uncommitted copy of the sizing, the same case read 8.1, 9.0 and
-8.9 mV, and at 0.13 um 17.4, 31.0 and 27.3 mV. The 1 um
-length of the plan stays until ctia_residual judges the residual row at that
-crossing.
+At ff, 85 °C and 1.14 V, ``full_scale_held`` reads 4.6, 4.4 and 4.4 mV in
+frames 2 to 4 on the schematic against 0 mV in the model, and its stores lie
+3.9 mV from the model. The held top plates stay between 0.569 and 1.142 V
+(t1 from 0.856 V, t2 from 0.569 V). On the extracted netlist its readouts
+read 5.4, 6.9 and 5.9 mV, but its stores lie 12.4 to 13.1 mV from the model,
+over the 12 mV, so that case is a listed miss (an expected failure in the
+test, and ``library:miss:schedule_extracted_store`` in ``signoff/pending``).
+The store is read while the top plate of the stored capacitor moves, and the
+wiring capacitance of a, b, t1 and t2 takes a share of its charge. There the
+held plates stay between 0.569 and 1.108 V.
 
-The same seven runs go on the extracted netlists of ctia and ota_bias from
-``signoff extract`` (``make extracted``, which ``make pytest`` runs first).
-The probes keep the names a, b, t1 and t2, because the extraction keeps a
-plain node of each net. A netlist that is missing or older than its layout
-fails the extracted cases with a message. The figures below come from
-``python -m pytest -s tests/test_schedule.py`` at commit f91832d, in mV. The
-deck solves with KLU, and the fourteen runs took 110 s side by side on 8
-cores, a pairs run on the extracted netlist about 108 s against 37 s on the
-schematic.
-
-.. list-table:: Largest difference of each case, schematic and extracted
-   :header-rows: 1
-
-   * - Case
-     - tt
-     - slow
-     - fast
-   * - pairs, readout against the model
-     - 4.8 and 1.6
-     - 4.8 and 1.7
-     - 4.6 and 2.4
-   * - pairs, store v(a) − v(b) against the model
-     - 2.1 and 9.5
-     - 3.4 and 10.4
-     - 2.1 and 9.9
-   * - charged_start, frame 2, the larger of readout and store
-     - 0.7 and 1.5
-     - 1.8 and 2.6
-     - 1.0 and 1.7
-
-On the extracted netlist the readouts lie closer to the model, and the store
-values v(a) − v(b) further from it. The store is read while the top plate of
-the stored capacitor moves, and its wiring capacitance takes a share of the
-charge. With the capacitors on a, b, t1 and t2 taken out of the extraction,
-the store of ``full_scale_held`` falls from 13.3 to 3.3 mV.
-On the extracted netlist ``full_scale_held`` at ff, 85 °C and 1.14 V reads
-12.3 mV at readout in frame 2, and its stores in frames 2 to 4 lie 12.6 to
-13.3 mV off the model. It misses the 12 mV like the schematic and is a
-listed miss too (``library:miss:schedule_extracted_store``). The held plates
-stay between 0.569 and 1.101 V. The figure of 3.3 mV without the plates'
-capacitors comes from an earlier run of the same drawing without KLU, with
-the extracted netlist edited in a run folder.
+The probes keep the names a, b, t1 and t2 on the extracted netlist, because
+the extraction keeps a plain node of each net. A netlist that is missing or
+older than its layout fails the extracted cases with a message.
 
 Schedule faults
 ---------------
@@ -611,7 +588,7 @@ manhattan.ctia.transfer`` writes from the frame schedule and the sizing's
 typical capacitance (``make schedule``). signoff's ``rebuilt`` check holds
 the committed file equal to a fresh write.
 
-One ngspice run makes three transients of the same 105-frame sequence, each
+One ngspice run makes three transients of the same 174-frame sequence, each
 from the power-up reset, and changes the photocurrents between them with
 ``alterparam``:
 
@@ -623,30 +600,39 @@ from the power-up reset, and changes the photocurrents between them with
    land at vref − 0.3 V and vref + 0.3 V. Frames 8 and 11 read the upper end
    and frames 9 and 12 the lower one, and each end difference is adjusted
    once by its mean error and the calibrated gain.
-3. Sweep runs all 105 frames. 31 differences step evenly from 1.25 times
+3. Sweep runs all 174 frames. 31 differences step evenly from 1.25 times
    below to 1.25 times above the mid-point of the two ends, so points 4 and
-   28 are exactly the ends.
+   28 are exactly the ends. Each difference is measured from the dark, and
+   each one between the ends also between two lit frames.
 
 When the calibrated gain is more than 25 % off T/(2C), the control script
 keeps the nominal current and prints ``calibration_kept = 1``, so a dead
 capacitor never scales the currents by a nonsense gain.
 
-Each difference is measured in a triple of frames: a lead frame at the level
-L = max(0, −(d_low + d_high)), a frame at L + d and a frame at
-L + d + d', where d' is the mirror point of d about the middle. The lead
-frame is not judged. A triple has three frames, so the next one starts in
-the other parity, and each pair of mirror points runs twice, which measures
-every difference once in each parity. A positive difference therefore
-follows a dark frame, and a negative difference reads a dark frame after the
-stored current. L is twice the output offset over the gain, so the store
-and subtract phases of a fitted point stay within vref ± 0.3 V widened by
-about twice the output offset.
+Each difference is measured in a triple of frames, whose first frame is not
+judged. A triple has three frames, so the next one starts in the other
+parity, and each pair of mirror points runs twice, which measures every
+difference once in each parity. Let d' be the mirror point of d about the
+middle, L = max(0, −(d_low + d_high)) and T = L + d_high, the upper end's
+current.
+
+* The sweep from the dark runs L, L + d and L + d + d' for the 31 points, so
+  a positive difference follows a dark frame, and a negative difference
+  reads a dark frame after the stored current.
+* The lit sweep runs T − d, T and T + d' for the 23 points between the ends,
+  so both frames of every judged pair carry light and one of them is at the
+  upper end's current. Its middle point is a still scene at full light.
+
+L is twice the output offset over the gain, so the store and subtract phases
+of a fitted point stay within vref ± 0.3 V widened by about twice the output
+offset. A held top plate sits at vref plus its stored value and rises by the
+next store's swing, so in the lit sweep it reaches about 1.1 V.
 
 The post script, ``python -m benches.ctia_transfer``, reads each judged
 frame's output 0.1 us before the end of its readout phase. It fits one
-least-squares line through the 50 points from point 4 to point 28, both
-parities with one sign, chosen by their input. inl_pct is the largest
-deviation from that line in % of 0.6 V.
+least-squares line through the 96 points from point 4 to point 28 of both
+sweeps, both parities with one sign, chosen by their input. inl_pct is the
+largest deviation from that line in % of 0.6 V.
 
 .. list-table:: Figures of ctia_transfer
    :header-rows: 1
@@ -654,7 +640,12 @@ deviation from that line in % of 0.6 V.
    * - Figure
      - Meaning
    * - inl_pct
-     - largest deviation from the fitted line, in % of 0.6 V
+     - largest deviation from the line through both sweeps, in % of 0.6 V
+   * - inl_dark_pct
+     - the same for the sweep from the dark alone, with its own line
+   * - lit_shift_mv
+     - mean of each lit readout less the readout from the dark of the same
+       point and parity
    * - end_low_error_mv, end_high_error_mv
      - mean readout of point 4 or 28 over both parities, less −0.3 V or
        +0.3 V
@@ -672,10 +663,11 @@ deviation from that line in % of 0.6 V.
 The fit is used only when each end lies within 2 mV of its target, the
 fitted slope lies within 25 % of T/(2C) and the calibration kept its own
 gain. When a guard trips, the post script writes the reason into
-``run.log`` and prints as inl_pct the largest deviation from the ideal line
-through vref, out − vref = d·T/(2C), so a broken transfer fails the row on a
-number. A missing or garbled run file stops the post script with a message
-and a non-zero exit, which signoff counts as a failed run.
+``run.log`` and prints as inl_pct and inl_dark_pct the largest deviation from
+the ideal line through vref, out − vref = d·T/(2C), so a broken transfer
+fails the row on a number. A missing or garbled run file stops the post
+script with a message and a non-zero exit, which signoff counts as a failed
+run.
 
 The capacitor swap case reuses the calibration frames. C1 stores full scale
 in the odd frame 5, and at the store-to-subtract edge of the dark even frame
@@ -685,70 +677,15 @@ sel1 starts to fall at the end of frame 5's store phase. The project row
 ctia_swap holds it within ±12 mV, 2 % of the 0.6 V range. Select switches
 driven from one shared pair lost 246 mV there in the design review.
 
-The schematic's figures below come from ``signoff run signoff/ctia.toml`` at
-commit c2482a4, which simulated the ctia schematic with the extracted sw0
-and bias cell, before the deck let its time step grow past 100 ns. Each
-corner ran on one thread, beside the other benches on 8 cores. The deck runs
-with reltol = 1e-5 and a 100 ns output step. At the default reltol the
-readouts moved by up to 0.5 mV with the time step, and at 1e-4 the sweep
-stopped on a too-small time step at one crossing. At fast, edited copies of
-the deck gave 0.3898 % with Gear integration at the same tolerance and
-0.3875 % at reltol = 1e-4 with a 20 ns step, against 0.3854 % here.
-
-.. list-table:: ctia_transfer on the schematic
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - inl_pct (row: at most 0.5)
-     - 0.279
-     - 0.160
-     - 0.385
-   * - end_low_error_mv
-     - 0.003
-     - 0.004
-     - −0.004
-   * - end_high_error_mv
-     - 0.011
-     - 0.006
-     - 0.022
-   * - full_scale_na
-     - 5.921
-     - 6.520
-     - 5.324
-   * - offset_mv
-     - 3.57
-     - 2.25
-     - 5.64
-   * - slope_odd_mv_per_na, slope_even_mv_per_na
-     - 50.571, 50.571
-     - 45.929, 45.929
-     - 56.232, 56.234
-   * - intercept_odd_mv, intercept_even_mv
-     - 3.762, 3.758
-     - 2.113, 2.112
-     - 5.558, 5.547
-   * - swap_error_mv (project row: within ±12)
-     - 5.03
-     - 6.30
-     - 4.97
-   * - run time, in s
-     - 192
-     - 182
-     - 201
-
-Since the layout exists, signoff runs the deck on the extracted CTIA with R
-and C from Magic (1107 resistors and 291.8 fF of wiring). The figures below
-come from ``signoff run signoff/ctia.toml -v`` at commit f91832d, with every
-corner on one thread beside the other benches and a pytest run on 8 cores.
-The deck now lets its time step grow to 1 us between the control edges
-(``tran 100n tstop 0 1u``), which on a C-only extraction at tt moved inl_pct
-from 0.137 to 0.142 % and took the run from 258 to 165 s. It also solves
-with KLU, which on this netlist at tt took a run from 353 to 164 s and moved
-inl_pct by 0.0001 %. An earlier signoff run of this drawing without KLU gave
-0.123, 0.127 and 0.242 % in 630, 591 and 672 s.
+signoff runs the deck on the extracted CTIA with R and C from Magic at tt,
+slow, fast and ff_hot_low (ff, 85 °C, 1.14 V, the capacitors bcs), which
+``signoff/ctia.toml`` adds to the specification's corners. The deck runs with
+reltol = 1e-5, solves with KLU and lets its time step grow to 1 us between
+the control edges (``tran 100n tstop 0 1u``). At the default reltol the
+readouts moved by up to 0.5 mV with the time step. The figures below come
+from the ``signoff run signoff/ctia.toml -v`` of ``.ci/run`` on a clean clone
+of commit 737937b, with every corner on one thread beside the other benches
+on 8 cores.
 
 .. list-table:: ctia_transfer on the extracted CTIA
    :header-rows: 1
@@ -757,148 +694,197 @@ inl_pct by 0.0001 %. An earlier signoff run of this drawing without KLU gave
      - tt
      - slow
      - fast
+     - ff_hot_low
    * - inl_pct (row: at most 0.5)
-     - 0.121
-     - 0.127
-     - 0.240
+     - 0.272
+     - 0.341
+     - 0.246
+     - 0.861
+   * - inl_dark_pct
+     - 0.154
+     - 0.189
+     - 0.133
+     - 0.345
+   * - lit_shift_mv
+     - 1.10
+     - 1.59
+     - 0.61
+     - 3.35
    * - end_low_error_mv
-     - −0.001
-     - −0.009
-     - −0.006
+     - 0.001
+     - 0.002
+     - −0.005
+     - −0.012
    * - end_high_error_mv
      - 0.004
-     - −0.012
-     - 0.110
+     - 0.004
+     - 0.002
+     - −0.022
    * - full_scale_na
-     - 6.056
-     - 6.659
-     - 5.455
+     - 6.103
+     - 6.706
+     - 5.501
+     - 5.517
    * - offset_mv
-     - 3.30
-     - 1.86
-     - 5.08
+     - 1.77
+     - 1.09
+     - 2.46
+     - 5.81
    * - slope_odd_mv_per_na, slope_even_mv_per_na
-     - 49.457, 49.472
-     - 44.979, 44.997
-     - 54.910, 54.908
+     - 49.170, 49.182
+     - 44.752, 44.763
+     - 54.544, 54.554
+     - 54.382, 54.393
    * - intercept_odd_mv, intercept_even_mv
-     - 3.159, 2.459
-     - 1.608, 0.992
-     - 4.692, 3.911
+     - 2.271, 1.499
+     - 1.714, 1.018
+     - 2.744, 1.867
+     - 5.667, 4.837
    * - swap_error_mv (project row: within ±12)
-     - 8.68
-     - 9.61
-     - 9.40
-   * - run time, in s
-     - 330
-     - 302
-     - 356
+     - 7.82
+     - 8.31
+     - 9.18
+     - 7.77
 
-The extracted cell reads a smaller inl_pct than the schematic at tt and fast.
-Its parities differ by 0.7 mV in offset and by 0.03 % in gain. The
-|d|-shaped bend of the schematic is smaller, because the remaining couplings
-between ``a``, ``b``, ``in`` and ``out`` act the opposite way: they raise the
-gain of the stored frame. swap_error_mv is about 4 mV larger than on the
-schematic, because each top plate carries about 10 fF of fixed parasitics
-besides its own bottom plate (Layout section) and the held value shares its
-charge with them.
+ctia_inl is met at tt, slow and fast and missed at ff_hot_low, where it is
+listed in ``signoff/pending`` (``ctia:spec:ctia_inl``) with its best figure.
+The project row ctia_inl_met holds the same figure to 0.5 % at the three
+corners of the specification, so that a loss there fails the sign-off, and
+the planted fault cap_shorted_inl fails that row. At ff_hot_low the cell does
+not read out − vref = (I(k) − I(k−1))·T/(2C) to the row when both frames of
+a pair are lit. A held top plate that rises toward VDD loses charge through
+the gate oxide of its select switch's PMOS dummy and through the switch's
+subthreshold current, so the stored value reads back smaller and the lit
+pairs read high (lit_shift_mv). The sweep from the dark alone reads
+0.345 % there. The loss grows with the sum of the two frames' light,
+not with their difference, so no line takes it up.
+
+Four select switches were run on the extracted cell at ff_hot_low, each with
+the 1 um PMOS length. The earlier sizing ran with ``signoff sim
+signoff/crossings.toml ctia_transfer`` on the layout of commit 8265d09 with
+this bench, and this drawing in the sign-off run above. The drawn strip needs
+the dummy finger, so the two without a dummy ran the deck on edited extracted
+netlists. The 2 × 0.3 um case is this drawing's netlist with the dummy's
+device lines taken out. The 1 × 0.3 um case is the earlier drawing's netlist
+with the dummy and one finger taken out and the other finger narrowed to
+0.3 um. Those runs took the corner's models and cells as signoff does
+(``tests/benchrun.py``), outside signoff.
+
+.. list-table:: Select switches at ff_hot_low, extracted
+   :header-rows: 1
+
+   * - Select PMOS
+     - inl_pct
+     - swap_error_mv
+     - Outcome
+   * - 2 × 0.5 um with its 0.5 um dummy (the earlier sizing)
+     - 1.020
+     - 6.43
+     - misses ctia_inl
+   * - 2 × 0.3 um with its 0.3 um dummy (this drawing)
+     - 0.861
+     - 7.77
+     - misses ctia_inl
+   * - 2 × 0.3 um without a dummy
+     - 0.219
+     - 15.86
+     - misses ctia_swap, also at tt (12.83 mV)
+   * - 1 × 0.3 um without a dummy
+     - 0.461
+     - 13.35
+     - misses ctia_swap, also at fast (13.22 mV), and the on-resistance limit
+
+Without the dummy, the charge that the switch injects as it opens stays on
+the held plate, and ctia_swap reads it. With this drawing ctia_inl and
+ctia_swap hold at every corner and crossing where they held with the earlier
+sizing, and each figure that misses improves. The OTA is unchanged.
 
 .. image:: pictures/ctia_transfer.png
 
 .. image:: pictures/ctia_transfer_inl.png
 
-``make transfer-plots`` draws both plots from the last ``make signoff``, and
-the ones shown come from the extracted run above. On the extracted cell the
-two parities lie 0.7 mV apart at tt and slow, and fast keeps a small peak at
-zero difference. On the schematic (commit c2482a4) the deviation had the
-shape of |d|, largest near zero difference and negative at both ends.
-Fitted apart, the negative differences, which read
-back a stored current, have 1.45, 0.74 and 1.77 % more gain at tt, slow and
-fast than the positive ones, whose stored current is dark. A held value thus
-reads back about 1 to 2 % larger than it was stored. The swap case shows the
-same sign and size, 1.7 to 2.1 % of the stored 0.3 V. The select switches
-and their dummies put 9.15 fF on the floating plate (4.5 % of C, over the
-plan's budget, ``[budget]`` in ``sizing/ctia.toml``), but these runs do not
-separate that charge from the switches' injection. The OTA's finite gain
-adds little: the charge model with a gain of 60 dB at vref and 50 dB at the
-ends gives 0.044 %. The extracted cell reads less, for the reasons given
-with its table.
+``make transfer-plots`` draws both plots from the last ``make signoff``. The
+ones shown were drawn by the same command, ``python -m
+manhattan.datasheet.transfer``, from the spec folder of the run of the corner
+table above. The lit sweep's points lie above those from the dark by about
+lit_shift_mv, most at the middle, where the still scene at full light holds
+both plates highest.
 
-ctia_transfer ran once at the twelve crossings of ``signoff/crossings.toml``
-(``signoff sim signoff/crossings.toml ctia_transfer`` at commit c2482a4, on
-the schematic, outside CI). Every crossing meets both rows. The largest
-inl_pct is 0.391 % at fs_cold_high (fs, −40 °C, 1.26 V), where the two
-branches' gains differ by 2.56 %, and the largest swap_error_mv is 9.23 mV
-at ss_cap_bcs.
+ctia_transfer ran once at the eleven other crossings of
+``signoff/crossings.toml`` after extraction, outside CI (``signoff sim
+signoff/crossings.toml ctia_transfer``, which also runs the four corners
+above, in a work tree whose GDS KLayout's LayoutDiff finds equal to that of
+commit 737937b). ctia_inl misses at sf_hot_low (sf, 85 °C,
+1.14 V), by the same loss through the fast PMOS devices, and ctia_swap misses
+at ss_cap_bcs, where a stored full scale shares its charge with the plate's
+capacitance against the bcs capacitors. ``signoff/pending`` lists both. The
+same run with the earlier 2 × 0.5 um select PMOS missed ctia_inl at
+ff_hot_low (1.020 %) and sf_hot_low (0.569 %) and ctia_swap at ss_cap_bcs
+(14.18 mV) and fs_hot_high (12.01 mV).
 
-.. list-table:: ctia_transfer at the crossings, on the schematic
+.. list-table:: ctia_transfer at the crossings, extracted
    :header-rows: 1
 
    * - Crossing
      - inl_pct
+     - inl_dark_pct
+     - lit_shift_mv
      - swap_error_mv
-     - full_scale_na
-     - offset_mv
    * - ss_cold
-     - 0.119
-     - 4.06
-     - 6.519
-     - 2.69
-   * - ff_hot_low
-     - 0.177
-     - 1.04
-     - 5.343
-     - 10.82
+     - 0.175
+     - 0.115
+     - 0.62
+     - 7.39
    * - ss_cap_bcs
-     - 0.202
-     - 9.23
-     - 5.346
-     - 2.84
+     - 0.365
+     - 0.209
+     - 1.77
+     - 12.20
    * - ff_cap_wcs
-     - 0.308
-     - 3.06
-     - 6.498
-     - 4.37
-   * - sf_cold_low
-     - 0.139
-     - 2.92
-     - 5.914
-     - 5.64
-   * - sf_hot_low
-     - 0.097
-     - 3.59
-     - 5.924
-     - 6.82
-   * - fs_cold_low
-     - 0.264
-     - 6.18
-     - 5.921
-     - 2.02
-   * - fs_hot_low
-     - 0.241
-     - 7.53
-     - 5.927
-     - 2.67
-   * - sf_cold_high
-     - 0.295
-     - 4.92
-     - 5.915
-     - 3.60
-   * - sf_hot_high
      - 0.216
-     - 5.39
-     - 5.924
-     - 5.43
+     - 0.122
+     - 0.61
+     - 5.93
+   * - sf_cold_low
+     - 0.283
+     - 0.166
+     - 1.16
+     - 7.43
+   * - sf_hot_low
+     - 0.558
+     - 0.272
+     - 2.52
+     - 7.91
+   * - fs_cold_low
+     - 0.193
+     - 0.106
+     - 0.60
+     - 8.88
+   * - fs_hot_low
+     - 0.410
+     - 0.196
+     - 1.63
+     - 9.67
+   * - sf_cold_high
+     - 0.220
+     - 0.128
+     - 0.70
+     - 7.97
+   * - sf_hot_high
+     - 0.432
+     - 0.232
+     - 1.95
+     - 8.72
    * - fs_cold_high
-     - 0.391
-     - 8.03
-     - 5.922
-     - 0.22
+     - 0.142
+     - 0.078
+     - 0.21
+     - 9.27
    * - fs_hot_high
-     - 0.328
-     - 9.17
-     - 5.929
-     - 1.54
+     - 0.327
+     - 0.162
+     - 1.20
+     - 10.53
 
 Transfer tests
 --------------
@@ -910,13 +896,20 @@ run folders. Transfers bowed by 0.45 and 0.55 % read those figures to
 and a slope of 0.74 or 1.26 times T/(2C) trips it where 0.76 and 1.24 do not.
 Two unequal bumps in either order and either parity give numpy's own
 least-squares figure, and a missing, truncated or garbled run file fails
-with a message. The tests also check that every difference is measured once
-in each parity, that points 4 and 28 are the ends, that no current is
-negative and that the PWL source follows the sequence.
+with a message. A lit sweep shifted by 3 mV either way reads lit_shift_mv of
+±3.0000 and inl_pct of 0.2604 %, numpy's figure, while inl_dark_pct stays at
+zero, and shifts of 0.99 and 1.01 times 5.76 mV read 0.495 and 0.505 %. A
+bump in the sweep from the dark and a larger one of the other sign in the lit
+sweep, in either order, give numpy's figure for both sweeps and for the dark
+one alone. The tests also check that every difference is measured once in
+each parity from the dark and, between the ends, once more between lit
+frames, that each judged pair's currents give its difference, that points 4
+and 28 are the ends, that no current is negative and that the PWL source
+follows the sequence.
 
 ``tests/test_transfer_bench.py`` runs the deck itself on an ideal stand-in
 (``tests/cases/ctia_standin.spice``: ideal switches and capacitors and an
-OTA with a gain of about 1e4), about 3 s a run. The stand-in runs the deck
+OTA with a gain of about 1e4), about 4 s a run. The stand-in runs the deck
 without its ``.options klu``, because KLU stops on the stand-in's ideal
 switches on a time step of about 1e-18 s, which a strict expected failure
 holds. With its gain at 0.76 of
@@ -924,11 +917,11 @@ T/(2C) the calibration follows (7.954 nA of full scale) and the ends land
 within 0.01 mV. At 0.74 the deck keeps the nominal 6.04 nA and the post
 script names the reason and prints 13.0 %. With 4 fF from C1's top plate to
 ground, C1's held value gains the plate's charge when the loop takes it back:
-swap_error_mv reads +5.99 mV against C_p·V/C = +5.96 mV by hand, and the even
-frames' negative differences read 2 % large, so inl_pct reads 0.610 %,
-as a fit of that bend gives by hand. A few femtofarads on one floating
-plate alone thus exceed the row, and the layout must keep the two plates'
-parasitics small and equal.
+swap_error_mv reads +5.99 mV against C_p·V/C = +5.96 mV by hand, and every
+even frame reads the previous frame's current 2 % large, so inl_pct reads
+0.740 % against 0.745 % for a fit of those readouts by hand. A few
+femtofarads on one floating plate alone thus exceed the row, and the layout
+must keep the two plates' parasitics small and equal.
 
 ``tests/test_transfer_model.py`` runs the bench's calibration, end
 adjustment and sweep on the charge model with an OTA whose input error is
@@ -936,8 +929,8 @@ x/A0 + k·x³, and compares inl_pct with the finite-gain bow by hand. A frame
 that stores u_prev and integrates u_cur reads
 x = d − G(d)/β + (C_pd/C)·(G(u_prev) + G(u_cur)) to first order, with
 β = C/(C + C_pd). With 60 dB at vref and 50 dB at the ends the model gives
-0.0436 % and the hand calculation 0.0441 %, and with 40 dB at the ends
-0.1437 % and 0.1480 %.
+0.0472 % and the hand calculation 0.0475 %, and with 40 dB at the ends
+0.1185 % and 0.1202 %.
 
 The patch ``tests/faults/cap_shorted.patch`` joins C1's plates in Metal5 in
 the CTIA's generator: a sheet fills the gap round t1's island, so that it
@@ -945,10 +938,12 @@ touches the ``b1`` bar. Two fault entries plant it. Under cap_shorted_lvs,
 lvs finds ``t1`` and ``a`` as one net and fails. Under cap_shorted_inl,
 signoff simulates the extracted layout of the faulted cell anyway. The
 calibrated gain falls to about half, the bench keeps the nominal current, the
-even frames read about zero, and ctia_inl fails at 50.02 to 50.03 % at the
-three corners, so the row fails on a printed figure and the run is not void.
-signoff runs that row alone at one corner after another, about 3 minutes a
-corner. On the schematic, before the layout, a schematic version of the
+even frames read about zero, and ctia_inl_met fails at 50.02 to 50.03 % at
+the three corners, so the row fails on a printed figure and the run is not
+void. The fault names ctia_inl_met, the row that holds ctia_inl's figure at tt,
+slow and fast, because ctia_inl itself already misses at ff_hot_low. signoff
+runs that row alone at one corner after another. In the run of the corner
+table the whole faults check took 814 s. On the schematic, before the layout, a schematic version of the
 fault failed ctia_inl/schematic at the same figures. The fault
 inl_even_frames_only takes the largest deviation over the even frames alone,
 and the dead-parity and odd-bump cases of ``tests/test_transfer.py`` catch
@@ -957,9 +952,10 @@ it.
 What is not done yet
 --------------------
 
-The ctia_residual and ctia_noise benches come with the later CTIA parts,
-and ctia_transfer has not run at the crossings after extraction.
-test_schedule's full-scale case at ff, 85 °C and 1.14 V misses its 12 mV on
-the schematic and on the extracted netlist. Each top plate carries about
-10 fF of wiring beside its own bottom plate, over the plan's budget.
+ctia_inl misses at ff_hot_low and at the sf_hot_low crossing with both frames
+of a pair lit, and ctia_swap misses at the ss_cap_bcs crossing. The
+ctia_residual and ctia_noise benches come with the later CTIA parts.
+test_schedule's full-scale case at ff, 85 °C and 1.14 V misses its 12 mV in
+the store on the extracted netlist. Each top plate carries about 10 fF of
+wiring beside its own bottom plate, over the plan's budget.
 ``signoff/pending`` lists each of them.

@@ -8,8 +8,8 @@ and mode changes, and against the noise, headroom and area budgets.
 
 This page lists the twelve findings of that review, the seven cases of a
 second review and the four findings of a third review, with the fix for each
-and the test or run that must show it. The third review's findings keep that
-review's numbers, 20 to 23.
+and the test or run that must show it, and one case found after them. The
+third review's findings keep that review's numbers, 20 to 23.
 Each fix of the design review is part of the plan. The figures in the failing
 cases come from the reviews themselves. The sizing figures named in rows 5,
 6 and 7 are estimates from the gm/ID tables (``make sizing``, see the sizing
@@ -262,10 +262,10 @@ benches are those of the plan, section Verification.
        cmos_switch takes its PMOS length as a parameter, and one of the
        switch sizes that the foundation signs off has a 1 um PMOS.
      - The sizing measures the select switch's leakage at ff, 85 °C and
-       1.14 V with the plate at vref + 0.6 V, 0.686 nA. test_schedule's
-       full-scale case there reads 12.8, 9.6 and 9.7 mV (frame 2 misses its
-       12 mV). The 1 FS case of ctia_residual there, from the CTIA part.
-       Pending.
+       1.14 V with the plate at vref + 0.6 V, 0.474 nA. test_schedule's
+       full-scale case there reads 4.6, 4.4 and 4.4 mV on the schematic.
+       ctia_inl misses there with both frames lit (below). The 1 FS case of
+       ctia_residual there, from the CTIA part. Pending.
    * - 11
      - Capacitor array larger than the outline
      - With units 1.64 um apart and two TopMetal1 collection lanes, a 32 um
@@ -482,7 +482,7 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
        1 um PMOS and minimum-length NMOS.
      - The ctia schematic has the mirrored capacitors. In test_schedule's
        full-scale case at ff, 85 °C and 1.14 V the held top plates stay
-       between 0.568 and 1.133 V. The 1 FS case of ctia_residual at that
+       between 0.569 and 1.142 V. The 1 FS case of ctia_residual at that
        crossing, from the CTIA part. Pending.
    * - 22
      - OTA offset fills the residual budget
@@ -514,3 +514,16 @@ and ran 30 mismatch samples of the OTA, before the CTIA was built. Findings
      - test_schedule at 12 mV passes a correct circuit at tt, slow and fast
        with at most 4.9 mV and catches both schedule faults. Met on the
        schematic.
+
+Found after the reviews
+-----------------------
+
+.. list-table:: Found after the reviews
+   :header-rows: 1
+
+   * - Name
+     - Failing case and state
+   * - Lit pairs at ff_hot_low
+     - With both frames lit, a held plate near VDD loses charge through its
+       select PMOS dummy's gate, and ctia_inl read 1.020 %. A 0.3 um select
+       PMOS reads 0.861 %, still a listed miss.

@@ -589,7 +589,8 @@ Crossings
 ``make crossings`` runs ota_loop once after extraction at twelve crossings
 of the specification's ranges (a supply of 1.2 V ± 5 % and an ambient of
 −40 to 85 °C) that the three corners leave out. The crossings are listed in
-``signoff/crossings.toml``. The run is outside CI. The table was printed by
+``signoff/crossings.toml``, except ff_hot_low, which is now a corner of
+``signoff/ctia.toml`` and judged in every sign-off run. The run is outside CI. The table was printed by
 ``signoff sim signoff/crossings.toml ota_loop`` at commit 7e3e531, which is
 what ``make crossings`` runs (here within ``make datasheet``).
 

@@ -349,7 +349,9 @@ runs each candidate transmission gate at tt, slow and fast for its
 on-resistance and its charge injection into 200 fF, and the select switch at
 ff, 85 °C and 1.14 V for its leakage. The sizing picks the smallest candidate
 whose on-resistance keeps the loop's switch pole five times above the
-crossover, and fails when none does. The injection and plate-capacitance
+crossover, and fails when none does. The select switches' PMOS fingers are
+0.3 um wide in every candidate, which shrinks the charge that a held plate
+loses through its PMOS dummy and the switch. The injection and plate-capacitance
 budgets do not stop the sizing. A size that goes over one is written into
 the ``[budget]`` table of ``sizing/ctia.toml``, and a test requires a row for
 each entry in ``signoff/pending``. The CTIA chapter gives the runs, the

@@ -4,7 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
@@ -78,10 +77,9 @@ def draw(corners, folder):
         deviation = deviations(result, points)
         for name, (marker, lit) in SETS.items():
             chosen = fitted & (points.lit == lit)
-            order = np.argsort(points.difference[chosen], kind="stable")
             label = f"{corner}, {name}" + ("" if lit else f", inl_pct {result.inl_pct:.3f}")
-            axes.plot(points.difference[chosen][order] * 1e9, deviation[chosen][order], marker + "-",
-                      ms=4, lw=0.8, color=TRANSFER_COLOURS[corner], fillstyle="none", label=label)
+            axes.plot(points.difference[chosen] * 1e9, deviation[chosen], marker, ms=4,
+                      color=TRANSFER_COLOURS[corner], fillstyle="none", label=label)
     save(figure, axes, INL_LIMIT_PCT, "deviation from the fitted line (% of 0.6 V)",
          "CTIA INL over both range ends, both sweeps and parities in one fit", folder / INL)
     return [folder / TRANSFER, folder / INL]

@@ -17,7 +17,7 @@ is `signoff/ctia.limits.toml`.
 |---|---|
 | cmos_switch_min | transmission gate, NMOS and PMOS 2 x 0.5 um / 0.13 um, with half-size compensation dummies on `b` |
 | cmos_switch_com | the CTIA's commutator switches sw1 to sw4, at the size that `sizing/ctia.toml` chooses (now 2 x 0.5 um / 0.13 um) |
-| cmos_switch_sel | the CTIA's capacitor selection switches sw5 and sw6, from the sizing, with a 1 um long PMOS (now 2 x 0.5 um) |
+| cmos_switch_sel | the CTIA's capacitor selection switches sw5 and sw6, from the sizing, NMOS 2 x 0.5 um / 0.13 um and a 1 um long PMOS of the narrowest finger (now 2 x 0.3 um) |
 | cmos_switch_pd | the photodiode switch sw0 of the CTIA benches, from the sizing (now 2 x 0.5 um / 0.13 um) |
 | nmos_ringed | sg13_lv_nmos 2 x 1 um / 0.13 um with a shorted dummy finger at each end, in a substrate ring |
 | pmos_ringed | sg13_lv_pmos 2 x 1 um / 0.13 um with end dummies, in an n-well ring |
@@ -108,18 +108,23 @@ ctia_inl row, with the same photodiode, bias and load as the schedule bench.
 It calibrates the full scale and the output offset at each corner with a
 +FS and a −FS pair in both parities, sets the two end differences so that
 their outputs land at vref − 0.3 V and vref + 0.3 V and adjusts each once,
-and then sweeps 31 differences in both parities. Its sequence is
+and then sweeps 31 differences in both parities, each from the dark and,
+between the ends, once more between two lit frames. Its sequence is
 `benches/ctia_transfer.inc`, written by `python -m manhattan.ctia.transfer`
 (`make schedule`). The post script `python -m benches.ctia_transfer` fits
-one line through the 50 points between the ends and prints inl_pct, the end
+one line through the 96 points of both sweeps between the ends and prints
+inl_pct, inl_dark_pct for the sweep from the dark alone, lit_shift_mv, the end
 errors, the fit of each parity and swap_error_mv, the change of a stored
 full-scale value across the even capacitor swap, which the project row
 ctia_swap holds to ±12 mV. signoff runs it on the extracted CTIA with R and C
-from Magic, about 5 minutes a corner beside the other benches. The user
-guide's CTIA chapter gives the method, the guards and the figures.
+from Magic at tt, slow, fast and ff_hot_low (ff, 85 °C, 1.14 V), which
+`signoff/ctia.toml` adds as a corner. ctia_inl misses at ff_hot_low with both
+frames lit and is listed in `signoff/pending`, and the project row
+ctia_inl_met holds it at the other three corners. The user guide's CTIA
+chapter gives the method, the guards and the figures.
 
 ```
-signoff sim signoff/ctia.toml ctia_transfer          # the three corners, extracted, about 5 minutes each
+signoff sim signoff/ctia.toml ctia_transfer          # the four corners, extracted, about 7 minutes each
 make transfer-plots                                  # the transfer and INL plots from the last make signoff
 ```
 
