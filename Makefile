@@ -36,7 +36,7 @@ $(BUILD)/tables/%_cmim.txt: manhattan/sizing/tables.py signoff/ctia.limits.toml
 $(PELGROM): manhattan/sizing/mismatch.py manhattan/sizing/tables.py signoff/ctia.limits.toml
 	$(PYTHON) -m manhattan.sizing.mismatch --corner tt --out $(BUILD)/tables
 
-# Run the CTIA's switches at each corner, and the select switch's leakage at its crossing
+# Run the CTIA's switches at each corner, and the select switch's leakage at ff_hot_low
 $(SWITCHES): $(BUILD)/tables/%.txt: manhattan/sizing/switches.py manhattan/sizing/tables.py manhattan/ctia/schedule.py manhattan/netlist/circuits.py signoff/ctia.limits.toml signoff/ctia.toml
 	name=$*; $(PYTHON) -m manhattan.sizing.switches --corner $${name%_switch_*} --role $${name##*_} --out $(BUILD)/tables
 

@@ -308,7 +308,7 @@ def test_plate_capacitance_against_ramp(tmp_path):
 
 
 def test_leak_against_plate_droop(tmp_path):
-    corner = switches.leak_corner(ROOT / switches.CROSSINGS_FILE)
+    corner = switches.leak_corner(ROOT / switches.CONFIG_FILE)
     print("the select leakage at ff_hot_low matches the droop of a 200 fF plate with the switch over 200 ns")
     rows = switches.leak_rows(run_ngspice(switches.leak_deck(corner, 0.5, 2), tmp_path / "op"), 0.5, 2)
     leak = next(value for _, _, _, v, value in rows if v == 0.57)

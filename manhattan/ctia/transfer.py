@@ -60,13 +60,14 @@ class Current(NamedTuple):
                 + self.full * full)
 
     def spice(self):
-        terms = [LEVEL] * self.level + [FULL] * self.full
+        terms = [f"+ {name}" for name in [LEVEL] * self.level + [FULL] * self.full]
         for name, weight in ((HIGH, self.high), (LOW, self.low)):
             if weight == 1:
-                terms.append(name)
+                terms.append(f"+ {name}")
             elif weight:
-                terms.append(f"{float(weight)!r}*{name}")
-        return "{" + (" + ".join(terms).replace("+ -", "- ") or "0") + "}"
+                terms.append(f"{'-' if weight < 0 else '+'} {abs(float(weight))!r}*{name}")
+        text = " ".join(terms).removeprefix("+ ")
+        return "{" + (text or "0") + "}"
 
 
 class Frame(NamedTuple):

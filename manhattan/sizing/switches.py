@@ -66,10 +66,10 @@ PLATE_HZ = 1e6
 TOLERANCES = ".option reltol=1e-5 vntol=1e-8"
 
 # Hold the floating plate at vref + 0.6 V at the fast, hot, low-supply corner of the sign-off
-LEAK_CROSSING = "ff_hot_low"
+LEAK_CORNER = "ff_hot_low"
 LEAK_PLATE_OFFSET = 0.6
 LEAK_OFFSETS = (-0.3, 0.0, 0.3)
-CROSSINGS_FILE = "signoff/ctia.toml"
+CONFIG_FILE = "signoff/ctia.toml"
 
 # Set the limits of the choice
 POLE_RATIO = 5
@@ -158,8 +158,7 @@ def deck(corner, role, w, nf):
 
 def leak_deck(corner, w, nf):
     """Off current out of the floating plate of one select candidate, a at three voltages."""
-    spec = ROLES["select"]
-    lines = [f"select switch {w} um x {nf} leakage at crossing {corner['name']}",
+    lines = [f"select switch {w} um x {nf} leakage at corner {corner['name']}",
              f".lib cornerMOSlv.lib mos_{corner['process']}",
              f".temp {corner['temp']}",
              f"vdd vdd 0 {corner['vdd']}", "vss vss 0 0",
@@ -252,15 +251,15 @@ def write(path, corner, role, rows):
     return path
 
 
-def leak_corner(crossings=CROSSINGS_FILE):
+def leak_corner(config=CONFIG_FILE):
     """The leakage corner of the sign-off configuration."""
-    path = Path(crossings)
+    path = Path(config)
     if not path.is_file():
         raise TableError(f"the configuration {path} is missing")
     found = {c["name"]: c for c in tomllib.loads(path.read_text()).get("corner", [])}
-    if LEAK_CROSSING not in found:
-        raise TableError(f"{path} has no corner {LEAK_CROSSING}")
-    return found[LEAK_CROSSING]
+    if LEAK_CORNER not in found:
+        raise TableError(f"{path} has no corner {LEAK_CORNER}")
+    return found[LEAK_CORNER]
 
 
 def build(corner, role, out):
@@ -359,7 +358,7 @@ def load(folder, corner_list, candidates=CANDIDATES):
     for name in SWITCH_CORNERS:
         tables[name] = {role: read(folder / f"{name}_switch_{role}.txt", name, role, candidates)
                         for role in ROLES}
-    leak = read(folder / f"{LEAK_CROSSING}_switch_leak.txt", LEAK_CROSSING, "leak", candidates)
+    leak = read(folder / f"{LEAK_CORNER}_switch_leak.txt", LEAK_CORNER, "leak", candidates)
     return tables, leak
 
 
@@ -431,7 +430,7 @@ def choose(tables, leak, figures, candidates=CANDIDATES):
                                            f"{values['plate_limit_ff']:.3f} fF")
             report.append(f"select: plate capacitance {values['plate_ff']:.2f} fF at {PLATE_CORNER} against "
                           f"{values['plate_limit_ff']:.2f} fF")
-            report.append(f"select leaks {current:.3f} nA at {LEAK_CROSSING} with a at {v} V, "
+            report.append(f"select leaks {current:.3f} nA at {LEAK_CORNER} with a at {v} V, "
                           f"{values['leak_error_mv']:.2f} mV over {T_HALF * 1e6:g} us")
         chosen[role] = values
     return chosen, report, misses, budgets
@@ -442,14 +441,14 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--role", required=True, choices=(*ROLES, "leak"))
     parser.add_argument("--limits", default="signoff/ctia.limits.toml")
-    parser.add_argument("--crossings", default=CROSSINGS_FILE)
+    parser.add_argument("--config", default=CONFIG_FILE)
     parser.add_argument("--out", default="build/tables")
     args = parser.parse_args(argv)
     try:
         if args.role == "leak":
-            corner = leak_corner(args.crossings)
-            if args.corner != LEAK_CROSSING:
-                parser.error(f"the leakage table runs at {LEAK_CROSSING} only")
+            corner = leak_corner(args.config)
+            if args.corner != LEAK_CORNER:
+                parser.error(f"the leakage table runs at {LEAK_CORNER} only")
         else:
             found = corners(args.limits)
             if args.corner not in SWITCH_CORNERS:
