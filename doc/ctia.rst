@@ -403,6 +403,15 @@ both the control writer and the charge model read.
      - 0
      - 1
 
+The power-up reset's 1 us clears both capacitors only when it starts with
+the supply and the OTA's bias already settled. Every bench here starts that
+way, from an operating point at the corner's supply. At power-on you must
+hold the reset until the supply and the bias are up and the OTA has settled.
+A 1 us reset after a fast supply ramp ends with ``in`` still short of vref,
+and frames 1 and 2 then read wrong. The project has run no start-up bench
+and gives no length for that hold. No row of the specification covers
+start-up.
+
 At each phase boundary the falling lines ramp down over 5 ns, and the rising
 lines start 20 ns after that. Each line's complement is its exact inverse.
 ``make schedule`` writes the control sources of six frames into

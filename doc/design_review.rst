@@ -358,14 +358,17 @@ simulated cases 1, 3 and 4 on the schematic.
        frame that is judged. A bench that starts with both capacitors at
        0 V cannot show this.
      - medium
-     - met on the schematic
+     - met from a settled supply, on the schematic and extracted
      - A power-up reset holds pos_int, neg_int, sel1 and sel2 high for 1 us
        before the priming frame. One bench starts with charge on both
        capacitors.
-     - test_schedule's charged_start case holds 0.2 V on each capacitor before
-       the power-up reset, and its second frame lies within 1.8 mV of the
-       model at tt, slow and fast. The model reads −200.04 mV there without
-       the power-up reset. Met on the schematic.
+     - test_schedule's charged_start case starts from an operating point at
+       the corner's supply, with the bias settled. It holds 0.2 V on each
+       capacitor before the power-up reset, and its second frame meets
+       test_schedule's tolerance at tt, slow and fast, on the schematic and
+       extracted (figures in the user guide's CTIA chapter). The model reads
+       −200.04 mV there without the power-up reset. Start-up from a supply
+       ramp is not covered.
    * - 4
      - vref stated as 0.6 V
      - The plan's port table gives vref as nominally 0.6 V, while the range
