@@ -28,6 +28,10 @@ class Role:
     injection: tuple
     p_w: float | None = None
 
+    def p_width(self, w):
+        """The PMOS finger width beside an NMOS finger of w um."""
+        return w if self.p_w is None else self.p_w
+
 
 # Set each role's PMOS length, its node range when on and its injection points, as offsets from
 # vref in V. The NMOS stays at minimum length in every role, because sg13_lv_nmos at L = 1 um
@@ -102,7 +106,7 @@ def switch_lines(tag, a, b, en, en_b, w, nf, role, dummies=True):
     its dummies."""
     spec = ROLES[role]
     size = {"n_w": round(w * 1000), "n_l": round(N_L * 1000), "n_nf": nf,
-            "p_w": round((spec.p_w or w) * 1000), "p_l": round(spec.p_l * 1000), "p_nf": nf}
+            "p_w": round(spec.p_width(w) * 1000), "p_l": round(spec.p_l * 1000), "p_nf": nf}
     switch = circuits.cmos_switch(f"switch_{tag}", size)
     nets = {"a": a, "b": b, "en": en, "en_b": en_b, "vdd": "vdd", "vss": "vss"}
     kept = [device for device in switch.devices if dummies or device.name in ("MN", "MP")]
@@ -393,7 +397,7 @@ def choose(tables, leak, figures, candidates=CANDIDATES):
             continue
         candidate, resistances = picked
         w, nf = candidate
-        values = {"n_w_um": w, "n_l_um": N_L, "n_nf": nf, "p_w_um": spec.p_w or w, "p_l_um": spec.p_l,
+        values = {"n_w_um": w, "n_l_um": N_L, "n_nf": nf, "p_w_um": spec.p_width(w), "p_l_um": spec.p_l,
                   "p_nf": nf}
         for name in figures:
             values[f"r_{name}_kohm"] = resistances[name]
